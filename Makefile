@@ -1,0 +1,54 @@
+# STIL: build from source, run the main job at typical, test, and the runs outside CI.
+#   make            synthesise the select logic, regenerate the generated cells and
+#                   benches, and run the whole DAC's main function (func) at tt
+#   make test       the post scripts' and tools' tests, then `signoff run` on every
+#                   configuration in signoff/
+#   make crossings  block benches at the crossings of the specification's ranges,
+#                   outside CI (see the target for what it runs and does not run)
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+# the configurations themselves, not the locked limits files they include
+RUNCONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+GENERATED := cells/stil.spice cells/stil_ladder.spice cells/stil_tgarray.spice benches/func.sp
+
+all: build func
+
+build: $(GENERATED) build/stil_sel.spice
+
+build/stil_sel.spice: rtl/stil_sel.sv syn/stil_sel.tcl tools/netlist2spice.py tools/check_gating.py
+	$(MAKE) -C syn
+
+cells/stil.spice: tools/gen_top.py
+	$(PYTHON) $< > $@
+cells/stil_ladder.spice: tools/gen_ladder.py
+	$(PYTHON) $< > $@
+cells/stil_tgarray.spice: tools/gen_tgarray.py
+	$(PYTHON) $< > $@
+benches/func.sp: tools/gen_func.py
+	$(PYTHON) $< > $@
+
+# the generated files that are committed must equal what their generators write now
+check-generated: build
+	git diff --exit-code -- $(GENERATED)
+
+func: build
+	$(SIGNOFF) sim signoff/stil.toml func --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: build check-generated unit
+	@set -e; for c in $(RUNCONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+
+# Outside CI: each block's shortest bench at the crossings of the ranges, and the
+# power-down case with the logic inputs at VDD/2. Results go to build/crossings/
+# and are recorded by hand in docs/crossings.md.
+crossings: build
+	$(PYTHON) tools/crossings.py
+
+clean:
+	rm -rf build
+
+.PHONY: all build check-generated func unit test crossings clean

@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+"""wake post script: EN edge to within 0.5 LSB of final, narrow range, fast mode.
+
+Reads wake_0.dat, wake_128.dat, wake_255.dat (time, v(out), v(en_s), the selected
+tap v(xdut.t<code>)). For each code: the EN edge is the bench source's rising
+crossing of half its high level; t_wake is from that edge to the last exit of the
+band final +/- 0.5 LSB (LSB = 0.2 V / 256, the narrow range's). The final value
+must lie within 2 LSB of the selected tap at the end of the run, and OUT must have
+moved: a flat trace or one that never settles gives no figure. t_wake_ns is the
+worst code.
+"""
+import sys
+
+import numpy as np
+
+from common import TraceError, load, main
+from settle import edge_time, settle_time
+
+LSB = 0.2 / 256
+CODES = (0, 128, 255)
+TAP_LIMIT = 2 * LSB
+
+
+def wake_one(code):
+    tap = f"v(xdut.t{code})"
+    d = load(f"wake_{code}.dat", ["time", "v(out)", "v(en_s)", tap])
+    t, v = d["time"], d["v(out)"]
+    high = float(np.max(d["v(en_s)"]))
+    if high < 0.5:
+        raise TraceError(f"code {code}: EN never rises")
+    t_edge = edge_time(t, d["v(en_s)"], True, high / 2)
+    t_wake, final = settle_time(t, v, t_edge, t[-1], LSB / 2)
+    if abs(final - d[tap][-1]) > TAP_LIMIT:
+        raise TraceError(f"code {code}: final {final * 1e3:.2f} mV is not the tap's "
+                         f"{d[tap][-1] * 1e3:.2f} mV")
+    return t_wake
+
+
+def compute():
+    times = {c: wake_one(c) for c in CODES}
+    return [("t_wake_ns", max(times.values()) * 1e9)] + \
+        [(f"t_wake_{c}_ns", times[c] * 1e9) for c in CODES]
+
+
+if __name__ == "__main__":
+    sys.exit(main(compute))

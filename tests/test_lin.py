@@ -1,0 +1,95 @@
+import numpy as np
+import pytest
+
+import lin
+from common import TraceError
+
+CODES = np.arange(256)
+
+
+def sweep(write_dat, shapes):
+    """shapes: {mode: v(out) array}; modes written in order 0..3."""
+    code, mode, out = [], [], []
+    for m in range(4):
+        code += list(CODES)
+        mode += [m] * 256
+        out += list(shapes[m])
+    write_dat("lin.dat", {"v(code)": code, "v(mode)": mode, "v(out)": out})
+
+
+def ideal(rng):
+    lo, span = (0.1, 0.35) if rng == "wide" else (0.2, 0.2)
+    return lo + CODES * span / 256
+
+
+def figures(path="lin.dat"):
+    return dict(lin.compute(path))
+
+
+def test_ideal_is_zero_and_ends_are_printed(write_dat):
+    sweep(write_dat, {0: ideal("wide"), 1: ideal("wide"), 2: ideal("narrow"), 3: ideal("narrow")})
+    f = figures()
+    for k in ("inl_wide_lsb", "inl_narrow_lsb", "dnl_wide_lsb", "dnl_narrow_lsb"):
+        assert f[k] == pytest.approx(0, abs=1e-6)
+    assert f["v0_wide_mv"] == pytest.approx(100)
+    assert f["v255_narrow_mv"] == pytest.approx(200 + 255 * 200 / 256)
+
+
+def test_known_bow_and_step(write_dat):
+    # a 0.3 LSB parabolic bow in narrow/lp only, and a 0.4 LSB step at code 128 in wide/fast
+    n = ideal("narrow")
+    lsb_n = 0.2 / 256
+    bow = n + 0.3 * lsb_n * (1 - ((CODES - 127.5) / 127.5) ** 2)
+    w = ideal("wide").copy()
+    lsb_w = 0.35 / 256
+    w[128:] += 0.4 * lsb_w
+    sweep(write_dat, {0: ideal("wide"), 1: w, 2: bow, 3: ideal("narrow")})
+    f = figures()
+    assert f["inl_narrow_lsb"] == pytest.approx(0.3, abs=0.01)
+    assert f["dnl_narrow_lsb"] < 0.05
+    # endpoint correction spreads the step: INL peaks near 0.2 LSB, DNL near 0.4 LSB
+    assert f["dnl_wide_lsb"] == pytest.approx(0.4, abs=0.01)
+    assert f["inl_wide_lsb"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_worst_mode_in_both_orders(write_dat):
+    lsb = 0.2 / 256
+    small = ideal("narrow") + 0.1 * lsb * np.sin(np.pi * CODES / 255)
+    big = ideal("narrow") + 0.4 * lsb * np.sin(np.pi * CODES / 255)
+    sweep(write_dat, {0: ideal("wide"), 1: ideal("wide"), 2: small, 3: big})
+    assert figures()["inl_narrow_lsb"] == pytest.approx(0.4, abs=0.01)
+    sweep(write_dat, {0: ideal("wide"), 1: ideal("wide"), 2: big, 3: small})
+    assert figures()["inl_narrow_lsb"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_falling_output_fails(write_dat):
+    sweep(write_dat, {0: ideal("wide")[::-1], 1: ideal("wide"), 2: ideal("narrow"), 3: ideal("narrow")})
+    with pytest.raises(TraceError):
+        figures()
+
+
+def test_flat_output_fails(write_dat):
+    sweep(write_dat, {0: ideal("wide"), 1: ideal("wide"), 2: ideal("narrow"), 3: np.full(256, 0.3)})
+    with pytest.raises(TraceError):
+        figures()
+
+
+def test_half_span_fails(write_dat):
+    # a range at half its span (a factor of 2) is no working DAC
+    sweep(write_dat, {0: ideal("wide"), 1: 0.1 + CODES * 0.175 / 256, 2: ideal("narrow"), 3: ideal("narrow")})
+    with pytest.raises(TraceError):
+        figures()
+
+
+def test_missing_mode_fails(write_dat):
+    code = list(CODES) * 3
+    mode = [0] * 256 + [1] * 256 + [2] * 256
+    out = list(ideal("wide")) * 2 + list(ideal("narrow"))
+    write_dat("lin.dat", {"v(code)": code, "v(mode)": mode, "v(out)": out})
+    with pytest.raises(TraceError):
+        figures()
+
+
+def test_missing_file_fails(rundir):
+    with pytest.raises(TraceError):
+        figures()

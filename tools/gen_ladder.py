@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+"""Write cells/stil_ladder.spice, the intermeshed rppd ladder of STIL.
+
+The ladder is a string of 16 coarse resistors Rc from T0 (the bottom, RB) to RT
+(the top), in parallel with a string of 256 fine resistors Rf from T0 to RT,
+tied together at every 16th tap. Taps T0..T255 are ports; RT (the would-be
+T256) is internal. End strings of identical unit resistors R_L/7 set the two
+ranges:
+
+    RTN -(4 units)- RTW -(3 units)- RT        (top)
+    T0  -(2 units)- RBW -(5 units)- VSS       (bottom)
+
+Narrow range (VREF on RTN, RBW open): R_top = R_bot = R_L, taps 0.2-0.4 V.
+Wide range (VREF on RTW, RBW to VSS): R_top = 3/7 R_L, R_bot = 2/7 R_L, taps 0.1-0.45 V.
+
+Each resistor is its own kit rppd instance (no m=), every body on VSS, with
+one dummy of each kind at both ends of its row and estimated wire loads on the
+taps and end nodes. Sizes are chosen here from the kit's rppd model and
+written, with the mismatch arithmetic, into the generated file's header.
+
+Usage: python3 tools/gen_ladder.py > cells/stil_ladder.spice
+"""
+import math
+
+# ---- kit rppd (resistors_mod.lib, typical corner) ----
+RSH = 260.0          # sheet resistance, ohm/sq (res_typ)
+DW = 0.012           # effective width added to drawn w: weff = w + 0.006 um, model xw = 0.006 um
+RHEAD = 35.0         # contact head, ohm*um / w, one at each end
+SMM_RSH = 1.5        # local variation of rsh, % um (relative)
+SMM_W = 0.01         # local variation of w, um^1.5 (absolute)
+SMM_L = 0.01         # local variation of l, um^1.5 (absolute)
+GRID = 0.005         # drawing grid, um
+
+# ---- ladder plan ----
+N_BITS = 8
+N_TAPS = 2 ** N_BITS          # 256 fine resistors
+M_COARSE = 16                 # coarse resistors
+K = N_TAPS // M_COARSE        # fine resistors per coarse resistor
+RC_TARGET = 400.0             # ohm
+RF_TARGET = 250.0             # ohm
+W_C = 7.5                     # um: area >= 80 um^2 at 400 ohm needs w >= 7.3 um
+W_F = 3.2                     # um: area >= 8 um^2 at 250 ohm needs w >= 3.03 um
+W_U = 4.0                     # um: end-string unit, about 50 um^2 (range accuracy only)
+A_C_MIN = 80.0                # um^2, coarse area floor (plan, R9)
+A_F_MIN = 8.0                 # um^2, fine area floor (plan, R9)
+UNITS_TOP = (4, 3)            # RTN-RTW, RTW-RT
+UNITS_BOT = (2, 5)            # T0-RBW, RBW-VSS
+VREF = 0.6
+
+# ---- estimated wire loads (kit cparasitic), fF ----
+C_TAP = 3.0       # tap wire to its fine TG: about 25 um of metal
+C_TIE = 5.0       # a tap that also ties a coarse resistor: the tie wire between the rows adds 2 fF
+C_END = 10.0      # RTN, RTW, RBW: wires to the reference switches
+C_RT = 5.0        # RT: tie of the top coarse and fine resistors
+C_UNIT = 1.0      # inner nodes of the end strings
+
+
+def snap(x):
+    """Round a length to the drawing grid."""
+    return round(round(x / GRID) * GRID, 3)
+
+
+def resistance(w, l):
+    """rppd resistance at typical: body on the effective width plus two contact heads."""
+    return RSH * l / (w + DW) + 2 * RHEAD / w
+
+
+def length_for(r, w):
+    """Drawn length that gives resistance r at width w."""
+    return snap((r - 2 * RHEAD / w) * (w + DW) / RSH)
+
+
+def sigma_body(w, l):
+    """Relative sigma of the body from the kit's rsh, w and l local variation terms."""
+    weff = w + DW
+    s_rsh = SMM_RSH / 100 / math.sqrt(weff * l)
+    s_w = SMM_W / math.sqrt(l) / weff
+    s_l = SMM_L / math.sqrt(weff) / l
+    return math.sqrt(s_rsh ** 2 + s_w ** 2 + s_l ** 2), s_rsh
+
+
+def sigma_total(w, l):
+    """Relative sigma of the whole resistor: the heads do not vary, so they dilute the body's."""
+    body = RSH * l / (w + DW)
+    return sigma_body(w, l)[0] * body / resistance(w, l)
+
+
+def fold(words, width=96):
+    """Fold a SPICE line with '+' continuations."""
+    out, cur = [], ""
+    for w in words:
+        if cur and len(cur) + len(w) + 1 > width:
+            out.append(cur)
+            cur = "+ " + w
+        else:
+            cur = f"{cur} {w}" if cur else w
+    out.append(cur)
+    return "\n".join(out)
+
+
+def rppd(name, a, b, w, l):
+    return f"{name} {a} {b} VSS rppd w={w:g}u l={l:g}u b=0"
+
+
+def main():
+    l_c = length_for(RC_TARGET, W_C)
+    l_f = length_for(RF_TARGET, W_F)
+    rc, rf = resistance(W_C, l_c), resistance(W_F, l_f)
+    a_c, a_f = W_C * l_c, W_F * l_f
+    assert a_c >= A_C_MIN and a_f >= A_F_MIN, "area below the plan's floor"
+    r_ratio = K * rf / rc                                  # r = I_c / I_f = 16 Rf / Rc
+    seg = rc * K * rf / (rc + K * rf)                      # one coarse segment: Rc || 16 Rf
+    r_l = M_COARSE * seg                                   # core R_L
+    r_unit_target = r_l / 7
+    l_u = length_for(r_unit_target, W_U)
+    ru = resistance(W_U, l_u)
+    sc, sf, su = sigma_total(W_C, l_c), sigma_total(W_F, l_f), sigma_total(W_U, l_u)
+    sc_body, sc_rsh = sigma_body(W_C, l_c)
+    sf_body, sf_rsh = sigma_body(W_F, l_f)
+    a_ref = SMM_RSH ** 2                                   # um^2 at which the rsh term alone is 1 %
+    # intermeshed-ladder error, statistical form, in LSB at the two worst nodes:
+    # mid-ladder coarse node: sigma = 2^n * sigma_c * sqrt(8*8/16)/16 * r/(r+1) = 32 sigma_c r/(r+1)
+    # tap mid-way between coarse taps: K LSB * sigma_f * sqrt(8*8/16)/16 = 2 sigma_f
+    coarse_lsb = N_TAPS * sc * math.sqrt((M_COARSE / 2) ** 2 / M_COARSE) / M_COARSE * r_ratio / (r_ratio + 1)
+    fine_lsb = K * sf * math.sqrt((K / 2) ** 2 / K) / K
+    total_4s = 4 * math.hypot(coarse_lsb, fine_lsb)
+    # range ends with ideal switches
+    i_n = VREF / (r_l * (sum(UNITS_TOP) / 7 + 1 + sum(UNITS_BOT) / 7))
+    i_w = VREF / (r_l * (UNITS_TOP[1] / 7 + 1 + UNITS_BOT[0] / 7))
+    lsb_n, lsb_w = i_n * r_l / N_TAPS, i_w * r_l / N_TAPS
+
+    taps = [f"T{i}" for i in range(N_TAPS)]
+    node = taps + ["RT"]                                   # node[256] is the top of the core
+    p = print
+    p("* stil_ladder: intermeshed rppd ladder of STIL (16 coarse Rc in parallel with 256 fine Rf).")
+    p("* Generated by tools/gen_ladder.py; do not edit by hand (edit the generator and rerun it).")
+    p("*")
+    p("* Ports: RTN (narrow top), RTW (wide top), taps T0..T255, RBW (wide bottom), VSS.")
+    p("* RT, the top of the core (the would-be T256), is internal. Every body on VSS.")
+    p("*   RTN -(4 units)- RTW -(3 units)- RT   [core R_L]   T0 -(2 units)- RBW -(5 units)- VSS")
+    p("*   narrow: VREF on RTN, RBW open:      R_top = R_bot = R_L     -> taps 0.2 .. 0.4 V")
+    p("*   wide:   VREF on RTW, RBW on VSS:    R_top = 3/7, R_bot = 2/7 R_L -> taps 0.1 .. 0.45 V")
+    p("*")
+    p("* Sizing (kit rppd at typical: R = 260 ohm/sq * l/(w + 0.012 um) + 2 * 35 ohm*um / w;")
+    p("* the heads do not mismatch, so they dilute the body's sigma by R_body/R):")
+    p(f"*   Rc: w = {W_C:g} um, l = {l_c:g} um, area {a_c:.1f} um^2 (>= {A_C_MIN:g}), R = {rc:.1f} ohm")
+    p(f"*   Rf: w = {W_F:g} um, l = {l_f:g} um, area {a_f:.1f} um^2 (>= {A_F_MIN:g}), R = {rf:.1f} ohm")
+    p(f"*   unit: w = {W_U:g} um, l = {l_u:g} um, R = {ru:.1f} ohm (R_L/7 = {r_unit_target:.1f} ohm)")
+    p(f"*   r = 16 Rf / Rc = {r_ratio:.3f}; core R_L = 16 (Rc || 16 Rf) = {r_l:.0f} ohm")
+    p(f"*   reference current: narrow {i_n * 1e6:.1f} uA, wide {i_w * 1e6:.1f} uA;"
+      f" LSB narrow {lsb_n * 1e3:.3f} mV, wide {lsb_w * 1e3:.3f} mV")
+    p("*")
+    p("* Mismatch: the precision rule of \"Trimless High Precision Ratioed Resistors in D/A and")
+    p("* A/D Converters\" (IEEE JSSC 1995, section IV, equation 1): the matching error falls as")
+    p("* the inverse square root of the area normalised to a reference area. For the kit's rppd")
+    p(f"* (1.5 %um on rsh) the reference area for 1 % is {a_ref:.2f} um^2; the kit adds width and")
+    p("* length terms (0.01 um^1.5 each), counted below:")
+    p(f"*   Rc: rsh term {sc_rsh * 100:.3f} %, body {sc_body * 100:.3f} %, with heads sigma_c = {sc * 100:.3f} %")
+    p(f"*   Rf: rsh term {sf_rsh * 100:.3f} %, body {sf_body * 100:.3f} %, with heads sigma_f = {sf * 100:.3f} %")
+    p(f"*   unit: sigma = {su * 100:.3f} % (range ends only; endpoint correction removes them from INL)")
+    p("* The intermeshed-ladder equation of the same paper (section V, equation 6) bounds the")
+    p("* error by the coarse tolerance weighted r/(r+1) plus the fine one weighted r/(m (r+1));")
+    p("* its statistical form at the two worst nodes (the plan's review, R9):")
+    p(f"*   mid-ladder coarse node:   32 sigma_c r/(r+1) = 32 * {sc:.5f} * {r_ratio / (r_ratio + 1):.4f}"
+      f" = {coarse_lsb:.4f} LSB")
+    p(f"*   tap mid-way between coarse taps (bridge of 16 Rf): 2 sigma_f = 2 * {sf:.5f} = {fine_lsb:.4f} LSB")
+    p(f"*   4 sigma = 4 * sqrt({coarse_lsb:.4f}^2 + {fine_lsb:.4f}^2) = {total_4s:.3f} LSB (budget 0.21)")
+    p("*")
+    p("* Wire loads (kit cparasitic, estimates, dropped when the ladder is drawn and extracted):")
+    p(f"* {C_TAP:g} fF on each tap (tap wire to its TG), {C_TIE:g} fF on each coarse tie tap,")
+    p(f"* {C_RT:g} fF on RT, {C_END:g} fF on RTN, RTW and RBW (wires to the switches), {C_UNIT:g} fF on")
+    p("* the end strings' inner nodes. No Rparasitic: a tie wire of a few ohms adds the same")
+    p("* resistance to every Rc (it moves r, not the ratios), and the wires to the switches add")
+    p("* to the switches' resistance, which moves the range ends only.")
+    p(fold([".subckt stil_ladder", "RTN", "RTW"] + taps + ["RBW", "VSS"]))
+    p("* coarse string: Rc j from T(16j) to T(16j+16); the last ends on RT")
+    for j in range(M_COARSE):
+        p(rppd(f"XRC{j}", node[K * j], node[K * (j + 1)], W_C, l_c))
+    p("* fine string: Rf k from T(k) to T(k+1); the last ends on RT")
+    for k in range(N_TAPS):
+        p(rppd(f"XRF{k}", node[k], node[k + 1], W_F, l_f))
+    p("* end strings of identical units R_L/7: top RTN-RTW-RT, bottom T0-RBW-VSS")
+    inner = []
+
+    def chain(ends, units):
+        """Node list of an end string: units[i] unit resistors between ends[i] and ends[i+1]."""
+        nodes = [ends[0]]
+        for n, end in zip(units, ends[1:]):
+            for _ in range(n - 1):
+                inner.append(f"NU{len(inner) + 1}")
+                nodes.append(inner[-1])
+            nodes.append(end)
+        return nodes
+
+    u = 0
+    for nodes in (chain(("RTN", "RTW", "RT"), UNITS_TOP), chain(("T0", "RBW", "VSS"), UNITS_BOT)):
+        for a, b in zip(nodes, nodes[1:]):
+            p(rppd(f"XRU{u}", a, b, W_U, l_u))
+            u += 1
+    p("* dummies: one of each kind at both ends of its row, both terminals on VSS")
+    for kind, w, l in (("C", W_C, l_c), ("F", W_F, l_f), ("U", W_U, l_u)):
+        for end in (0, 1):
+            p(rppd(f"XRD{kind}{end}", "VSS", "VSS", w, l))
+    p("* estimated wire loads")
+    for i, t in enumerate(taps):
+        c = C_TIE if i % K == 0 else C_TAP
+        p(f"XW{t} {t} VSS cparasitic c={c:g}f")
+    p(f"XWRT RT VSS cparasitic c={C_RT:g}f")
+    for n in ("RTN", "RTW", "RBW"):
+        p(f"XW{n} {n} VSS cparasitic c={C_END:g}f")
+    for n in inner:
+        p(f"XW{n} {n} VSS cparasitic c={C_UNIT:g}f")
+    p(".ends stil_ladder")
+
+
+if __name__ == "__main__":
+    main()
