@@ -1,7 +1,8 @@
 * stil_bias: bias mirror for stil_follower, with a power-down clamp that opens legs, not gate nets.
 * Ports: IBIAS VBP VBN EN ENB FAST FASTB VDD VSS
 *   IBIAS  5 uA sink from the chip: current leaves this pin into the chip's sink
-*   VBP    PMOS gate net (tail of the follower), VBN NMOS gate net (follower's output-stage bias leg)
+*   VBP    PMOS gate net (follower's tail and its local bias legs), VBN NMOS gate net (follower's
+*          PMOS-cascode bias leg, one 5u/1u unit)
 *   EN/ENB 1/0 enabled; FAST/FASTB 1/0 fast mode
 * Mode scaling: the PMOS diode that takes IBIAS is 1 unit (5u/0.5u) in fast mode and 4 units in low
 * power, so every mirror on VBP carries 5 uA per unit fast and 1.25 uA per unit in low power; the

@@ -1,44 +1,108 @@
 * stil_follower: PMOS-input two-stage Miller amplifier, used as a unity follower.
 * Ports: INP INN OUT VBP VBN EN ENB FAST FASTB VDD VSS
+*   INP  non-inverting input (the selected tap, through the decoder)
+*   INN  inverting input; the top level ties it to OUT, the pm bench opens the loop here
+*   OUT  output into the slicer (200 fF)
+*   VBP  PMOS gate bias from stil_bias (5u/0.5u unit: 5 uA fast, 1.25 uA low power)
+*   VBN  NMOS gate bias from stil_bias (5u/1u unit, same currents)
+*   EN/ENB   1/0 enabled, 0/1 power-down: every leg and the output PMOS's source opened, OUT held at
+*            VSS; no bias net is pulled to a rail
+*   FAST/FASTB  1/0 fast mode; the currents scale in stil_bias, FAST here only shortens the nulling
+*               resistor (R2)
+*
+* Topology: first stage a folded cascode (PMOS pair, NMOS folding sinks, NMOS cascodes, low-voltage
+* PMOS cascode mirror); its high-impedance output X2 sits one PMOS Vsg below VDD (0.5-0.9 V), where
+* cascodes on both sides have room. Second stage a PMOS common source into an NMOS sink; the sink is
+* the only device at Vds = OUT (0.1 V), and it sets no gain of its own beyond its output conductance.
+* Systematic offset: the mirror's diode side X1 sits at Vsg of the 1u/0.5u load at 5 uA, the output
+* side X2 at Vsg of the 8u/0.5u output PMOS at 40 uA: the same current density, so X1 = X2 when the
+* output current is nominal and the NMOS cascodes (gain about 25) see equal drains.
+* Currents, fast (low power a quarter): tail 20, folding sinks 2 x 15 (cascode branches 2 x 5), local
+* NMOS bias 10, cascode-bias legs 5 + 5, output stage about 40 uA (set by the sink at OUT = 0.3 V).
+* Wide devices are drawn as fingers of at most 5 um (ng): the kit's lv models are not valid for one
+* finger much wider than 10 um. Junction areas for ng fingers of width wf (shared inner diffusions):
+* as = ad = wf*(0.15u + 0.19u*ng), ps = pd = ng*(wf + 0.38u) + wf + 0.3u (ng = 1: w*0.34u, 2*(w+0.34u)).
 .subckt stil_follower INP INN OUT VBP VBN EN ENB FAST FASTB VDD VSS
-* ---- local bias: NMOS net VNL ----
+
+* ---- local NMOS bias net VNL (folding sinks and output sink) ----
+* fed by 2 VBP units (10 / 2.5 uA) so the large sink gates (about 110 um^2) hang on a local net, not
+* on VBN (R3: VBN <= 0.2 pF); 10 uA charges VNL to its 0.27 V in about 30 ns at wake
 XMpl_sw PL1 ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMpl VNL VBP PL1 VDD sg13_lv_pmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
+* diode 20u/1u at 0.5 uA/um (fast): weak inversion, so the sinks keep saturation at low Vds
 XMnl VNL VNL VSS VSS sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
-* ---- local bias: NMOS cascode gate VBNC ----
+
+* ---- NMOS cascode gate VBNC: self-cascode replica ----
+* 1 VBP unit (5 / 1.25 uA) into a replica of the cascode (same 20u/1u at the branch's 5 uA) on a
+* 0.5u/0.5u device in triode with the same gate: VBNC = Vgs(cascode) + about 0.15-0.2 V, so the folding
+* nodes F1/F2 sit at 0.15-0.22 V over the corners (sinks saturated, pair saturated at INP = 0.1 V)
 XMpc_sw PC1 ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMpc VBNC VBP PC1 VDD sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMbc VBNC VBNC SB VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
-XMbs SB VBNC VSS VSS sg13_lv_nmos w=0.5u l={lbs} ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* ---- local bias: PMOS cascode gate VBPC ----
+XMbc VBNC VBNC SB VSS sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
+XMbs SB VBNC VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---- PMOS cascode gate VBPC: self-cascode replica ----
+* 1 VBN unit (5 / 1.25 uA) pulls from a replica of the PMOS cascode (10u/0.5u at 5 uA) on a
+* 0.5u/0.5u PMOS in triode: the mirror loads get Vsd about 0.2-0.3 V
 XMnc_sw NC1 EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMnc VBPC VBN NC1 VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMpbc VBPC VBPC SP VDD sg13_lv_pmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
-XMpbs SP VBPC VDD VDD sg13_lv_pmos w=0.5u l={lps} ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpbs SP VBPC VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * ---- first stage: folded cascode ----
+* tail switch: wide and short, its drop (about 2 mV) costs no headroom at INP = 0.45 V, ss_cold
 XMpt_sw T1 ENB VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
+* tail: 4 VBP units, 20 / 5 uA; L=0.5u as the bias diode so the ratio holds
 XMpt CS VBP T1 VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
+* input pair, n-well at CS (no body effect): 40u/0.5u at 0.25 uA/um, weak inversion, Vsg about 0.45 V
+* at ss_cold so the tail keeps room at INP = 0.45 V; gm1 about 250 uS fast sets the crossover with Cc.
+* INN drives the mirror's diode side, INP the output side (stage 2 inverts: INP is the + input)
 XMp1 F1 INN CS CS sg13_lv_pmos w=40u l=0.5u ng=8 as=8.35p ad=8.35p ps=48.34u pd=48.34u
 XMp2 F2 INP CS CS sg13_lv_pmos w=40u l=0.5u ng=8 as=8.35p ad=8.35p ps=48.34u pd=48.34u
+* folding sinks: 15 / 3.75 uA each (half the tail plus the 5 uA branch); L=1u for output resistance
+* (lv NMOS gm/gds about 22 at Vds 0.2 V, little better at longer L), same L as the VNL diode
 XMn3 F1 VNL VSS VSS sg13_lv_nmos w=30u l=1u ng=6 as=6.45p ad=6.45p ps=37.58u pd=37.58u
 XMn4 F2 VNL VSS VSS sg13_lv_nmos w=30u l=1u ng=6 as=6.45p ad=6.45p ps=37.58u pd=37.58u
-XMn5 X1 VBNC F1 VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
-XMn6 X2 VBNC F2 VSS sg13_lv_nmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
+* NMOS cascodes: 5 / 1.25 uA, 20u/1u (weak inversion, gm/gds about 25); they shield the folding
+* nodes from the X1/X2 difference, which would otherwise unbalance the sinks (systematic offset)
+XMn5 X1 VBNC F1 VSS sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
+XMn6 X2 VBNC F2 VSS sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
+* PMOS cascodes: 10u/0.5u at 5 uA, weak inversion so Vsd,sat stays small under X2
 XMp9 X1 VBPC Y1 VDD sg13_lv_pmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
 XMp10 X2 VBPC Y2 VDD sg13_lv_pmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
+* PMOS mirror loads, gates on the diode side X1 (low-voltage cascode mirror): 1u/0.5u at 5 uA
+* (5 uA/um, moderate inversion), the output PMOS's density, so that X1 = X2 at nominal current
 XMp7 Y1 X1 VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMp8 Y2 X1 VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * ---- second stage: PMOS common source, NMOS sink ----
-XMp11 OUT X2 VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
-XMn12 OUT VNL VSS VSS sg13_lv_nmos w=60u l=0.5u ng=12 as=12.15p ad=12.15p ps=70.86u pd=70.86u
-* ---- Miller compensation ----
-XRf X2 Z1 VSS rppd w=0.5u l={lrf} b=0
-XRl Z1 Z2 VSS rppd w=0.5u l={lrl} b=0
+* output PMOS: 8u/0.5u at 40 uA (5 uA/um as the mirror loads); Vsd >= 0.7 V at any OUT, never near
+* triode; gm2 about 350 uS fast puts the output pole well above the crossover
+* source switch: opens the output PMOS in power-down (its off leakage alone is about 0.3 uA at ff_hot
+* with Vsg = 0); 20u/0.13u drops about 4 mV at 40 uA
+XMpo_sw PO1 ENB VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
+XMp11 OUT X2 PO1 VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
+* output sink: 60u/0.5u on VNL, about 40 / 10 uA at OUT = 0.3 V; weak inversion so OUT = 0.1 V at
+* 85 C keeps it near saturation (R7): Vds = 3.2 Ut, gm/gds about 9 there (the lv device's limit);
+* L=0.5u keeps its gate load on VNL small, and wide enough that at ss_cold, low power, OUT = 0.1 V
+* the stage keeps its gm (phase margin)
+XMn12 OUT VNL VSS VSS sg13_lv_nmos w=60u l=0.5u ng=12 as=12.15p ad=12.15p ps=69.86u pd=69.86u
+
+* ---- Miller compensation with a nulling resistor that serves both modes (R2) ----
+* Rz about 1.1/gm2 (zero near the output pole): 1/gm2 about 2.9 kohm fast, 11 kohm low power.
+* Rf (0.5u x 6u rppd, about 3.3 kohm) alone in fast mode; Rf + Rl (plus 10 kohm, 0.5u x 19u) in low
+* power; a transmission gate shorts Rl when FAST=1 (its nodes sit at 0.5-0.9 V, so one device alone
+* would not conduct at every corner)
+XRf X2 Z1 VSS rppd w=0.5u l=6u b=0
+XRl Z1 Z2 VSS rppd w=0.5u l=19u b=0
 XMrzn Z1 FAST Z2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMrzp Z1 FASTB Z2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCc Z2 OUT cap_cmim w={wcc} l={wcc}
-* ---- power-down clamps ----
+* Cc: 34.6u x 34.6u cmim, about 1.8 pF: crossover gm1/(2 pi Cc) about 20-30 MHz fast at ss_cold;
+* slew 20 uA / 1.8 pF = 11 V/us fast, 2.8 V/us low power
+XCc Z2 OUT cap_cmim w=34.6u l=34.6u
+
+* ---- power-down clamp: OUT to VSS. X1 and X2 are not clamped: pulled to VDD they would drive the
+* folding sinks' drains to VDD through the cascodes, and the sinks (gates on the floating VNL) leak
+* about 0.3 uA at ff_hot; the output PMOS is opened by its source switch instead ----
 XMcl OUT ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMcx2 X2 EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMcx1 X1 EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends stil_follower

@@ -72,8 +72,10 @@ if length(ef) = 8
   echo fdc_lp_e040_mv = $&x_fdc_lp_e040_mv
   let x_fdc_lp_e045_mv = el[7]
   echo fdc_lp_e045_mv = $&x_fdc_lp_e045_mv
-  echo fdc_fast_max_mv = $&vecmax(aef)
-  echo fdc_lp_max_mv = $&vecmax(ael)
+  let mf = vecmax(aef)
+  let ml = vecmax(ael)
+  echo fdc_fast_max_mv = $&mf
+  echo fdc_lp_max_mv = $&ml
   let sf = vecmax(ef) - vecmin(ef)
   let sl = vecmax(el) - vecmin(el)
   echo fdc_fast_spread_mv = $&sf

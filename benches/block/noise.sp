@@ -59,7 +59,7 @@ Btk tk 0 V=temper+273.15
 Rtk tk 0 1meg
 .control
 set num_threads=1
-save out sel rn tk
+* no save list: with one, .noise stores no spectra ('no data saved for Noise analysis')
 * rppd check: R from the operating point, density at 10 kHz (white, above the 1/f corner)
 op
 let r_rn = v(rn) / 1u
@@ -67,19 +67,19 @@ let t_k = v(tk)
 noise v(rn) irn dec 1 1e4 1e5
 setplot noise1
 let en_meas = onoise_spectrum[0]
-let en_theory = sqrt(4 * 1.380649e-23 * t_k * r_rn)
+let en_theory = sqrt(4 * 1.380649e-23 * op1.t_k * op1.r_rn)
 let ratio = en_meas / en_theory
-let r_ohm = r_rn
+let r_ohm = op1.r_rn
 let en_nv = en_meas * 1e9
 echo "rppd_r_ohm = $&r_ohm"
 echo "rppd_en_nv = $&en_nv"
 echo "rppd_noise_ratio = $&ratio"
 * fast mode
-noise v(out) vref_s dec 20 1 1e9
+noise v(out) vref dec 20 1 1e9
 print all > noise_fast.txt
 * low power
 alter vfast_s dc=0
-noise v(out) vref_s dec 20 1 1e9
+noise v(out) vref dec 20 1 1e9
 print all > noise_lp.txt
 .endc
 .end

@@ -3,79 +3,119 @@
 All figures below are **schematic** (cells/stil_follower.spice, cells/stil_bias.spice), from
 `signoff sim benches/block/follower.toml BENCH --corner C`, no mismatch samples.
 
+## Topology (second cut)
+
+PMOS-input two-stage Miller amplifier. First stage: folded cascode (40u/0.5u PMOS pair, NMOS folding
+sinks, NMOS cascodes, low-voltage PMOS cascode mirror); its high-impedance output X2 sits one PMOS
+Vsg below VDD (0.5-0.9 V), where cascodes on both sides have room. Second stage: PMOS common source
+(8u/0.5u) into a wide NMOS sink (60u/0.5u, weak inversion) that is the only device at Vds = OUT.
+Miller Cc 1.8 pF (cmim) with a nulling resistor switched with FAST (3.3 kohm fast, 13 kohm low
+power, rppd, shorted part by a transmission gate). Cascode gates (VBNC, VBPC) come from local
+self-cascode replica legs; the large NMOS sink gates hang on a local diode net VNL fed by two VBP
+units, so VBP and VBN stay small. stil_bias is unchanged (comment only). Currents, fast: tail 20,
+folding sinks 2 x 15, output about 40, local legs 20 uA; low power a quarter.
+
 ## Measured figures
 
+All schematic, `signoff sim benches/block/follower.toml BENCH --corner C`, no mismatch samples.
+
+fdc bench (benches/block/fdc.sp; unity feedback OUT -> INN, INP through 5 kohm of rppd from a DC
+source swept 0.10-0.45 V; error = V(OUT) - V(source), mV):
+
+| corner | mode | 0.10 V | 0.20 V | 0.30 V | 0.40 V | 0.45 V | max abs | spread |
+|---|---|---|---|---|---|---|---|---|
+| tt | fast | 0.178 | 0.124 | 0.087 | 0.056 | 0.043 | 0.178 | 0.135 |
+| tt | low power | 0.093 | 0.071 | 0.054 | 0.039 | 0.033 | 0.093 | 0.061 |
+| ss_cold | fast | 0.151 | 0.122 | 0.100 | 0.084 | 0.079 | 0.151 | 0.072 |
+| ss_cold | low power | 0.076 | 0.064 | 0.054 | 0.047 | 0.044 | 0.076 | 0.032 |
+| ff_hot | fast | 0.247 | 0.126 | 0.071 | 0.025 | 0.005 | 0.247 | 0.242 |
+| ff_hot | low power | 0.132 | 0.083 | 0.056 | 0.032 | 0.021 | 0.132 | 0.110 |
+
+Target |error| <= 0.5 mV (0.3 mV) met at every point. In the narrow range (0.2-0.4 V) the spread is
+at most 0.10 mV (ff_hot fast, 0.13 narrow LSB) and mostly a straight line, which endpoint correction
+removes. The error grows toward 0.1 V because the output sink leaves saturation there (R7).
+
 pm bench (benches/pm.sp; loop opened at OUT -> INN with the double-injection probe; INP through
-5 kohm of rppd plus 100 fF; OUT into 200 fF cmim plus 20 fF wiring, i.e. the plan's 220 fF):
+5 kohm of rppd plus 100 fF; OUT into 200 fF cmim plus 20 fF wiring):
 
 | corner | pm_fast_deg | pm_lp_deg | fc_fast_mhz | fc_lp_mhz | a0_fast_01_db | a0_fast_045_db | a0_lp_01_db | a0_lp_045_db |
 |---|---|---|---|---|---|---|---|---|
-| tt | 90.1 | 101.0 | 30.3 | 11.9 | 47.2 | 56.2 | 48.7 | 56.0 |
-| ss_cold | 97.0 | 105.2 | 31.2 | 12.3 | 51.2 | 58.2 | 52.7 | 58.2 |
-| ff_hot | 85.9 | 96.0 | 26.7 | 10.5 | 39.3 | 48.8 | 40.2 | 46.3 |
+| tt | 87.9 | 90.3 | 15.9 | 6.4 | 62.9 | 68.1 | 71.0 | 75.1 |
+| ss_cold | 108.5 | 80.1 | 27.1 | 6.1 | 68.5 | 70.9 | 76.2 | 78.3 |
+| ff_hot | 81.1 | 92.5 | 14.0 | 6.1 | 55.7 | 66.2 | 64.4 | 72.4 |
 
-Rows pm_fast and pm_lp (>= 55 deg) are met at all three corners; the crossover targets (R4:
->= 15 MHz fast, >= 2.5 MHz low power at >= 60 deg, ss_cold) are met. The loop-gain target
-(>= 76 dB, R7/R10) is **not** met: see "Open" below.
+Rows pm_fast and pm_lp (>= 55 deg) met at all three corners, with the plan's 60 deg too; crossover
+at ss_cold 27.1 MHz fast (target >= 15) and 6.1 MHz low power (target >= 2.5). Loop gain at DC
+55.7-78.3 dB: the plan's 76 dB is reached only in low power at ss_cold (see Open).
 
-idd bench (benches/idd.sp; mean current from the block's own supply over the settled half of each
-mode in a transient that starts in power-down, IBIAS's 5 uA included):
+idd bench (benches/idd.sp; tt, IBIAS's 5 uA included): i_fast_ua = 108.3, i_lp_ua = 35.8. Rows
+idd_fast (<= 400) and idd_lp (<= 100) met, and the plan's 300 / 70 uA.
 
-| corner | i_fast_ua | i_lp_ua |
-|---|---|---|
-| tt | 75.8 | 29.7 |
-| ss_cold | 61.7 | 24.4 |
-| ff_hot | 88.1 | 34.1 |
-
-Rows idd_fast (<= 400 uA) and idd_lp (<= 100 uA) are met at tt, and the plan's targets (300 / 70 uA)
-too.
-
-Outside the benches (the idd deck with its control block replaced, same netlist):
-- Power-down current of follower plus bias, ff_hot 1.26 V, EN low: 0.023 uA (budget 0.3 uA).
-  At ss_cold: 0.004 nA.
-- VBP capacitance estimate: gate load of 8 PMOS units of 5u/0.5u on VBP (bias diode 4, tail 3,
-  VBN leg 1) plus drains and wiring, about 0.1 pF; VBN about 0.03 pF (two 5u/1u NMOS gates). Both are
-  under 0.2 pF (R3). Bias release at ss_cold: VBP starts at 1.05 V after power-down (it drifts toward
-  VDD with no current; nothing pulls it) and comes within 10 mV of its final 0.61 V 9.3 ns after the
-  EN edge (5 uA x 9.3 ns / 0.44 V, about 0.1 pF); at ff_hot 6.3 ns. C_VBP x Vsg / I: 0.1 pF x
-  0.55 V / 5 uA = 11 ns <= 30 ns.
+Outside the benches (a copy of the idd deck with EN held low, run with ngspice at ff_hot, 1.26 V):
+power-down current of follower plus bias 0.11 uA (budget 0.3 uA), OUT at 37 uV.
+VBP now carries 12 units of 5u/0.5u (bias diode 4, VBN leg 1, tail 4, VNL leg 2, VBNC leg 1)
+against 8 before: about 0.15 pF by scaling the first cut's 0.1 pF estimate, not measured; VBN carries
+the bias diode and one follower unit (about 0.03 pF). The local net VNL carries about 110 um^2 of
+NMOS gate (an estimated 1.2 pF) charged by 10 uA at wake: about 30 ns to its 0.27 V, not measured.
 
 ## Design choices
 
 - Mode scaling lives in stil_bias: the PMOS diode that takes IBIAS is 1 unit in fast mode and 4 units
-  in low power, so every mirror on VBP and VBN scales together and the follower has no current
-  switches; FAST in the follower only shortens the nulling resistor (Rz about 2.5 kohm fast, 9.9 kohm
-  low power, rppd, the low-power part shorted by an NMOS switch; R2).
-- VBP feeds only the tail (and the VBN leg); the output stage's PMOS load takes its gate from a local
-  diode fed by a VBN sink, so VBP stays near 0.1 pF.
-- Input pair n-well tied to its common source; 40u/0.5u pair in weak inversion; at INP = 0.45 V,
-  ss_cold, the tail keeps about 0.2 V.
-- Power-down: series switches open the tail, the output-stage legs, the VBN leg and the IBIAS path;
-  OUT and the first-stage output are held at VSS; no gate net is clamped to a rail.
+  in low power, so every mirror on VBP and VBN, and the local nets fed from them, scale together; FAST
+  in the follower only shortens the nulling resistor (R2).
+- Systematic offset: the mirror's diode side X1 and the output side X2 sit at the Vsg of PMOS devices
+  at the same current density (1u/0.5u at 5 uA, 8u/0.5u at 40 uA), and NMOS cascodes between them and
+  the folding nodes divide what is left of the X1/X2 difference by about 25.
+- Power-down: series switches open the tail, the local bias legs and the output PMOS's source; OUT is
+  held at VSS; VBP and VBN are not pulled to a rail (R3).
 
 ## Failures met and fixed
 
-- **Wide single-finger devices.** What failed: the output stage carried 2.3 uA instead of about
-  13 uA in low power, and the loop's margin sat at 50 deg. Cause: the kit's lv models give nonsense
-  for a single finger far wider than 10 um (a 25u/0.5u PMOS carries less than a 10u/0.5u one at the
-  same bias; a 25u NMOS twice as much as 5 x 5u). Fix: every wide device drawn as 5 um fingers (ng);
-  margins went to 86-105 deg.
-- **Self-cascode first-stage load (tried, reverted).** What failed: a composite NMOS load (5u/0.5u on
-  2u/2u) raised the loop gain at INP = 0.45 V to 66 dB at ss_cold but the loop lost its gain at
-  INP = 0.1 V (tt and ff_hot: gain below 1). Cause: the first-stage output sits at the output NMOS's
-  Vgs, 0.15-0.3 V, too low for a stacked load to stay saturated. Fix: back to the simple mirror load.
+- **Wide single-finger devices (first cut).** What failed: the output stage carried 2.3 uA instead of
+  about 13 uA in low power, and the loop's margin sat at 50 deg. Cause: the kit's lv models give
+  nonsense for a single finger far wider than 10 um. Fix: every wide device drawn as 5 um fingers.
+- **Self-cascode first-stage load (first cut, reverted).** What failed: the loop lost its gain at
+  INP = 0.1 V. Cause: the first-stage output sat at the output NMOS's Vgs (0.15-0.3 V), too low for a
+  stacked load. Fix (second cut): folded cascode with a PMOS common-source output, whose first-stage
+  output sits near mid-supply.
+- **Loop gain 39-58 dB and 2.7 mV DC error (first cut).** Cause: lv NMOS intrinsic gain 20-37 at any
+  L (measured: gm/gds 21-37 at Vds 0.2-0.35 V, L = 0.5-4 um, tt), the output NMOS near triode at
+  OUT = 0.1 V hot (gm/gds about 9 at Vds 0.1 V, ff_hot, any L), and the mirror's drains at Vgs of
+  Mn3 and of the output NMOS. Fix: the folded-cascode first stage and matched X1/X2 densities above;
+  error 0.25 mV worst.
+- **Cascode-bias replica with a long bottom device.** What failed: 0.5u/10u bottom devices put the
+  folding nodes at 0.49/0.63 V and VBPC at 17 mV (cascodes in triode, 17 mV error). Cause: the bottom
+  device was far too weak for the 5 uA leg. Fix: 0.5u/0.5u bottoms: folding nodes 0.15-0.22 V,
+  mirror loads' Vsd about 0.2-0.3 V.
+- **Systematic offset from unequal mirror drains.** What failed: 0.3 mV error at tt with the mirror
+  load at 4u/2u and the output PMOS at 10u/0.5u (X1 0.60 V, X2 0.70 V). Cause: the NMOS cascodes'
+  gain is only about 25, so 100 mV between X1 and X2 put 4 mV between the folding nodes and unbalanced
+  the sinks. Fix: the mirror load and the output PMOS at the same density and L (X1 = X2 within a few
+  mV at 0.3 V); error 0.03 mV at tt, 0.3 V.
+- **Phase margin 38 deg fast at ff_hot, 25-50 deg at ss_cold.** Cause: gm2 (130 uS at 15 uA) only half
+  of gm1, so the output pole sat near the crossover (34 MHz with Cc 1.2 pF), and the nulling zero,
+  set well above 1/gm2 to rescue it, pushed the crossover up to 54-66 MHz at ss_cold. Fix: output
+  stage 40 uA (gm2 about 350 uS), output PMOS at L=0.5u (less gate load on X2), Cc 1.8 pF,
+  Rz 3.3 kohm fast / 13 kohm low power; margins 80-109 deg.
+- **Output current collapsing at OUT = 0.1 V, ss_cold, low power.** What failed: the output stage
+  carried 2.6 uA instead of about 10 uA; low-power margin 62 deg at INP = 0.1 V. Cause: the 40u/0.5u
+  sink left saturation at Vds = 0.1 V cold. Fix: 60u/0.5u sink; margin 80 deg.
+- **Power-down current 0.32 uA at ff_hot.** Cause: the clamps that pulled X1 and X2 to VDD drove the
+  folding sinks' drains to VDD through the cascodes, and the sinks (gates on the floating VNL) leaked
+  0.15 uA each. Fix: no clamps on X1/X2; a source switch on the output PMOS instead; 0.11 uA.
+- **Mirror-load L raised to 1u (tried, reverted).** The output PMOS at 8u/1u lowered gm2/Id and the
+  loop gain fell 3 dB (error 0.42 mV at 0.1 V, ff_hot fast). Back to L=0.5u.
 
 ## Open
 
-- **Loop gain 39-58 dB against the 76 dB target (R7/R10).** Cause: the lv NMOS has an intrinsic gain of
-  only 20-50 at any length from 0.5 to 8 um (char at Vds 0.1-0.7 V), and at OUT = 0.1 V and 85 C the
-  output NMOS (weak inversion, Vds = 3.3 Ut) has gm/gds near 8-10; the first stage's NMOS mirror
-  load sets its gain near 30. A cascoded load cannot sit under the output NMOS's Vgs (0.15 V at
-  ff_hot). Routes: a folded-cascode first stage with a PMOS common-source output (its first-stage
-  output sits near 0.7 V, room for cascodes; the output's NMOS current sink then has the same
-  Vds = 0.1 V limit but the first stage can give 60 dB), or a gain-boosted first stage. The INL cost
-  of the present gain is to be read from the lin bench: the follower's error V/T(V) is 0.2-0.9 mV,
-  mostly a gain error that endpoint correction removes; its bend near 0.1 V at ff_hot is what counts.
-- The fstep bench (follower alone, 0.2 -> 0.4 V step, settling to 0.39 mV at ss_cold) is not
-  written yet.
-- No mismatch (--samples) run yet; no pm run at the crossings (slow hot, fast cold).
+- **Loop gain 55.7-78.3 dB against the 76 dB target (R7/R10).** Worst at OUT = 0.1 V, ff_hot, fast
+  (55.7 dB): the output sink at Vds = 3.2 Ut has gm/gds about 9 whatever its size, so the second
+  stage gives about 18 dB there, and the first stage about 50 dB (NMOS cascodes of gain 25). The DC
+  error stays 0.25 mV worst and its spread 0.24 mV (wide range, ff_hot fast; 0.10 mV over the narrow
+  range), mostly a straight line. Routes not yet tried: regulated (gain-boosted) NMOS cascodes, which
+  would add about 20 dB to the first stage at the cost of two small loops to stabilise.
+- Crossover 14.0 MHz fast at ff_hot and 15.9 at tt (27.1 at ss_cold): the plan's 15 MHz is set at
+  ss_cold, but step_fast at ff_hot must be read from the whole DAC.
+- Slew from Cc: 20 uA / 1.8 pF = 11 V/us fast, 2.8 V/us low power (estimates, plan >= 10 / >= 2).
+- Not run: wake and step in the whole DAC with this cut, mismatch (--samples), the crossings (slow hot,
+  fast cold), VBP/VBN and VNL capacitance and release time.
