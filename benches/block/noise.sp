@@ -9,12 +9,14 @@ STIL noise: output noise of the follower in unity feedback, driven from the real
 * Before them, a check that the kit's rppd makes thermal noise in .noise: a lone rppd
 * carries 1 uA (its resistance R from the operating point) and its noise density at 10 kHz
 * is compared with sqrt(4 k T R); rppd_noise_ratio must be 1.
-* The integrated noise with every device's share is written to noise_fast.txt and
-* noise_lp.txt; benches/post/noise.py sums it by block (ladder, switches and decoder
-* against follower and bias) and prints the figures in uV rms and narrow LSB.
+* Each mode's noise spectra, every device's share with them, go to noise_MODE.raw (binary
+* rawfile); benches/post/noise.py integrates them by block (ladder, switches and decoder;
+* follower; bias) and prints the figures in uV rms and narrow LSB. ngspice's own
+* per-device integrals are not used: with this many decades they come out wrong (device
+* shares of 0.5 V rms beside a total of 0.3 mV), while its spectra and total agree.
 .include $ROOT/cells/stil.spice
 * rshunt: 1 Tohm from every node to ground, a DC path for nets behind switches that
-* leak only fA (its noise current, 4 fA/sqrt(Hz), is far below any device's here)
+* leak only fA (its noise current, 0.13 fA/sqrt(Hz), is far below any device's here)
 .options rshunt=1e12
 Vsup vdd 0 {vdd}
 Vref vref_s 0 dc {vref} ac 1
@@ -60,7 +62,8 @@ Rtk tk 0 1meg
 .control
 set num_threads=1
 * no save list: with one, .noise stores no spectra ('no data saved for Noise analysis')
-* rppd check: R from the operating point, density at 10 kHz (white, above the 1/f corner)
+set filetype=binary
+* ---- rppd check: R from the operating point, density at 10 kHz (white, above 1/f) ----
 op
 let r_rn = v(rn) / 1u
 let t_k = v(tk)
@@ -68,18 +71,32 @@ noise v(rn) irn dec 1 1e4 1e5
 setplot noise1
 let en_meas = onoise_spectrum[0]
 let en_theory = sqrt(4 * 1.380649e-23 * op1.t_k * op1.r_rn)
-let ratio = en_meas / en_theory
-let r_ohm = op1.r_rn
-let en_nv = en_meas * 1e9
-echo "rppd_r_ohm = $&r_ohm"
-echo "rppd_en_nv = $&en_nv"
-echo "rppd_noise_ratio = $&ratio"
-* fast mode
-noise v(out) vref dec 20 1 1e9
-print all > noise_fast.txt
-* low power
+let rppd_noise_ratio = en_meas / en_theory
+let rppd_r_ohm = op1.r_rn
+let rppd_en_nv = en_meas * 1e9
+echo "rppd_r_ohm = $&rppd_r_ohm"
+echo "rppd_en_nv = $&rppd_en_nv"
+echo "rppd_noise_ratio = $&rppd_noise_ratio"
+print rppd_noise_ratio > noise_rppd.txt
+* Plots: op1 noise1 noise2 (check), op2 noise3 (spectra) noise4 (integrated) fast, op3 noise5
+* noise6 low power; the post script refuses a raw file that is not a 1 Hz-1 GHz spectrum.
+* ---- fast mode: operating point (OUT and supply current, for the post's checks), then
+* the spectra with every device's share (the last argument), 10 points a decade ----
+op
+print v(out) i(vsup) > noise_op_fast.txt
+noise v(out) vref dec 10 1 1e9 1
+setplot noise3
+write noise_fast.raw
+setplot noise4
+print onoise_total > noise_total_fast.txt
+* ---- low power ----
 alter vfast_s dc=0
-noise v(out) vref dec 20 1 1e9
-print all > noise_lp.txt
+op
+print v(out) i(vsup) > noise_op_lp.txt
+noise v(out) vref dec 10 1 1e9 1
+setplot noise5
+write noise_lp.raw
+setplot noise6
+print onoise_total > noise_total_lp.txt
 .endc
 .end

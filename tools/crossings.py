@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+"""Each block's shortest bench at the crossings of the specification's ranges.
+
+Run outside CI by `make crossings`. The locked corners are tt, ss_cold (ss, 1.14 V,
+-20 C) and ff_hot (ff, 1.26 V, 85 C); the crossings that they leave out are corners of
+benches/block/crossings.toml: ss_hot, ff_cold, ff_hot_lowv, and the passives against the
+transistors, ss_cold_pbcs and ff_hot_pwcs. Each bench runs with `signoff sim` at each
+crossing, two at a time, in its own folder build/crossings/runs/BENCH.CORNER. The
+power-down case with the logic inputs at VDD/2 (tests/cases/ipd_midrail.sp) and its
+reference benches/ipd.sp run at ff_hot from benches/block/cases.toml.
+
+One line per run: the figures, or FAILED and why. A run that cannot run, prints no
+figure line, or lacks a figure or prints one that is not a number is a failure. The
+lines go to build/crossings/summary.txt; the exit status is 1 if any run failed.
+
+    python3 tools/crossings.py [--cell NAME=FILE] [-j 2]
+
+--cell simulates a saved version of a leaf cell in place of cells/NAME.spice (the
+configurations are copied into build/crossings/ with that change).
+"""
+import argparse
+import concurrent.futures
+import datetime
+import math
+import os
+import re
+import subprocess
+import sys
+
+OUT = "build/crossings"
+CROSSINGS_TOML = "benches/block/crossings.toml"
+CASES_TOML = "benches/block/cases.toml"
+CROSSINGS = ["ss_hot", "ff_cold", "ff_hot_lowv", "ss_cold_pbcs", "ff_hot_pwcs"]
+# each bench with the figures that it must print
+FIGURES = {
+    "refsw_r": ["r_top_narrow_ohm", "r_top_wide_ohm", "r_bot_wide_ohm", "v_t0_narrow",
+                "v_t255_narrow", "v_t0_wide", "v_t255_wide", "i_pd_vref_ua"],
+    "pm": ["pm_fast_deg", "pm_lp_deg", "fc_fast_mhz", "fc_lp_mhz"],
+    "idd": ["i_fast_ua", "i_lp_ua"],
+    "step_fast": ["t_settle_ns", "swing_mv"],
+    "ipd_midrail": ["i_pd_ua", "i_active_ua"],
+    "ipd": ["i_pd_ua", "i_active_ua"],
+}
+RUNS = ([(CROSSINGS_TOML, b, c) for b in ("refsw_r", "pm", "idd", "step_fast") for c in CROSSINGS]
+        + [(CASES_TOML, "ipd_midrail", "ff_hot"), (CASES_TOML, "ipd", "ff_hot")])
+TIMEOUT = 3600
+
+
+class RunFailed(Exception):
+    """A run that gave no figures."""
+
+
+def parse_figures(text, bench, corner, wanted):
+    """The figures of `signoff sim`'s line 'BENCH CORNER: name=value, ...'.
+
+    Returns a dict name -> float. Raises RunFailed if the line is missing or garbled, a
+    value is not a finite number, or a wanted figure is missing.
+    """
+    head = f"{bench} {corner}: "
+    lines = [ln for ln in text.splitlines() if ln.startswith(head)]
+    if len(lines) != 1:
+        raise RunFailed(f"{len(lines)} result lines for {bench} {corner}")
+    figures = {}
+    for item in lines[0][len(head):].split(", "):
+        name, sep, value = item.partition("=")
+        if not sep or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name.strip()):
+            raise RunFailed(f"not a figure: {item.strip()!r}")
+        try:
+            x = float(value)
+        except ValueError:
+            raise RunFailed(f"{name.strip()} = {value.strip()!r} is not a number") from None
+        if not math.isfinite(x):
+            raise RunFailed(f"{name.strip()} = {value.strip()} is not finite")
+        figures[name.strip()] = x
+    missing = [w for w in wanted if w not in figures]
+    if missing:
+        raise RunFailed("missing " + ", ".join(missing))
+    return figures
+
+
+def with_cell(text, name, path):
+    """A configuration's text with cell `name` taken from `path`, not from [library]."""
+    new, n = re.subn(rf'"{name}",\s*|,\s*"{name}"', "", text, count=1)
+    if n != 1:
+        raise SystemExit(f"--cell: {name} is not in the [library] cells")
+    return new + f'\n[[cell]]\nname = "{name}"\nschematic = "{path}"\n'
+
+
+def run(config, bench, corner):
+    """One `signoff sim`; returns its summary line."""
+    out = os.path.join(OUT, "runs", f"{bench}.{corner}")
+    cmd = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", out]
+    try:
+        proc = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        return f"{bench} {corner}: FAILED timed out after {TIMEOUT} s"
+    except OSError as exc:
+        return f"{bench} {corner}: FAILED cannot run signoff: {exc}"
+    text = proc.stdout + proc.stderr
+    if proc.returncode != 0:
+        first = next((ln for ln in text.splitlines() if ln.strip()), "no output")
+        return f"{bench} {corner}: FAILED exit {proc.returncode}: {first}"
+    try:
+        figures = parse_figures(text, bench, corner, FIGURES[bench])
+    except RunFailed as exc:
+        return f"{bench} {corner}: FAILED {exc}"
+    return f"{bench} {corner}: " + ", ".join(f"{k}={v:.5g}" for k, v in figures.items())
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--cell", action="append", default=[], metavar="NAME=FILE")
+    ap.add_argument("-j", type=int, default=2, help="simulations at a time")
+    args = ap.parse_args(argv)
+    os.makedirs(OUT, exist_ok=True)
+    configs = {CROSSINGS_TOML: CROSSINGS_TOML, CASES_TOML: CASES_TOML}
+    if args.cell:
+        for src in configs:
+            text = open(src).read()
+            for spec in args.cell:
+                name, _, path = spec.partition("=")
+                text = with_cell(text, name, path)
+            configs[src] = os.path.join(OUT, os.path.basename(src))
+            with open(configs[src], "w") as fh:
+                fh.write(text)
+    started = datetime.datetime.now().strftime("%Y-%m-%d %H:%M")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.j) as pool:
+        futures = [pool.submit(run, configs.get(cfg, cfg), b, c) for cfg, b, c in RUNS]
+        lines = []
+        for fut in futures:
+            lines.append(fut.result())
+            print(lines[-1], flush=True)
+    failed = sum(": FAILED" in ln for ln in lines)
+    with open(os.path.join(OUT, "summary.txt"), "w") as fh:
+        fh.write(f"crossings, started {started}; cells: "
+                 + (", ".join(args.cell) if args.cell else "as in cells/") + "\n")
+        fh.write("\n".join(lines) + "\n")
+        fh.write(f"{len(lines) - failed} of {len(lines)} runs gave their figures\n")
+    print(f"{len(lines) - failed} of {len(lines)} runs gave their figures; "
+          f"summary in {OUT}/summary.txt")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -69,20 +69,4 @@ ladder_sigma, tt, `--samples 3` (128 instances of each kind a sample):
 Each sample's estimate carries about 6 % (1/sqrt(2 x 127)) of its own value; the rms of the
 three agrees with the header within that.
 
-## Design failures and their fixes
-
-- First refsw_r deck printed no figure ("no such variable"): the figures were computed
-  after each `op` but echoed at the end, and each analysis makes a new plot, so the
-  earlier vectors were out of reach. Fix: echo each analysis's figures right after it.
-- Bottom switch at 40 um: 16.2 ohm at ff_hot, where the wide string at bcs is 9.1 kohm,
-  so 0.18 % against the 0.2 % line; hot mobility, not the slow corner, sets it. Fix: 48 um
-  (13.4 ohm at ff_hot, 0.15 %).
-- Top switches at the minimum length 0.13 um are worse at ss_cold (21.0 kohm um) than at
-  0.15 um (19.7 kohm um): the short-channel threshold rise of the slow corner at Vsg =
-  0.6 V. Fix: l = 0.15 um, the best length at ss_cold (0.2 um: 19.8 kohm um, but twice as
-  resistive at tt).
-- The kit's rppd mismatch draws (nsmm_* = gauss(1, 1, ...)) have mean 1, not 0: in a
-  mismatch sample every resistor moves by about +1 sigma of its geometry on top of its
-  random draw (Rf +0.45 %, Rc +0.17 % in the runs above). It is the same for every
-  resistor of a kind, so it changes r and the range ends, not the INL; a model must take
-  sigma from the spread of the instances, not from their mean against the nominal run.
+The design failures met on this block are in docs/design-notes.md.

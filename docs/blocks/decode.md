@@ -79,41 +79,6 @@ by the Yosys script (count) and by `tools/check_gating.py` (each D, FAST, RNG
 bit reaches exactly one NAND2 A pin whose B is the buffered EN; EN reaches only
 its buffer).
 
-## Design failures met
-
-- **ngspice parameter named `ln`**: a sizing deck's `.param ln=...` failed with
-  "Undefined parameter [l]" inside the kit's MOS model. Cause: `ln` is
-  ngspice's natural-log function. Fix: other names (`lnn`).
-- **Kit cells missing in the block bench**: `unknown subckt ... sg13g2_inv_1`.
-  Cause: signoff supplies the device models and the project's cells, not the
-  kit's standard-cell SPICE. Fix: `[spice] include =
-  ["$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]`
-  in the configuration.
-- **Select logic over its power-down budget**: the first stil_sel (decode left
-  to abc, FS/FSB driven by buf_4/inv_4, CS/CSB by buf_2/inv_2) drew 0.88 uA
-  at ff_hot in power-down against 0.3 uA of budget; with all drivers at size 1,
-  0.41 uA. Cause: subthreshold leakage of the lv cells at 85 C, worst where a
-  single PMOS is off (4.5 nA for an inv_1, 20 nA for a buf_4). The mid-rail
-  gating itself worked (mid-rail and rail inputs differed by under 1 %).
-  Fix: the decode written as kept kit gates chosen so that in power-down each
-  gate's off network is a series stack (NOR with both inputs high for outputs
-  low, NAND with inputs low for outputs high), FS from nor2_2, the others at
-  size 1: 0.18 uA at ff_hot.
-- **Operating point fails at ss_cold** ("timestep too small" after gmin and
-  source stepping): the buses and SEL float in power-down behind TGs that
-  leak fA at -20 C, and the PSP devices add no gmin. Fix: `.option
-  rshunt=1e12` in the block decks (0.45 pA at most, far below what is
-  measured).
-- **EN current read mid-charge**: the first decode deck read the EN pin
-  current 30-50 ns after the EN edge as 0.57 uA; the pull-down's 80 um
-  channel charges with a time constant of tens of ns. Fix: the pull-down's
-  current is taken in decode_dc, where EN is constant and the run starts from
-  DC (0.31 uA).
-- **Icarus and the kit's Verilog models**: `sorry: ifnone with an
-  edge-sensitive path is not supported`. Fix: `make -C syn logic` builds a
-  copy without the specify blocks in build/logic/ (the kit file untouched)
-  and adds the kit's sg13g2_udp.v.
-
 ## Not done
 
 - The stil_sel SPICE is mapped with the typical Liberty only; no timing is
@@ -135,3 +100,5 @@ its buffer).
 A first decode deck that also carried the leakage copy and ran 600 ns took
 14.5 min at tt; the leakage copy moved to decode_dc and the sequence was
 shortened to 320 ns.
+
+The design failures met on this block are in docs/design-notes.md.

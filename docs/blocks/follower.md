@@ -69,43 +69,6 @@ NMOS gate (an estimated 1.2 pF) charged by 10 uA at wake: about 30 ns to its 0.2
 - Power-down: series switches open the tail, the local bias legs and the output PMOS's source; OUT is
   held at VSS; VBP and VBN are not pulled to a rail (R3).
 
-## Failures met and fixed
-
-- **Wide single-finger devices (first cut).** What failed: the output stage carried 2.3 uA instead of
-  about 13 uA in low power, and the loop's margin sat at 50 deg. Cause: the kit's lv models give
-  nonsense for a single finger far wider than 10 um. Fix: every wide device drawn as 5 um fingers.
-- **Self-cascode first-stage load (first cut, reverted).** What failed: the loop lost its gain at
-  INP = 0.1 V. Cause: the first-stage output sat at the output NMOS's Vgs (0.15-0.3 V), too low for a
-  stacked load. Fix (second cut): folded cascode with a PMOS common-source output, whose first-stage
-  output sits near mid-supply.
-- **Loop gain 39-58 dB and 2.7 mV DC error (first cut).** Cause: lv NMOS intrinsic gain 20-37 at any
-  L (measured: gm/gds 21-37 at Vds 0.2-0.35 V, L = 0.5-4 um, tt), the output NMOS near triode at
-  OUT = 0.1 V hot (gm/gds about 9 at Vds 0.1 V, ff_hot, any L), and the mirror's drains at Vgs of
-  Mn3 and of the output NMOS. Fix: the folded-cascode first stage and matched X1/X2 densities above;
-  error 0.25 mV worst.
-- **Cascode-bias replica with a long bottom device.** What failed: 0.5u/10u bottom devices put the
-  folding nodes at 0.49/0.63 V and VBPC at 17 mV (cascodes in triode, 17 mV error). Cause: the bottom
-  device was far too weak for the 5 uA leg. Fix: 0.5u/0.5u bottoms: folding nodes 0.15-0.22 V,
-  mirror loads' Vsd about 0.2-0.3 V.
-- **Systematic offset from unequal mirror drains.** What failed: 0.3 mV error at tt with the mirror
-  load at 4u/2u and the output PMOS at 10u/0.5u (X1 0.60 V, X2 0.70 V). Cause: the NMOS cascodes'
-  gain is only about 25, so 100 mV between X1 and X2 put 4 mV between the folding nodes and unbalanced
-  the sinks. Fix: the mirror load and the output PMOS at the same density and L (X1 = X2 within a few
-  mV at 0.3 V); error 0.03 mV at tt, 0.3 V.
-- **Phase margin 38 deg fast at ff_hot, 25-50 deg at ss_cold.** Cause: gm2 (130 uS at 15 uA) only half
-  of gm1, so the output pole sat near the crossover (34 MHz with Cc 1.2 pF), and the nulling zero,
-  set well above 1/gm2 to rescue it, pushed the crossover up to 54-66 MHz at ss_cold. Fix: output
-  stage 40 uA (gm2 about 350 uS), output PMOS at L=0.5u (less gate load on X2), Cc 1.8 pF,
-  Rz 3.3 kohm fast / 13 kohm low power; margins 80-109 deg.
-- **Output current collapsing at OUT = 0.1 V, ss_cold, low power.** What failed: the output stage
-  carried 2.6 uA instead of about 10 uA; low-power margin 62 deg at INP = 0.1 V. Cause: the 40u/0.5u
-  sink left saturation at Vds = 0.1 V cold. Fix: 60u/0.5u sink; margin 80 deg.
-- **Power-down current 0.32 uA at ff_hot.** Cause: the clamps that pulled X1 and X2 to VDD drove the
-  folding sinks' drains to VDD through the cascodes, and the sinks (gates on the floating VNL) leaked
-  0.15 uA each. Fix: no clamps on X1/X2; a source switch on the output PMOS instead; 0.11 uA.
-- **Mirror-load L raised to 1u (tried, reverted).** The output PMOS at 8u/1u lowered gm2/Id and the
-  loop gain fell 3 dB (error 0.42 mV at 0.1 V, ff_hot fast). Back to L=0.5u.
-
 ## Open
 
 - **Loop gain 55.7-78.3 dB against the 76 dB target (R7/R10).** Worst at OUT = 0.1 V, ff_hot, fast
@@ -119,3 +82,5 @@ NMOS gate (an estimated 1.2 pF) charged by 10 uA at wake: about 30 ns to its 0.2
 - Slew from Cc: 20 uA / 1.8 pF = 11 V/us fast, 2.8 V/us low power (estimates, plan >= 10 / >= 2).
 - Not run: wake and step in the whole DAC with this cut, mismatch (--samples), the crossings (slow hot,
   fast cold), VBP/VBN and VNL capacitance and release time.
+
+The design failures met on this block are in docs/design-notes.md.

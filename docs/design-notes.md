@@ -1,0 +1,122 @@
+# Design notes: failures met, their causes and fixes
+
+Each entry: what failed, its cause, its fix. Figures are from the schematic unless said;
+the runs that made them are named in the entry or in the block's notes (docs/blocks/).
+
+## Whole DAC and benches
+
+- **Whole-DAC transients far too slow.** What failed: step_fast (700 ns) took 2 min 17 s at tt,
+  func (21.5 us) 4 min 20 s. Cause: the transient's print step 0.2 ns also capped the internal step
+  (ngspice takes the smaller of tstep and the span / 50 as its largest step), and the sparse solver on
+  about 1,400 PSP devices. Fix: print step 2 ns (5 ns in func; the edges are still resolved by the
+  truncation-error control, t_settle moved by 0.5 ns) and `.options klu` in the front end:
+  step_fast 16 s, func 130 s at tt.
+- **lin's DC sweep falls back to gmin stepping at nearly every code.** What failed: with the first-cut
+  follower, 8 codes took about 28 s and a whole lin run would have taken most of an hour; with the
+  second-cut follower still about 2 s a code. Cause, isolated by runs of 16 codes at tt: the select
+  logic alone converges at once, and so do the ladder, switches and decoder without the follower, or
+  with the follower fed from a fixed source; the failures come only when the selected tap drives the
+  follower in its unity loop, where Newton's first steps after the selects flip throw SEL far off and
+  the high-gain loop does not come back within the iteration limit. Tried without effect: rshunt
+  1e12 / 1e9 / 1e8, itl2 up to 500, gmin 1e-10, gminfactor 100, nodedamping, sub-steps of the logic
+  inputs (4 and 8 per code), the transient operating point (optran), Gray-order-like single-bit steps.
+  KLU and rshunt=1e12 stay (the latter gives every node behind an open switch a DC path at 0.45 pA at
+  most). A transient sweep of the codes is no faster (about 2 s a code at 30 ns a code). Not fixed:
+  lin is the longest bench in CI (docs/runtime.md, R11).
+- **wake wrote no data.** What failed: `wrdata wake_$c.dat` stopped with "c.dat: no such variable".
+  Cause: ngspice reads the variable's name up to the space, dot included. Fix: `wake_{$c}.dat`.
+- **The follower's error refused by the wake bench.** What failed: at tt, narrow code 0, OUT settled
+  at 196.29 mV against the tap's 199.03 mV, 3.5 LSB off, so the wake post script gave no figure (it
+  requires the final value within 2 LSB of the tap). Cause: the first-cut follower's loop gain
+  (39-58 dB) and its mirror's unequal drain voltages. Fix: the second-cut follower (folded cascode,
+  matched mirror drains; see its section): wake met at every corner, t_wake 114.8-169.9 ns.
+
+## Ladder and reference switches (stil_ladder, stil_refsw)
+
+- First refsw_r deck printed no figure ("no such variable"): the figures were computed
+  after each `op` but echoed at the end, and each analysis makes a new plot, so the
+  earlier vectors were out of reach. Fix: echo each analysis's figures right after it.
+- Bottom switch at 40 um: 16.2 ohm at ff_hot, where the wide string at bcs is 9.1 kohm,
+  so 0.18 % against the 0.2 % line; hot mobility, not the slow corner, sets it. Fix: 48 um
+  (13.4 ohm at ff_hot, 0.15 %).
+- Top switches at the minimum length 0.13 um are worse at ss_cold (21.0 kohm um) than at
+  0.15 um (19.7 kohm um): the short-channel threshold rise of the slow corner at Vsg =
+  0.6 V. Fix: l = 0.15 um, the best length at ss_cold (0.2 um: 19.8 kohm um, but twice as
+  resistive at tt).
+- The kit's rppd mismatch draws (nsmm_* = gauss(1, 1, ...)) have mean 1, not 0: in a
+  mismatch sample every resistor moves by about +1 sigma of its geometry on top of its
+  random draw (Rf +0.45 %, Rc +0.17 % in the runs above). It is the same for every
+  resistor of a kind, so it changes r and the range ends, not the INL; a model must take
+  sigma from the spread of the instances, not from their mean against the nominal run.
+
+## Decoder, select logic and EN pull-down (stil_tgarray, stil_sel, stil_enpd)
+
+- **ngspice parameter named `ln`**: a sizing deck's `.param ln=...` failed with
+  "Undefined parameter [l]" inside the kit's MOS model. Cause: `ln` is
+  ngspice's natural-log function. Fix: other names (`lnn`).
+- **Kit cells missing in the block bench**: `unknown subckt ... sg13g2_inv_1`.
+  Cause: signoff supplies the device models and the project's cells, not the
+  kit's standard-cell SPICE. Fix: `[spice] include =
+  ["$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]`
+  in the configuration.
+- **Select logic over its power-down budget**: the first stil_sel (decode left
+  to abc, FS/FSB driven by buf_4/inv_4, CS/CSB by buf_2/inv_2) drew 0.88 uA
+  at ff_hot in power-down against 0.3 uA of budget; with all drivers at size 1,
+  0.41 uA. Cause: subthreshold leakage of the lv cells at 85 C, worst where a
+  single PMOS is off (4.5 nA for an inv_1, 20 nA for a buf_4). The mid-rail
+  gating itself worked (mid-rail and rail inputs differed by under 1 %).
+  Fix: the decode written as kept kit gates chosen so that in power-down each
+  gate's off network is a series stack (NOR with both inputs high for outputs
+  low, NAND with inputs low for outputs high), FS from nor2_2, the others at
+  size 1: 0.18 uA at ff_hot.
+- **Operating point fails at ss_cold** ("timestep too small" after gmin and
+  source stepping): the buses and SEL float in power-down behind TGs that
+  leak fA at -20 C, and the PSP devices add no gmin. Fix: `.option
+  rshunt=1e12` in the block decks (0.45 pA at most, far below what is
+  measured).
+- **EN current read mid-charge**: the first decode deck read the EN pin
+  current 30-50 ns after the EN edge as 0.57 uA; the pull-down's 80 um
+  channel charges with a time constant of tens of ns. Fix: the pull-down's
+  current is taken in decode_dc, where EN is constant and the run starts from
+  DC (0.31 uA).
+- **Icarus and the kit's Verilog models**: `sorry: ifnone with an
+  edge-sensitive path is not supported`. Fix: `make -C syn logic` builds a
+  copy without the specify blocks in build/logic/ (the kit file untouched)
+  and adds the kit's sg13g2_udp.v.
+
+## Follower and bias (stil_follower, stil_bias)
+
+- **Wide single-finger devices (first cut).** What failed: the output stage carried 2.3 uA instead of
+  about 13 uA in low power, and the loop's margin sat at 50 deg. Cause: the kit's lv models give
+  nonsense for a single finger far wider than 10 um. Fix: every wide device drawn as 5 um fingers.
+- **Self-cascode first-stage load (first cut, reverted).** What failed: the loop lost its gain at
+  INP = 0.1 V. Cause: the first-stage output sat at the output NMOS's Vgs (0.15-0.3 V), too low for a
+  stacked load. Fix (second cut): folded cascode with a PMOS common-source output, whose first-stage
+  output sits near mid-supply.
+- **Loop gain 39-58 dB and 2.7 mV DC error (first cut).** Cause: lv NMOS intrinsic gain 20-37 at any
+  L (measured: gm/gds 21-37 at Vds 0.2-0.35 V, L = 0.5-4 um, tt), the output NMOS near triode at
+  OUT = 0.1 V hot (gm/gds about 9 at Vds 0.1 V, ff_hot, any L), and the mirror's drains at Vgs of
+  Mn3 and of the output NMOS. Fix: the folded-cascode first stage and matched X1/X2 densities above;
+  error 0.25 mV worst.
+- **Cascode-bias replica with a long bottom device.** What failed: 0.5u/10u bottom devices put the
+  folding nodes at 0.49/0.63 V and VBPC at 17 mV (cascodes in triode, 17 mV error). Cause: the bottom
+  device was far too weak for the 5 uA leg. Fix: 0.5u/0.5u bottoms: folding nodes 0.15-0.22 V,
+  mirror loads' Vsd about 0.2-0.3 V.
+- **Systematic offset from unequal mirror drains.** What failed: 0.3 mV error at tt with the mirror
+  load at 4u/2u and the output PMOS at 10u/0.5u (X1 0.60 V, X2 0.70 V). Cause: the NMOS cascodes'
+  gain is only about 25, so 100 mV between X1 and X2 put 4 mV between the folding nodes and unbalanced
+  the sinks. Fix: the mirror load and the output PMOS at the same density and L (X1 = X2 within a few
+  mV at 0.3 V); error 0.03 mV at tt, 0.3 V.
+- **Phase margin 38 deg fast at ff_hot, 25-50 deg at ss_cold.** Cause: gm2 (130 uS at 15 uA) only half
+  of gm1, so the output pole sat near the crossover (34 MHz with Cc 1.2 pF), and the nulling zero,
+  set well above 1/gm2 to rescue it, pushed the crossover up to 54-66 MHz at ss_cold. Fix: output
+  stage 40 uA (gm2 about 350 uS), output PMOS at L=0.5u (less gate load on X2), Cc 1.8 pF,
+  Rz 3.3 kohm fast / 13 kohm low power; margins 80-109 deg.
+- **Output current collapsing at OUT = 0.1 V, ss_cold, low power.** What failed: the output stage
+  carried 2.6 uA instead of about 10 uA; low-power margin 62 deg at INP = 0.1 V. Cause: the 40u/0.5u
+  sink left saturation at Vds = 0.1 V cold. Fix: 60u/0.5u sink; margin 80 deg.
+- **Power-down current 0.32 uA at ff_hot.** Cause: the clamps that pulled X1 and X2 to VDD drove the
+  folding sinks' drains to VDD through the cascodes, and the sinks (gates on the floating VNL) leaked
+  0.15 uA each. Fix: no clamps on X1/X2; a source switch on the output PMOS instead; 0.11 uA.
+- **Mirror-load L raised to 1u (tried, reverted).** The output PMOS at 8u/1u lowered gm2/Id and the
+  loop gain fell 3 dB (error 0.42 mV at 0.1 V, ff_hot fast). Back to L=0.5u.
