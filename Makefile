@@ -11,7 +11,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 # the configurations themselves, not the locked limits files they include
 RUNCONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-GENERATED := cells/stil.spice cells/stil_ladder.spice cells/stil_tgarray.spice benches/func.sp
+GENERATED := cells/stil.spice cells/stil_ladder.spice cells/stil_tgarray.spice benches/func.sp benches/lin.sp
 
 all: build func
 
@@ -20,13 +20,15 @@ build: $(GENERATED) build/stil_sel.spice
 build/stil_sel.spice: rtl/stil_sel.sv syn/stil_sel.tcl tools/netlist2spice.py tools/check_gating.py
 	$(MAKE) -C syn
 
-cells/stil.spice: tools/gen_top.py
+cells/stil.spice: tools/gen_top.py tools/gen_ladder.py
 	$(PYTHON) $< > $@
 cells/stil_ladder.spice: tools/gen_ladder.py
 	$(PYTHON) $< > $@
 cells/stil_tgarray.spice: tools/gen_tgarray.py
 	$(PYTHON) $< > $@
 benches/func.sp: tools/gen_func.py
+	$(PYTHON) $< > $@
+benches/lin.sp: tools/gen_lin.py tools/gen_func.py
 	$(PYTHON) $< > $@
 
 # the generated files that are committed must equal what their generators write now
@@ -44,7 +46,7 @@ test: build check-generated unit
 
 # Outside CI: each block's shortest bench at the crossings of the ranges, and the
 # power-down case with the logic inputs at VDD/2. Results go to build/crossings/
-# and are recorded by hand in docs/crossings.md.
+# and their figures are copied into docs/crossings.md.
 crossings: build
 	$(PYTHON) tools/crossings.py
 

@@ -7,14 +7,44 @@ from common import TraceError
 CODES = np.arange(256)
 
 
-def sweep(write_dat, shapes):
-    """shapes: {mode: v(out) array}; modes written in order 0..3."""
-    code, mode, out = [], [], []
+HOLD = 100e-9
+
+
+def staircase(shapes, early=None, late=None, order=None):
+    """A lin.dat staircase: {mode: v(out) at each code's end} -> columns.
+
+    Each hold has samples at its start, at 0.8 and at its end, then a 100 ps ramp of
+    fractional code to the next hold. early[m][code] (volts) is added at each
+    hold's start only (a settling tail the script must not read); late[m][code] is added
+    at each hold's end only (OUT still moving: a drift).
+    """
+    t, code, mode, out = [], [], [], []
+    now = 0.0
     for m in range(4):
-        code += list(CODES)
-        mode += [m] * 256
-        out += list(shapes[m])
-    write_dat("lin.dat", {"v(code)": code, "v(mode)": mode, "v(out)": out})
+        if m not in shapes:
+            continue
+        codes = list(order) if order is not None else list(range(256))
+        for k in codes:
+            v = shapes[m][k]
+            e = early[m][k] if early and m in early else 0.0
+            d = late[m][k] if late and m in late else 0.0
+            for frac, val in ((0.0, v + e), (0.8, v), (1.0, v + d)):
+                t.append(now + frac * HOLD)
+                code.append(k)
+                mode.append(m)
+                out.append(val)
+            now += HOLD
+            t.append(now + 50e-12)
+            code.append(k + 0.5)
+            mode.append(m)
+            out.append(v)
+            now += 100e-12
+    return {"time": t, "v(code)": code, "v(mode)": mode, "v(out)": out}
+
+
+def sweep(write_dat, shapes, **kw):
+    """shapes: {mode: v(out) array}; modes written in order 0..3."""
+    write_dat("lin.dat", staircase(shapes, **kw))
 
 
 def ideal(rng):
@@ -82,10 +112,41 @@ def test_half_span_fails(write_dat):
 
 
 def test_missing_mode_fails(write_dat):
-    code = list(CODES) * 3
-    mode = [0] * 256 + [1] * 256 + [2] * 256
-    out = list(ideal("wide")) * 2 + list(ideal("narrow"))
-    write_dat("lin.dat", {"v(code)": code, "v(mode)": mode, "v(out)": out})
+    sweep(write_dat, {0: ideal("wide"), 1: ideal("wide"), 2: ideal("narrow")})
+    with pytest.raises(TraceError):
+        figures()
+
+
+def test_value_is_read_at_the_end_of_each_hold(write_dat):
+    # each hold starts 0.4 LSB high (the last step still settling): not read
+    lsb = 0.2 / 256
+    sweep(write_dat, {0: ideal("wide"), 1: ideal("wide"), 2: ideal("narrow"), 3: ideal("narrow")},
+          early={3: 0.4 * lsb * np.sin(np.pi * CODES / 255)})
+    f = figures()
+    assert f["inl_narrow_lsb"] == pytest.approx(0, abs=1e-6)
+    assert f["drift_lsb"] == pytest.approx(0, abs=1e-6)
+
+
+def test_drift_is_printed_and_too_much_fails(write_dat):
+    lsb = 0.35 / 256
+    shapes = {0: ideal("wide"), 1: ideal("wide"), 2: ideal("narrow"), 3: ideal("narrow")}
+    sweep(write_dat, shapes, late={0: np.full(256, 0.05 * lsb)})
+    assert figures()["drift_lsb"] == pytest.approx(0.05, rel=0.05)
+    sweep(write_dat, shapes, late={1: np.full(256, 0.2 * lsb)})
+    with pytest.raises(TraceError):
+        figures()
+
+
+def test_codes_out_of_order_fail(write_dat):
+    order = list(range(256))
+    order[10], order[11] = order[11], order[10]
+    sweep(write_dat, {0: ideal("wide"), 1: ideal("wide"), 2: ideal("narrow"), 3: ideal("narrow")}, order=order)
+    with pytest.raises(TraceError):
+        figures()
+
+
+def test_garbled_file_fails(rundir):
+    (rundir / "lin.dat").write_text("time v(code) v(mode) v(out)\n0 0 0 0.1\n1e-9 0 0 x\n")
     with pytest.raises(TraceError):
         figures()
 

@@ -28,14 +28,19 @@ def schedule():
     return segs, t + T_PD_END
 
 
-def pwl(levels, times):
-    """PWL points for a logic signal given its level (0/1) from each time on."""
+def logic_level(lv):
+    """A logic level as a PWL value: {vdd} or 0."""
+    return "{vdd}" if lv else "0"
+
+
+def pwl(levels, times, value=logic_level):
+    """PWL points of a signal that takes levels[i] from times[i] on, 100 ps edges."""
     pts = [(0.0, levels[0])]
     for t, lv, prev in zip(times[1:], levels[1:], levels[:-1]):
         if lv != prev:
             pts.append((t, prev))
             pts.append((t + EDGE, lv))
-    return " ".join(f"{t * 1e9:.4f}n {'{vdd}' if lv else '0'}" for t, lv in pts)
+    return " ".join(f"{t * 1e9:.4f}n {value(lv)}" for t, lv in pts)
 
 
 def main():

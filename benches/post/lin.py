@@ -1,9 +1,14 @@
 #!/usr/bin/env python3
 """lin post script: endpoint-corrected INL and DNL of the whole DAC.
 
-Reads lin.dat (columns v(code), v(mode), v(out)) from the nested .dc sweep of
-benches/lin.sp. Mode 0 is wide/low power, 1 wide/fast, 2 narrow/low power,
-3 narrow/fast. Each (range, mode) sweep is corrected by its own endpoints:
+Reads lin.dat (columns time, v(code), v(mode), v(out)) from the staircase of
+benches/lin.sp: in each state the bench holds every code 0..255 in turn, and
+v(code), v(mode) carry the schedule. Mode 0 is wide/low power, 1 wide/fast,
+2 narrow/low power, 3 narrow/fast. A hold is a run of samples with the same
+integer code and mode; its value is OUT at the hold's last sample, just before
+the next edge. The drift of OUT over the last fifth of each hold is printed as
+drift_lsb, and a hold that drifts by more than MAX_DRIFT_LSB has not settled: the
+run gets no figure. Each (range, mode) sweep is corrected by its own endpoints:
 
     lsb      = (V(255) - V(0)) / 255
     INL(k)   = (V(k) - V(0) - k lsb) / lsb
@@ -38,26 +43,55 @@ def linearity(vout):
     return inl, dnl, lsb
 
 
-def sweeps(data):
-    """Split the nested sweep into {mode: v(out) over codes 0..255}."""
-    code = np.rint(data["v(code)"]).astype(int)
-    mode = np.rint(data["v(mode)"]).astype(int)
-    out = {}
-    for m in MODES:
-        sel = mode == m
-        if not np.any(sel):
-            raise TraceError(f"mode {m} ({'/'.join(MODES[m])}) is missing")
-        c = code[sel]
-        if not np.array_equal(c, np.arange(CODES)):
-            raise TraceError(f"mode {m} does not sweep codes 0..255 in order")
-        out[m] = data["v(out)"][sel]
+MAX_DRIFT_LSB = 0.1
+
+
+def holds(data):
+    """Split the staircase into holds: a list of (mode, code, t_first, t_last, i_first, i_last)."""
+    t, code, mode = data["time"], data["v(code)"], data["v(mode)"]
+    flat = (np.abs(code - np.rint(code)) < 1e-6) & (np.abs(mode - np.rint(mode)) < 1e-6)
+    out = []
+    i = 0
+    n = len(t)
+    while i < n:
+        if not flat[i]:
+            i += 1
+            continue
+        j = i
+        key = (int(np.rint(mode[i])), int(np.rint(code[i])))
+        while j + 1 < n and flat[j + 1] and (int(np.rint(mode[j + 1])), int(np.rint(code[j + 1]))) == key:
+            j += 1
+        out.append((key[0], key[1], t[i], t[j], i, j))
+        i = j + 1
     return out
 
 
+def sweeps(data):
+    """{mode: v(out) at the end of each hold, codes 0..255} and the worst drift in LSB."""
+    t, vout = data["time"], data["v(out)"]
+    per_mode = {}
+    drift = {}
+    for m, c, t0, t1, i0, i1 in holds(data):
+        if t1 <= t0:
+            raise TraceError(f"mode {m} code {c}: a hold of one sample")
+        per_mode.setdefault(m, []).append((c, vout[i1], abs(vout[i1] - np.interp(t0 + 0.8 * (t1 - t0), t, vout))))
+    out = {}
+    for m in MODES:
+        if m not in per_mode:
+            raise TraceError(f"mode {m} ({'/'.join(MODES[m])}) is missing")
+        codes = [c for c, _, _ in per_mode[m]]
+        if codes != list(range(CODES)):
+            raise TraceError(f"mode {m} does not step codes 0..255 once each, in order")
+        out[m] = np.array([v for _, v, _ in per_mode[m]])
+        drift[m] = np.array([d for _, _, d in per_mode[m]])
+    return out, drift
+
+
 def compute(path="lin.dat"):
-    data = load(path, ["v(code)", "v(mode)", "v(out)"])
-    per_mode = sweeps(data)
+    data = load(path, ["time", "v(code)", "v(mode)", "v(out)"])
+    per_mode, drift = sweeps(data)
     worst = {}
+    worst_drift = 0.0
     ends = {}
     for m, vout in per_mode.items():
         rng, fm = MODES[m]
@@ -65,7 +99,11 @@ def compute(path="lin.dat"):
         nominal = NOMINAL_SPAN[rng]
         if not nominal / 1.5 < span < nominal * 1.5:
             raise TraceError(f"{rng}/{fm} spans {span * 1e3:.1f} mV, nominal {nominal * 1e3:.0f} mV")
-        inl, dnl, _ = linearity(vout)
+        inl, dnl, lsb = linearity(vout)
+        d = float(np.max(drift[m])) / lsb
+        if d > MAX_DRIFT_LSB:
+            raise TraceError(f"{rng}/{fm}: OUT still moves by {d:.3f} LSB at the end of a hold")
+        worst_drift = max(worst_drift, d)
         worst[("inl", rng)] = max(worst.get(("inl", rng), 0.0), float(np.max(np.abs(inl))))
         worst[("dnl", rng)] = max(worst.get(("dnl", rng), 0.0), float(np.max(np.abs(dnl))))
         if fm == "fast":
@@ -79,6 +117,7 @@ def compute(path="lin.dat"):
         ("v255_wide_mv", ends["wide"][1] * 1e3),
         ("v0_narrow_mv", ends["narrow"][0] * 1e3),
         ("v255_narrow_mv", ends["narrow"][1] * 1e3),
+        ("drift_lsb", worst_drift),
     ]
 
 

@@ -1,5 +1,5 @@
 STIL ipd_midrail: power-down current with D7..D0, FAST and RNG at VDD/2
-* Design review R8, run outside CI (benches/block/cases.toml, corner ff_hot): the chip may
+* Design review R8, the project's row ipd_midrail in signoff/stil.toml (corner ff_hot): the chip may
 * hold the logic inputs at any level while the DAC sleeps, mid-rail included. This is the
 * stimulus of benches/ipd.sp with every logic input but EN at VDD/2 through the front
 * end's 1 kohm: EN high until 300 ns, then low; the DAC first runs with its inputs at

@@ -43,7 +43,7 @@ with the INL and DNL rows over 10 mismatch samples at tt.
 | follower + bias current, fast (idd) | <= 400 uA | 108.3 uA | | | met (tt only) |
 | follower + bias current, low power (idd) | <= 100 uA | 35.8 uA | | | met (tt only) |
 | power-down current (ipd) | <= 1 uA | 0.044 uA | | 0.408 uA | met (row at ff_hot) |
-| main function (func) | <= 0.5 LSB | 0.0087 LSB | FUNC_SS | FUNC_FF | FUNC_STATUS |
+| main function (func) | <= 0.5 LSB | 0.0087 LSB | 0.0068 LSB | 0.0255 LSB | met |
 | model agreement (model_gap) | ±0.1 LSB | | | | not built yet |
 | model yield, stretch (model_yield) | >= 90 % | | | | not built yet |
 | logic bench, reset, flow | 0, 0, slack >= 0 | | | | not built yet as signoff benches |

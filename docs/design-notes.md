@@ -11,18 +11,42 @@ the runs that made them are named in the entry or in the block's notes (docs/blo
   about 1,400 PSP devices. Fix: print step 2 ns (5 ns in func; the edges are still resolved by the
   truncation-error control, t_settle moved by 0.5 ns) and `.options klu` in the front end:
   step_fast 16 s, func 130 s at tt.
-- **lin's DC sweep falls back to gmin stepping at nearly every code.** What failed: with the first-cut
-  follower, 8 codes took about 28 s and a whole lin run would have taken most of an hour; with the
-  second-cut follower still about 2 s a code. Cause, isolated by runs of 16 codes at tt: the select
-  logic alone converges at once, and so do the ladder, switches and decoder without the follower, or
-  with the follower fed from a fixed source; the failures come only when the selected tap drives the
-  follower in its unity loop, where Newton's first steps after the selects flip throw SEL far off and
-  the high-gain loop does not come back within the iteration limit. Tried without effect: rshunt
-  1e12 / 1e9 / 1e8, itl2 up to 500, gmin 1e-10, gminfactor 100, nodedamping, sub-steps of the logic
-  inputs (4 and 8 per code), the transient operating point (optran), Gray-order-like single-bit steps.
-  KLU and rshunt=1e12 stay (the latter gives every node behind an open switch a DC path at 0.45 pA at
-  most). A transient sweep of the codes is no faster (about 2 s a code at 30 ns a code). Not fixed:
-  lin is the longest bench in CI (docs/runtime.md, R11).
+- **lin: the DC sweep falls back to gmin stepping at nearly every code.** What failed: the plan's
+  lin, one nested `.dc` sweep of a bench-side code source, took about 2-3 s a code (some 50 minutes a
+  run, and the limits ask for 10 mismatch samples at each of 3 corners: 30 runs). Cause, from runs of
+  4-16 codes at tt (rusage): every code change costs a dynamic gmin stepping of 500-650 Newton
+  iterations at about 5 ms each, while a sweep point with nothing changed converges in 2. The kit's
+  PSP103 Verilog-A (psp103.va) has no `$limit`, so Newton's first steps after the selects flip are
+  unlimited and throw the logic's and the decoder's nodes far outside the rails; the follower, fed
+  from a fixed source, falls back to gmin stepping the same way when its input steps from a rail
+  (0 or 1.2 V) to 0.3 V, but not for 0.2 V steps within its range. Without the follower the logic,
+  decoder and ladder mostly converge (1 gmin stepping in 7 codes). Tried without effect: rshunt
+  1e12 / 1e9 / 1e8 and none, itl2 8 to 2000 (at 2000 Newton still does not converge), gmin 1e-10,
+  gminfactor 3 / 30 / 100, classic gmin stepping (gminsteps 3-12: "spice3 gmin stepping failed"),
+  source stepping alone (the operating point fails), pivrel 0.01, reltol 1e-2, vntol 1e-5, the
+  sparse solver instead of KLU, nodedamping and optran (they act on the operating point only), and
+  sub-steps of the logic inputs (4 and 8 a code: 700-800 iterations a code, worse). An ideal buffer
+  between SEL and the follower (a diagnostic, not kept) did not help either. A transient staircase
+  with the print step at 1 ns was no faster (about 520 iterations a code): ngspice capped its
+  internal step at 1 ns. Fix: lin is a transient staircase (tools/gen_lin.py writes benches/lin.sp)
+  with the largest step 10 ns: 148 iterations a code in the 8-code trial, and OUT at the end of a
+  150 ns low-power hold within 8 uV (0.006 LSB wide) of the DC sweep's value at codes 100-103
+  (tt, wide). The remaining lag is the same at every code, so the endpoint correction removes it;
+  the post script prints the worst drift over each hold's last fifth and refuses a run whose holds
+  drift by more than 0.1 LSB. One run of the final lin
+  (below) takes 1172-1271 s with four runs side by side on this machine, against 50 minutes or more
+  for the DC sweep; the limits ask for 30 runs, so lin still sets CI's time (docs/runtime.md, R11).
+- **lin's first staircase refused by its own drift check.** What failed: with holds of 150 ns (low
+  power) and 80 ns (fast) at every code and the trapezoidal rule, the post script found OUT still
+  moving by 0.13-0.49 LSB at the end of some holds (tt, ss_cold, ff_hot and one tt mismatch sample,
+  schematic, runs of benches/lin.sp at 23:12 on 2026-12-24). Causes: (1) at every coarse boundary
+  (code 16k) OUT first moved about 3 narrow LSB past its value and came back with a time constant of
+  about 30 ns (tt, fast, code 160: 325.6 mV at 18 ns, 323.6 mV at 80 ns); (2) at ss_cold in fast mode
+  OUT alternated by about 0.4 mV from one 10 ns step to the next, the trapezoidal rule's numerical
+  ringing, not the circuit (pm gives 108 deg there). Fix: 400 ns holds at coarse boundaries and Gear
+  integration in lin. The boundary overshoot itself is a real transient of the decoder (the coarse
+  and fine gates switch together); no row measures a one-LSB step across a coarse boundary yet, and
+  its cause is not isolated.
 - **wake wrote no data.** What failed: `wrdata wake_$c.dat` stopped with "c.dat: no such variable".
   Cause: ngspice reads the variable's name up to the space, dot included. Fix: `wake_{$c}.dat`.
 - **The follower's error refused by the wake bench.** What failed: at tt, narrow code 0, OUT settled
@@ -120,3 +144,13 @@ the runs that made them are named in the entry or in the block's notes (docs/blo
   0.15 uA each. Fix: no clamps on X1/X2; a source switch on the output PMOS instead; 0.11 uA.
 - **Mirror-load L raised to 1u (tried, reverted).** The output PMOS at 8u/1u lowered gm2/Id and the
   loop gain fell 3 dB (error 0.42 mV at 0.1 V, ff_hot fast). Back to L=0.5u.
+- **Output noise over the plan's targets (not fixed).** What failed: the whole DAC at code 128 of
+  the narrow range gives 0.478 LSB rms in fast mode and 0.409 in low power at tt, 1 Hz-1 GHz
+  (schematic, `signoff sim benches/block/noise.toml noise --corner tt`), against the plan's 0.15 and
+  0.1 (R12; not a locked row). The ladder, switches and decoder give 0.04 of it. Cause: the density
+  at OUT stays at 20-30 nV/sqrt(Hz) to about 100 MHz, past the loop's crossover, set by the output
+  stage's NMOS sink, the devices that make its gate net VNL, stil_bias's diode and the IBIAS sink:
+  noise on the gate of the output stage's current source reaches OUT as current into an output
+  impedance that the loop no longer lowers above the crossover. Direction (docs/blocks/noise.md): a
+  quiet VNL at high frequency (an RC on it, bounded by the wake row), a smaller share of the nulling
+  resistor.
