@@ -47,6 +47,12 @@ the runs that made them are named in the entry or in the block's notes (docs/blo
   integration in lin. The boundary overshoot itself is a real transient of the decoder (the coarse
   and fine gates switch together); no row measures a one-LSB step across a coarse boundary yet, and
   its cause is not isolated.
+- **The first CI run stopped every whole-DAC row.** What failed: `signoff run` gave "schematic of
+  stil_sel: there is no file cells/stil_sel.spice" for lin, wake, step and func (`signoff sim` had
+  run them). Cause: the rows are held to each cell's schematic, and the [library] pattern
+  cells/{cell}.spice also applied to the select logic, whose [[cell]] entry named its synthesised
+  netlist only as `netlist`. Fix: the [[cell]] entry names build/stil_sel.spice as its `schematic`
+  (the logic has no other schematic); a one-bench configuration then passed wake_fast.
 - **wake wrote no data.** What failed: `wrdata wake_$c.dat` stopped with "c.dat: no such variable".
   Cause: ngspice reads the variable's name up to the space, dot included. Fix: `wake_{$c}.dat`.
 - **The follower's error refused by the wake bench.** What failed: at tt, narrow code 0, OUT settled
