@@ -24,17 +24,18 @@ power-down, FAST=1 fast mode, RNG=1 narrow range.
 ## Results
 
 Every figure below is from the **schematic** (estimated wire loads; the ladder is not drawn
-yet, so nothing here is extracted) and was printed by `signoff sim signoff/stil.toml BENCH
---corner C` on 2026-12-24 (no mismatch samples unless the row says so). Limits are the
-specification's. The CI log of `signoff run signoff/stil.toml` prints the same rows,
-with the INL and DNL rows over 10 mismatch samples at tt.
+yet, so nothing here is extracted). The INL and DNL rows are the worst of 10 mismatch samples
+at each corner, from the CI run of `signoff run signoff/stil.toml` recorded in
+docs/runtime.md; the other rows were printed by `signoff sim signoff/stil.toml BENCH --corner
+C` on 2026-12-24, without mismatch, and the same CI run printed them again. Limits are the
+specification's.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| INL wide (lin) | ±0.5 LSB | LIN_INL_W | LIN_SS_INL_W | LIN_FF_INL_W | LIN_STATUS |
-| INL narrow (lin) | ±0.5 LSB | LIN_INL_N | LIN_SS_INL_N | LIN_FF_INL_N | LIN_STATUS |
-| DNL wide (lin) | ±0.5 LSB | LIN_DNL_W | LIN_SS_DNL_W | LIN_FF_DNL_W | LIN_STATUS |
-| DNL narrow (lin) | ±0.5 LSB | LIN_DNL_N | LIN_SS_DNL_N | LIN_FF_DNL_N | LIN_STATUS |
+| INL wide (lin, 10 samples) | ±0.5 LSB | 0.137 LSB | 0.134 LSB | 0.169 LSB | met |
+| INL narrow (lin, 10 samples) | ±0.5 LSB | 0.135 LSB | 0.137 LSB | 0.130 LSB | met |
+| DNL wide (lin, 10 samples) | ±0.5 LSB | 0.024 LSB | 0.025 LSB | 0.025 LSB | met |
+| DNL narrow (lin, 10 samples) | ±0.5 LSB | 0.030 LSB | 0.038 LSB | 0.026 LSB | met |
 | wake, fast mode (wake) | <= 400 ns | 129.2 ns | 169.9 ns | 114.8 ns | met |
 | settling, fast (step_fast) | <= 150 ns | 78.8 ns | 115.2 ns | 63.2 ns | met |
 | settling, low power (step_lp) | <= 1000 ns | 224.3 ns | 241.3 ns | 210.8 ns | met |
@@ -43,12 +44,13 @@ with the INL and DNL rows over 10 mismatch samples at tt.
 | follower + bias current, fast (idd) | <= 400 uA | 108.3 uA | | | met (tt only) |
 | follower + bias current, low power (idd) | <= 100 uA | 35.8 uA | | | met (tt only) |
 | power-down current (ipd) | <= 1 uA | 0.044 uA | | 0.408 uA | met (row at ff_hot) |
+| power-down current, logic inputs at VDD/2 (ipd_midrail, the project's row) | <= 1 uA | | | 0.402 uA | met (row at ff_hot) |
 | main function (func) | <= 0.5 LSB | 0.0087 LSB | 0.0068 LSB | 0.0255 LSB | met |
 | model agreement (model_gap) | ±0.1 LSB | | | | not built yet |
-| model yield, stretch (model_yield) | >= 90 % | | | | not built yet |
+| model yield, stretch (model_yield) | >= 90 % | | | | not built yet (gates nothing) |
 | logic bench, reset, flow | 0, 0, slack >= 0 | | | | not built yet as signoff benches |
 
-Also printed (schematic, same runs): range ends from lin, `v0_*_mv` and `v255_*_mv`; pm's
+Also printed (schematic, same runs): range ends from lin, `v0_*_mv` and `v255_*_mv` (over the 30 samples: wide 97.2-102.1 to 442.3-448.5 mV, narrow 195.9-200.8 to 393.3-399.3 mV; nominal 100 to 448.6 and 200 to 399.2); pm's
 crossover at ss_cold 27.1 MHz fast and 6.1 MHz low power, loop gain at DC 55.7-78.3 dB over
 the corners (the plan's 76 dB is not reached: see docs/review.md, R7 and R10). What is not
 met or not built yet stands in `signoff/pending`, which CI prints.
