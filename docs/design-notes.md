@@ -53,7 +53,7 @@ the runs that made them are named in the entry or in the block's notes (docs/blo
   cells/{cell}.spice also applied to the select logic, whose [[cell]] entry named its synthesised
   netlist only as `netlist`. Fix: the [[cell]] entry names build/stil_sel.spice as its `schematic`
   (the logic has no other schematic); a one-bench configuration then passed wake_fast.
-- **A pending row that nothing failed under.** What failed: the second CI run met every transistor
+- **A pending row that nothing failed under.** What failed: a CI run (commit c08ccb6) met every transistor
   row but ended SIGNOFF FAIL on "nothing fails under the pending row stil:spec:model_yield". Cause:
   model_yield is a stretch row, printed and gating nothing, so an unbuilt model does not fail it.
   Fix: the row left signoff/pending; the unbuilt yield is named in the pending row `model`.
