@@ -50,6 +50,7 @@ def holds(data):
     """Split the staircase into holds: a list of (mode, code, t_first, t_last, i_first, i_last)."""
     t, code, mode = data["time"], data["v(code)"], data["v(mode)"]
     flat = (np.abs(code - np.rint(code)) < 1e-6) & (np.abs(mode - np.rint(mode)) < 1e-6)
+    keys = list(zip(np.rint(mode).astype(int), np.rint(code).astype(int)))
     out = []
     i = 0
     n = len(t)
@@ -58,10 +59,9 @@ def holds(data):
             i += 1
             continue
         j = i
-        key = (int(np.rint(mode[i])), int(np.rint(code[i])))
-        while j + 1 < n and flat[j + 1] and (int(np.rint(mode[j + 1])), int(np.rint(code[j + 1]))) == key:
+        while j + 1 < n and flat[j + 1] and keys[j + 1] == keys[i]:
             j += 1
-        out.append((key[0], key[1], t[i], t[j], i, j))
+        out.append((keys[i][0], keys[i][1], t[i], t[j], i, j))
         i = j + 1
     return out
 
