@@ -154,3 +154,12 @@ def test_garbled_file_fails(rundir):
 def test_missing_file_fails(rundir):
     with pytest.raises(TraceError):
         figures()
+
+
+def test_worst_drift_over_modes_in_both_orders(write_dat):
+    lsb_w = 0.35 / 256
+    shapes = {0: ideal("wide"), 1: ideal("wide"), 2: ideal("narrow"), 3: ideal("narrow")}
+    sweep(write_dat, shapes, late={0: np.full(256, 0.02 * lsb_w), 1: np.full(256, 0.06 * lsb_w)})
+    assert figures()["drift_lsb"] == pytest.approx(0.06, rel=0.05)
+    sweep(write_dat, shapes, late={0: np.full(256, 0.06 * lsb_w), 1: np.full(256, 0.02 * lsb_w)})
+    assert figures()["drift_lsb"] == pytest.approx(0.06, rel=0.05)
