@@ -14,7 +14,7 @@ another run; "met" means met at the corners named, "unmet" is written as such.
 | R5 top switches at ss_cold | benches/block/refsw_r.sp (block run) and lin's range ends | switch resistance at ss_cold: narrow top 139.6 ohm (<= about 175), wide top 81.7 ohm (<= 100), wide bottom 12.7 ohm (<= 20): met. Range ends from lin (fast mode, nominal runs of the deck that signoff writes for each corner, run with ngspice at 23:33 on 2026-12-24): wide 100.25-446.44 mV at tt, 99.91-445.10 at ss_cold, 100.54-447.01 at ff_hot (nominal 100-448.6); narrow 199.15-397.33, 198.59-396.17, 199.25-397.75 mV (nominal 200-399.2) |
 | R6 benches that pass a DAC that never moves | tests/test_wake.py, test_step.py, test_idd.py, test_ipd.py, test_settle.py: flat trace, never-settling trace, output off the tap, small swing, dead bias, dead DAC all fail with no figure | met: tests pass |
 | R7 bottom of the wide range, hot | lin at ff_hot; pm's loop gain at 0.1 V | loop gain at 0.1 V, ff_hot: 55.7 dB fast, 64.4 dB low power, below the plan's 76 dB: unmet as a plan target. Its effect on INL is small: lin at ff_hot, 10 mismatch samples (CI run of docs/runtime.md), gives INL wide at most 0.169 LSB and DNL wide at most 0.025 LSB (rows met at every corner; the README's table) |
-| R8 logic inputs mid-rail in power-down | ipd at ff_hot (row); tests/cases/ipd_midrail.sp with D, FAST, RNG at VDD/2 through 1 kohm, the project's own row ipd_midrail (signoff/stil.toml, ff_hot, <= 1 uA), run in CI; every input's first gate a kept NAND2 with EN on the series NMOS, checked by the synthesis script and tools/check_gating.py | met: ipd 0.408 uA at ff_hot; mid-rail case 0.402 uA at ff_hot (doc/design_review.rst, case 1) |
+| R8 logic inputs mid-rail in power-down | ipd at ff_hot (row); tests/cases/ipd_midrail.sp with D, FAST, RNG at VDD/2 through 1 kohm, the project's own row ipd_midrail (signoff/stil.toml, ff_hot, <= 1 uA), run in CI; every input's first gate a kept NAND2 with EN on the series NMOS, checked by the synthesis script and tools/check_gating.py | met: ipd 0.408 uA at ff_hot; mid-rail case 0.402 uA at ff_hot (docs/review-cases.md, case 1) |
 | R9 fine-string term 2 sigma_f | the ladder's generated header (tools/gen_ladder.py) | met: sigma_c 0.167 %, sigma_f 0.518 %, coarse term 0.0485 LSB, fine term 0.0104 LSB, 4 sigma 0.198 LSB; the model's comparison (model_gap) is not built yet |
 | R10 budget lines in narrow LSB | pm's loop gain at 0.1 and 0.45 V at every corner; lin at every corner | loop gain 55.7-78.3 dB over corners, modes and levels, below 76 dB except low power at ss_cold: unmet as a plan target. The follower's DC error (block bench fdc) is at most 0.25 mV and varies by at most 0.10 mV over the narrow range; INL: see R7 |
 | R11 CI time | the CI log's time for `signoff run`, in docs/runtime.md | unmet: the plan's one .dc sweep fell back to gmin stepping at nearly every code (about 50 minutes a run); lin is now a transient staircase (docs/design-notes.md); in CI each lin run took 1187-1385 s with 8 runs side by side, the limits ask for 30 lin runs, and the whole `make test` took 87 min (docs/runtime.md), against the plan's 20 |
