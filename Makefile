@@ -48,10 +48,10 @@ test: build check-generated unit
 # power-down case with the logic inputs at VDD/2. Results go to build/crossings/
 # and their figures are copied into docs/crossings.md.
 crossings: build
-	@echo "crossings: refsw_r, pm, idd and step_fast at ss_hot, ff_cold, ff_hot_lowv, ss_cold_pbcs"
-	@echo "  and ff_hot_pwcs; ipd_midrail and ipd at ff_hot. Not run here yet: lin, func, wake and"
-	@echo "  step_lp at the crossings, mismatch samples at the crossings, and the extracted ladder"
-	@echo "  (not drawn yet)."
+	@echo "crossings: refsw_r, step_fast, step_lp, wake and func on the ladder's schematic and on its"
+	@echo "  extracted layout; decode_dc, pm and idd; at ss_hot, ff_cold, ff_hot_lowv, ss_cold_pbcs,"
+	@echo "  ff_hot_pwcs, sf_cold and fs_hot; ipd_midrail and ipd at ff_hot. Not run here: lin, and"
+	@echo "  mismatch samples at the crossings."
 	$(PYTHON) tools/crossings.py
 
 clean:

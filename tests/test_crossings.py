@@ -73,7 +73,42 @@ def test_failed_run_counts(monkeypatch, tmp_path):
     # a run that cannot run is a failure: no signoff on the path
     monkeypatch.chdir(tmp_path)
     monkeypatch.setenv("PATH", str(tmp_path))
-    monkeypatch.setattr(crossings, "RUNS", [("c.toml", "idd", "ss_hot")])
+    monkeypatch.setattr(crossings, "RUNS", [("c.toml", "idd", "ss_hot", "sch")])
     assert crossings.main(["-j", "1"]) == 1
     summary = (tmp_path / "build" / "crossings" / "summary.txt").read_text()
-    assert "idd ss_hot: FAILED" in summary
+    assert "idd ss_hot sch: FAILED" in summary
+
+
+def fake_signoff(tmp_path, text):
+    """A stand-in `signoff` on PATH that prints `text` and exits 0."""
+    exe = tmp_path / "signoff"
+    exe.write_text("#!/bin/sh\ncat <<'EOF'\n" + text + "EOF\n")
+    exe.chmod(0o755)
+
+
+def test_extracted_run_on_the_schematic_ladder_fails(monkeypatch, tmp_path):
+    # an ext run that says it simulated the ladder's schematic is not an extracted run
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path) + os.pathsep + os.environ["PATH"])
+    fake_signoff(tmp_path, "wake ss_hot: t_wake_ns=150.2\n"
+                 "Not a sign-off. Schematic of stil_ladder, stil_bias; runs in x\n")
+    monkeypatch.setattr(crossings, "RUNS", [("c.toml", "wake", "ss_hot", "ext")])
+    assert crossings.main(["-j", "1"]) == 1
+    summary = (tmp_path / "build" / "crossings" / "summary.txt").read_text()
+    assert "wake ss_hot ext: FAILED the ladder was simulated as its schematic" in summary
+
+
+def test_extracted_run_passes_when_the_ladder_is_not_a_schematic(monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path) + os.pathsep + os.environ["PATH"])
+    fake_signoff(tmp_path, "wake ss_hot: t_wake_ns=150.2\n"
+                 "Not a sign-off. Schematic of stil_follower, stil_bias; runs in x\n")
+    monkeypatch.setattr(crossings, "RUNS", [("c.toml", "wake", "ss_hot", "ext")])
+    assert crossings.main(["-j", "1"]) == 0
+    summary = (tmp_path / "build" / "crossings" / "summary.txt").read_text()
+    assert "wake ss_hot ext: t_wake_ns=150.2" in summary
+
+
+def test_schematic_cells():
+    assert crossings.schematic_cells("Not a sign-off. Schematic of a, b; runs in x") == {"a", "b"}
+    assert crossings.schematic_cells("no such line") == set()

@@ -3,17 +3,22 @@
 
 Run outside CI by `make crossings`. The locked corners are tt, ss_cold (ss, 1.14 V,
 -20 C) and ff_hot (ff, 1.26 V, 85 C); the crossings that they leave out are corners of
-benches/block/crossings.toml: ss_hot, ff_cold, ff_hot_lowv, and the passives against the
-transistors, ss_cold_pbcs and ff_hot_pwcs. Each bench runs with `signoff sim` at each
-crossing, two at a time, in its own folder build/crossings/runs/BENCH.CORNER. The
-power-down case with the logic inputs at VDD/2 (tests/cases/ipd_midrail.sp) and its
+benches/block/crossings.toml: ss_hot, ff_cold, ff_hot_lowv, the passives against the
+transistors (ss_cold_pbcs, ff_hot_pwcs) and the skewed MOS corners (sf_cold, fs_hot).
+Each block's shortest bench runs with `signoff sim` at each crossing, in its own folder
+build/crossings/runs/BENCH.CORNER.VIEW: the reference switches with the ladder (refsw_r),
+the decoder's leakage (decode_dc), the follower and bias (pm, idd), and the whole DAC
+(step_fast, step_lp, wake, func). Every bench that holds the ladder runs twice: on the
+ladder's schematic (VIEW sch, `--schematic`) and on its extracted layout (VIEW ext); an
+ext run whose output names stil_ladder among the schematics it simulated is a failure.
+The power-down case with the logic inputs at VDD/2 (tests/cases/ipd_midrail.sp) and its
 reference benches/ipd.sp run at ff_hot from benches/block/cases.toml.
 
 One line per run: the figures, or FAILED and why. A run that cannot run, prints no
 figure line, or lacks a figure or prints one that is not a number is a failure. The
 lines go to build/crossings/summary.txt; the exit status is 1 if any run failed.
 
-    python3 tools/crossings.py [--cell NAME=FILE] [-j 2]
+    python3 tools/crossings.py [--cell NAME=FILE] [-j 2] [--only BENCH ...]
 
 --cell simulates a saved version of a leaf cell in place of cells/NAME.spice (the
 configurations are copied into build/crossings/ with that change).
@@ -30,7 +35,7 @@ import sys
 OUT = "build/crossings"
 CROSSINGS_TOML = "benches/block/crossings.toml"
 CASES_TOML = "benches/block/cases.toml"
-CROSSINGS = ["ss_hot", "ff_cold", "ff_hot_lowv", "ss_cold_pbcs", "ff_hot_pwcs"]
+CROSSINGS = ["ss_hot", "ff_cold", "ff_hot_lowv", "ss_cold_pbcs", "ff_hot_pwcs", "sf_cold", "fs_hot"]
 # each bench with the figures that it must print
 FIGURES = {
     "refsw_r": ["r_top_narrow_ohm", "r_top_wide_ohm", "r_bot_wide_ohm", "v_t0_narrow",
@@ -38,11 +43,19 @@ FIGURES = {
     "pm": ["pm_fast_deg", "pm_lp_deg", "fc_fast_mhz", "fc_lp_mhz"],
     "idd": ["i_fast_ua", "i_lp_ua"],
     "step_fast": ["t_settle_ns", "swing_mv"],
+    "step_lp": ["t_settle_ns", "swing_mv"],
+    "wake": ["t_wake_ns"],
+    "func": ["err_lsb"],
+    "decode_dc": ["i_seloff_max_na", "i_enpd_ua", "v_enfloat_mv"],
     "ipd_midrail": ["i_pd_ua", "i_active_ua"],
     "ipd": ["i_pd_ua", "i_active_ua"],
 }
-RUNS = ([(CROSSINGS_TOML, b, c) for b in ("refsw_r", "pm", "idd", "step_fast") for c in CROSSINGS]
-        + [(CASES_TOML, "ipd_midrail", "ff_hot"), (CASES_TOML, "ipd", "ff_hot")])
+# benches that hold the ladder run on its schematic and on its extracted layout
+LADDER_BENCHES = ("refsw_r", "step_fast", "step_lp", "wake", "func")
+OTHER_BENCHES = ("decode_dc", "pm", "idd")
+RUNS = ([(CROSSINGS_TOML, b, c, v) for b in LADDER_BENCHES for c in CROSSINGS for v in ("sch", "ext")]
+        + [(CROSSINGS_TOML, b, c, "sch") for b in OTHER_BENCHES for c in CROSSINGS]
+        + [(CASES_TOML, "ipd_midrail", "ff_hot", "ext"), (CASES_TOML, "ipd", "ff_hot", "ext")])
 TIMEOUT = 3600
 
 
@@ -86,31 +99,44 @@ def with_cell(text, name, path):
     return new + f'\n[[cell]]\nname = "{name}"\nschematic = "{path}"\n'
 
 
-def run(config, bench, corner):
-    """One `signoff sim`; returns its summary line."""
-    out = os.path.join(OUT, "runs", f"{bench}.{corner}")
+def schematic_cells(text):
+    """The cells that `signoff sim` says it simulated as schematics ('Schematic of A, B; ...')."""
+    m = re.search(r"Schematic of ([^;\n]*);", text)
+    return {c.strip() for c in m.group(1).split(",")} if m else set()
+
+
+def run(config, bench, corner, view):
+    """One `signoff sim` (view "sch": every cell's schematic; "ext": layouts where drawn);
+    returns its summary line."""
+    label = f"{bench} {corner} {view}"
+    out = os.path.join(OUT, "runs", f"{bench}.{corner}.{view}")
     cmd = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", out]
+    if view == "sch":
+        cmd.append("--schematic")
     try:
         proc = subprocess.run(cmd, capture_output=True, text=True, timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
-        return f"{bench} {corner}: FAILED timed out after {TIMEOUT} s"
+        return f"{label}: FAILED timed out after {TIMEOUT} s"
     except OSError as exc:
-        return f"{bench} {corner}: FAILED cannot run signoff: {exc}"
+        return f"{label}: FAILED cannot run signoff: {exc}"
     text = proc.stdout + proc.stderr
     if proc.returncode != 0:
         first = next((ln for ln in text.splitlines() if ln.strip()), "no output")
-        return f"{bench} {corner}: FAILED exit {proc.returncode}: {first}"
+        return f"{label}: FAILED exit {proc.returncode}: {first}"
+    if view == "ext" and bench in LADDER_BENCHES and "stil_ladder" in schematic_cells(text):
+        return f"{label}: FAILED the ladder was simulated as its schematic, not extracted"
     try:
         figures = parse_figures(text, bench, corner, FIGURES[bench])
     except RunFailed as exc:
-        return f"{bench} {corner}: FAILED {exc}"
-    return f"{bench} {corner}: " + ", ".join(f"{k}={v:.5g}" for k, v in figures.items())
+        return f"{label}: FAILED {exc}"
+    return f"{label}: " + ", ".join(f"{k}={v:.5g}" for k, v in figures.items())
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--cell", action="append", default=[], metavar="NAME=FILE")
     ap.add_argument("-j", type=int, default=2, help="simulations at a time")
+    ap.add_argument("--only", nargs="+", metavar="BENCH", help="run these benches only")
     args = ap.parse_args(argv)
     os.makedirs(OUT, exist_ok=True)
     configs = {CROSSINGS_TOML: CROSSINGS_TOML, CASES_TOML: CASES_TOML}
@@ -125,7 +151,8 @@ def main(argv=None):
                 fh.write(text)
     started = datetime.datetime.now().strftime("%Y-%m-%d %H:%M")
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.j) as pool:
-        futures = [pool.submit(run, configs.get(cfg, cfg), b, c) for cfg, b, c in RUNS]
+        runs = [r for r in RUNS if not args.only or r[1] in args.only]
+        futures = [pool.submit(run, configs.get(cfg, cfg), b, c, v) for cfg, b, c, v in runs]
         lines = []
         for fut in futures:
             lines.append(fut.result())
