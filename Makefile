@@ -11,7 +11,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 # the configurations themselves, not the locked limits files they include
 RUNCONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-GENERATED := cells/stil.spice cells/stil_ladder.spice cells/stil_tgarray.spice benches/func.sp benches/lin.sp
+GENERATED := cells/stil.spice cells/stil_ladder.spice cells/stil_tgarray.spice benches/func.sp benches/lin.sp \
+             benches/lin_other.sp benches/block/lin_op.sp
 
 all: build func
 
@@ -28,8 +29,12 @@ cells/stil_tgarray.spice: tools/gen_tgarray.py
 	$(PYTHON) $< > $@
 benches/func.sp: tools/gen_func.py
 	$(PYTHON) $< > $@
-benches/lin.sp: tools/gen_lin.py tools/gen_func.py
+benches/lin.sp: tools/gen_lin.py tools/gen_top.py tools/gen_ladder.py
 	$(PYTHON) $< > $@
+benches/lin_other.sp: tools/gen_lin.py tools/gen_top.py tools/gen_ladder.py
+	$(PYTHON) $< other > $@
+benches/block/lin_op.sp: tools/gen_lin.py tools/gen_top.py tools/gen_ladder.py
+	$(PYTHON) $< op > $@
 
 # the generated files that are committed must equal what their generators write now
 check-generated: build

@@ -3,7 +3,7 @@ STIL ipd: power-down current of the whole DAC, VDD plus VREF
 * mean over the last 200 ns of a 2 us transient (a failed operating point would leave
 * latches undefined, so no .op figure is used). The active current before the EN edge
 * is written too, so the post script can refuse a DAC that never ran.
-.include $ROOT/benches/inc/dac_frontend.sp
+.include $ROOT/benches/inc/dac_top.sp
 Ven_s en_s 0 PWL(0 {vdd} 300n {vdd} 300.1n 0)
 Vfast_s fast_s 0 {vdd}
 Vrng_s rng_s 0 {vdd}

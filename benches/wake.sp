@@ -1,7 +1,7 @@
 STIL wake: EN edge to within 0.5 LSB of final, narrow range, fast mode
 * Three runs, codes 0, 128 and 255, each from the DC operating point of power-down
 * (the state after an arbitrarily long sleep). EN rises at 100 ns with a 100 ps edge.
-.include $ROOT/benches/inc/dac_frontend.sp
+.include $ROOT/benches/inc/dac_top.sp
 .param code=0
 Ven_s en_s 0 PWL(0 0 100n 0 100.1n {vdd})
 Vfast_s fast_s 0 {vdd}

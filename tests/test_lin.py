@@ -52,29 +52,39 @@ def ideal(rng):
     return lo + CODES * span / 256
 
 
-def figures(path="lin.dat"):
-    return dict(lin.compute(path))
+FAST = {1: "wide", 3: "narrow"}
+LP = {0: "wide", 2: "narrow"}
 
 
-def test_ideal_is_zero_and_ends_are_printed(write_dat):
-    sweep(write_dat, {0: ideal("wide"), 1: ideal("wide"), 2: ideal("narrow"), 3: ideal("narrow")})
-    f = figures()
+def ideal_modes(modes):
+    return {m: ideal(r) for m, r in modes.items()}
+
+
+def figures(follower="fast", path="lin.dat"):
+    return dict(lin.compute(follower, path))
+
+
+@pytest.mark.parametrize("follower,modes", [("fast", FAST), ("lp", LP)])
+def test_ideal_is_zero_and_ends_are_printed(write_dat, follower, modes):
+    sweep(write_dat, ideal_modes(modes))
+    f = figures(follower)
     for k in ("inl_wide_lsb", "inl_narrow_lsb", "dnl_wide_lsb", "dnl_narrow_lsb"):
         assert f[k] == pytest.approx(0, abs=1e-6)
     assert f["v0_wide_mv"] == pytest.approx(100)
     assert f["v255_narrow_mv"] == pytest.approx(200 + 255 * 200 / 256)
 
 
-def test_known_bow_and_step(write_dat):
-    # a 0.3 LSB parabolic bow in narrow/lp only, and a 0.4 LSB step at code 128 in wide/fast
+@pytest.mark.parametrize("follower,wide,narrow", [("fast", 1, 3), ("lp", 0, 2)])
+def test_known_bow_and_step(write_dat, follower, wide, narrow):
+    # a 0.3 LSB parabolic bow in narrow, and a 0.4 LSB step at code 128 in wide
     n = ideal("narrow")
     lsb_n = 0.2 / 256
     bow = n + 0.3 * lsb_n * (1 - ((CODES - 127.5) / 127.5) ** 2)
     w = ideal("wide").copy()
     lsb_w = 0.35 / 256
     w[128:] += 0.4 * lsb_w
-    sweep(write_dat, {0: ideal("wide"), 1: w, 2: bow, 3: ideal("narrow")})
-    f = figures()
+    sweep(write_dat, {wide: w, narrow: bow})
+    f = figures(follower)
     assert f["inl_narrow_lsb"] == pytest.approx(0.3, abs=0.01)
     assert f["dnl_narrow_lsb"] < 0.05
     # endpoint correction spreads the step: INL peaks near 0.2 LSB, DNL near 0.4 LSB
@@ -82,46 +92,75 @@ def test_known_bow_and_step(write_dat):
     assert f["inl_wide_lsb"] == pytest.approx(0.2, abs=0.01)
 
 
-def test_worst_mode_in_both_orders(write_dat):
+def test_negative_bow_and_step_read_as_magnitudes(write_dat):
+    # a bow below the endpoint line and a step down: the figures are |INL| and |DNL|
     lsb = 0.2 / 256
-    small = ideal("narrow") + 0.1 * lsb * np.sin(np.pi * CODES / 255)
-    big = ideal("narrow") + 0.4 * lsb * np.sin(np.pi * CODES / 255)
-    sweep(write_dat, {0: ideal("wide"), 1: ideal("wide"), 2: small, 3: big})
-    assert figures()["inl_narrow_lsb"] == pytest.approx(0.4, abs=0.01)
-    sweep(write_dat, {0: ideal("wide"), 1: ideal("wide"), 2: big, 3: small})
-    assert figures()["inl_narrow_lsb"] == pytest.approx(0.4, abs=0.01)
+    bow = ideal("narrow") - 0.3 * lsb * np.sin(np.pi * CODES / 255)
+    w = ideal("wide").copy()
+    w[128:] -= 0.4 * 0.35 / 256
+    sweep(write_dat, {1: w, 3: bow})
+    f = figures()
+    assert f["inl_narrow_lsb"] == pytest.approx(0.3, abs=0.01)
+    assert f["dnl_wide_lsb"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_other_follower_mode_in_the_trace_fails(write_dat):
+    # a trace with a low-power state in it is not lin's, and lin_other's is not lin's
+    sweep(write_dat, {0: ideal("wide"), 1: ideal("wide"), 3: ideal("narrow")})
+    with pytest.raises(TraceError):
+        figures("fast")
+    sweep(write_dat, ideal_modes(FAST))
+    with pytest.raises(TraceError):
+        figures("lp")
+
+
+def test_unknown_follower_mode_fails(write_dat):
+    sweep(write_dat, ideal_modes(FAST))
+    with pytest.raises(TraceError):
+        figures("Fast")
+    assert lin.cli(["lin.py"]) != 0
+    assert lin.cli(["lin.py", "slow"]) != 0
+
+
+def test_cli_prints_the_figures(write_dat, capsys):
+    sweep(write_dat, ideal_modes(LP))
+    assert lin.cli(["lin.py", "lp"]) == 0
+    out = capsys.readouterr().out
+    assert "inl_wide_lsb = " in out and "dnl_narrow_lsb = " in out
 
 
 def test_falling_output_fails(write_dat):
-    sweep(write_dat, {0: ideal("wide")[::-1], 1: ideal("wide"), 2: ideal("narrow"), 3: ideal("narrow")})
+    sweep(write_dat, {1: ideal("wide")[::-1], 3: ideal("narrow")})
     with pytest.raises(TraceError):
         figures()
 
 
 def test_flat_output_fails(write_dat):
-    sweep(write_dat, {0: ideal("wide"), 1: ideal("wide"), 2: ideal("narrow"), 3: np.full(256, 0.3)})
+    sweep(write_dat, {1: ideal("wide"), 3: np.full(256, 0.3)})
     with pytest.raises(TraceError):
         figures()
 
 
 def test_half_span_fails(write_dat):
     # a range at half its span (a factor of 2) is no working DAC
-    sweep(write_dat, {0: ideal("wide"), 1: 0.1 + CODES * 0.175 / 256, 2: ideal("narrow"), 3: ideal("narrow")})
+    sweep(write_dat, {1: 0.1 + CODES * 0.175 / 256, 3: ideal("narrow")})
     with pytest.raises(TraceError):
         figures()
 
 
 def test_missing_mode_fails(write_dat):
-    sweep(write_dat, {0: ideal("wide"), 1: ideal("wide"), 2: ideal("narrow")})
+    sweep(write_dat, {1: ideal("wide")})
     with pytest.raises(TraceError):
         figures()
+    sweep(write_dat, {2: ideal("narrow")})
+    with pytest.raises(TraceError):
+        figures("lp")
 
 
 def test_value_is_read_at_the_end_of_each_hold(write_dat):
     # each hold starts 0.4 LSB high (the last step still settling): not read
     lsb = 0.2 / 256
-    sweep(write_dat, {0: ideal("wide"), 1: ideal("wide"), 2: ideal("narrow"), 3: ideal("narrow")},
-          early={3: 0.4 * lsb * np.sin(np.pi * CODES / 255)})
+    sweep(write_dat, ideal_modes(FAST), early={3: 0.4 * lsb * np.sin(np.pi * CODES / 255)})
     f = figures()
     assert f["inl_narrow_lsb"] == pytest.approx(0, abs=1e-6)
     assert f["drift_lsb"] == pytest.approx(0, abs=1e-6)
@@ -129,10 +168,9 @@ def test_value_is_read_at_the_end_of_each_hold(write_dat):
 
 def test_drift_is_printed_and_too_much_fails(write_dat):
     lsb = 0.35 / 256
-    shapes = {0: ideal("wide"), 1: ideal("wide"), 2: ideal("narrow"), 3: ideal("narrow")}
-    sweep(write_dat, shapes, late={0: np.full(256, 0.05 * lsb)})
-    assert figures()["drift_lsb"] == pytest.approx(0.05, rel=0.05)
-    sweep(write_dat, shapes, late={1: np.full(256, 0.2 * lsb)})
+    sweep(write_dat, ideal_modes(LP), late={0: np.full(256, 0.05 * lsb)})
+    assert figures("lp")["drift_lsb"] == pytest.approx(0.05, rel=0.05)
+    sweep(write_dat, ideal_modes(FAST), late={1: np.full(256, 0.2 * lsb)})
     with pytest.raises(TraceError):
         figures()
 
@@ -140,7 +178,7 @@ def test_drift_is_printed_and_too_much_fails(write_dat):
 def test_codes_out_of_order_fail(write_dat):
     order = list(range(256))
     order[10], order[11] = order[11], order[10]
-    sweep(write_dat, {0: ideal("wide"), 1: ideal("wide"), 2: ideal("narrow"), 3: ideal("narrow")}, order=order)
+    sweep(write_dat, ideal_modes(FAST), order=order)
     with pytest.raises(TraceError):
         figures()
 
@@ -157,9 +195,9 @@ def test_missing_file_fails(rundir):
 
 
 def test_worst_drift_over_modes_in_both_orders(write_dat):
-    lsb_w = 0.35 / 256
-    shapes = {0: ideal("wide"), 1: ideal("wide"), 2: ideal("narrow"), 3: ideal("narrow")}
-    sweep(write_dat, shapes, late={0: np.full(256, 0.02 * lsb_w), 1: np.full(256, 0.06 * lsb_w)})
+    # worst over the two ranges; each drift is in its own range's LSB
+    lsb_w, lsb_n = 0.35 / 256, 0.2 / 256
+    sweep(write_dat, ideal_modes(FAST), late={1: np.full(256, 0.02 * lsb_w), 3: np.full(256, 0.06 * lsb_n)})
     assert figures()["drift_lsb"] == pytest.approx(0.06, rel=0.05)
-    sweep(write_dat, shapes, late={0: np.full(256, 0.06 * lsb_w), 1: np.full(256, 0.02 * lsb_w)})
+    sweep(write_dat, ideal_modes(FAST), late={1: np.full(256, 0.06 * lsb_w), 3: np.full(256, 0.02 * lsb_n)})
     assert figures()["drift_lsb"] == pytest.approx(0.06, rel=0.05)

@@ -1,9 +1,8 @@
-* STIL bench front end, included by every whole-DAC bench.
+* STIL bench front end, included by every whole-DAC bench (through benches/inc/dac_top.sp,
+* or directly by benches/lin.sp, which drives the select lines itself).
 * Supplies with ammeters, the reference through 10 ohm, the IBIAS sink as a kit-NMOS
-* mirror, the DAC, and its load: the 200 fF slicer input (kit MIM) plus 20 fF of
-* estimated wiring. Logic sources are the including deck's: it drives the nodes
-* en_s fast_s rng_s d7_s .. d0_s, which reach the DAC through 1 kohm here.
-.include $ROOT/cells/stil.spice
+* mirror, and the DAC's load: the 200 fF slicer input (kit MIM) plus 20 fF of estimated
+* wiring, on the nets vdd vref ibias out that the including deck's DAC uses.
 * rshunt: 1 Tohm from every node to ground, so the buses, SEL and the stacks that sit
 * behind switches leaking only fA still have a DC path (at most 0.45 pA); KLU for speed.
 .options rshunt=1e12 klu
@@ -17,19 +16,6 @@ Vbench vbench 0 {vdd}
 Iref vbench nref 5u
 XMref nref nref 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMsnk ibias nref 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* logic inputs through 1 kohm (the chip's driver)
-Ren en_s en 1k
-Rfast fast_s fast 1k
-Rrng rng_s rng 1k
-Rd7 d7_s d7 1k
-Rd6 d6_s d6 1k
-Rd5 d5_s d5 1k
-Rd4 d4_s d4 1k
-Rd3 d3_s d3 1k
-Rd2 d2_s d2 1k
-Rd1 d1_s d1 1k
-Rd0 d0_s d0 1k
-Xdut vdd 0 vref ibias en fast rng d7 d6 d5 d4 d3 d2 d1 d0 out stil
 * slicer load: 11.5 um x 11.5 um MIM = 198 fF area + 2 fF fringe; wiring estimate 20 fF
 Xcload out 0 cap_cmim w=11.5u l=11.5u
 Xwload out 0 cparasitic c=20f

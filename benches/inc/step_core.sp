@@ -1,6 +1,6 @@
 * STIL step bench core: narrow range, EN high, code 0 -> 255 at 100 ns and back to 0
 * one hold later; params fast (1 fast, 0 low power) and hold from the including deck.
-.include $ROOT/benches/inc/dac_frontend.sp
+.include $ROOT/benches/inc/dac_top.sp
 Ven_s en_s 0 {vdd}
 Vfast_s fast_s 0 {vdd * fast}
 Vrng_s rng_s 0 {vdd}

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """lin post script: endpoint-corrected INL and DNL of the whole DAC.
 
-Reads lin.dat (columns time, v(code), v(mode), v(out)) from the staircase of
-benches/lin.sp: in each state the bench holds every code 0..255 in turn, and
-v(code), v(mode) carry the schedule. Mode 0 is wide/low power, 1 wide/fast,
-2 narrow/low power, 3 narrow/fast. A hold is a run of samples with the same
+Usage: lin.py fast|lp. Reads lin.dat (columns time, v(code), v(mode), v(out)) from the
+staircase of benches/lin.sp (fast) or benches/lin_other.sp (lp): in each state the
+bench holds every code 0..255 in turn, and v(code), v(mode) carry the schedule. Mode 0
+is wide/low power, 1 wide/fast, 2 narrow/low power, 3 narrow/fast; the argument names
+the follower mode whose two states (wide and narrow) the trace must hold, and no other. A hold is a run of samples with the same
 integer code and mode; its value is OUT at the hold's last sample, just before
 the next edge. The drift of OUT over the last fifth of each hold is printed as
 drift_lsb, and a hold that drifts by more than MAX_DRIFT_LSB has not settled: the
@@ -14,9 +15,10 @@ run gets no figure. Each (range, mode) sweep is corrected by its own endpoints:
     INL(k)   = (V(k) - V(0) - k lsb) / lsb
     DNL(k)   = (V(k) - V(k-1)) / lsb - 1
 
-and each figure is the worst |.| over codes and both follower modes of a range.
-Range ends V(code 0) and V(code 255) are printed per range, from fast mode.
+and each figure is the worst |.| over the codes of a range.
+Range ends V(code 0) and V(code 255) are printed per range.
 """
+import functools
 import sys
 
 import numpy as np
@@ -25,6 +27,7 @@ from common import TraceError, load, main
 
 CODES = 256
 MODES = {0: ("wide", "lp"), 1: ("wide", "fast"), 2: ("narrow", "lp"), 3: ("narrow", "fast")}
+FOLLOWER_MODES = ("fast", "lp")
 # The nominal spans (0.35 V wide, 0.2 V narrow); a sweep whose span is off by more
 # than a factor of 1.5 is a DAC that does not work, and gets no figure.
 NOMINAL_SPAN = {"wide": 0.35, "narrow": 0.20}
@@ -66,8 +69,10 @@ def holds(data):
     return out
 
 
-def sweeps(data):
-    """{mode: v(out) at the end of each hold, codes 0..255} and the worst drift in LSB."""
+def sweeps(data, follower):
+    """{mode: v(out) at the end of each hold, codes 0..255} and the worst drift in volts,
+    for the two modes (wide, narrow) of the follower mode `follower`."""
+    wanted = [m for m, (_, fm) in MODES.items() if fm == follower]
     t, vout = data["time"], data["v(out)"]
     per_mode = {}
     drift = {}
@@ -75,8 +80,11 @@ def sweeps(data):
         if t1 <= t0:
             raise TraceError(f"mode {m} code {c}: a hold of one sample")
         per_mode.setdefault(m, []).append((c, vout[i1], abs(vout[i1] - np.interp(t0 + 0.8 * (t1 - t0), t, vout))))
+    for m in per_mode:
+        if m not in wanted:
+            raise TraceError(f"mode {m} is not a {follower} mode: the trace is another bench's")
     out = {}
-    for m in MODES:
+    for m in wanted:
         if m not in per_mode:
             raise TraceError(f"mode {m} ({'/'.join(MODES[m])}) is missing")
         codes = [c for c, _, _ in per_mode[m]]
@@ -87,9 +95,11 @@ def sweeps(data):
     return out, drift
 
 
-def compute(path="lin.dat"):
+def compute(follower, path="lin.dat"):
+    if follower not in FOLLOWER_MODES:
+        raise TraceError(f"follower mode {follower!r}: not one of {', '.join(FOLLOWER_MODES)}")
     data = load(path, ["time", "v(code)", "v(mode)", "v(out)"])
-    per_mode, drift = sweeps(data)
+    per_mode, drift = sweeps(data, follower)
     worst = {}
     worst_drift = 0.0
     ends = {}
@@ -106,8 +116,7 @@ def compute(path="lin.dat"):
         worst_drift = max(worst_drift, d)
         worst[("inl", rng)] = max(worst.get(("inl", rng), 0.0), float(np.max(np.abs(inl))))
         worst[("dnl", rng)] = max(worst.get(("dnl", rng), 0.0), float(np.max(np.abs(dnl))))
-        if fm == "fast":
-            ends[rng] = (vout[0], vout[-1])
+        ends[rng] = (vout[0], vout[-1])
     return [
         ("inl_wide_lsb", worst[("inl", "wide")]),
         ("inl_narrow_lsb", worst[("inl", "narrow")]),
@@ -121,5 +130,13 @@ def compute(path="lin.dat"):
     ]
 
 
+def cli(argv):
+    """The figures of the follower mode named by the one argument."""
+    if len(argv) != 2:
+        print(f"usage: {argv[0]} fast|lp", file=sys.stderr)
+        return 2
+    return main(functools.partial(compute, argv[1]))
+
+
 if __name__ == "__main__":
-    sys.exit(main(compute))
+    sys.exit(cli(sys.argv))

@@ -6,7 +6,7 @@ STIL ipd_midrail: power-down current with D7..D0, FAST and RNG at VDD/2
 * mid-rail (whatever code and mode that gives), then sleeps with them there. The figure
 * is i_pd_ua (benches/post/ipd.py), to compare with benches/ipd.sp at the same corner;
 * the row's limit (1 uA) applies to it as well.
-.include $ROOT/benches/inc/dac_frontend.sp
+.include $ROOT/benches/inc/dac_top.sp
 Ven_s en_s 0 PWL(0 {vdd} 300n {vdd} 300.1n 0)
 Vfast_s fast_s 0 {vdd/2}
 Vrng_s rng_s 0 {vdd/2}
