@@ -33,9 +33,10 @@ the runs that made them are named in the entry or in the block's notes (docs/blo
   150 ns low-power hold within 8 uV (0.006 LSB wide) of the DC sweep's value at codes 100-103
   (tt, wide). The remaining lag is the same at every code, so the endpoint correction removes it;
   the post script prints the worst drift over each hold's last fifth and refuses a run whose holds
-  drift by more than 0.1 LSB. One run of the final lin
-  (below) takes 1172-1271 s with four runs side by side on this machine, against 50 minutes or more
-  for the DC sweep; the limits ask for 30 runs, so lin still sets CI's time (docs/runtime.md, R11).
+  drift by more than 0.1 LSB. One run of that lin (four states with the select logic, below)
+  took 1172-1271 s with four runs side by side on this machine, against 50 minutes or more for the
+  DC sweep; the limits ask for 30 runs, so lin still set CI's time (docs/runtime.md, R11). It was
+  replaced: see "lin: run time and tolerances".
 - **lin's first staircase refused by its own drift check.** What failed: with holds of 150 ns (low
   power) and 80 ns (fast) at every code and the trapezoidal rule, the post script found OUT still
   moving by 0.13-0.49 LSB at the end of some holds (tt, ss_cold, ff_hot and one tt mismatch sample,
@@ -64,6 +65,114 @@ the runs that made them are named in the entry or in the block's notes (docs/blo
   requires the final value within 2 LSB of the tap). Cause: the first-cut follower's loop gain
   (39-58 dB) and its mirror's unequal drain voltages. Fix: the second-cut follower (folded cascode,
   matched mirror drains; see its section): wake met at every corner, t_wake 114.8-169.9 ns.
+
+## lin: run time and tolerances (benches/lin.sp, lin_other.sp, block/lin_op.sp)
+
+What each run covers now: benches/lin.sp steps all 256 codes of the wide and then the narrow
+range in fast mode, benches/lin_other.sp the same in low power, both on the transistors of the
+reference switches, the ladder (subcircuit stil_ladder, which signoff replaces by the extracted
+one), the decoder, the bias and the follower, wired by tools/gen_top.py's `analog_instances()`
+(the lines of cells/stil.spice), on the front end of benches/inc/dac_frontend.sp. The select and
+enable lines come from bench sources at the rails through 1 kohm with 1 ns edges; the select
+logic and the EN pull-down are not in these decks (their outputs sit at the rails during a hold;
+func covers the logic at every corner). lin carries the locked rows (10 mismatch samples at each
+of tt, ss_cold, ff_hot), lin_other the project's rows inl_*_other and dnl_*_other (max 0.5 LSB at
+the same corners, no samples). OUT is read at the end of each hold; the drift check (0.1 LSB over
+a hold's last fifth) is unchanged. All figures below are schematic runs of 2026-12-25 on this
+machine. "Trial" decks were tools/gen_lin.py's decks with the schedule cut to codes 0-47 of
+wide/fast and `rusage all` added (kept in build/, not committed), run with `signoff sim` at tt;
+"full" decks are the 512-code decks, their iteration counts from the same decks with `rusage all`.
+
+- **lin cost 39,000 of CI's 41,000 core-seconds.** What failed: the 1,024-code staircase with the
+  synthesised logic took 1187-1385 s a run in CI (docs/runtime.md) against about 200-250 s a run
+  that the 30-minute `make test` leaves it. Attempts, each with its figure:
+  - Select lines from bench sources in place of the logic. Trial at tt: with the logic 8,175
+    transient iterations (170 a code), 2,319 time points, 52.0 s; without it 4,501 iterations (94 a
+    code), 1,636 points, 16.3 s. The matrix load took 5.1 ms an iteration with the logic's 108
+    cells and 2.6 ms without, and no time point was rejected (257 with the logic). OUT at
+    the end of each hold moved by at most 4.6 uV (0.003 wide LSB; nominal tt, 48 codes). Kept.
+  - ngspice settings. The bookkeeping sources `code` and `mode` switched with 100 ps edges and
+    so set breakpoints of their own, each restarting the step at 10 ps: with 1 ns edges, together
+    with the selects, 78 iterations and 28.3 points a code (from 94 and 34.1), OUT unchanged. Kept.
+    trtol 20 (default 7): trial 64 iterations a code; full deck at tt 31,813 against 37,729
+    iterations (62 against 74 a code), transient 118 s against 140 s (four runs side by side),
+    INL changed by at most 0.0004 LSB. Kept. trtol 50: trial 60 a code, not kept (little gain over
+    20). Largest step 20 ns (with 40 ns holds): trial 64 iterations a code but INL moved by
+    0.020 LSB (0.004 LSB with the same holds and a 10 ns step): not kept. What remains is about 22 points a code: the
+    step grows from about 30 ps after each of the two breakpoints of an edge to 10 ns.
+  - Shorter holds. Trial with 40 ns fast holds: INL moved by 0.0046 LSB, drift 0.036 LSB at tt.
+    Full deck with 50 ns holds, 250 ns at coarse boundaries and 1 us after a range change: at
+    ss_cold INL moved by up to 0.052 LSB (narrow) against the 80/400/1500 ns deck, drift 0.056 LSB,
+    iterations 27,354 against 31,089 (12 % fewer), transient 121 s against 113 s (other runs side by
+    side); at tt 0.010 LSB. Not kept: 0.05 LSB is more than the 0.02 LSB that lin's tolerances
+    may cost (below) for a tenth of the time. Holds stay 80 ns (150 ns in low power), 400 ns at
+    coarse boundaries, 1.5 us after a range change.
+  - One follower mode a run: lin runs fast mode only, lin_other low power only (next entry).
+  Result: one lin run (512 codes, fast mode) takes 107-109 s with four runs side by side
+  (`signoff sim signoff/stil.toml lin --corner tt --samples 4`, 2026-12-25 06:31-06:33 UTC), about
+  110-130 s at ss_cold and ff_hot with two to four side by side, and 129 s with no other run of
+  this work beside it (`--samples 0` at tt, 06:40-06:41 UTC) but with eight simulations of
+  another worktree running on the same 8-core machine (load average 9.4), so that figure is not
+  the time of an idle machine; an idle-machine run was not available. One lin_other run (512
+  codes, 150 ns holds) takes 142-187 s with three to five side by side. 30 lin runs and 3
+  lin_other runs come to about 30 x 120 + 3 x 160 = 4,100 core-seconds, against 8,000 that the
+  target leaves lin, if eight side by side cost no more than four. Not measured: eight runs side
+  by side (this work had four cores).
+- **lin: one follower mode per run.** Why it is sound: mismatch sits in the ladder and in the
+  follower's offset and gain, which the endpoint correction removes; the follower mode changes only
+  the follower's currents and its nulling resistor, so the two modes' INL curves should differ by
+  a systematic amount only. Evidence, with the same mismatch seeds in both decks (signoff writes
+  `.option seed=N` for sample N, and lin and lin_other have the same devices in the same order, so
+  the same draws): at tt, samples 1 and 2, INL_fast(k) - INL_lp(k) is at most 0.0079-0.0118 LSB
+  and changes from sample 1 to sample 2 by at most 0.0039 LSB (wide) and 0.0026 LSB (narrow); DNL
+  differs by at most 0.0101 LSB. At ss_cold, samples 1 and 2, the difference is the nominal one
+  (at most 0.0084 LSB wide, 0.0098 narrow) within 0.0026 LSB (wide) and 0.0066 LSB (narrow), while
+  each sample's own worst |INL| is 0.041-0.050 LSB. At ff_hot, samples 1 and 2, the nominal
+  difference is larger at the bottom of the wide range (0.0223 LSB; fast mode's loop gain is lowest
+  there) and sample 1's differs from it by 0.0114 LSB, the largest seen (narrow: 0.0040). Over
+  the three corners and two samples, low power's worst |INL| exceeded fast mode's by at most
+  0.0042 LSB (ff_hot sample 1, wide: 0.0520 against 0.0478). (Runs: `signoff sim
+  signoff/stil.toml lin --corner C --samples 2` and the same for lin_other, C = tt, ss_cold,
+  ff_hot, 2026-12-25 06:13-06:45 UTC.)
+  Fast mode carries the locked rows because its loop gain is the lower one (pm: 55.7 dB against
+  64.4 dB at ff_hot, 0.1 V) and its nominal INL the larger at ss_cold and ff_hot (wide 0.0105 and
+  0.0311 LSB against 0.0056 and 0.0144); that a sample's low-power figure can sit up to about
+  0.005 LSB above its fast one is the cost of the split, against limits of 0.5 LSB and sample
+  figures of at most 0.11 LSB. lin_other judges low power at every corner without mismatch.
+- **Same seed, other draws.** What was seen: with the logic in the netlist (the previous lin,
+  cut to fast mode, `signoff sim` at tt with 2 samples, 566 s for both side by side), samples 1 and
+  2 gave INL 0.080-0.122 LSB against 0.043-0.058 LSB from the new lin with the same seeds, and range
+  ends up to 1.9 mV apart. Cause: the kit draws each device's mismatch in netlist order, and the
+  logic's transistors came first in the top level, so the same seed gives the analog devices other
+  draws; samples 3 and 4 of the new lin reach 0.107 and 0.110 LSB. Check: the new lin with an
+  unconnected, static copy of the logic and the EN pull-down placed first in its DUT, so that the
+  analog devices get the old draws (a diagnostic, not kept; `signoff sim` at tt with 2 samples,
+  212 s side by side): samples 1 and 2 give the old deck's range ends (wide 97.404-102.41 mV) and
+  its INL within 0.004 LSB (wide) and 0.012 LSB (narrow), OUT within 12.6 uV. The old deck's holds
+  still drifted by 0.052-0.054 LSB at their end, the new ones by 0.008-0.011 LSB. So lin's figures
+  change sample by sample when the logic leaves the netlist, not in distribution. The static copy
+  alone made the run 207 s of transient against 118 s: the logic's devices cost their load at
+  every iteration even when nothing in them moves.
+- **lin's tolerances (D4).** lin runs at ngspice's default reltol 1e-3 (vntol 1e-6, trtol 20) with
+  Gear integration. Check: benches/block/lin_op.sp (config benches/block/lin_op.toml, written by
+  `tools/gen_lin.py op`) takes OUT by `op` at reltol 1e-6, vntol 1e-9 at 21 codes (0, 1, 2, 15,
+  16, 17, 31, 32, 63, 64, 100, 127, 128, 129, 191, 192, 239, 240, 241, 254, 255) of both ranges in
+  both follower modes, selects from bench sources; benches/post/lin_spot.py corrects both sets by
+  their own endpoints and prints the largest difference. Runs (no mismatch): `signoff sim
+  benches/block/lin_op.toml lin_op --corner ss_cold` (171 s, 84 operating points, each through
+  dynamic gmin stepping) and `--corner ff_hot` (124 s), against `signoff sim signoff/stil.toml lin
+  --corner C --samples 0` and lin_other at the same corner (2026-12-25 06:11-06:31 UTC), compared
+  with `python3 benches/post/lin_spot.py SPOT.DAT LIN.DAT LIN_OTHER.DAT`:
+
+  | corner | wide fast | narrow fast | wide low power | narrow low power | raw endpoints |
+  |---|---|---|---|---|---|
+  | ss_cold | 0.0049 LSB | 0.0113 LSB | 0.0061 LSB | 0.0065 LSB | within 8.8 uV |
+  | ff_hot | 0.0014 LSB | 0.0011 LSB | 0.0061 LSB | 0.0063 LSB | within 8.9 uV |
+
+  All within 0.02 LSB, so lin stays at reltol 1e-3. What the difference is: OUT at codes after a
+  coarse boundary (400 ns holds) reads up to 0.01 LSB higher than at the ordinary codes (80 ns), and
+  code 255 sits 4-9 uV below its operating point: the last of the follower's settling in an 80 ns
+  hold at ss_cold, not the solver's tolerance.
 
 ## Ladder and reference switches (stil_ladder, stil_refsw)
 

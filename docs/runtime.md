@@ -31,3 +31,23 @@ minutes a run); the limits ask for 10 mismatch samples at each of three corners.
 left: shorter holds away from the coarse boundaries (the lag there is equal from code to
 code and the endpoint correction removes it), or a lin run that shares one operating
 point between the two follower modes.
+
+## lin after that run (not yet run in CI)
+
+lin was changed after the CI run above (docs/design-notes.md, "lin: run time and tolerances"):
+the select lines come from bench sources instead of the synthesised logic, the code markers no
+longer set breakpoints of their own, trtol is 20, and each run steps one follower mode (512
+codes): lin, fast mode, carries the locked rows' 30 mismatch runs; lin_other, low power, the
+project's rows at tt, ss_cold and ff_hot without samples. Measured with `signoff sim` on this
+machine (schematic, 2026-12-25), not in a CI run:
+
+| bench | corners | runs | time per run (s) | core-seconds (estimate) |
+|---|---|---|---|---|
+| lin | tt, ss_cold, ff_hot, 10 mismatch samples each | 30 | 107-109 with four side by side (tt); 110-130 at the three corners with two to four side by side | about 3,600 |
+| lin_other (the project's rows) | tt, ss_cold, ff_hot | 3 | 142-187 with three to five side by side | about 500 |
+
+So lin's share falls from about 39,000 to about 4,100 core-seconds if eight runs side by side
+cost no more than four (not measured; other worktrees' simulations shared the machine during
+these runs). The other rows of the table above add up to about 850 core-seconds and are
+unchanged, so the whole spec check would be about 5,000 core-seconds, some 10-11 minutes on 8
+cores if the runs pack well; a CI run is still to confirm it.
