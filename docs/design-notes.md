@@ -117,7 +117,11 @@ wide/fast and `rusage all` added (kept in build/, not committed), run with `sign
   codes, 150 ns holds) takes 142-187 s with three to five side by side. 30 lin runs and 3
   lin_other runs come to about 30 x 120 + 3 x 160 = 4,100 core-seconds, against 8,000 that the
   target leaves lin, if eight side by side cost no more than four. Not measured: eight runs side
-  by side (this work had four cores).
+  by side (this work had four cores). Last run of the final deck: `signoff sim signoff/stil.toml
+  lin --corner ss_cold --samples 2` (signoff takes 0 or at least 2 samples), 2026-12-25
+  06:50-06:52 UTC: the four locked rows met (INL 0.042-0.050 LSB wide, 0.041-0.050 narrow, DNL
+  0.017 and 0.024-0.025, drift at most 0.027 LSB), 142 s wall for the two runs side by side and
+  269 s of CPU, with another worktree's eight simulations on the machine (load average 9-10.5).
 - **lin: one follower mode per run.** Why it is sound: mismatch sits in the ladder and in the
   follower's offset and gain, which the endpoint correction removes; the follower mode changes only
   the follower's currents and its nulling resistor, so the two modes' INL curves should differ by
