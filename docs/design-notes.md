@@ -98,8 +98,9 @@ wide/fast and `rusage all` added (kept in build/, not committed), run with `sign
     iterations (62 against 74 a code), transient 118 s against 140 s (four runs side by side),
     INL changed by at most 0.0004 LSB. Kept. trtol 50: trial 60 a code, not kept (little gain over
     20). Largest step 20 ns (with 40 ns holds): trial 64 iterations a code but INL moved by
-    0.020 LSB (0.004 LSB with the same holds and a 10 ns step): not kept. What remains is about 22 points a code: the
-    step grows from about 30 ps after each of the two breakpoints of an edge to 10 ns.
+    0.020 LSB (0.004 LSB with the same holds and a 10 ns step): not kept. What remains in the
+    full deck is about 24 points and 62 iterations a code: the step grows from about 30 ps after
+    each of the two breakpoints of an edge to 10 ns.
   - Shorter holds. Trial with 40 ns fast holds: INL moved by 0.0046 LSB, drift 0.036 LSB at tt.
     Full deck with 50 ns holds, 250 ns at coarse boundaries and 1 us after a range change: at
     ss_cold INL moved by up to 0.052 LSB (narrow) against the 80/400/1500 ns deck, drift 0.056 LSB,
@@ -122,10 +123,10 @@ wide/fast and `rusage all` added (kept in build/, not committed), run with `sign
   06:50-06:52 UTC: the four locked rows met (INL 0.042-0.050 LSB wide, 0.041-0.050 narrow, DNL
   0.017 and 0.024-0.025, drift at most 0.027 LSB), 142 s wall for the two runs side by side and
   269 s of CPU, with another worktree's eight simulations on the machine (load average 9-10.5).
-- **lin: one follower mode per run.** Why it is sound: mismatch sits in the ladder and in the
-  follower's offset and gain, which the endpoint correction removes; the follower mode changes only
-  the follower's currents and its nulling resistor, so the two modes' INL curves should differ by
-  a systematic amount only. Evidence, with the same mismatch seeds in both decks (signoff writes
+- **lin: one follower mode per run.** Why it is sound: mismatch sits in the ladder (the same taps
+  in both modes) and in the follower's offset and gain (removed by the endpoint correction); the
+  follower mode changes only the follower's currents and its nulling resistor, so the two modes'
+  INL curves should differ by a systematic amount only. Evidence, with the same mismatch seeds in both decks (signoff writes
   `.option seed=N` for sample N, and lin and lin_other have the same devices in the same order, so
   the same draws): at tt, samples 1 and 2, INL_fast(k) - INL_lp(k) is at most 0.0079-0.0118 LSB
   and changes from sample 1 to sample 2 by at most 0.0039 LSB (wide) and 0.0026 LSB (narrow); DNL
@@ -165,7 +166,7 @@ wide/fast and `rusage all` added (kept in build/, not committed), run with `sign
   their own endpoints and prints the largest difference. Runs (no mismatch): `signoff sim
   benches/block/lin_op.toml lin_op --corner ss_cold` (171 s, 84 operating points, each through
   dynamic gmin stepping) and `--corner ff_hot` (124 s), against `signoff sim signoff/stil.toml lin
-  --corner C --samples 0` and lin_other at the same corner (2026-12-25 06:11-06:31 UTC), compared
+  --corner C --samples 0` and lin_other at the same corner (2026-12-25 06:08-06:31 UTC), compared
   with `python3 benches/post/lin_spot.py SPOT.DAT LIN.DAT LIN_OTHER.DAT`:
 
   | corner | wide fast | narrow fast | wide low power | narrow low power | raw endpoints |
