@@ -5,6 +5,8 @@
 #                   configuration in signoff/
 #   make crossings  block benches at the crossings of the specification's ranges,
 #                   outside CI (see the target for what it runs and does not run)
+#   make lin-spot   lin's tolerances, outside CI: benches/block/lin_op.sp (tight operating
+#                   points) against lin and lin_other at ss_cold and ff_hot, no mismatch
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
@@ -59,7 +61,22 @@ crossings: build
 	@echo "  (not drawn yet)."
 	$(PYTHON) tools/crossings.py
 
+# Outside CI: the spot check of lin's tolerances (docs/design-notes.md, "lin's tolerances").
+# At each corner the three runs go side by side; their folders are signoff's.
+LINSPOT_CORNERS := ss_cold ff_hot
+lin-spot: build
+	@set -e; for c in $(LINSPOT_CORNERS); do \
+	  echo "== lin-spot $$c"; \
+	  $(SIGNOFF) sim benches/block/lin_op.toml lin_op --corner $$c > build/lin_op.$$c.log & p1=$$!; \
+	  $(SIGNOFF) sim signoff/stil.toml lin --corner $$c --samples 0 > build/lin.$$c.log & p2=$$!; \
+	  $(SIGNOFF) sim signoff/stil.toml lin_other --corner $$c --samples 0 > build/lin_other.$$c.log & p3=$$!; \
+	  wait $$p1; wait $$p2; wait $$p3; \
+	  $(PYTHON) benches/post/lin_spot.py build/signoff/lin_op.sim.lin_op/spec/lin_op/$$c/spot.dat \
+	    build/signoff/stil.sim.lin/spec/lin/$$c/lin.dat \
+	    build/signoff/stil.sim.lin_other/spec/lin_other/$$c/lin.dat; \
+	done
+
 clean:
 	rm -rf build
 
-.PHONY: all build check-generated func unit test crossings clean
+.PHONY: all build check-generated func unit test crossings lin-spot clean

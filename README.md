@@ -64,7 +64,9 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 ngspice, Yosys and Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is
 the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is
 on the pending list. `make crossings` runs block benches at the crossings of the
-specification's ranges, outside CI (docs/crossings.md).
+specification's ranges, outside CI (docs/crossings.md); `make lin-spot` checks lin's
+tolerances against tight operating points at ss_cold and ff_hot, outside CI
+(docs/design-notes.md).
 
 ## Layout of the tree
 

@@ -167,7 +167,9 @@ wide/fast and `rusage all` added (kept in build/, not committed), run with `sign
   benches/block/lin_op.toml lin_op --corner ss_cold` (171 s, 84 operating points, each through
   dynamic gmin stepping) and `--corner ff_hot` (124 s), against `signoff sim signoff/stil.toml lin
   --corner C --samples 0` and lin_other at the same corner (2026-12-25 06:08-06:31 UTC), compared
-  with `python3 benches/post/lin_spot.py SPOT.DAT LIN.DAT LIN_OTHER.DAT`:
+  with `python3 benches/post/lin_spot.py SPOT.DAT LIN.DAT LIN_OTHER.DAT` (`make lin-spot` runs the
+  three benches at each corner and this comparison; it gave the same figures at 06:54-07:00 UTC,
+  5 min 21 s wall, 13 min 45 s of CPU):
 
   | corner | wide fast | narrow fast | wide low power | narrow low power | raw endpoints |
   |---|---|---|---|---|---|
