@@ -123,7 +123,12 @@ def deck(states, title, covers):
              "* A staircase of all 256 codes in each range, OUT read at the end of each hold by",
              "* benches/post/lin.py, which refuses a hold whose OUT drifts over its last fifth."]
     lines += [f"* {c}" for c in covers]
+    holds = sorted({h for _, _, _, h in states})
     lines += [
+        f"* Holds: {', '.join(f'{h * 1e9:.0f} ns' for h in holds)} a code, {T_COARSE * 1e9:.0f} ns at a coarse"
+        f" boundary, {T_FIRST * 1e6:.1f} us at code 0;",
+        f"* Gear, ngspice's default reltol (1e-3), trtol {TRTOL}: checked against tight operating",
+        "* points by benches/block/lin_op.sp (docs/design-notes.md, lin's tolerances).",
         "* On transistors: reference switches, ladder (subcircuit stil_ladder), decoder, bias",
         "* and follower, wired by tools/gen_top.py as in cells/stil.spice. The select logic and",
         "* the EN pull-down are not simulated here: their outputs sit at the rails during a",
