@@ -109,15 +109,16 @@ wide/fast and `rusage all` added (kept in build/, not committed), run with `sign
     may cost (below) for a tenth of the time. Holds stay 80 ns (150 ns in low power), 400 ns at
     coarse boundaries, 1.5 us after a range change.
   - One follower mode a run: lin runs fast mode only, lin_other low power only (next entry).
-  Result: one lin run (512 codes, fast mode) takes 107-109 s with four runs side by side
-  (`signoff sim signoff/stil.toml lin --corner tt --samples 4`, 2026-12-25 06:31-06:33 UTC), about
-  110-130 s at ss_cold and ff_hot with two to four side by side, and 129 s with no other run of
-  this work beside it (`--samples 0` at tt, 06:40-06:41 UTC) but with eight simulations of
-  another worktree running on the same 8-core machine (load average 9.4), so that figure is not
-  the time of an idle machine; an idle-machine run was not available. One lin_other run (512
-  codes, 150 ns holds) takes 142-187 s with three to five side by side. 30 lin runs and 3
-  lin_other runs come to about 30 x 120 + 3 x 160 = 4,100 core-seconds, against 8,000 that the
-  target leaves lin, if eight side by side cost no more than four. Not measured: eight runs side
+  Result: one lin run (512 codes, fast mode) takes 107-135 s, alone or side by side, as the
+  machine (shared with other worktrees' simulations) allows: alone, `signoff sim
+  signoff/stil.toml lin --corner tt --samples 0` at 07:03-07:05 UTC (load average 3.6-4.0 from
+  three simulations of other worktrees), 135.5 s wall and 135.8 s CPU; four side by side,
+  `--samples 4` at tt, 122-130 s each at 07:05-07:07 UTC (508 s CPU for the four) and 107-109 s
+  each at 06:31-06:33 UTC; 110-130 s at ss_cold and ff_hot with two to four side by side. One
+  lin_other run (512 codes, 150 ns holds) takes 142-187 s with three to five side by side. 30 lin
+  runs and 3 lin_other runs come to about 30 x 130 + 3 x 165 = 4,400 core-seconds, against 8,000
+  that the target leaves lin, if eight side by side cost no more than four (four cost no more
+  than one here). Not measured: eight runs side
   by side (this work had four cores). Last run of the final deck: `signoff sim signoff/stil.toml
   lin --corner ss_cold --samples 2` (signoff takes 0 or at least 2 samples), 2026-12-25
   06:50-06:52 UTC: the four locked rows met (INL 0.042-0.050 LSB wide, 0.041-0.050 narrow, DNL

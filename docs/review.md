@@ -17,5 +17,5 @@ another run; "met" means met at the corners named, "unmet" is written as such.
 | R8 logic inputs mid-rail in power-down | ipd at ff_hot (row); tests/cases/ipd_midrail.sp with D, FAST, RNG at VDD/2 through 1 kohm, the project's own row ipd_midrail (signoff/stil.toml, ff_hot, <= 1 uA), run in CI; every input's first gate a kept NAND2 with EN on the series NMOS, checked by the synthesis script and tools/check_gating.py | met: ipd 0.408 uA at ff_hot; mid-rail case 0.402 uA at ff_hot (doc/design_review.rst, case 1) |
 | R9 fine-string term 2 sigma_f | the ladder's generated header (tools/gen_ladder.py) | met: sigma_c 0.167 %, sigma_f 0.518 %, coarse term 0.0485 LSB, fine term 0.0104 LSB, 4 sigma 0.198 LSB; the model's comparison (model_gap) is not built yet |
 | R10 budget lines in narrow LSB | pm's loop gain at 0.1 and 0.45 V at every corner; lin at every corner | loop gain 55.7-78.3 dB over corners, modes and levels, below 76 dB except low power at ss_cold: unmet as a plan target. The follower's DC error (block bench fdc) is at most 0.25 mV and varies by at most 0.10 mV over the narrow range; INL: see R7 |
-| R11 CI time | the CI log's time for `signoff run`, in docs/runtime.md | unmet: the plan's one .dc sweep fell back to gmin stepping at nearly every code (about 50 minutes a run); lin is now a transient staircase (docs/design-notes.md); in CI each lin run took 1187-1385 s with 8 runs side by side, the limits ask for 30 lin runs, and the whole `make test` took 87 min (docs/runtime.md), against the plan's 20. Since then lin steps one follower mode a run with the select lines from bench sources (lin, and lin_other for low power): 107-130 s a lin run with up to four side by side, about 4,100 core-seconds for all lin runs (signoff sim runs of 2026-12-25, docs/runtime.md); no CI run of it yet |
+| R11 CI time | the CI log's time for `signoff run`, in docs/runtime.md | unmet: the plan's one .dc sweep fell back to gmin stepping at nearly every code (about 50 minutes a run); lin is now a transient staircase (docs/design-notes.md); in CI each lin run took 1187-1385 s with 8 runs side by side, the limits ask for 30 lin runs, and the whole `make test` took 87 min (docs/runtime.md), against the plan's 20. Since then lin steps one follower mode a run with the select lines from bench sources (lin, and lin_other for low power): 107-135 s a lin run alone or with up to four side by side, about 4,400 core-seconds for all lin runs (signoff sim runs of 2026-12-25, docs/runtime.md); no CI run of it yet |
 | R12 noise | benches/block/noise.sp (.noise of follower and ladder), after checking that rppd makes noise | rppd makes thermal noise in .noise (within 0.02 % of sqrt(4kTR) at three corners, checked in every run). Run: `signoff sim benches/block/noise.toml noise --corner C`, narrow LSB rms, 1 Hz-1 GHz, code 128 (docs/blocks/noise.md): ladder, switches and decoder 0.042 fast / 0.032 low power at tt, met against the plan's 0.07 estimate; whole DAC 0.478 fast / 0.409 low power at tt (0.42-0.56 over corners): **unmet** against the plan's 0.15 / 0.1, set by the follower's output stage and the bias chain of its current source |

@@ -43,11 +43,11 @@ machine (schematic, 2026-12-25), not in a CI run:
 
 | bench | corners | runs | time per run (s) | core-seconds (estimate) |
 |---|---|---|---|---|
-| lin | tt, ss_cold, ff_hot, 10 mismatch samples each | 30 | 107-109 with four side by side (tt); 110-130 at the three corners with two to four side by side | about 3,600 |
+| lin | tt, ss_cold, ff_hot, 10 mismatch samples each | 30 | 107-135, alone or with up to four side by side (tt 135.5 alone; 107-109 and 122-130 four side by side; 110-130 at ss_cold and ff_hot) | about 3,900 |
 | lin_other (the project's rows) | tt, ss_cold, ff_hot | 3 | 142-187 with three to five side by side | about 500 |
 
-So lin's share falls from about 39,000 to about 4,100 core-seconds if eight runs side by side
-cost no more than four (not measured; other worktrees' simulations shared the machine during
-these runs). The other rows of the table above add up to about 850 core-seconds and are
-unchanged, so the whole spec check would be about 5,000 core-seconds, some 10-11 minutes on 8
+So lin's share falls from about 39,000 to about 4,400 core-seconds, if eight runs side by side
+cost no more than four (not measured; four cost no more than one here, and other worktrees'
+simulations shared the machine during these runs). The other rows of the table above add up to about 850 core-seconds and are
+unchanged, so the whole spec check would be about 5,300 core-seconds, some 11 minutes on 8
 cores if the runs pack well; a CI run is still to confirm it.
