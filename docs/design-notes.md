@@ -118,8 +118,7 @@ wide/fast and `rusage all` added (kept in build/, not committed), run with `sign
   lin_other run (512 codes, 150 ns holds) takes 142-187 s with three to five side by side. 30 lin
   runs and 3 lin_other runs come to about 30 x 130 + 3 x 165 = 4,400 core-seconds, against 8,000
   that the target leaves lin, if eight side by side cost no more than four (four cost no more
-  than one here). Not measured: eight runs side
-  by side (this work had four cores). Last run of the final deck: `signoff sim signoff/stil.toml
+  than one here). Not measured: eight runs side by side (this work had four cores). Last run of the final deck: `signoff sim signoff/stil.toml
   lin --corner ss_cold --samples 2` (signoff takes 0 or at least 2 samples), 2026-12-25
   06:50-06:52 UTC: the four locked rows met (INL 0.042-0.050 LSB wide, 0.041-0.050 narrow, DNL
   0.017 and 0.024-0.025, drift at most 0.027 LSB), 142 s wall for the two runs side by side and

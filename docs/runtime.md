@@ -48,6 +48,6 @@ machine (schematic, 2026-12-25), not in a CI run:
 
 So lin's share falls from about 39,000 to about 4,400 core-seconds, if eight runs side by side
 cost no more than four (not measured; four cost no more than one here, and other worktrees'
-simulations shared the machine during these runs). The other rows of the table above add up to about 850 core-seconds and are
-unchanged, so the whole spec check would be about 5,300 core-seconds, some 11 minutes on 8
-cores if the runs pack well; a CI run is still to confirm it.
+simulations shared the machine during these runs). The other rows of the table above add up
+to about 850 core-seconds and are unchanged, so the whole spec check would be about 5,300
+core-seconds, some 11 minutes on 8 cores if the runs pack well; a CI run is still to confirm it.
