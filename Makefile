@@ -11,11 +11,19 @@ CONFIGS := $(wildcard signoff/*.toml)
 # the configurations themselves, not the locked limits files they include
 RUNCONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-GENERATED := cells/stil.spice cells/stil_ladder.spice cells/stil_tgarray.spice benches/func.sp benches/lin.sp
+GENERATED := cells/stil.spice cells/stil_ladder.spice cells/stil_tgarray.spice benches/func.sp benches/lin.sp \
+             benches/ladder.sp tests/cases/stil_ladder_ties.spice
 
 all: build func
 
-build: $(GENERATED) build/stil_sel.spice
+build: $(GENERATED) build/stil_sel.spice build/gds/stil_ladder.gds
+
+# the drawn ladder: the kit's rppd PCell (through $PYTHON_EXE's klayout module) placed by
+# gdstk; its tie and strap table goes to build/gds/stil_ladder.ties.txt
+build/gds/stil_ladder.gds: cells/stil_ladder_gds.py tools/gen_ladder.py
+	@mkdir -p build/gds
+	$(PYTHON) cells/stil_ladder_gds.py $@ > build/gds/stil_ladder.ties.txt
+	@cat build/gds/stil_ladder.ties.txt
 
 build/stil_sel.spice: rtl/stil_sel.sv syn/stil_sel.tcl tools/netlist2spice.py tools/check_gating.py
 	$(MAKE) -C syn
@@ -30,6 +38,10 @@ benches/func.sp: tools/gen_func.py
 	$(PYTHON) $< > $@
 benches/lin.sp: tools/gen_lin.py tools/gen_func.py
 	$(PYTHON) $< > $@
+benches/ladder.sp: tools/gen_ladder_bench.py tools/gen_ladder.py
+	$(PYTHON) $< > $@
+tests/cases/stil_ladder_ties.spice: cells/stil_ladder_gds.py tools/gen_ladder.py
+	$(PYTHON) cells/stil_ladder_gds.py --ties-netlist > $@
 
 # the generated files that are committed must equal what their generators write now
 check-generated: build
@@ -41,7 +53,12 @@ func: build
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: build check-generated unit
+# the project's own measure of two kit rules (LU.b, space beside wide lines) on each drawn
+# block; the kit's DRC in signoff judges
+kit-rules: build
+	$(PYTHON) tools/kit_rules.py build/gds/stil_ladder.gds | tee build/gds/stil_ladder.kit_rules.txt
+
+test: build check-generated unit kit-rules
 	@set -e; for c in $(RUNCONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
 # Outside CI: each block's shortest bench at the crossings of the ranges, and the
@@ -57,4 +74,4 @@ crossings: build
 clean:
 	rm -rf build
 
-.PHONY: all build check-generated func unit test crossings clean
+.PHONY: all build check-generated func unit kit-rules test crossings clean

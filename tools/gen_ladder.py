@@ -14,9 +14,11 @@ Narrow range (VREF on RTN, RBW open): R_top = R_bot = R_L, taps 0.2-0.4 V.
 Wide range (VREF on RTW, RBW to VSS): R_top = 3/7 R_L, R_bot = 2/7 R_L, taps 0.1-0.45 V.
 
 Each resistor is its own kit rppd instance (no m=), every body on VSS, with
-one dummy of each kind at both ends of its row and estimated wire loads on the
-taps and end nodes. Sizes are chosen here from the kit's rppd model and
-written, with the mismatch arithmetic, into the generated file's header.
+the dummies that the drawn ladder holds (cells/stil_ladder_gds.py draws it
+from the sizes and floorplan counts defined here). The ladder is drawn and
+extracted, so it carries no estimated wire loads. Sizes are chosen here from
+the kit's rppd model and written, with the mismatch arithmetic, into the
+generated file's header.
 
 Usage: python3 tools/gen_ladder.py > cells/stil_ladder.spice
 """
@@ -47,12 +49,20 @@ UNITS_TOP = (4, 3)            # RTN-RTW, RTW-RT
 UNITS_BOT = (2, 5)            # T0-RBW, RBW-VSS
 VREF = 0.6
 
-# ---- estimated wire loads (kit cparasitic), fF ----
-C_TAP = 3.0       # tap wire to its fine TG: about 25 um of metal
-C_TIE = 5.0       # a tap that also ties a coarse resistor: the tie wire between the rows adds 2 fF
-C_END = 10.0      # RTN, RTW, RBW: wires to the reference switches
-C_RT = 5.0        # RT: tie of the top coarse and fine resistors
-C_UNIT = 1.0      # inner nodes of the end strings
+# ---- floorplan, shared with the drawing script cells/stil_ladder_gds.py ----
+# Each coarse segment (Rc j and its 16 Rf) is a block of two fine rows of COLS
+# resistors (right, then back left) beside its Rc; the 16 blocks are stacked.
+COLS = K // 2                 # fine resistors in a row
+FINE_ROWS = N_TAPS // COLS    # 32 rows
+# Dummies, all with both terminals on VSS (drawn, and listed here for LVS):
+#  fine:   one at both ends of every row and of the two dummy rows, and the two
+#          dummy rows (above and below the array) of COLS each
+#  coarse: one below and one above the coarse column, and a dummy column of
+#          M_COARSE + 2 beside it (the array's outer side)
+#  unit:   one at both ends of each end-string row
+N_DUMMY = {"F": 2 * (FINE_ROWS + 2) + 2 * COLS,
+           "C": 2 + (M_COARSE + 2),
+           "U": 4}
 
 
 def snap(x):
@@ -68,6 +78,16 @@ def resistance(w, l):
 def length_for(r, w):
     """Drawn length that gives resistance r at width w."""
     return snap((r - 2 * RHEAD / w) * (w + DW) / RSH)
+
+
+def sizes():
+    """Drawn (w, l) in um of each kind: C coarse, F fine, U end-string unit."""
+    l_c = length_for(RC_TARGET, W_C)
+    l_f = length_for(RF_TARGET, W_F)
+    rc, rf = resistance(W_C, l_c), resistance(W_F, l_f)
+    r_l = M_COARSE * rc * K * rf / (rc + K * rf)
+    l_u = length_for(r_l / 7, W_U)
+    return {"C": (W_C, l_c), "F": (W_F, l_f), "U": (W_U, l_u)}
 
 
 def sigma_body(w, l):
@@ -103,8 +123,7 @@ def rppd(name, a, b, w, l):
 
 
 def main():
-    l_c = length_for(RC_TARGET, W_C)
-    l_f = length_for(RF_TARGET, W_F)
+    (_, l_c), (_, l_f), (_, l_u) = sizes()["C"], sizes()["F"], sizes()["U"]
     rc, rf = resistance(W_C, l_c), resistance(W_F, l_f)
     a_c, a_f = W_C * l_c, W_F * l_f
     assert a_c >= A_C_MIN and a_f >= A_F_MIN, "area below the plan's floor"
@@ -112,7 +131,6 @@ def main():
     seg = rc * K * rf / (rc + K * rf)                      # one coarse segment: Rc || 16 Rf
     r_l = M_COARSE * seg                                   # core R_L
     r_unit_target = r_l / 7
-    l_u = length_for(r_unit_target, W_U)
     ru = resistance(W_U, l_u)
     sc, sf, su = sigma_total(W_C, l_c), sigma_total(W_F, l_f), sigma_total(W_U, l_u)
     sc_body, sc_rsh = sigma_body(W_C, l_c)
@@ -166,12 +184,14 @@ def main():
     p(f"*   tap mid-way between coarse taps (bridge of 16 Rf): 2 sigma_f = 2 * {sf:.5f} = {fine_lsb:.4f} LSB")
     p(f"*   4 sigma = 4 * sqrt({coarse_lsb:.4f}^2 + {fine_lsb:.4f}^2) = {total_4s:.3f} LSB (budget 0.21)")
     p("*")
-    p("* Wire loads (kit cparasitic, estimates, dropped when the ladder is drawn and extracted):")
-    p(f"* {C_TAP:g} fF on each tap (tap wire to its TG), {C_TIE:g} fF on each coarse tie tap,")
-    p(f"* {C_RT:g} fF on RT, {C_END:g} fF on RTN, RTW and RBW (wires to the switches), {C_UNIT:g} fF on")
-    p("* the end strings' inner nodes. No Rparasitic: a tie wire of a few ohms adds the same")
-    p("* resistance to every Rc (it moves r, not the ratios), and the wires to the switches add")
-    p("* to the switches' resistance, which moves the range ends only.")
+    p("* Drawn by cells/stil_ladder_gds.py (build/gds/stil_ladder.gds) from the same sizes and")
+    p("* floorplan counts; the drawing's header argues the floorplan. Each segment j (Rc j and")
+    p("* Rf 16j..16j+15) is a block of two rows of 8 Rf beside its Rc, the 16 blocks stacked, so")
+    p("* every Rc shares its own fines' place on the die. No estimated wire loads: the whole DAC")
+    p("* simulates the extracted ladder (capacitance only). Dummies, as drawn, both terminals on")
+    p(f"* VSS: {N_DUMMY['F']} fine (both ends of every row, and a dummy row above and below),")
+    p(f"* {N_DUMMY['C']} coarse (both ends of the coarse column and a dummy column beside it),")
+    p(f"* {N_DUMMY['U']} units (both ends of each end-string row).")
     p(fold([".subckt stil_ladder", "RTN", "RTW"] + taps + ["RBW", "VSS"]))
     p("* coarse string: Rc j from T(16j) to T(16j+16); the last ends on RT")
     for j in range(M_COARSE):
@@ -197,19 +217,11 @@ def main():
         for a, b in zip(nodes, nodes[1:]):
             p(rppd(f"XRU{u}", a, b, W_U, l_u))
             u += 1
-    p("* dummies: one of each kind at both ends of its row, both terminals on VSS")
-    for kind, w, l in (("C", W_C, l_c), ("F", W_F, l_f), ("U", W_U, l_u)):
-        for end in (0, 1):
-            p(rppd(f"XRD{kind}{end}", "VSS", "VSS", w, l))
-    p("* estimated wire loads")
-    for i, t in enumerate(taps):
-        c = C_TIE if i % K == 0 else C_TAP
-        p(f"XW{t} {t} VSS cparasitic c={c:g}f")
-    p(f"XWRT RT VSS cparasitic c={C_RT:g}f")
-    for n in ("RTN", "RTW", "RBW"):
-        p(f"XW{n} {n} VSS cparasitic c={C_END:g}f")
-    for n in inner:
-        p(f"XW{n} {n} VSS cparasitic c={C_UNIT:g}f")
+    p("* dummies, as drawn: both terminals on VSS")
+    for kind in ("C", "F", "U"):
+        w, l = sizes()[kind]
+        for i in range(N_DUMMY[kind]):
+            p(rppd(f"XRD{kind}{i}", "VSS", "VSS", w, l))
     p(".ends stil_ladder")
 
 
