@@ -38,7 +38,7 @@ benches/func.sp: tools/gen_func.py
 	$(PYTHON) $< > $@
 benches/lin.sp: tools/gen_lin.py tools/gen_func.py
 	$(PYTHON) $< > $@
-benches/ladder.sp: tools/gen_ladder_bench.py tools/gen_ladder.py
+benches/ladder.sp: tools/gen_ladder_bench.py tools/gen_ladder.py tools/gen_tgarray.py
 	$(PYTHON) $< > $@
 tests/cases/stil_ladder_ties.spice: cells/stil_ladder_gds.py tools/gen_ladder.py
 	$(PYTHON) cells/stil_ladder_gds.py --ties-netlist > $@
