@@ -22,9 +22,10 @@ Floorplan (x to the right, y up; all resistors vertical, one orientation):
     bottom contact 0.835 um above the level of T(16j), its top contact 0.84 um
     below that of T(16j+16). Between two Rc one Metal1 pad covers both
     contacts, so the coarse current passes pad to pad and each Rc sees the
-    same half pad at each end. An M2 tie (two via1 at each end) joins each pad
-    to its fine node; at the inner nodes the tie carries only the difference
-    of two nominally equal segment currents.
+    same half pad at each end. A Metal2 tie, the same at all 17 nodes (16 via1
+    on the pad, 8 down the node's turn run), joins each pad to its fine node;
+    at the inner nodes it carries only the difference of two nominally equal
+    segment currents, at T0 and RT the fine string's current.
   * Against gradients: a gradient along x changes every segment alike (each
     segment's fines span the same 8 columns twice, every Rc sits in the same
     column), so it cancels in the ratios. Each Rc sits beside its own 16 Rf,
@@ -214,7 +215,7 @@ def draw(out):
 
     straps = []
 
-    def strap(name, c_gap, y, turn, a_side, b_side):
+    def strap(name, c_gap, y, turn, a_side, b_side, label=True):
         """Tap strap in the gap right of column c_gap, row at y.
         turn=False: run from the row's bottom strip to its top strip (in a row);
         turn=True: from the row's top strip to the next row's bottom strip.
@@ -234,7 +235,8 @@ def draw(out):
                 d.rect(M1, fx(c_gap) + run_a, ylo, fx(c_gap + 1) + STRIP_IN, yhi)
             if side:
                 st.pieces.append((stub, yhi - ylo))
-        d.label(name, (x0 + x1) / 2, y0 + 0.15)            # low on the run, clear of the ties
+        if label:
+            d.label(name, (x0 + x1) / 2, y0 + 0.15)        # low on the run, clear of the ties
         straps.append(st)
         return x0, x1
 
@@ -251,9 +253,7 @@ def draw(out):
             strap(name, c - 1, fy(r), True, "r", "r")
     # end nodes: T0 (bottom of Rf 0, the turn from the dummy row below) and RT (top of Rf 255)
     strap("T0", -1, fy(-1), True, None, "r")
-    rt_run = strap("RT", -1, fy(rows - 1), True, "r", None)
-    straps[-1].name = None                                   # RT is internal: no label kept
-    top.labels.pop()                                         # (the last label was RT's)
+    strap("RT", -1, fy(rows - 1), True, "r", None, label=False)     # RT is internal
 
     # ---- fine dummies to VSS: rails left of column -1 and right of column COLS ----
     rail_l = (r3(fx(-1) - 1.0), r3(fx(-1) - 0.5))
@@ -274,8 +274,6 @@ def draw(out):
     # ---- coarse column: Rc j body from fy(2j) + D_BOT ----
     D_BOT = 0.835
     ct_lo, ct_hi = r3(lc - STRIP_HI), r3(lc - STRIP_LO)
-    d_top = r3(2 * P_Y - D_BOT - (lc + ct_lo + ct_hi) / 2 + mid + (lc - lc))
-    d_top = r3(fy(2) + mid - (D_BOT + (ct_lo + ct_hi) / 2))  # top contact's centre below next node
     x_c = r3(rail_l[0] - S_M1 - 0.3 - wc - STRIP_IN)         # coarse column
     x_d = r3(x_c - wc - 1.2)                                 # dummy coarse column
     rail_c = (r3(x_d - 1.0), r3(x_d - 0.5))
