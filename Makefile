@@ -1,8 +1,8 @@
 # STIL: build from source, run the main job at typical, test, and the runs outside CI.
 #   make            synthesise the select logic, regenerate the generated cells and
-#                   benches, and run the whole DAC's main function (func) at tt
-#   make test       the post scripts' and tools' tests, then `signoff run` on every
-#                   configuration in signoff/
+#                   benches, draw the ladder, and run the whole DAC's main function (func) at tt
+#   make test       the post scripts' and tools' tests, the kit-rules measure of the drawn
+#                   ladder, then `signoff run` on every configuration in signoff/
 #   make crossings  block benches at the crossings of the specification's ranges,
 #                   outside CI (see the target for what it runs and does not run)
 PYTHON  ?= python3

@@ -83,6 +83,51 @@ the runs that made them are named in the entry or in the block's notes (docs/blo
   resistor of a kind, so it changes r and the range ends, not the INL; a model must take
   sigma from the spread of the instances, not from their mean against the nominal run.
 
+- **Drawn ladder: a column of dummies on a net of its own.** What failed: in the first drawing
+  the 34 fine dummies of the left dummy column sat on a net that reached neither VSS nor the ring
+  (Magic's flat.spice of `signoff run signoff/stil_ladder.toml --only drc,lvs`, 2026-12-25); LVS
+  still matched, since netgen drops dummies whose terminals are shorted together. Cause: the
+  dummy rows' Metal1 bars, the left rail's only way to VSS, were all cut at the gap left of
+  column 0 to clear T0's and RT's straps. Fix: only the two bars beside those straps are cut;
+  all 108 dummies now have both terminals on VSS (checked in flat.spice).
+- **Drawn ladder: Magic's netlist writer hung.** What failed: with the second tie design the
+  extraction's `ext2spice` ran for over 13 minutes at full CPU (killed; the first drawing took
+  3 s). The kit's DRC, run next, found 256 M2.c1 errors. Cause: a sign slip put each tie's
+  Metal2 plate 0.28 um low (the contact strip's centre offset added instead of removed), so the
+  16 via1 on each pad had no Metal2 over them. Fix: the plate ends at the top of the node's
+  strap; at the same time the tap labels moved from the middle of each run to its lower end,
+  clear of the ties, so which of the two hung Magic was not isolated. DRC and LVS then passed
+  (6 s and 1 s).
+- **D5, first attempt: end ties of 10 ohm.** What failed: the first tie (two via1 at each end,
+  0.5 um of Metal2; 10.2 ohm) carries the fine string's current, about 3 uA, at T0 and RT, and
+  adds to Rf 0 and Rf 255; the ties case (benches/block/ladder_ties.toml, tt, schematic, no
+  mismatch) gave inl_narrow_lsb 0.032 against 0.0006 without the ties. Fix: one Metal2 plate
+  with 16 via1 on the pad and 8 down the fine node's strap, the same at all 17 nodes: 1.96 ohm,
+  0.0075 LSB (0.0068 ss_cold, 0.0091 ff_hot). Inner ties carry only the difference of two
+  segment currents, and each Rc sees the same half pads, so the coarse row has no spread.
+- **Ladder row refused: the deck never used {vdd}.** What failed: `signoff run
+  signoff/stil_ladder.toml` stopped the row ladder_inl_narrow with "the deck of bench ladder
+  never uses {vdd}, which this row or its corners set (where the circuit has no such supply, say
+  so in the row's reason)"; the row is locked and has no reason. Second try: the taps loaded by
+  the TG array cell, which is not drawn, failed the row ("stil_tgarray has no layout yet; met on
+  the schematic"). Fix: the bench loads the taps with their next stage, the fine TG level,
+  written from the kit's devices with the sizes of tools/gen_tgarray.py and gates from {vdd}
+  (signoff notes the 512 kit devices that are in no layout). The row then passed at all three
+  corners. A reason on the locked row ("the ladder has no supply") would be the other way; only
+  the specification's owner can add it.
+- **Ties case refused by signoff.** What failed: a copy of the ladder with the kit's Rparasitic in
+  series gave "the schematic of stil_ladder has no .subckt Rparasitic", also with the kit's
+  resistors_mod.lib in [spice] include. Fix: the analysis copy uses plain resistors of the same
+  values (tests/cases/stil_ladder_ties.spice says so); the product netlist has none.
+- **RT labelled by mistake.** What failed: the drawing meant to leave RT, an inner node,
+  unlabelled, but `top.labels.pop()` acts on a copy in gdstk, so the layouts of the runs before
+  06:39 UTC held an "RT" label (LVS matched; the label named an inner net). Fix: the strap
+  function takes label=False.
+- **Kit-rules script off by 2 nm at the limit.** What failed: its test of an N+ area exactly
+  20 um from a tie printed 20.002 um and a violation. Cause: the distance was searched in 5 nm
+  steps with a 256-gon. Fix: 1 nm steps, a 1024-gon (within 0.1 nm of a circle at 20 um), and
+  the figure judged at the 1 nm it is found to.
+
 ## Decoder, select logic and EN pull-down (stil_tgarray, stil_sel, stil_enpd)
 
 - **ngspice parameter named `ln`**: a sizing deck's `.param ln=...` failed with

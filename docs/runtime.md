@@ -31,3 +31,12 @@ minutes a run); the limits ask for 10 mismatch samples at each of three corners.
 left: shorter holds away from the coarse boundaries (the lag there is equal from code to
 code and the endpoint correction removes it), or a lin run that shares one operating
 point between the two follower modes.
+
+## The drawn ladder's own configuration
+
+`signoff run signoff/stil_ladder.toml` (2026-12-25 06:40 UTC, this machine, 8 cores): SIGNOFF PASS
+in 24 s wall. DRC 7 s, LVS 1 s, pex 1 s, spec 21 s (30 runs of the ladder bench, 2.9-7.0 s each,
+signoff running 8 side by side), the planted fault 3 s. `make kit-rules` takes under 1 s. It adds
+under a minute to `make test`. One whole-DAC step_fast run at tt on the extracted ladder took
+18 s (alone), as on the schematic.
+
