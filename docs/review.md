@@ -19,3 +19,13 @@ another run; "met" means met at the corners named, "unmet" is written as such.
 | R10 budget lines in narrow LSB | pm's loop gain at 0.1 and 0.45 V at every corner; lin at every corner | loop gain 55.7-78.3 dB over corners, modes and levels, below 76 dB except low power at ss_cold: unmet as a plan target. The follower's DC error (block bench fdc) is at most 0.25 mV and varies by at most 0.10 mV over the narrow range; INL: see R7 |
 | R11 CI time | the CI log's time for `signoff run`, in docs/runtime.md | unmet: the plan's one .dc sweep fell back to gmin stepping at nearly every code (about 50 minutes a run); lin is now a transient staircase (docs/design-notes.md); in CI each lin run took 1187-1385 s with 8 runs side by side, the limits ask for 30 lin runs, and the whole `make test` took 87 min (docs/runtime.md), against the plan's 20 |
 | R12 noise | benches/block/noise.sp (.noise of follower and ladder), after checking that rppd makes noise | rppd makes thermal noise in .noise (within 0.02 % of sqrt(4kTR) at three corners, checked in every run). Run: `signoff sim benches/block/noise.toml noise --corner C`, narrow LSB rms, 1 Hz-1 GHz, code 128 (docs/blocks/noise.md): ladder, switches and decoder 0.042 fast / 0.032 low power at tt, met against the plan's 0.07 estimate; whole DAC 0.478 fast / 0.409 low power at tt (0.42-0.56 over corners): **unmet** against the plan's 0.15 / 0.1, set by the follower's output stage and the bias chain of its current source |
+
+## Findings of the first working DAC's review that the drawn ladder answers
+
+Runs of 2026-12-25 on the drawn ladder (build/gds/stil_ladder.gds); figures from the schematic
+or the extracted layout as said. docs/blocks/ladder.md has the tables.
+
+| finding | test or run | result now |
+|---|---|---|
+| D5 unequal tie and strap resistance | the drawing script's printout (`make build`): 255 tap straps of 12.827 Metal1 squares (1.411 ohm), 17 coarse ties of 3.05 Metal2 squares and 16 + 8 via1 (1.96 ohm), every Rc with the same 0.184 pad squares; the ties case tests/cases/stil_ladder_ties.spice through benches/block/ladder_ties.toml, schematic, no mismatch and 10 samples at tt, ss_cold, ff_hot | done: no spread along the coarse row; the drawn resistances add 0.0068-0.0091 LSB of narrow INL without mismatch, 0.0014-0.0016 LSB to the worst of 10 samples (0.1779 against 0.1764 at tt) |
+| D7 two kit rules measured by the project | tools/kit_rules.py with tests/test_kit_rules.py (one case each side of LU.b and of each spacing tier, worst of two in both orders, missing, garbled and cut files); `make kit-rules` on the drawn ladder, run by `make test` | done: no N+ area outside an n-well (LU.b: no such shape); smallest space beside a wide Metal1 line 0.385 um (rule 0.22); no wide-line neighbour within 2 um on Metal2; no Metal3-5 or TopMetal2; 0 violations. The kit's DRC in `signoff run signoff/stil_ladder.toml`: 0 errors |
