@@ -68,7 +68,7 @@ crossings: build
 	@echo "crossings: refsw_r, pm, idd and step_fast at ss_hot, ff_cold, ff_hot_lowv, ss_cold_pbcs"
 	@echo "  and ff_hot_pwcs; ipd_midrail and ipd at ff_hot. Not run here yet: lin, func, wake and"
 	@echo "  step_lp at the crossings, mismatch samples at the crossings, and the extracted ladder"
-	@echo "  (not drawn yet)."
+	@echo "  (these configurations simulate the ladder's schematic)."
 	$(PYTHON) tools/crossings.py
 
 clean:
