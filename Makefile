@@ -40,8 +40,8 @@ benches/lin.sp: tools/gen_lin.py tools/gen_func.py
 	$(PYTHON) $< > $@
 benches/ladder.sp: tools/gen_ladder_bench.py tools/gen_ladder.py tools/gen_tgarray.py
 	$(PYTHON) $< > $@
-tests/cases/stil_ladder_ties.spice: cells/stil_ladder_gds.py tools/gen_ladder.py
-	$(PYTHON) cells/stil_ladder_gds.py --ties-netlist > $@
+tests/cases/stil_ladder_ties.spice: tools/gen_ladder_ties.py cells/stil_ladder_gds.py tools/gen_ladder.py
+	$(PYTHON) $< > $@
 
 # the generated files that are committed must equal what their generators write now
 check-generated: build

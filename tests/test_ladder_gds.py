@@ -58,8 +58,8 @@ def test_tap_straps_and_ties_are_identical(drawn):
 
 
 def test_ties_netlist_keeps_the_rppd_order_of_the_schematic(tmp_path):
-    out = subprocess.run([sys.executable, os.path.join(ROOT, "cells", "stil_ladder_gds.py"),
-                          "--ties-netlist"], capture_output=True, text=True, check=True).stdout
+    out = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "gen_ladder_ties.py")],
+                         capture_output=True, text=True, check=True).stdout
     ties = [ln.split()[0] for ln in out.splitlines() if ln.startswith("X") and " rppd " in ln]
     schem = [ln.split()[0] for ln in open(os.path.join(ROOT, "cells", "stil_ladder.spice"))
              if ln.startswith("X") and " rppd " in ln and not ln.startswith("XRD")]

@@ -90,6 +90,21 @@ def sizes():
     return {"C": (W_C, l_c), "F": (W_F, l_f), "U": (W_U, l_u)}
 
 
+def end_strings(rt="RT", t0="T0"):
+    """(a, b) of each end-string unit in order: top RTN-RTW-rt, then bottom t0-RBW-VSS;
+    inner nodes NU1, NU2, ..."""
+    inner, pairs = [], []
+    for ends, units in ((("RTN", "RTW", rt), UNITS_TOP), ((t0, "RBW", "VSS"), UNITS_BOT)):
+        nodes = [ends[0]]
+        for n, end in zip(units, ends[1:]):
+            for _ in range(n - 1):
+                inner.append(f"NU{len(inner) + 1}")
+                nodes.append(inner[-1])
+            nodes.append(end)
+        pairs += list(zip(nodes, nodes[1:]))
+    return pairs
+
+
 def sigma_body(w, l):
     """Relative sigma of the body from the kit's rsh, w and l local variation terms."""
     weff = w + DW
@@ -210,23 +225,8 @@ def main():
     for k in range(N_TAPS):
         p(rppd(f"XRF{k}", node[k], node[k + 1], W_F, l_f))
     p("* end strings of identical units R_L/7: top RTN-RTW-RT, bottom T0-RBW-VSS")
-    inner = []
-
-    def chain(ends, units):
-        """Node list of an end string: units[i] unit resistors between ends[i] and ends[i+1]."""
-        nodes = [ends[0]]
-        for n, end in zip(units, ends[1:]):
-            for _ in range(n - 1):
-                inner.append(f"NU{len(inner) + 1}")
-                nodes.append(inner[-1])
-            nodes.append(end)
-        return nodes
-
-    u = 0
-    for nodes in (chain(("RTN", "RTW", "RT"), UNITS_TOP), chain(("T0", "RBW", "VSS"), UNITS_BOT)):
-        for a, b in zip(nodes, nodes[1:]):
-            p(rppd(f"XRU{u}", a, b, W_U, l_u))
-            u += 1
+    for u, (a, b) in enumerate(end_strings()):
+        p(rppd(f"XRU{u}", a, b, W_U, l_u))
     p("* dummies, as drawn: both terminals on VSS")
     for kind in ("C", "F", "U"):
         w, l = sizes()[kind]

@@ -51,7 +51,7 @@ Every coarse resistor sees the same ties, so the spread along the coarse row is 
 drawing adds is the same for all, except at T0 and RT, where the tie carries the fine string's
 current (about 3 uA) into one end of Rf 0 and Rf 255. Its effect, from a copy of the schematic
 with these resistances in series (`tests/cases/stil_ladder_ties.spice`, written by
-`cells/stil_ladder_gds.py --ties-netlist`; plain resistors, as signoff's netlist check does not
+`tools/gen_ladder_ties.py`; plain resistors, as signoff's netlist check does not
 take the kit's Rparasitic), the ladder bench, schematic, 2026-12-25:
 
 | run | tt | ss_cold | ff_hot |
