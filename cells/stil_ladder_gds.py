@@ -59,7 +59,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 
 # ---- kit layers (libs.tech/klayout/tech/sg13g2.lyp) ----
-ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
+ACTIV, CONT, PSD = (1, 0), (6, 0), (14, 0)
 M1, M1_TEXT, VIA1, M2 = (8, 0), (8, 25), (19, 0), (10, 0)
 
 # ---- kit resistances (libs.tech/magic/ihp-sg13g2-extract.tech, typical) ----
@@ -183,7 +183,7 @@ def draw(out):
         top.add(gdstk.Reference(cells[kind], (x, y)))
         placed[kind].append(role)
 
-    cols, rows, K = g.COLS, g.FINE_ROWS, g.K
+    cols, rows = g.COLS, g.FINE_ROWS
     mid = (STRIP_LO + STRIP_HI) / 2                          # contact strip's centre, -0.28
 
     # ---- fine array: strips at y STRIP_LO..STRIP_HI and lf-STRIP_HI..lf-STRIP_LO ----
