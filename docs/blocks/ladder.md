@@ -67,7 +67,8 @@ Metal2 (10.2 ohm), added 0.032 LSB at tt (see docs/design-notes.md). At ff_hot t
 0.0055 LSB without mismatch is the fine TGs' leakage.
 
 **Sign-off of the drawn ladder**: `signoff run signoff/stil_ladder.toml`, 2026-12-25 06:40 UTC,
-ended **SIGNOFF PASS** in 24 s wall: lock, DRC (kit KLayout deck, 0 errors, 7 s), LVS (matched,
+ended **SIGNOFF PASS** in 24 s wall (rerun at 06:54 after the drawing script's clean-up, same
+figures, 35 s): lock, DRC (kit KLayout deck, 0 errors, 7 s), LVS (matched,
 1 s), pex (capacitance only, 1 s: 2,249 capacitors, 1,305 fF in all), spec and the planted
 fault. The row ladder_inl_narrow, extracted ladder, 10 samples a corner: worst 0.1328 LSB at
 tt, 0.1334 at ss_cold, 0.1282 at ff_hot (least 0.039); limit 0.5. The ladder bench
