@@ -37,7 +37,7 @@ point between the two follower modes.
 `signoff run signoff/stil_ladder.toml` (2026-12-25 06:40 UTC, this machine, 8 cores): SIGNOFF PASS
 in 24 s wall. DRC 7 s, LVS 1 s, pex 1 s, spec 21 s (30 runs of the ladder bench, 2.9-7.0 s each,
 signoff running 8 side by side), the planted fault 3 s; a rerun at 06:54 took 35 s (DRC 14 s,
-spec 30 s) with two whole-DAC simulations started just after it. `make kit-rules` takes under 1 s. It adds
+spec 30 s); the machine is shared with other work, which may explain the spread. `make kit-rules` takes under 1 s. It adds
 under a minute to `make test`. One whole-DAC step_fast run at tt on the extracted ladder took
 18 s (alone), as on the schematic.
 
