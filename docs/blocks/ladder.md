@@ -104,8 +104,12 @@ The kit's DRC in signoff judges.
 simulates the extracted ladder. Checked with one short bench: `signoff sim signoff/stil.toml
 step_fast --corner tt` (2026-12-25, 18 s, alone): t_settle_ns 78.11 (up 78.11, down 71.85),
 swing 198.2 mV, row settle_fast met; the run's build/signoff/stil.sim.step_fast/spec/step_fast/
-tt/cells.spice holds "stil_ladder, extracted by Magic". The other whole-DAC rows were not rerun
-on the extracted ladder here.
+tt/cells.spice holds "stil_ladder, extracted by Magic". Two more whole-DAC runs on the extracted
+ladder, tt, no mismatch (2026-12-25, the other rows and corners not rerun here):
+`signoff sim signoff/stil.toml func --corner tt`: err_lsb 0.0087 (schematic before: 0.0087), 171 s;
+`signoff sim signoff/stil.toml lin --corner tt --samples 0`: INL wide 0.0109, narrow 0.0105 LSB,
+DNL wide 0.0065, narrow 0.0124 LSB, range ends wide 100.25-446.44 mV, narrow 199.15-397.33 mV,
+worst hold drift 0.050 LSB; 1410 s, with func beside it for its first 3 minutes.
 
 ## Earlier notes (schematic with estimated wire loads)
 
