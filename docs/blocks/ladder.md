@@ -61,8 +61,8 @@ take the kit's Rparasitic), the ladder bench, schematic, 2026-12-25:
 | ties case, worst of 10 samples (`--samples 10`) | 0.1779 | 0.1775 | 0.1825 |
 | schematic, worst of 10 samples (same seeds, same rppd order) | 0.1764 | 0.1761 | 0.1809 |
 
-(inl_narrow_lsb, LSB.) The drawn resistances add 0.007-0.009 LSB without mismatch and
-0.0014-0.0016 LSB to the worst sample. The first tie, two via1 at each end and 0.5 um of
+(inl_narrow_lsb, LSB.) The drawn resistances raise the INL without mismatch by 0.004-0.007 LSB
+(to 0.0068-0.0091 LSB) and the worst sample by 0.0014-0.0016 LSB. The first tie, two via1 at each end and 0.5 um of
 Metal2 (10.2 ohm), added 0.032 LSB at tt (see docs/design-notes.md). At ff_hot the schematic's
 0.0055 LSB without mismatch is the fine TGs' leakage.
 
