@@ -1,8 +1,8 @@
 # STIL: build from source, run the main job at typical, test, and the runs outside CI.
 #   make            synthesise the select logic, regenerate the generated cells and
-#                   benches, and run the whole DAC's main function (func) at tt
-#   make test       the post scripts' and tools' tests, then `signoff run` on every
-#                   configuration in signoff/
+#                   benches, draw the ladder, and run the whole DAC's main function (func) at tt
+#   make test       the post scripts' and tools' tests, the kit-rules measure of the drawn
+#                   ladder, then `signoff run` on every configuration in signoff/
 #   make crossings  block benches at the crossings of the specification's ranges,
 #                   outside CI (see the target for what it runs and does not run)
 #   make lin-spot   lin's tolerances, outside CI: benches/block/lin_op.sp (tight operating
@@ -14,11 +14,19 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNCONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 GENERATED := cells/stil.spice cells/stil_ladder.spice cells/stil_tgarray.spice benches/func.sp benches/lin.sp \
-             benches/lin_other.sp benches/block/lin_op.sp
+             benches/lin_other.sp benches/block/lin_op.sp \
+             benches/ladder.sp tests/cases/stil_ladder_ties.spice
 
 all: build func
 
-build: $(GENERATED) build/stil_sel.spice
+build: $(GENERATED) build/stil_sel.spice build/gds/stil_ladder.gds
+
+# the drawn ladder: the kit's rppd PCell (through $PYTHON_EXE's klayout module) placed by
+# gdstk; its tie and strap table goes to build/gds/stil_ladder.ties.txt
+build/gds/stil_ladder.gds: cells/stil_ladder_gds.py tools/gen_ladder.py
+	@mkdir -p build/gds
+	$(PYTHON) cells/stil_ladder_gds.py $@ > build/gds/stil_ladder.ties.txt
+	@cat build/gds/stil_ladder.ties.txt
 
 build/stil_sel.spice: rtl/stil_sel.sv syn/stil_sel.tcl tools/netlist2spice.py tools/check_gating.py
 	$(MAKE) -C syn
@@ -37,6 +45,10 @@ benches/lin_other.sp: tools/gen_lin.py tools/gen_top.py tools/gen_ladder.py
 	$(PYTHON) $< other > $@
 benches/block/lin_op.sp: tools/gen_lin.py tools/gen_top.py tools/gen_ladder.py
 	$(PYTHON) $< op > $@
+benches/ladder.sp: tools/gen_ladder_bench.py tools/gen_ladder.py tools/gen_tgarray.py
+	$(PYTHON) $< > $@
+tests/cases/stil_ladder_ties.spice: tools/gen_ladder_ties.py cells/stil_ladder_gds.py tools/gen_ladder.py
+	$(PYTHON) $< > $@
 
 # the generated files that are committed must equal what their generators write now
 check-generated: build
@@ -48,7 +60,12 @@ func: build
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: build check-generated unit
+# the project's own measure of two kit rules (LU.b, space beside wide lines) on each drawn
+# block; the kit's DRC in signoff judges
+kit-rules: build
+	$(PYTHON) tools/kit_rules.py build/gds/stil_ladder.gds | tee build/gds/stil_ladder.kit_rules.txt
+
+test: build check-generated unit kit-rules
 	@set -e; for c in $(RUNCONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
 # Outside CI: each block's shortest bench at the crossings of the ranges, and the
@@ -79,4 +96,4 @@ lin-spot: build
 clean:
 	rm -rf build
 
-.PHONY: all build check-generated func unit test crossings lin-spot clean
+.PHONY: all build check-generated func unit kit-rules test crossings lin-spot clean

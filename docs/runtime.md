@@ -51,3 +51,13 @@ cost no more than four (not measured; four cost no more than one here, and other
 simulations shared the machine during these runs). The other rows of the table above add up
 to about 850 core-seconds and are unchanged, so the whole spec check would be about 5,300
 core-seconds, some 11 minutes on 8 cores if the runs pack well; a CI run is still to confirm it.
+
+## The drawn ladder's own configuration
+
+`signoff run signoff/stil_ladder.toml` (2026-12-25 06:40 UTC, this machine, 8 cores): SIGNOFF PASS
+in 24 s wall. DRC 7 s, LVS 1 s, pex 1 s, spec 21 s (30 runs of the ladder bench, 2.9-7.0 s each,
+signoff running 8 side by side), the planted fault 3 s; a rerun at 06:54 took 35 s (DRC 14 s,
+spec 30 s); the machine is shared with other work, which may explain the spread. `make kit-rules` takes under 1 s. It adds
+under a minute to `make test`. One whole-DAC step_fast run at tt on the extracted ladder took
+18 s (alone), as on the schematic.
+
