@@ -20,6 +20,8 @@ Rfsb fastb_s fsb 1k
 iref vb nr 5u
 XMr nr nr 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMs ib nr 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* the chip's IBIAS line, 0.5 pF (kit wire estimate)
+Xibl ib 0 cparasitic c=0.5p
 Xb ib vbp vbn en enb fs fsb vdut 0 stil_bias
 vin src 0 0.3
 XRs src inp 0 rppd w=1u l=19u b=0

@@ -5,7 +5,8 @@
 * 1 A on IT; benches/post/pm.py combines them into the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2)
 * (Middlebrook's double injection as Tian's probe uses it), Tv = -V(OUT)/V(INN) from run 1 and
 * Ti = (1 - iy)/iy with iy = -I(VT) from run 2. DC flows through VT, so each copy is biased closed-loop.
-* Each copy: IBIAS from a kit-NMOS mirror sink (bench 5 uA reference into a diode, mirrored),
+* Each copy: IBIAS from a kit-NMOS mirror sink (bench 5 uA reference into a diode, mirrored) with
+* the chip's 0.5 pF IBIAS line (kit wire estimate),
 * EN and FAST from bench sources through 1 kohm, INP from a DC source through 5 kohm of rppd (the tap
 * and two transmission gates) with 100 fF on the selected bus, OUT into 200 fF of cmim plus 20 fF
 * of wiring (the plan's 220 fF).
@@ -24,6 +25,7 @@ Rfsbf01 fastb_s fsbf01 1k
 ireff01 vdd nrf01 5u
 XMrf01 nrf01 nrf01 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMsf01 ibf01 nrf01 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Xiblf01 ibf01 0 cparasitic c=0.5p
 Xbf01 ibf01 vbpf01 vbnf01 enf01 enbf01 fsf01 fsbf01 vdd 0 stil_bias
 vinf01 srcf01 0 0.1
 XRsf01 srcf01 inpf01 0 rppd w=1u l=19u b=0
@@ -41,6 +43,7 @@ Rfsbf45 fastb_s fsbf45 1k
 ireff45 vdd nrf45 5u
 XMrf45 nrf45 nrf45 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMsf45 ibf45 nrf45 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Xiblf45 ibf45 0 cparasitic c=0.5p
 Xbf45 ibf45 vbpf45 vbnf45 enf45 enbf45 fsf45 fsbf45 vdd 0 stil_bias
 vinf45 srcf45 0 0.45
 XRsf45 srcf45 inpf45 0 rppd w=1u l=19u b=0
@@ -58,6 +61,7 @@ Rfsbl01 lpb_s fsbl01 1k
 irefl01 vdd nrl01 5u
 XMrl01 nrl01 nrl01 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMsl01 ibl01 nrl01 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Xibll01 ibl01 0 cparasitic c=0.5p
 Xbl01 ibl01 vbpl01 vbnl01 enl01 enbl01 fsl01 fsbl01 vdd 0 stil_bias
 vinl01 srcl01 0 0.1
 XRsl01 srcl01 inpl01 0 rppd w=1u l=19u b=0
@@ -75,6 +79,7 @@ Rfsbl45 lpb_s fsbl45 1k
 irefl45 vdd nrl45 5u
 XMrl45 nrl45 nrl45 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMsl45 ibl45 nrl45 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Xibll45 ibl45 0 cparasitic c=0.5p
 Xbl45 ibl45 vbpl45 vbnl45 enl45 enbl45 fsl45 fsbl45 vdd 0 stil_bias
 vinl45 srcl45 0 0.45
 XRsl45 srcl45 inpl45 0 rppd w=1u l=19u b=0

@@ -56,3 +56,56 @@ def test_missing_code_fails(write_dat):
     write_code(write_dat, 128, 10e-9)
     with pytest.raises(TraceError):
         wake.compute()
+
+
+def write_bump(write_dat, code, bump, pre_spike=0.0):
+    """OUT settles to the code's target with a Gaussian bump of height `bump` (V) at
+    110 ns, after the EN edge; `pre_spike` puts a spike of that height before the edge."""
+    t = np.arange(0, 700e-9, 0.2e-9)
+    target = 0.2 + code * 0.2 / 256
+    en = np.where(t < T_EDGE, 0.0, 1.2)
+    v = np.where(t < T_EDGE, 0.0, target * (1 - np.exp(-(t - T_EDGE) / 10e-9)))
+    v = v + bump * np.exp(-((t - 110e-9) / 3e-9) ** 2)
+    v = v + pre_spike * np.exp(-((t - 50e-9) / 2e-9) ** 2)
+    write_dat(f"wake_{code}.dat", {"time": t, "v(out)": v, "v(en_s)": en,
+                                   f"v(xdut.t{code})": np.full(len(t), target)})
+
+
+def test_peak_known_answer_and_worst_code_in_both_orders(write_dat):
+    for bumps in ((0.5, 0.1, 0.0), (0.0, 0.1, 0.5)):
+        for code, b in zip(wake.CODES, bumps):
+            write_bump(write_dat, code, b)
+        f = dict(wake.compute())
+        # the bump at 110 ns rides on target * (1 - e^-1); the worst code is the 0.5 V bump
+        worst = int(np.argmax(bumps))
+        target = 0.2 + wake.CODES[worst] * 0.2 / 256
+        expect = (target * (1 - np.exp(-1)) + bumps[worst]) * 1e3
+        assert f["v_peak_mv"] == pytest.approx(expect, rel=0.01)
+        assert f["v_over_mv"] == pytest.approx(expect - target * 1e3, rel=0.02)
+        assert f[f"v_peak_{wake.CODES[worst]}_mv"] == pytest.approx(expect, rel=0.01)
+
+
+def test_dip_is_not_a_peak(write_dat):
+    # swapped sign: OUT dips by 0.3 V instead of overshooting; the peak is the final value
+    for code in wake.CODES:
+        write_bump(write_dat, code, -0.3)
+    f = dict(wake.compute())
+    top = 0.2 + 255 * 0.2 / 256
+    assert f["v_peak_mv"] == pytest.approx(top * 1e3, rel=0.001)
+    assert f["v_over_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_spike_before_the_edge_is_not_counted(write_dat):
+    for code in wake.CODES:
+        write_bump(write_dat, code, 0.0, pre_spike=0.9)
+    f = dict(wake.compute())
+    assert f["v_peak_mv"] < 410
+
+
+def test_garbled_input_fails(write_dat, rundir):
+    for code in wake.CODES:
+        write_bump(write_dat, code, 0.1)
+    with open(rundir / "wake_128.dat", "a") as fh:
+        fh.write("1.0e-6 0.3 nan\n")
+    with pytest.raises(TraceError):
+        wake.compute()

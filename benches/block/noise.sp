@@ -26,6 +26,8 @@ Vbench vbench 0 {vdd}
 Iref vbench nref 5u
 XMref nref nref 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMsnk ibias nref 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* the chip's IBIAS line, 0.5 pF (kit wire estimate), as in benches/inc/dac_frontend.sp
+Xibline ibias 0 cparasitic c=0.5p
 * logic at DC levels through 1 kohm: EN=1, RNG=1 (narrow), code 128 (D7=1), FAST set below
 Ven_s en_s 0 {vdd}
 Vfast_s fast_s 0 {vdd}

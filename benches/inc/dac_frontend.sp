@@ -1,6 +1,6 @@
 * STIL bench front end, included by every whole-DAC bench.
 * Supplies with ammeters, the reference through 10 ohm, the IBIAS sink as a kit-NMOS
-* mirror, the DAC, and its load: the 200 fF slicer input (kit MIM) plus 20 fF of
+* mirror with the chip's 0.5 pF line, the DAC, and its load: the 200 fF slicer input (kit MIM) plus 20 fF of
 * estimated wiring. Logic sources are the including deck's: it drives the nodes
 * en_s fast_s rng_s d7_s .. d0_s, which reach the DAC through 1 kohm here.
 .include $ROOT/cells/stil.spice
@@ -17,6 +17,9 @@ Vbench vbench 0 {vdd}
 Iref vbench nref 5u
 XMref nref nref 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMsnk ibias nref 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* the chip's IBIAS line from its sink to the DAC's pin: 0.5 pF (kit wire estimate); in
+* power-down the sink holds it at 0 V, and at wake its charge comes through the bias diode
+Xibline ibias 0 cparasitic c=0.5p
 * logic inputs through 1 kohm (the chip's driver)
 Ren en_s en 1k
 Rfast fast_s fast 1k

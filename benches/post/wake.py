@@ -8,6 +8,11 @@ band final +/- 0.5 LSB (LSB = 0.2 V / 256, the narrow range's). The final value
 must lie within 2 LSB of the selected tap at the end of the run, and OUT must have
 moved: a flat trace or one that never settles gives no figure. t_wake_ns is the
 worst code.
+
+v_peak_mv is the highest OUT after the EN edge, worst (highest) code: a wake that
+throws OUT up before it settles (design review D2) shows here above the code's final
+value. v_over_mv is the worst overshoot above its own final value over the codes
+(0 when OUT never rises past it). A dip below the final value counts in neither.
 """
 import sys
 
@@ -33,13 +38,19 @@ def wake_one(code):
     if abs(final - d[tap][-1]) > TAP_LIMIT:
         raise TraceError(f"code {code}: final {final * 1e3:.2f} mV is not the tap's "
                          f"{d[tap][-1] * 1e3:.2f} mV")
-    return t_wake
+    peak = float(np.max(v[t >= t_edge]))
+    return t_wake, peak, final
 
 
 def compute():
-    times = {c: wake_one(c) for c in CODES}
+    res = {c: wake_one(c) for c in CODES}
+    times = {c: r[0] for c, r in res.items()}
+    peaks = {c: r[1] for c, r in res.items()}
+    over = max(max(r[1] - r[2], 0.0) for r in res.values())
     return [("t_wake_ns", max(times.values()) * 1e9)] + \
-        [(f"t_wake_{c}_ns", times[c] * 1e9) for c in CODES]
+        [(f"t_wake_{c}_ns", times[c] * 1e9) for c in CODES] + \
+        [("v_peak_mv", max(peaks.values()) * 1e3), ("v_over_mv", over * 1e3)] + \
+        [(f"v_peak_{c}_mv", peaks[c] * 1e3) for c in CODES]
 
 
 if __name__ == "__main__":
