@@ -6,7 +6,9 @@
 *   VBP  PMOS gate bias from stil_bias (5u/0.5u unit: 5 uA fast, 1.25 uA low power)
 *   VBN  NMOS gate bias from stil_bias (5u/1u unit, same currents)
 *   EN/ENB   1/0 enabled, 0/1 power-down: every leg and the output PMOS's source opened, OUT held at
-*            VSS; no bias net is pulled to a rail
+*            VSS; the sinks' gate net VNL held near its operating voltage by a trickle into a replica
+*            diode, X1 and X2 (the output PMOS's gate) held at VDD with both cascodes off (design
+*            review D2), so that at wake OUT rises from 0 V without overshoot
 *   FAST/FASTB  1/0 fast mode; the currents scale in stil_bias, FAST here only shortens the nulling
 *               resistor (R2)
 *
@@ -19,6 +21,10 @@
 * output current is nominal and the NMOS cascodes (gain about 25) see equal drains.
 * Currents, fast (low power a quarter): tail 20, folding sinks 2 x 15 (cascode branches 2 x 5), local
 * NMOS bias 10, cascode-bias legs 5 + 5, output stage about 40 uA (set by the sink at OUT = 0.3 V).
+* Noise (design review D3): the output sink's gate is VNLO, VNL through an rppd into 2 pF, so the
+* noise of VNL's diode, of its VBP leg and of the whole bias chain reaches the output stage only
+* below 10 MHz, where the loop still suppresses it; 0.6 pF on OUT (beside the 220 fF load) lowers
+* the output stage's own noise, which sits near kT/C of the output node above the loop's crossover.
 * Wide devices are drawn as fingers of at most 5 um (ng): the kit's lv models are not valid for one
 * finger much wider than 10 um. Junction areas for ng fingers of width wf (shared inner diffusions):
 * as = ad = wf*(0.15u + 0.19u*ng), ps = pd = ng*(wf + 0.38u) + wf + 0.3u (ng = 1: w*0.34u, 2*(w+0.34u)).
@@ -26,11 +32,30 @@
 
 * ---- local NMOS bias net VNL (folding sinks and output sink) ----
 * fed by 2 VBP units (10 / 2.5 uA) so the large sink gates (about 110 um^2) hang on a local net, not
-* on VBN (R3: VBN <= 0.2 pF); 10 uA charges VNL to its 0.27 V in about 30 ns at wake
+* on VBN (R3: VBN <= 0.2 pF); in power-down VNL is held near its 0.26 V (below), so wake does not
+* slew it from VSS
 XMpl_sw PL1 ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMpl VNL VBP PL1 VDD sg13_lv_pmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
-* diode 20u/1u at 0.5 uA/um (fast): weak inversion, so the sinks keep saturation at low Vds
-XMnl VNL VNL VSS VSS sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
+* diode 20u/1u at 0.5 uA/um (fast): weak inversion, so the sinks keep saturation at low Vds; its drain
+* switch (4u/0.13u, about 0.3 kohm, inside the diode loop so it sets nothing) opens it in power-down
+XMnl_sw VNL EN NLD VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMnl NLD VNL VSS VSS sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
+* power-down hold of VNL (D2): a trickle of some tens of nA from four 0.15u/20u PMOS in series (gates
+* on EN: on only in power-down, off with Vsg = 0 when enabled) into a replica diode at 1/330 of the
+* main one's W/L (0.15u/2.5u), so VNL sits within a few mV of its fast-mode 0.26 V (tt) while asleep
+* and the filtered net VNLO wakes already charged; enabled, the replica takes 30 nA of the 10 uA
+XMnlr VNL VNL VSS VSS sg13_lv_nmos w=0.15u l=2.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMt1 VDD EN T1N VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMt2 T1N EN T2N VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMt3 T2N EN T3N VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMt4 T3N EN VNL VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* output sink's gate filter (D3): 0.5u x 14u rppd (about 7.5 kohm) into 37u x 37u cmim (about 2 pF)
+* plus the sink's own gate: corner about 10 MHz, time constant 15 ns. A 53 kohm / 1 pF filter
+* (3 MHz) was quieter by 0.01 LSB but held the wake-time disturbance of VNL for 50 ns and more,
+* and the sink current's slow drift shows at OUT through Cc (t_wake 260 ns at tt); 2 pF rather than
+* 1 pF halves the rppd's own kT/C at the sink's gate
+XRnl VNL VNLO VSS rppd w=0.5u l=14u b=0
+XCnl VNLO VSS cap_cmim w=37u l=37u
 
 * ---- NMOS cascode gate VBNC: self-cascode replica ----
 * 1 VBP unit (5 / 1.25 uA) into a replica of the cascode (same 20u/1u at the branch's 5 uA) on a
@@ -38,6 +63,9 @@ XMnl VNL VNL VSS VSS sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u pd
 * nodes F1/F2 sit at 0.15-0.22 V over the corners (sinks saturated, pair saturated at INP = 0.1 V)
 XMpc_sw PC1 ENB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMpc VBNC VBP PC1 VDD sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* power-down: VBNC to VSS, so the NMOS cascodes are off and X1/X2 can be held at VDD without current
+* (0.5u/0.5u: only leakage to hold; 0.5u L keeps its own off leakage small when enabled)
+XMbcl VBNC ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMbc VBNC VBNC SB VSS sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
 XMbs SB VBNC VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -48,6 +76,8 @@ XMnc_sw NC1 EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 XMnc VBPC VBN NC1 VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMpbc VBPC VBPC SP VDD sg13_lv_pmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
 XMpbs SP VBPC VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* power-down: VBPC to VDD, the PMOS cascodes off (same size and reason as XMbcl)
+XMpcl VBPC EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- first stage: folded cascode ----
 * tail switch: wide and short, its drop (about 2 mV) costs no headroom at INP = 0.45 V, ss_cold
@@ -85,24 +115,33 @@ XMp11 OUT X2 PO1 VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.12p ad=2.12p ps=13.06u p
 * output sink: 60u/0.5u on VNL, about 40 / 10 uA at OUT = 0.3 V; weak inversion so OUT = 0.1 V at
 * 85 C keeps it near saturation (R7): Vds = 3.2 Ut, gm/gds about 9 there (the lv device's limit);
 * L=0.5u keeps its gate load on VNL small, and wide enough that at ss_cold, low power, OUT = 0.1 V
-* the stage keeps its gm (phase margin)
-XMn12 OUT VNL VSS VSS sg13_lv_nmos w=60u l=0.5u ng=12 as=12.15p ad=12.15p ps=69.86u pd=69.86u
+* the stage keeps its gm (phase margin); its gate is the filtered VNLO (D3)
+XMn12 OUT VNLO VSS VSS sg13_lv_nmos w=60u l=0.5u ng=12 as=12.15p ad=12.15p ps=69.86u pd=69.86u
 
 * ---- Miller compensation with a nulling resistor that serves both modes (R2) ----
-* Rz about 1.1/gm2 (zero near the output pole): 1/gm2 about 2.9 kohm fast, 11 kohm low power.
-* Rf (0.5u x 6u rppd, about 3.3 kohm) alone in fast mode; Rf + Rl (plus 10 kohm, 0.5u x 19u) in low
-* power; a transmission gate shorts Rl when FAST=1 (its nodes sit at 0.5-0.9 V, so one device alone
-* would not conduct at every corner)
-XRf X2 Z1 VSS rppd w=0.5u l=6u b=0
+* Rz near (1 + C_OUT/Cc)/gm2, the zero on the output pole, with C_OUT = 220 fF load + 0.6 pF (XCx):
+* Rf (0.5u x 8u rppd, about 4.4 kohm; 3.3 kohm before XCx) alone in fast mode; Rf + Rl (plus 10 kohm,
+* 0.5u x 19u) in low power; a transmission gate shorts Rl when FAST=1 (its nodes sit at 0.5-0.9 V,
+* so one device alone would not conduct at every corner). The gate's halves are 8u (2 fingers):
+* at 2u its on-resistance (about 1.5 kohm) added to Rf and its channel noise was 0.09 LSB rms at OUT
+XRf X2 Z1 VSS rppd w=0.5u l=8u b=0
 XRl Z1 Z2 VSS rppd w=0.5u l=19u b=0
-XMrzn Z1 FAST Z2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMrzp Z1 FASTB Z2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMrzn Z1 FAST Z2 VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
+XMrzp Z1 FASTB Z2 VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
 * Cc: 34.6u x 34.6u cmim, about 1.8 pF: crossover gm1/(2 pi Cc) about 20-30 MHz fast at ss_cold;
 * slew 20 uA / 1.8 pF = 11 V/us fast, 2.8 V/us low power
 XCc Z2 OUT cap_cmim w=34.6u l=34.6u
+* output-node capacitor (D3): 20u x 20u cmim, about 0.6 pF to VSS. Above the loop's crossover the
+* output stage's noise (sink, output PMOS, nulling resistor) is about kT/C of the output node times
+* a small factor; 0.82 pF in place of 0.22 pF cuts it by half. Phase margin is held by the larger
+* Rf above; sink slew 40 uA / 0.82 pF = 49 V/us fast
+XCx OUT VSS cap_cmim w=20u l=20u
 
-* ---- power-down clamp: OUT to VSS. X1 and X2 are not clamped: pulled to VDD they would drive the
-* folding sinks' drains to VDD through the cascodes, and the sinks (gates on the floating VNL) leak
-* about 0.3 uA at ff_hot; the output PMOS is opened by its source switch instead ----
+* ---- power-down clamps: OUT to VSS; X1 and X2 to VDD (D2: the output PMOS's gate high, so that the
+* output stage does not throw OUT up at wake, and the mirror off). The NMOS cascodes are off in
+* power-down (VBNC at VSS), so X1/X2 at VDD do not reach the folding sinks' drains (with them on,
+* the sinks leaked about 0.3 uA at ff_hot). 0.5u/0.5u: they hold a node that draws only leakage ----
 XMcl OUT ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMx1h X1 EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMx2h X2 EN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends stil_follower
