@@ -91,8 +91,12 @@ XMp1 F1 INN CS CS sg13_lv_pmos w=40u l=0.5u ng=8 as=8.35p ad=8.35p ps=48.34u pd=
 XMp2 F2 INP CS CS sg13_lv_pmos w=40u l=0.5u ng=8 as=8.35p ad=8.35p ps=48.34u pd=48.34u
 * folding sinks: 15 / 3.75 uA each (half the tail plus the 5 uA branch); L=1u for output resistance
 * (lv NMOS gm/gds about 22 at Vds 0.2 V, little better at longer L), same L as the VNL diode
-XMn3 F1 VNL VSS VSS sg13_lv_nmos w=30u l=1u ng=6 as=6.45p ad=6.45p ps=37.58u pd=37.58u
-XMn4 F2 VNL VSS VSS sg13_lv_nmos w=30u l=1u ng=6 as=6.45p ad=6.45p ps=37.58u pd=37.58u
+XMn3 F1 VNL NS VSS sg13_lv_nmos w=30u l=1u ng=6 as=6.45p ad=6.45p ps=37.58u pd=37.58u
+XMn4 F2 VNL NS VSS sg13_lv_nmos w=30u l=1u ng=6 as=6.45p ad=6.45p ps=37.58u pd=37.58u
+* the sinks' common source switch (D2): in power-down it opens the path from X1/X2 (held at VDD)
+* through the off cascodes and the sinks (gates on the held VNL), which leaked 0.56 uA at ff_hot
+* without it; shared by both sinks, so its drop (about 2 mV at 30 uA, 40u/0.13u) is common mode
+XMns_sw NS EN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=8.35p ad=8.35p ps=48.34u pd=48.34u
 * NMOS cascodes: 5 / 1.25 uA, 20u/1u (weak inversion, gm/gds about 25); they shield the folding
 * nodes from the X1/X2 difference, which would otherwise unbalance the sinks (systematic offset)
 XMn5 X1 VBNC F1 VSS sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
