@@ -23,7 +23,7 @@
 * NMOS bias 10, cascode-bias legs 5 + 5, output stage about 40 uA (set by the sink at OUT = 0.3 V).
 * Noise (design review D3): the output sink's gate is VNLO, VNL through an rppd into 2 pF, so the
 * noise of VNL's diode, of its VBP leg and of the whole bias chain reaches the output stage only
-* below 10 MHz, where the loop still suppresses it; 0.6 pF on OUT (beside the 220 fF load) lowers
+* below 10 MHz, where the loop still suppresses it; 1.2 pF on OUT (beside the 220 fF load) lowers
 * the output stage's own noise, which sits near kT/C of the output node above the loop's crossover.
 * Wide devices are drawn as fingers of at most 5 um (ng): the kit's lv models are not valid for one
 * finger much wider than 10 um. Junction areas for ng fingers of width wf (shared inner diffusions):
@@ -123,23 +123,23 @@ XMp11 OUT X2 PO1 VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.12p ad=2.12p ps=13.06u p
 XMn12 OUT VNLO VSS VSS sg13_lv_nmos w=60u l=0.5u ng=12 as=12.15p ad=12.15p ps=69.86u pd=69.86u
 
 * ---- Miller compensation with a nulling resistor that serves both modes (R2) ----
-* Rz near (1 + C_OUT/Cc)/gm2, the zero on the output pole, with C_OUT = 220 fF load + 0.6 pF (XCx):
-* Rf (0.5u x 8u rppd, about 4.4 kohm; 3.3 kohm before XCx) alone in fast mode; Rf + Rl (plus 10 kohm,
+* Rz near (1 + C_OUT/Cc)/gm2, the zero on the output pole, with C_OUT = 220 fF load + 1.2 pF (XCx):
+* Rf (0.5u x 10u rppd, about 5.4 kohm; 3.3 kohm before XCx) alone in fast mode; Rf + Rl (plus 10 kohm,
 * 0.5u x 19u) in low power; a transmission gate shorts Rl when FAST=1 (its nodes sit at 0.5-0.9 V,
 * so one device alone would not conduct at every corner). The gate's halves are 8u (2 fingers):
 * at 2u its on-resistance (about 1.5 kohm) added to Rf and its channel noise was 0.09 LSB rms at OUT
-XRf X2 Z1 VSS rppd w=0.5u l=8u b=0
+XRf X2 Z1 VSS rppd w=0.5u l=10u b=0
 XRl Z1 Z2 VSS rppd w=0.5u l=19u b=0
 XMrzn Z1 FAST Z2 VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
 XMrzp Z1 FASTB Z2 VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
 * Cc: 34.6u x 34.6u cmim, about 1.8 pF: crossover gm1/(2 pi Cc) about 20-30 MHz fast at ss_cold;
 * slew 20 uA / 1.8 pF = 11 V/us fast, 2.8 V/us low power
 XCc Z2 OUT cap_cmim w=34.6u l=34.6u
-* output-node capacitor (D3): 20u x 20u cmim, about 0.6 pF to VSS. Above the loop's crossover the
+* output-node capacitor (D3): 28u x 28u cmim, about 1.2 pF to VSS. Above the loop's crossover the
 * output stage's noise (sink, output PMOS, nulling resistor) is about kT/C of the output node times
-* a small factor; 0.82 pF in place of 0.22 pF cuts it by half. Phase margin is held by the larger
-* Rf above; sink slew 40 uA / 0.82 pF = 49 V/us fast
-XCx OUT VSS cap_cmim w=20u l=20u
+* a small factor; 1.4 pF in place of 0.22 pF cuts it by 2.5. Phase margin is held by the larger
+* Rf above; sink slew 40 uA / 1.4 pF = 28 V/us fast, 7 V/us low power
+XCx OUT VSS cap_cmim w=28u l=28u
 
 * ---- power-down clamps: OUT to VSS; X1 and X2 to VDD (D2: the output PMOS's gate high, so that the
 * output stage does not throw OUT up at wake, and the mirror off). The NMOS cascodes are off in
