@@ -154,13 +154,81 @@ the runs that made them are named in the entry or in the block's notes (docs/blo
   0.15 uA each. Fix: no clamps on X1/X2; a source switch on the output PMOS instead; 0.11 uA.
 - **Mirror-load L raised to 1u (tried, reverted).** The output PMOS at 8u/1u lowered gm2/Id and the
   loop gain fell 3 dB (error 0.42 mV at 0.1 V, ff_hot fast). Back to L=0.5u.
-- **Output noise over the plan's targets (not fixed).** What failed: the whole DAC at code 128 of
-  the narrow range gives 0.478 LSB rms in fast mode and 0.409 in low power at tt, 1 Hz-1 GHz
-  (schematic, `signoff sim benches/block/noise.toml noise --corner tt`), against the plan's 0.15 and
-  0.1 (R12; not a locked row). The ladder, switches and decoder give 0.04 of it. Cause: the density
-  at OUT stays at 20-30 nV/sqrt(Hz) to about 100 MHz, past the loop's crossover, set by the output
-  stage's NMOS sink, the devices that make its gate net VNL, stil_bias's diode and the IBIAS sink:
-  noise on the gate of the output stage's current source reaches OUT as current into an output
-  impedance that the loop no longer lowers above the crossover. Direction (docs/blocks/noise.md): a
-  quiet VNL at high frequency (an RC on it, bounded by the wake row), a smaller share of the nulling
-  resistor.
+- **Output noise over the plan's targets (reduced, still unmet).** What failed: the whole DAC at
+  code 128 of the narrow range gave 0.478 LSB rms in fast mode and 0.409 in low power at tt,
+  1 Hz-1 GHz (schematic, `signoff sim benches/block/noise.toml noise --corner tt`, 2026-12-24), against
+  the plan's 0.15 and 0.1 (R12, D3; not a locked row). Cause: above the loop's crossover the output
+  stage is not held by the loop; the noise of the output sink's gate net VNL (its diode, its VBP
+  leg, stil_bias's diode and the IBIAS sink) reached OUT as sink current, and the output stage's
+  own devices and the nulling resistor each give about kT/C of the output node (137 uV rms for
+  220 fF at 27 C, 0.18 LSB, before any excess factor). Attempts, each at tt, narrow LSB rms, fast /
+  low power. "Scratch" runs are ngspice-45 on the netlist that signoff writes for
+  benches/block/noise.sp (kit corner libraries, the 0.5 pF IBIAS line in), with a copy of the
+  follower outside the tree, on 2026-12-25; the runs marked signoff are
+  `signoff sim benches/block/noise.toml noise --corner tt` on the committed cells, 2026-12-25.
+  1. Power-down clamps of D2 alone (X1/X2 to VDD, cascodes off), the 0.5 pF IBIAS line in the
+     bench: 0.439 / 0.394 (scratch). The line alone filters part of the IBIAS sink's noise.
+  2. VNL filter: the output sink's gate on VNLO, 53 kohm rppd into 1 pF cmim (corner 3 MHz):
+     0.345 / 0.337 (scratch). Not kept: at wake, VNL is thrown up by the IBIAS line's charge (see
+     D2 below), the filter holds that error for its 53 ns time constant, and the sink current's slow
+     drift shows at OUT through Cc (about Cc gm_sink dV/dt / (gm1 gm2), 2 mV): the wake of code 128
+     took 322 ns at tt, 260 ns with VNL held in power-down (scratch wake deck, code 128 only).
+  3. Filter 15 kohm / 1 pF (10 MHz) with VNL held in power-down: 0.358 / 0.345 (scratch), wake of
+     code 128 160 ns at tt. What remained: output sink 140 uV, output PMOS 120 uV, nulling resistor
+     83 uV and the gate that shorts Rl in fast mode (2u halves, about 1.5 kohm) 58 + 47 uV, first
+     stage about 135 uV.
+  4. Gate of Rl widened to 8u, 0.6 pF cmim on OUT (XCx), Rf 3.3 kohm: 0.271 / 0.243 (scratch); phase
+     margin fell to 61.8 deg fast at tt (ss_cold 67.6 / 66.7, ff_hot 67.6 / 84.8, fast / low
+     power, scratch pm deck): the zero no longer sat on the lower output pole.
+  5. As 4 with Rf 0.5u x 8u (4.4 kohm): 0.258 / 0.244 (scratch); margins 70.9 / 83.1 (tt),
+     77.1 / 70.8 (ss_cold), 74.6 / 87.7 (ff_hot).
+  6. As 5 with the VNLO filter at 7.5 kohm / 2 pF (same corner, half the rppd's kT/C at the sink's
+     gate): 0.247 / 0.235 at tt (signoff, commits 1809f35 and cd06dc2), 0.209 / 0.195 at ss_cold,
+     0.291 / 0.283 at ff_hot; every locked row met at the three corners.
+  7. First stage doubled (tail 40 uA, pair 80u, sinks, cascodes and mirror twice as wide, Cc
+     3.6 pF, Rf 3.85 kohm) with 0.6 pF on OUT: margins 65.4 / 93.4 at tt, but the fast step down
+     settled in 239 ns at ss_cold (scratch step_fast deck; row 150 ns): OUT undershot by about
+     165 mV after the step. Cause not isolated; not kept.
+  8. As 7 with 1.2 pF on OUT and Rf 4.9 kohm: 0.184 / 0.176 at tt (scratch), margins 74.2 / 89.7
+     (tt), 82.6 / 72.6 (ss_cold), 77.4 / 96.6 (ff_hot), but step_fast 266 ns at ss_cold (signoff
+     sim on the cells in the tree, not committed) and t_wake 201 ns there: not kept.
+  9. **Kept**: 6 with 1.2 pF on OUT (28u x 28u) and Rf 0.5u x 10u (about 5.4 kohm): 0.216 / 0.207 at
+     tt, 0.183 / 0.171 at ss_cold, 0.258 / 0.251 at ff_hot (signoff, commit acef15e); every locked
+     row met with margin (docs/blocks/follower.md).
+  What is left at tt, fast mode, by device: output sink 64 uV, output PMOS 56, Rf 50, the VNLO
+  filter's rppd 44 (output stage about 108 uV together); input pair 53 + 50, folding sinks 46 + 44,
+  mirror loads 38 + 37 (first stage about 110 uV); ladder and decoder 32 uV; bias chain 40 uV. Both
+  stages sit near their kT/C floors: the output stage near kT/C of the 1.4 pF output node times
+  (1 + gm_sink/gm2 + gm2 Rz) times about 0.7, the first stage near kT/Cc times its excess factor
+  (folding sinks carry 1.5 times the pair's current). Reaching 0.15 / 0.1 needs both halved again:
+  about 4 times the output capacitance with a stronger output stage (class A: the sink's 40 uA
+  sets the down slew), and Cc and first-stage current each about 4 times (attempt 7 shows that
+  this needs its large-signal step understood first), or a compensation without a nulling
+  resistor (Cc into the folding node). Not tried for want of time.
+- **D2: OUT thrown to 0.55-0.58 V at every wake.** What failed: with the chip's 0.5 pF IBIAS line on
+  the pin, OUT peaked at 551.9 mV (tt), 396.2 mV (ss_cold, code 255's own 0.4 V plus 15.7 mV) and
+  577.7 mV (ff_hot) after the EN edge, against finals of 0.2-0.4 V; t_wake 126.0 / 155.4 / 110.9 ns
+  (`signoff sim signoff/stil.toml wake --corner C`, 2026-12-25, the old cells with the new bench).
+  Causes: in power-down X2, the output PMOS's gate, sat at VSS, so the output PMOS came on fully as
+  soon as its source switch closed; VNL, VBNC and VBN sat at VSS and VBP, VBPC at VDD, so every
+  bias slewed at wake; and the IBIAS pin, held at 0 V by the chip's sink while asleep, draws about
+  0.3 pC through the bias diode at wake, pulling VBP from 1.17 V to 0.39 V within 1 ns (tt), so
+  every mirror runs at several times its current for a few ns. Fix: X1 and X2 held at VDD in
+  power-down, both cascode gates at their off rails (VBNC at VSS, VBPC at VDD), VNL held near its
+  operating voltage by a trickle into a replica diode, the folding sinks' common source opened:
+  v_peak_mv 398.7 / 396.6 / 399.9 mV (code 255's final plus 1.9 / 0.6 / 2.3 mV), t_wake 170.0 /
+  192.2 / 154.6 ns (commit acef15e, same command). Wake is 40-45 ns slower, because Cc now starts
+  1.26 V from its working voltage rather than 0.3 V and the first stage slews it. The IBIAS line's
+  pull on VBP is not removed: no hold can keep the pin up without the sink's 5 uA flowing from VDD
+  in power-down, which the ipd row does not allow.
+- **Holding X1/X2 high and VNL up leaked 0.56 uA at ff_hot.** What failed: ipd 0.969 uA and
+  ipd_midrail 0.954 uA at ff_hot (row 1 uA; signoff sim, 2026-12-25, commit 1809f35). Cause: the
+  folding sinks, their gates on the held VNL, and the off NMOS cascodes (gate at VSS, drain at VDD)
+  formed a path from X1/X2 to VSS; the trickle itself is 80 nA at ff_hot (62 nA ss_cold, 72 nA tt,
+  from a DC run of the stack alone). Fix: one NMOS switch (40u/0.13u) under both folding sinks'
+  sources, open in power-down: ipd 0.385 uA, ipd_midrail 0.385 uA (before the D2 work 0.408 and
+  0.402).
+- **Holding VBP in power-down by a trickle (tried, not kept).** Four 0.15u/20u NMOS in series from
+  VBP to VSS, on in power-down, held VBP at 0.92 V (tt) instead of 1.17 V; the IBIAS line's charge
+  still pulled it to 0.39 V at wake, and the wake of code 128 took 170 ns against 160 ns without it
+  (scratch wake deck, tt). The pin's line, not VBP's rest voltage, sets VBP's wake.

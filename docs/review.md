@@ -8,14 +8,24 @@ another run; "met" means met at the corners named, "unmet" is written as such.
 | finding | test or run | result now |
 |---|---|---|
 | R1 func corrects endpoints across states | tests/test_func.py: two states with different offset and gain give 0 (per-state endpoints); a missing state, a missing endpoint, OUT left high in the last power-down each give 99; worst state in both orders; benches/post/func.py | met: tests pass; func err_lsb 0.0087 (tt), 0.0068 (ss_cold), 0.0255 (ff_hot) |
-| R2 one nulling resistor for both modes | pm bench, both modes, three corners; the nulling resistor is switched with FAST (3.3 kohm fast, 13 kohm low power, rppd and a TG) | met: pm_fast 87.9 / 108.5 / 81.1 deg, pm_lp 90.3 / 80.1 / 92.5 deg (tt / ss_cold / ff_hot) |
-| R3 bias nets must not be slewed from a rail at wake | wake bench at three corners; stil_bias opens series switches, no gate net is pulled to a rail | met: t_wake 129.2 / 169.9 / 114.8 ns (tt / ss_cold / ff_hot). Bias release: VBP within 10 mV of its final value 9.3 ns after EN at ss_cold, from a block run of the first-cut follower (docs/blocks/follower.md); not yet read from the whole-DAC wake run with the second-cut follower |
-| R4 settling budget from loop crossover | pm prints crossover beside margin; step_fast and step_lp at three corners | met for the rows: settle_fast 78.8 / 115.2 / 63.2 ns, settle_lp 224.3 / 241.3 / 210.8 ns. Crossover at ss_cold 27.1 MHz fast (plan >= 15) and 6.1 MHz low power (plan >= 2.5); fast crossover at ff_hot 14.0 MHz |
+| R2 one nulling resistor for both modes | pm bench, both modes, three corners; the nulling resistor is switched with FAST (3.3 kohm fast, 13 kohm low power, rppd and a TG) | met: pm_fast 71.5 / 74.9 / 76.0 deg, pm_lp 78.2 / 65.1 / 84.4 deg (tt / ss_cold / ff_hot; third-cut follower with 1.2 pF on OUT, 2026-12-25; the nulling resistor is now about 5.4 kohm fast, 15 kohm low power) |
+| R3 bias nets must not be slewed from a rail at wake | wake bench at three corners; stil_bias opens series switches, no gate net is pulled to a rail | met: t_wake 170.0 / 192.2 / 154.6 ns (tt / ss_cold / ff_hot, 2026-12-25, third-cut follower, 0.5 pF IBIAS line in the bench). R3 was not true of the second cut (D2 below): VBP, VBPC rested at VDD and VNL, VBNC, X2 at VSS. Now VNL is held near its bias and X1/X2 high with the cascodes off; VBP still rests at VDD and the IBIAS line's charge pulls it to about 0.39 V within 1 ns of wake (tt, a probe run of the wake deck at code 128), whatever its rest voltage. Bias release at ss_cold (a probe run of the wake deck, code 128 only, ngspice-45 on the committed cells, 2026-12-25; t_wake of that code 186.5 ns): VBP within 10 mV of its final value 21 ns after EN, VBN 19 ns, VNL 29 ns, VBNC 26 ns, the filtered VNLO 61 ns (it rests 35 mV high at ss_cold), X2 135 ns |
+| R4 settling budget from loop crossover | pm prints crossover beside margin; step_fast and step_lp at three corners | met for the rows: settle_fast 82.3 / 109.3 / 73.4 ns, settle_lp 232.1 / 349.2 / 193.3 ns (2026-12-25, third-cut follower). Crossover at ss_cold 14.2 MHz fast (plan >= 15: missed by 0.8 MHz since the 1.2 pF output capacitor) and 5.3 MHz low power (plan >= 2.5) |
 | R5 top switches at ss_cold | benches/block/refsw_r.sp (block run) and lin's range ends | switch resistance at ss_cold: narrow top 139.6 ohm (<= about 175), wide top 81.7 ohm (<= 100), wide bottom 12.7 ohm (<= 20): met. Range ends from lin (fast mode, nominal runs of the deck that signoff writes for each corner, run with ngspice at 23:33 on 2026-12-24): wide 100.25-446.44 mV at tt, 99.91-445.10 at ss_cold, 100.54-447.01 at ff_hot (nominal 100-448.6); narrow 199.15-397.33, 198.59-396.17, 199.25-397.75 mV (nominal 200-399.2) |
 | R6 benches that pass a DAC that never moves | tests/test_wake.py, test_step.py, test_idd.py, test_ipd.py, test_settle.py: flat trace, never-settling trace, output off the tap, small swing, dead bias, dead DAC all fail with no figure | met: tests pass |
 | R7 bottom of the wide range, hot | lin at ff_hot; pm's loop gain at 0.1 V | loop gain at 0.1 V, ff_hot: 55.7 dB fast, 64.4 dB low power, below the plan's 76 dB: unmet as a plan target. Its effect on INL is small: lin at ff_hot, 10 mismatch samples (CI run of docs/runtime.md), gives INL wide at most 0.169 LSB and DNL wide at most 0.025 LSB (rows met at every corner; the README's table) |
-| R8 logic inputs mid-rail in power-down | ipd at ff_hot (row); tests/cases/ipd_midrail.sp with D, FAST, RNG at VDD/2 through 1 kohm, the project's own row ipd_midrail (signoff/stil.toml, ff_hot, <= 1 uA), run in CI; every input's first gate a kept NAND2 with EN on the series NMOS, checked by the synthesis script and tools/check_gating.py | met: ipd 0.408 uA at ff_hot; mid-rail case 0.402 uA at ff_hot (doc/design_review.rst, case 1) |
+| R8 logic inputs mid-rail in power-down | ipd at ff_hot (row); tests/cases/ipd_midrail.sp with D, FAST, RNG at VDD/2 through 1 kohm, the project's own row ipd_midrail (signoff/stil.toml, ff_hot, <= 1 uA), run in CI; every input's first gate a kept NAND2 with EN on the series NMOS, checked by the synthesis script and tools/check_gating.py | met: ipd 0.385 uA at ff_hot; mid-rail case 0.385 uA at ff_hot (2026-12-25, third-cut follower; 0.408 and 0.402 before; doc/design_review.rst, case 1) |
 | R9 fine-string term 2 sigma_f | the ladder's generated header (tools/gen_ladder.py) | met: sigma_c 0.167 %, sigma_f 0.518 %, coarse term 0.0485 LSB, fine term 0.0104 LSB, 4 sigma 0.198 LSB; the model's comparison (model_gap) is not built yet |
 | R10 budget lines in narrow LSB | pm's loop gain at 0.1 and 0.45 V at every corner; lin at every corner | loop gain 55.7-78.3 dB over corners, modes and levels, below 76 dB except low power at ss_cold: unmet as a plan target. The follower's DC error (block bench fdc) is at most 0.25 mV and varies by at most 0.10 mV over the narrow range; INL: see R7 |
 | R11 CI time | the CI log's time for `signoff run`, in docs/runtime.md | unmet: the plan's one .dc sweep fell back to gmin stepping at nearly every code (about 50 minutes a run); lin is now a transient staircase (docs/design-notes.md); in CI each lin run took 1187-1385 s with 8 runs side by side, the limits ask for 30 lin runs, and the whole `make test` took 87 min (docs/runtime.md), against the plan's 20 |
-| R12 noise | benches/block/noise.sp (.noise of follower and ladder), after checking that rppd makes noise | rppd makes thermal noise in .noise (within 0.02 % of sqrt(4kTR) at three corners, checked in every run). Run: `signoff sim benches/block/noise.toml noise --corner C`, narrow LSB rms, 1 Hz-1 GHz, code 128 (docs/blocks/noise.md): ladder, switches and decoder 0.042 fast / 0.032 low power at tt, met against the plan's 0.07 estimate; whole DAC 0.478 fast / 0.409 low power at tt (0.42-0.56 over corners): **unmet** against the plan's 0.15 / 0.1, set by the follower's output stage and the bias chain of its current source |
+| R12 noise | benches/block/noise.sp (.noise of follower and ladder), after checking that rppd makes noise | rppd makes thermal noise in .noise (within 0.02 % of sqrt(4kTR) at three corners, checked in every run). Run: `signoff sim benches/block/noise.toml noise --corner C`, narrow LSB rms, 1 Hz-1 GHz, code 128 (docs/blocks/noise.md): ladder, switches and decoder 0.042 fast / 0.032 low power at tt, met against the plan's 0.07 estimate; whole DAC 0.216 fast / 0.207 low power at tt, 0.17-0.26 over corners (third-cut follower, 2026-12-25; 0.478 / 0.409 before): **unmet** against the plan's 0.15 / 0.1, now set by both follower stages' own devices near their kT/C floors (D3 below) |
+
+## Findings of the review of the first working DAC
+
+Rows for the findings that this table follows so far; the others (D1, D4-D7) are not entered
+here yet.
+
+| finding | test or run | result now |
+|---|---|---|
+| D2 bias nets and X2 at the rails in power-down; OUT thrown up at wake | wake prints OUT's peak after the EN edge (v_peak_mv, v_over_mv) beside t_wake (benches/post/wake.py, tests/test_wake.py: known peak, worst code in both orders, a dip that is not a peak, a spike before the edge, garbled and missing input); the front end loads the IBIAS pin with the chip's 0.5 pF line (also pm, idd, noise); ipd and ipd_midrail at ff_hot | met: v_peak_mv 398.7 / 396.6 / 399.9 (tt / ss_cold / ff_hot), 1.9 / 0.6 / 2.3 mV above code 255's own final, against 551.9 / 396.2 / 577.7 before (overshoot 343.5 / 15.7 / 368.9 mV); t_wake 170.0 / 192.2 / 154.6 ns (126.0 / 155.4 / 110.9 before); ipd 0.385 uA and ipd_midrail 0.385 uA at ff_hot (0.408 / 0.402 before). `signoff sim signoff/stil.toml BENCH --corner C`, 2026-12-25, schematic. VBP is not held (its wake is set by the IBIAS line's charge; docs/design-notes.md) |
+| D3 output noise three times the plan's target | benches/block/noise.sp at three corners, rppd checked in every run | unmet, reduced: 0.216 / 0.207 LSB rms fast / low power at tt (0.478 / 0.409 before), 0.183 / 0.171 at ss_cold, 0.258 / 0.251 at ff_hot. Nine attempts with their figures in docs/design-notes.md; every locked row rerun at three corners after the change and met (docs/blocks/follower.md) |

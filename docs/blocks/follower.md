@@ -1,62 +1,93 @@
 # Follower and bias: design notes (stil_follower, stil_bias)
 
-All figures below are **schematic** (cells/stil_follower.spice, cells/stil_bias.spice), from
-`signoff sim benches/block/follower.toml BENCH --corner C`, no mismatch samples.
+All figures below are **schematic** (cells/stil_follower.spice, cells/stil_bias.spice; nothing of
+the follower is drawn or extracted), no mismatch samples. Each table names its command; every run
+was made on 2026-12-25 on commit acef15e's cells unless it says otherwise.
 
-## Topology (second cut)
+## Topology (third cut: power-down hold and noise)
 
 PMOS-input two-stage Miller amplifier. First stage: folded cascode (40u/0.5u PMOS pair, NMOS folding
-sinks, NMOS cascodes, low-voltage PMOS cascode mirror); its high-impedance output X2 sits one PMOS
-Vsg below VDD (0.5-0.9 V), where cascodes on both sides have room. Second stage: PMOS common source
-(8u/0.5u) into a wide NMOS sink (60u/0.5u, weak inversion) that is the only device at Vds = OUT.
-Miller Cc 1.8 pF (cmim) with a nulling resistor switched with FAST (3.3 kohm fast, 13 kohm low
-power, rppd, shorted part by a transmission gate). Cascode gates (VBNC, VBPC) come from local
+sinks on a common source switch, NMOS cascodes, low-voltage PMOS cascode mirror); its high-impedance
+output X2 sits one PMOS Vsg below VDD (0.5-0.9 V), where cascodes on both sides have room. Second
+stage: PMOS common source (8u/0.5u) into a wide NMOS sink (60u/0.5u, weak inversion) that is the
+only device at Vds = OUT. Miller Cc 1.8 pF (cmim) with a nulling resistor switched with FAST
+(about 5.4 kohm fast, 15 kohm low power, rppd, part shorted by a transmission gate of 8u halves),
+and 1.2 pF of cmim on OUT beside the 220 fF load. Cascode gates (VBNC, VBPC) come from local
 self-cascode replica legs; the large NMOS sink gates hang on a local diode net VNL fed by two VBP
-units, so VBP and VBN stay small. stil_bias is unchanged (comment only). Currents, fast: tail 20,
-folding sinks 2 x 15, output about 40, local legs 20 uA; low power a quarter.
+units, so VBP and VBN stay small. The output sink's gate is VNLO: VNL through 7.5 kohm of rppd
+into 2 pF of cmim (corner about 10 MHz). stil_bias is unchanged. Currents, fast: tail 20, folding
+sinks 2 x 15, output about 40, local legs 20 uA; low power a quarter.
+
+Power-down (design review D2): every leg's source switch open, OUT held at VSS, X1 and X2 held at
+VDD (the output PMOS's gate high, the mirror off), VBNC at VSS and VBPC at VDD (both cascodes off),
+the folding sinks' common source open, and VNL held near its operating voltage by a trickle (four
+0.15u/20u PMOS in series, on only in power-down, 62-80 nA over the corners) into a replica diode at
+1/330 of the main one's W/L; the main diode's drain switch is open. VBP still rests at VDD: the
+IBIAS pin, held at 0 V by the chip's sink while asleep, pulls VBP to about 0.39 V within 1 ns of
+wake whatever its rest voltage (design-notes: the VBP trickle that was tried and dropped).
 
 ## Measured figures
 
-All schematic, `signoff sim benches/block/follower.toml BENCH --corner C`, no mismatch samples.
-
-fdc bench (benches/block/fdc.sp; unity feedback OUT -> INN, INP through 5 kohm of rppd from a DC
-source swept 0.10-0.45 V; error = V(OUT) - V(source), mV):
-
-| corner | mode | 0.10 V | 0.20 V | 0.30 V | 0.40 V | 0.45 V | max abs | spread |
-|---|---|---|---|---|---|---|---|---|
-| tt | fast | 0.178 | 0.124 | 0.087 | 0.056 | 0.043 | 0.178 | 0.135 |
-| tt | low power | 0.093 | 0.071 | 0.054 | 0.039 | 0.033 | 0.093 | 0.061 |
-| ss_cold | fast | 0.151 | 0.122 | 0.100 | 0.084 | 0.079 | 0.151 | 0.072 |
-| ss_cold | low power | 0.076 | 0.064 | 0.054 | 0.047 | 0.044 | 0.076 | 0.032 |
-| ff_hot | fast | 0.247 | 0.126 | 0.071 | 0.025 | 0.005 | 0.247 | 0.242 |
-| ff_hot | low power | 0.132 | 0.083 | 0.056 | 0.032 | 0.021 | 0.132 | 0.110 |
-
-Target |error| <= 0.5 mV (0.3 mV) met at every point. In the narrow range (0.2-0.4 V) the spread is
-at most 0.10 mV (ff_hot fast, 0.13 narrow LSB) and mostly a straight line, which endpoint correction
-removes. The error grows toward 0.1 V because the output sink leaves saturation there (R7).
-
-pm bench (benches/pm.sp; loop opened at OUT -> INN with the double-injection probe; INP through
-5 kohm of rppd plus 100 fF; OUT into 200 fF cmim plus 20 fF wiring):
+pm (`signoff sim signoff/stil.toml pm --corner C`; loop opened at OUT -> INN with the double-injection
+probe; INP through 5 kohm of rppd plus 100 fF; OUT into 200 fF cmim plus 20 fF wiring; IBIAS pin
+with the chip's 0.5 pF line):
 
 | corner | pm_fast_deg | pm_lp_deg | fc_fast_mhz | fc_lp_mhz | a0_fast_01_db | a0_fast_045_db | a0_lp_01_db | a0_lp_045_db |
 |---|---|---|---|---|---|---|---|---|
-| tt | 87.9 | 90.3 | 15.9 | 6.4 | 62.9 | 68.1 | 71.0 | 75.1 |
-| ss_cold | 108.5 | 80.1 | 27.1 | 6.1 | 68.5 | 70.9 | 76.2 | 78.3 |
-| ff_hot | 81.1 | 92.5 | 14.0 | 6.1 | 55.7 | 66.2 | 64.4 | 72.4 |
+| tt | 71.5 | 78.2 | 14.0 | 6.0 | 63.0 | 68.3 | 71.1 | 75.2 |
+| ss_cold | 74.9 | 65.1 | 14.2 | 5.3 | 68.6 | 71.0 | 76.3 | 78.3 |
+| ff_hot | 76.0 | 84.4 | 13.1 | 5.8 | 55.8 | 66.4 | 64.6 | 72.6 |
 
-Rows pm_fast and pm_lp (>= 55 deg) met at all three corners, with the plan's 60 deg too; crossover
-at ss_cold 27.1 MHz fast (target >= 15) and 6.1 MHz low power (target >= 2.5). Loop gain at DC
-55.7-78.3 dB: the plan's 76 dB is reached only in low power at ss_cold (see Open).
+Rows pm_fast and pm_lp (>= 55 deg) met at all three corners, the lowest 65.1 deg (low power,
+ss_cold); the plan's 60 deg too. Crossover at ss_cold 14.2 MHz fast (the plan's 15 MHz is missed by
+0.8 MHz; it was 27.1 before the output capacitor) and 5.3 MHz low power (plan >= 2.5). Before this
+cut (2026-12-24, no IBIAS line, no output capacitor): 87.9 / 90.3, 108.5 / 80.1, 81.1 / 92.5 deg.
 
-idd bench (benches/idd.sp; tt, IBIAS's 5 uA included): i_fast_ua = 108.3, i_lp_ua = 35.8. Rows
-idd_fast (<= 400) and idd_lp (<= 100) met, and the plan's 300 / 70 uA.
+Whole-DAC rows on the follower (`signoff sim signoff/stil.toml BENCH --corner C`):
 
-Outside the benches (a copy of the idd deck with EN held low, run with ngspice at ff_hot, 1.26 V):
-power-down current of follower plus bias 0.11 uA (budget 0.3 uA), OUT at 37 uV.
-VBP now carries 12 units of 5u/0.5u (bias diode 4, VBN leg 1, tail 4, VNL leg 2, VBNC leg 1)
-against 8 before: about 0.15 pF by scaling the first cut's 0.1 pF estimate, not measured; VBN carries
-the bias diode and one follower unit (about 0.03 pF). The local net VNL carries about 110 um^2 of
-NMOS gate (an estimated 1.2 pF) charged by 10 uA at wake: about 30 ns to its 0.27 V, not measured.
+| bench | tt | ss_cold | ff_hot | limit | time per run (s) |
+|---|---|---|---|---|---|
+| wake t_wake_ns | 170.0 | 192.2 | 154.6 | <= 400 | 40-43 |
+| wake v_peak_mv (OUT's highest after EN; code 255's final is about 0.397-0.398 V) | 398.7 | 396.6 | 399.9 | (no row) | same runs |
+| wake v_over_mv (worst overshoot above the code's own final) | 1.9 | 0.6 | 2.3 | (no row) | same runs |
+| step_fast t_settle_ns | 82.3 | 109.3 | 73.4 | <= 150 | 15-18 |
+| step_lp t_settle_ns | 232.1 | 349.2 | 193.3 | <= 1000 | 30-35 |
+| idd i_fast_ua / i_lp_ua | 107.6 / 35.6 | | | <= 400 / 100 (tt) | 3 |
+| ipd i_pd_ua (whole DAC) | | | 0.385 | <= 1 (ff_hot) | 34 |
+| ipd_midrail i_pd_ua (whole DAC) | | | 0.385 | <= 1 (ff_hot) | 38 |
+| func err_lsb | 0.0081 | | | <= 0.5 (tt) | 164 |
+
+Runs were made two at a time on this machine (func with one lin run beside it). The same benches
+on the cells before this cut, with the 0.5 pF IBIAS line already in the front end (commit 893b0d1):
+t_wake 126.0 / 155.4 / 110.9 ns and v_peak_mv 551.9 / 396.2 / 577.7 (v_over_mv 343.5 / 15.7 /
+368.9), ipd 0.408 uA and ipd_midrail 0.402 uA at ff_hot. Wake is 40-45 ns slower now: X2 starts at
+VDD, so Cc must be slewed from 1.26 V to its working 0.3 V by the first stage (the old power-down
+left it at 0 V, 0.3 V from its working voltage), and the output capacitor slows the last part.
+
+Bias release at ss_cold (a probe run of the wake deck at code 128 alone with the bias nets saved,
+ngspice-45 on the netlist that signoff writes, the committed cells, 2026-12-25; that code's t_wake
+186.5 ns): within 10 mV of their final values VBP 21 ns after EN (it dips to 0.35 V first, the
+IBIAS line's charge), VBN 19 ns, VNL 29 ns, VBNC 26 ns, VNLO 61 ns, X2 135 ns. VNL rests 35 mV above
+its working 0.330 V at ss_cold (4.5 mV above at tt): the trickle (62-80 nA) and the replica's 1/330
+ratio do not track over the corners, and the filtered VNLO takes its 15 ns time constant a few
+times over to come down.
+
+fdc (`signoff sim benches/block/follower.toml fdc --corner C`; unity feedback, INP through 5 kohm of
+rppd from a DC source swept 0.10-0.45 V; error = V(OUT) - V(source), mV):
+
+| corner | mode | 0.10 V | 0.20 V | 0.30 V | 0.40 V | 0.45 V | max abs | spread |
+|---|---|---|---|---|---|---|---|---|
+| tt | fast | 0.157 | 0.106 | 0.070 | 0.039 | 0.026 | 0.157 | 0.131 |
+| tt | low power | 0.088 | 0.066 | 0.049 | 0.035 | 0.028 | 0.088 | 0.060 |
+| ss_cold | fast | 0.139 | 0.111 | 0.089 | 0.074 | 0.069 | 0.139 | 0.071 |
+| ss_cold | low power | 0.073 | 0.061 | 0.052 | 0.044 | 0.042 | 0.073 | 0.031 |
+| ff_hot | fast | 0.212 | 0.098 | 0.045 | 0.001 | -0.019 | 0.212 | 0.231 |
+| ff_hot | low power | 0.121 | 0.073 | 0.047 | 0.024 | 0.014 | 0.121 | 0.107 |
+
+Within the 0.5 mV target at every point, and a little below the second cut's (0.247 mV worst).
+
+Output noise (docs/blocks/noise.md): 0.216 / 0.207 narrow LSB rms fast / low power at tt
+(0.183-0.258 over the corners), from 0.478 / 0.409; the plan's 0.15 / 0.1 are still unmet.
 
 ## Design choices
 
@@ -66,21 +97,22 @@ NMOS gate (an estimated 1.2 pF) charged by 10 uA at wake: about 30 ns to its 0.2
 - Systematic offset: the mirror's diode side X1 and the output side X2 sit at the Vsg of PMOS devices
   at the same current density (1u/0.5u at 5 uA, 8u/0.5u at 40 uA), and NMOS cascodes between them and
   the folding nodes divide what is left of the X1/X2 difference by about 25.
-- Power-down: series switches open the tail, the local bias legs and the output PMOS's source; OUT is
-  held at VSS; VBP and VBN are not pulled to a rail (R3).
+- The output sink's gate filter is fast (15 ns) on purpose: a slow one holds whatever VNL does at
+  wake, and a drifting sink current shows at OUT through Cc as Cc gm_sink dV/dt / (gm1 gm2), about
+  2 mV with a 53 ns filter. The VNL hold keeps the filter's capacitor charged while asleep.
+- The output capacitor trades crossover (27 -> 14 MHz at ss_cold, fast) for output noise; the
+  nulling resistor grew with it to keep the zero near the lower output pole.
 
 ## Open
 
-- **Loop gain 55.7-78.3 dB against the 76 dB target (R7/R10).** Worst at OUT = 0.1 V, ff_hot, fast
-  (55.7 dB): the output sink at Vds = 3.2 Ut has gm/gds about 9 whatever its size, so the second
-  stage gives about 18 dB there, and the first stage about 50 dB (NMOS cascodes of gain 25). The DC
-  error stays 0.25 mV worst and its spread 0.24 mV (wide range, ff_hot fast; 0.10 mV over the narrow
-  range), mostly a straight line. Routes not yet tried: regulated (gain-boosted) NMOS cascodes, which
-  would add about 20 dB to the first stage at the cost of two small loops to stabilise.
-- Crossover 14.0 MHz fast at ff_hot and 15.9 at tt (27.1 at ss_cold): the plan's 15 MHz is set at
-  ss_cold, but step_fast at ff_hot must be read from the whole DAC.
-- Slew from Cc: 20 uA / 1.8 pF = 11 V/us fast, 2.8 V/us low power (estimates, plan >= 10 / >= 2).
-- Not run: wake and step in the whole DAC with this cut, mismatch (--samples), the crossings (slow hot,
-  fast cold), VBP/VBN and VNL capacitance and release time.
+- **Output noise 0.216 / 0.207 LSB rms at tt against 0.15 / 0.1** (D3, R12): both stages now sit
+  near their kT/C floors (design-notes, follower section, with each attempt).
+- **Loop gain 55.8-78.3 dB against the 76 dB target (R7/R10).** Worst at OUT = 0.1 V, ff_hot, fast:
+  the output sink at Vds = 3.2 Ut has gm/gds about 9 whatever its size. Routes not yet tried:
+  regulated (gain-boosted) NMOS cascodes.
+- The IBIAS line's charge still pulls VBP down for a few ns at wake (D2); harmless to OUT now, but
+  every mirror runs at several times its current for that time.
+- Not run with this cut: lin at ss_cold and ff_hot and with mismatch, the crossings (docs/crossings.md
+  holds the second cut's figures), mismatch of the follower alone, the VBP, VBN and VNL capacitance.
 
 The design failures met on this block are in docs/design-notes.md.

@@ -10,7 +10,8 @@ row. Targets (the plan): <= 0.15 narrow LSB rms in fast mode, <= 0.1 in low powe
 
 - benches/block/noise.sp: the whole DAC at code 128 of the narrow range (the mid-ladder
   tap), EN=1, RNG=1, D7..D0 at DC logic levels through 1 kohm, VREF through 10 ohm, IBIAS
-  from the kit-NMOS mirror sink, OUT into 200 fF of MIM plus 20 fF of wiring. The front end
+  from the kit-NMOS mirror sink with the chip's 0.5 pF line (kit cparasitic, since
+  2026-12-25; v1 and v2 below ran without it), OUT into 200 fF of MIM plus 20 fF of wiring. The front end
   is written in the deck, not included from benches/inc/dac_frontend.sp, because that one
   sets `.options klu` and KLU breaks .noise. One .noise at OUT from 1 Hz to 1 GHz (10
   points a decade, every device's share kept) in fast mode, then FAST at 0 V and one more.
@@ -37,11 +38,13 @@ A lone rppd (w 1 um, l 19 um) carries 1 uA; R is read from the operating point, 
 | ff_hot (358.15 K) | 4508.6 | 9.4446 | 9.444 | 1.0001 |
 
 The kit's rppd (r3_cmc) gives its body and contact-head thermal noise plus a small 1/f
-term (at 1 kHz-1 MHz the 1/f share of a 5 kohm rppd is negligible).
+term (at 1 kHz-1 MHz the 1/f share of a 5 kohm rppd is negligible). The v3 runs of 2026-12-25
+printed the same R, density and ratio at each corner. In v3 the rppd of the output sink's
+gate filter shows its own noise in the device list (44 uV at OUT, fast, tt), as it must.
 
 ## Figures
 
-Two follower versions were run, both as they stood in the tree at the time; the first
+Three follower versions were run; v1 and v2 (below) were both as they stood in the tree at the time; the first
 comment line of cells/stil_follower.spice was the same in both:
 `* stil_follower: PMOS-input two-stage Miller amplifier, used as a unity follower.`
 
@@ -71,9 +74,28 @@ add in power):
 Runs: v1 from build/noise/noise_v1.toml (benches/block/noise.toml with the saved follower),
 v2 from benches/block/noise.toml; folders build/noise/v1_CORNER and v2_CORNER.
 
+**v3** (commit acef15e, 2026-12-25; design review D2 and D3): v2 with the power-down hold
+(X1/X2 at VDD, cascodes off, VNL held by a trickle, the folding sinks' common source switch),
+the output sink's gate filtered (7.5 kohm rppd into 2 pF cmim), 1.2 pF cmim on OUT, the nulling
+resistor's fast part 5.4 kohm and its shorting gate 8u; the 0.5 pF IBIAS line in the bench.
+`signoff sim benches/block/noise.toml noise --corner C` (23-36 s a corner, two runs side by side):
+
+| version | corner | fast uV | **noise_fast_lsb** | src | fol | bias | lp uV | **noise_lp_lsb** | src | fol | bias |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| v3 | tt | 169.1 | **0.216** | 0.041 | 0.206 | 0.051 | 161.8 | **0.207** | 0.030 | 0.202 | 0.037 |
+| v3 | ss_cold | 142.9 | 0.183 | 0.039 | 0.174 | 0.040 | 133.6 | 0.171 | 0.029 | 0.166 | 0.026 |
+| v3 | ff_hot | 201.5 | 0.258 | 0.044 | 0.245 | 0.067 | 196.3 | 0.251 | 0.031 | 0.245 | 0.047 |
+
+v3 at tt by band (uV rms): fast 35 (1 Hz-1 kHz), 41 (1 kHz-1 MHz), 76 (1-10 MHz), 131 (10-100 MHz),
+51 (100 MHz-1 GHz); low power 40, 52, 101, 104, 31. The largest shares at tt, fast: output sink 64
+uV, output PMOS 56, Rf 50, the gate filter's rppd 44, input pair 53 + 50, folding sinks 46 + 44,
+mirror loads 38 + 37, stil_bias's diode 27. The attempts between v2 and v3, each with its figure,
+are in docs/design-notes.md (follower section).
+
 **The ladder and its switches meet their part**: 0.04-0.05 LSB rms in fast mode, 0.03-0.04
-in low power, in line with the plan's 0.07 LSB estimate (R12). **Neither follower meets
-the targets**: 0.38 / 0.46 LSB (v1) and 0.48 / 0.41 LSB (v2) at tt against 0.15 / 0.1.
+in low power, in line with the plan's 0.07 LSB estimate (R12). **No follower meets
+the targets**: 0.38 / 0.46 LSB (v1), 0.48 / 0.41 LSB (v2) and 0.216 / 0.207 (v3) at tt against
+0.15 / 0.1.
 
 Where it comes from (tt, integral of the total by band, uV rms):
 
@@ -94,10 +116,12 @@ crossover), and in stil_bias the VBN leg; v2's output sink on the local net VNL,
 devices that make VNL (its 2:1 VBP mirror and diode), the IBIAS sink and stil_bias's
 diode. Noise on a bias gate that drives the output stage's current source goes to OUT as
 current into the output impedance, which above the crossover is no longer lowered by the
-loop. The direction for the follower's designer: keep the output-stage current source's
-gate net quiet at high frequency (an RC on that gate, the mirror ratio 1:1 or below rather
-than 5:1), and a smaller nulling resistor share; the wake row (R3) bounds how slow such a
-filter may be.
+loop. v3 took that direction (an RC on the sink's gate, bounded by the wake row) and added
+capacitance on OUT. What is left in v3 is no longer the bias chain (0.05 LSB) but the two
+stages' own devices, each near its kT/C floor: the output stage near kT/C of the 1.4 pF output
+node times (1 + gm_sink/gm2 + gm2 Rz) times about 0.7, the first stage near kT/Cc times the
+folded cascode's excess factor (its sinks carry 1.5 times the pair's current). For reference,
+kT/C of the bare 220 fF load is 137 uV rms, 0.18 LSB, at 27 C.
 
 ## Failures met and fixed
 
