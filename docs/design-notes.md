@@ -187,14 +187,19 @@ the runs that made them are named in the entry or in the block's notes (docs/blo
      0.291 / 0.283 at ff_hot; every locked row met at the three corners.
   7. First stage doubled (tail 40 uA, pair 80u, sinks, cascodes and mirror twice as wide, Cc
      3.6 pF, Rf 3.85 kohm) with 0.6 pF on OUT: margins 65.4 / 93.4 at tt, but the fast step down
-     settled in 239 ns at ss_cold (scratch step_fast deck; row 150 ns): OUT undershot by about
-     165 mV after the step. Cause not isolated; not kept.
+     settled in 239 ns at ss_cold (scratch step_fast deck; row 150 ns). Cause not isolated; not
+     kept.
   8. As 7 with 1.2 pF on OUT and Rf 4.9 kohm: 0.184 / 0.176 at tt (scratch), margins 74.2 / 89.7
      (tt), 82.6 / 72.6 (ss_cold), 77.4 / 96.6 (ff_hot), but step_fast 266 ns at ss_cold (signoff
-     sim on the cells in the tree, not committed) and t_wake 201 ns there: not kept.
-  9. **Kept**: 6 with 1.2 pF on OUT (28u x 28u) and Rf 0.5u x 10u (about 5.4 kohm): 0.216 / 0.207 at
-     tt, 0.183 / 0.171 at ss_cold, 0.258 / 0.251 at ff_hot (signoff, commit acef15e); every locked
-     row met with margin (docs/blocks/follower.md).
+     sim on the cells in the tree, not committed; OUT fell to 34 mV, 165 mV under the code-0
+     value, 150 ns after the falling code edge) and t_wake 201 ns there: not kept.
+  9. **Kept**: 6 with 1.2 pF on OUT (28u x 28u) and Rf 0.5u x 10u (about 5.4 kohm): 0.216 / 0.207
+     at tt, 0.183 / 0.171 at ss_cold, 0.258 / 0.251 at ff_hot (signoff, commit acef15e); every
+     locked row met with margin (docs/blocks/follower.md).
+  10. As 9 with 1.95 pF on OUT (36u x 36u) and Rf 0.5u x 12u (about 6.5 kohm): 0.196 / 0.189 at tt
+     (scratch), but step_fast 129.8 ns at ss_cold (scratch step_fast deck; row 150) and the
+     low-power margin 59.5 deg at ss_cold (row 55): too little margin on two rows for 0.02 LSB; not
+     kept.
   What is left at tt, fast mode, by device: output sink 64 uV, output PMOS 56, Rf 50, the VNLO
   filter's rppd 44 (output stage about 108 uV together); input pair 53 + 50, folding sinks 46 + 44,
   mirror loads 38 + 37 (first stage about 110 uV); ladder and decoder 32 uV; bias chain 40 uV. Both
