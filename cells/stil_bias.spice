@@ -10,6 +10,10 @@
 * Power-down (design-review R3): the IBIAS path and the VBN leg are opened by series switches; no gate
 * net is pulled to a rail, so at wake VBP is discharged by IBIAS from at most VDD:
 * C_VBP x Vsg / I = about 0.13 pF x 0.55 V / 5 uA = 14 ns at ss_cold.
+* The IBIAS pin itself rests at 0 V in power-down (the chip's sink pulls it there) and its line
+* (about 0.5 pF) takes about 0.3 pC through the diode at wake: VBP dips to about 0.35-0.4 V for a
+* few ns whatever its rest voltage, and is within 10 mV of its bias about 20 ns after EN at ss_cold
+* (design review D2). Holding the pin up while asleep would take the sink's 5 uA from VDD.
 * Not self-biased: IBIAS comes from the chip, so there is no start-up circuit.
 * Junction areas: as = ad = w*0.34u, ps = pd = 2*(w+0.34u).
 .subckt stil_bias IBIAS VBP VBN EN ENB FAST FASTB VDD VSS

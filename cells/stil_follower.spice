@@ -132,8 +132,9 @@ XRf X2 Z1 VSS rppd w=0.5u l=10u b=0
 XRl Z1 Z2 VSS rppd w=0.5u l=19u b=0
 XMrzn Z1 FAST Z2 VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
 XMrzp Z1 FASTB Z2 VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
-* Cc: 34.6u x 34.6u cmim, about 1.8 pF: crossover gm1/(2 pi Cc) about 20-30 MHz fast at ss_cold;
-* slew 20 uA / 1.8 pF = 11 V/us fast, 2.8 V/us low power
+* Cc: 34.6u x 34.6u cmim, about 1.8 pF: gm1/(2 pi Cc) about 20-30 MHz fast; with 1.4 pF on OUT the
+* pm bench's crossover is 13-14 MHz fast, 5-6 MHz low power; slew 20 uA / 1.8 pF = 11 V/us fast,
+* 2.8 V/us low power
 XCc Z2 OUT cap_cmim w=34.6u l=34.6u
 * output-node capacitor (D3): 28u x 28u cmim, about 1.2 pF to VSS. Above the loop's crossover the
 * output stage's noise (sink, output PMOS, nulling resistor) is about kT/C of the output node times
