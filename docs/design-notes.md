@@ -237,3 +237,9 @@ the runs that made them are named in the entry or in the block's notes (docs/blo
   VBP to VSS, on in power-down, held VBP at 0.92 V (tt) instead of 1.17 V; the IBIAS line's charge
   still pulled it to 0.39 V at wake, and the wake of code 128 took 170 ns against 160 ns without it
   (scratch wake deck, tt). The pin's line, not VBP's rest voltage, sets VBP's wake.
+- **The planted fault stopped applying.** What failed: `git apply --check
+  tests/faults/miller_cap_tenth.patch` refused the patch after the third cut (its context lines,
+  the nulling resistor's gate and the power-down clamp's comment, had changed). Fix: the patch
+  rewritten against the new file, the same slip (Cc's width 3.46u for 34.6u); with it the pm deck
+  gives pm_fast 0.6 / 0.4 / 0.1 deg at tt / ss_cold / ff_hot (scratch pm deck, 2026-12-25), far
+  under the row's 55.
