@@ -40,10 +40,11 @@ XMpl VNL VBP PL1 VDD sg13_lv_pmos w=10u l=0.5u ng=2 as=2.65p ad=2.65p ps=16.06u 
 * switch (4u/0.13u, about 0.3 kohm, inside the diode loop so it sets nothing) opens it in power-down
 XMnl_sw VNL EN NLD VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMnl NLD VNL VSS VSS sg13_lv_nmos w=20u l=1u ng=4 as=4.55p ad=4.55p ps=26.82u pd=26.82u
-* power-down hold of VNL (D2): a trickle of some tens of nA from four 0.15u/20u PMOS in series (gates
-* on EN: on only in power-down, off with Vsg = 0 when enabled) into a replica diode at 1/330 of the
-* main one's W/L (0.15u/2.5u), so VNL sits within a few mV of its fast-mode 0.26 V (tt) while asleep
-* and the filtered net VNLO wakes already charged; enabled, the replica takes 30 nA of the 10 uA
+* power-down hold of VNL (D2): a trickle from four 0.15u/20u PMOS in series (gates on EN: on only in
+* power-down, off with Vsg = 0 when enabled; 62 / 72 / 80 nA at ss_cold / tt / ff_hot, a DC run of the
+* stack alone) into a replica diode at 1/330 of the main one's W/L (0.15u/2.5u), so VNL rests 4.5 mV
+* above its fast-mode 0.26 V at tt (35 mV above its 0.33 V at ss_cold) while asleep and the filtered
+* net VNLO wakes nearly charged; enabled, the replica takes about 30 nA of the 10 uA
 XMnlr VNL VNL VSS VSS sg13_lv_nmos w=0.15u l=2.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMt1 VDD EN T1N VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMt2 T1N EN T2N VDD sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
