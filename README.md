@@ -26,9 +26,11 @@ power-down, FAST=1 fast mode, RNG=1 narrow range.
 Every figure below is from the **schematic** (estimated wire loads; the ladder is not drawn
 yet, so nothing here is extracted). The INL and DNL rows are the worst of 10 mismatch samples
 at each corner, from the CI run of `signoff run signoff/stil.toml` recorded in
-docs/runtime.md; the other rows were printed by `signoff sim signoff/stil.toml BENCH --corner
-C` on 2026-12-24, without mismatch, and the same CI run printed them again. Limits are the
-specification's.
+docs/runtime.md, made with the second-cut follower; the third-cut follower (power-down hold and
+noise, design review D2 and D3) has been run through lin without mismatch only (below). The
+other rows were printed by `signoff sim signoff/stil.toml BENCH --corner C` on 2026-12-25 with
+the third-cut follower and the chip's 0.5 pF IBIAS line in the benches, without mismatch; CI has
+not run them yet. Limits are the specification's.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -36,23 +38,31 @@ specification's.
 | INL narrow (lin, 10 samples) | ±0.5 LSB | 0.135 LSB | 0.137 LSB | 0.130 LSB | met |
 | DNL wide (lin, 10 samples) | ±0.5 LSB | 0.024 LSB | 0.025 LSB | 0.025 LSB | met |
 | DNL narrow (lin, 10 samples) | ±0.5 LSB | 0.030 LSB | 0.038 LSB | 0.026 LSB | met |
-| wake, fast mode (wake) | <= 400 ns | 129.2 ns | 169.9 ns | 114.8 ns | met |
-| settling, fast (step_fast) | <= 150 ns | 78.8 ns | 115.2 ns | 63.2 ns | met |
-| settling, low power (step_lp) | <= 1000 ns | 224.3 ns | 241.3 ns | 210.8 ns | met |
-| phase margin, fast (pm) | >= 55 deg | 87.9 | 108.5 | 81.1 | met |
-| phase margin, low power (pm) | >= 55 deg | 90.3 | 80.1 | 92.5 | met |
-| follower + bias current, fast (idd) | <= 400 uA | 108.3 uA | | | met (tt only) |
-| follower + bias current, low power (idd) | <= 100 uA | 35.8 uA | | | met (tt only) |
-| power-down current (ipd) | <= 1 uA | 0.044 uA | | 0.408 uA | met (row at ff_hot) |
-| power-down current, logic inputs at VDD/2 (ipd_midrail, the project's row) | <= 1 uA | | | 0.402 uA | met (row at ff_hot) |
-| main function (func) | <= 0.5 LSB | 0.0087 LSB | 0.0068 LSB | 0.0255 LSB | met |
+| wake, fast mode (wake) | <= 400 ns | 170.0 ns | 192.2 ns | 154.6 ns | met |
+| settling, fast (step_fast) | <= 150 ns | 82.3 ns | 109.3 ns | 73.4 ns | met |
+| settling, low power (step_lp) | <= 1000 ns | 232.1 ns | 349.2 ns | 193.3 ns | met |
+| phase margin, fast (pm) | >= 55 deg | 71.5 | 74.9 | 76.0 | met |
+| phase margin, low power (pm) | >= 55 deg | 78.2 | 65.1 | 84.4 | met |
+| follower + bias current, fast (idd) | <= 400 uA | 107.6 uA | | | met (tt only) |
+| follower + bias current, low power (idd) | <= 100 uA | 35.6 uA | | | met (tt only) |
+| power-down current (ipd) | <= 1 uA | 0.093 uA | | 0.385 uA | met (row at ff_hot) |
+| power-down current, logic inputs at VDD/2 (ipd_midrail, the project's row) | <= 1 uA | | | 0.385 uA | met (row at ff_hot) |
+| main function (func) | <= 0.5 LSB | 0.0081 LSB | 0.0063 LSB | 0.0238 LSB | met |
 | model agreement (model_gap) | ±0.1 LSB | | | | not built yet |
 | model yield, stretch (model_yield) | >= 90 % | | | | not built yet (gates nothing) |
 | logic bench, reset, flow | 0, 0, slack >= 0 | | | | not built yet as signoff benches |
 
 Also printed (schematic, same runs): range ends from lin, `v0_*_mv` and `v255_*_mv` (over the 30 samples: wide 97.2-102.1 to 442.3-448.5 mV, narrow 195.9-200.8 to 393.3-399.3 mV; nominal 100 to 448.6 and 200 to 399.2); pm's
-crossover at ss_cold 27.1 MHz fast and 6.1 MHz low power, loop gain at DC 55.7-78.3 dB over
-the corners (the plan's 76 dB is not reached: see docs/review.md, R7 and R10). What is not
+crossover at ss_cold 14.2 MHz fast and 5.3 MHz low power (27.1 and 6.1 before the 1.2 pF output
+capacitor), loop gain at DC 55.8-78.3 dB over the corners (the plan's 76 dB is not reached: see
+docs/review.md, R7 and R10); wake's OUT peak after the EN edge, v_peak_mv 398.7 / 396.6 / 399.9 mV
+(tt / ss_cold / ff_hot), at most 2.3 mV over code 255's own final (551.9 / 396.2 / 577.7 mV with
+the second cut). lin with the third-cut follower, one nominal run a corner
+(`signoff sim signoff/stil.toml lin --corner C --samples 0`, 2026-12-25, 1189-1271 s a run with two
+side by side): INL wide / narrow 0.024 / 0.006 (tt), 0.014 / 0.019 (ss_cold), 0.039 / 0.011 LSB
+(ff_hot), DNL at most 0.022 LSB, the holds' drift 0.077 / 0.071 / 0.057 LSB against the post
+script's 0.1 refusal (narrow range, fast mode). Output noise (not a row; docs/blocks/noise.md):
+0.216 / 0.207 narrow LSB rms fast / low power at tt against the plan's 0.15 / 0.1, unmet. What is not
 met or not built yet stands in `signoff/pending`, which CI prints.
 
 ## Set-up

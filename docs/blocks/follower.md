@@ -53,11 +53,17 @@ Whole-DAC rows on the follower (`signoff sim signoff/stil.toml BENCH --corner C`
 | step_fast t_settle_ns | 82.3 | 109.3 | 73.4 | <= 150 | 15-18 |
 | step_lp t_settle_ns | 232.1 | 349.2 | 193.3 | <= 1000 | 30-35 |
 | idd i_fast_ua / i_lp_ua | 107.6 / 35.6 | | | <= 400 / 100 (tt) | 3 |
-| ipd i_pd_ua (whole DAC) | | | 0.385 | <= 1 (ff_hot) | 34 |
+| ipd i_pd_ua (whole DAC) | 0.093 | | 0.385 | <= 1 (ff_hot) | 34-38 |
 | ipd_midrail i_pd_ua (whole DAC) | | | 0.385 | <= 1 (ff_hot) | 38 |
-| func err_lsb | 0.0081 | | | <= 0.5 (tt) | 164 |
+| func err_lsb | 0.0081 | 0.0063 | 0.0238 | <= 0.5 | 145-164 |
+| lin, nominal (`--samples 0`): inl wide / narrow, LSB | 0.024 / 0.006 | 0.014 / 0.019 | 0.039 / 0.011 | <= 0.5 (rows with 10 samples) | 1189-1271 |
+| lin, nominal: drift_lsb (the post script refuses > 0.1) | 0.077 | 0.071 | 0.057 | (check) | same runs |
 
-Runs were made two at a time on this machine (func with one lin run beside it). The same benches
+Runs were made two at a time on this machine (func at tt and the lin runs each with one other
+run beside it). lin's drift comes from the narrow range in fast mode: each one-LSB step overshoots
+by about 0.2 LSB and decays with about 15 ns; the second cut shows the same tail, 1.4 times smaller
+at 80 ns (a one-LSB step, code 24 to 25, in a scratch copy of the step deck at tt), and the gate
+filter is not its cause (the same step with the filter shorted is equal within 3 uV). The same benches
 on the cells before this cut, with the 0.5 pF IBIAS line already in the front end (commit 893b0d1):
 t_wake 126.0 / 155.4 / 110.9 ns and v_peak_mv 551.9 / 396.2 / 577.7 (v_over_mv 343.5 / 15.7 /
 368.9), ipd 0.408 uA and ipd_midrail 0.402 uA at ff_hot. Wake is 40-45 ns slower now: X2 starts at
@@ -112,7 +118,9 @@ Output noise (docs/blocks/noise.md): 0.216 / 0.207 narrow LSB rms fast / low pow
   regulated (gain-boosted) NMOS cascodes.
 - The IBIAS line's charge still pulls VBP down for a few ns at wake (D2); harmless to OUT now, but
   every mirror runs at several times its current for that time.
-- Not run with this cut: lin at ss_cold and ff_hot and with mismatch, the crossings (docs/crossings.md
-  holds the second cut's figures), mismatch of the follower alone, the VBP, VBN and VNL capacitance.
+- Not run with this cut: lin with mismatch samples (the rows' 10 a corner), the crossings
+  (docs/crossings.md holds the second cut's figures), mismatch of the follower alone, the VBP, VBN
+  and VNL capacitance. lin's drift (0.057-0.077 LSB nominal) is within 25 % of the post script's
+  refusal at 0.1.
 
 The design failures met on this block are in docs/design-notes.md.
