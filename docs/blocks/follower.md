@@ -65,7 +65,8 @@ by about 0.2 LSB and decays with about 15 ns (a one-LSB step, code 24 to 25, fro
 scratch copy of the step deck at tt: 141 uV over the final at 32 ns, 21 uV of movement over the
 last fifth of 80 ns). The second cut shows the same tail with less overshoot (60 uV, 15 uV over
 the last fifth), and the gate filter is not its cause (the same step with the filter shorted is
-equal within 3 uV): the larger output capacitor and nulling resistor are. The same benches
+equal within 3 uV); the larger output capacitor and nulling resistor are the likely cause, not
+isolated. The same benches
 on the cells before this cut, with the 0.5 pF IBIAS line already in the front end (commit 893b0d1):
 t_wake 126.0 / 155.4 / 110.9 ns and v_peak_mv 551.9 / 396.2 / 577.7 (v_over_mv 343.5 / 15.7 /
 368.9), ipd 0.408 uA and ipd_midrail 0.402 uA at ff_hot. Wake is 40-45 ns slower now: X2 starts at
