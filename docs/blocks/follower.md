@@ -59,15 +59,16 @@ Whole-DAC rows on the follower (`signoff sim signoff/stil.toml BENCH --corner C`
 | lin, nominal (`--samples 0`): inl wide / narrow, LSB | 0.024 / 0.006 | 0.014 / 0.019 | 0.039 / 0.011 | <= 0.5 (rows with 10 samples) | 1189-1271 |
 | lin, nominal: drift_lsb (the post script refuses > 0.1) | 0.077 | 0.071 | 0.057 | (check) | same runs |
 
-Runs were made two at a time on this machine (func at tt and the lin runs each with one other
-run beside it). lin's drift comes from the narrow range in fast mode: each one-LSB step overshoots
+Runs were made two at a time on this machine, except func at tt (164 s), which ran beside a lin run
+of 10 mismatch samples started by mistake (8 simulations at once, stopped after 17 minutes). lin's drift comes from the narrow range in fast mode: each one-LSB step overshoots
 by about 0.2 LSB and decays with about 15 ns (a one-LSB step, code 24 to 25, from a DC start, in a
 scratch copy of the step deck at tt: 141 uV over the final at 32 ns, 21 uV of movement over the
 last fifth of 80 ns). The second cut shows the same tail with less overshoot (60 uV, 15 uV over
 the last fifth), and the gate filter is not its cause (the same step with the filter shorted is
 equal within 3 uV); the larger output capacitor and nulling resistor are the likely cause, not
-isolated. The same benches
-on the cells before this cut, with the 0.5 pF IBIAS line already in the front end (commit 893b0d1):
+isolated.
+
+The same benches on the cells before this cut, with the 0.5 pF IBIAS line already in the front end (commit 893b0d1):
 t_wake 126.0 / 155.4 / 110.9 ns and v_peak_mv 551.9 / 396.2 / 577.7 (v_over_mv 343.5 / 15.7 /
 368.9), ipd 0.408 uA and ipd_midrail 0.402 uA at ff_hot. Wake is 40-45 ns slower now: X2 starts at
 VDD, so Cc must be slewed from 1.26 V to its working 0.3 V by the first stage (the old power-down
