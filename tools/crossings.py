@@ -18,7 +18,7 @@ One line per run: the figures, or FAILED and why. A run that cannot run, prints 
 figure line, or lacks a figure or prints one that is not a number is a failure. The
 lines go to build/crossings/summary.txt; the exit status is 1 if any run failed.
 
-    python3 tools/crossings.py [--cell NAME=FILE] [-j 2] [--only BENCH ...]
+    python3 tools/crossings.py [--cell NAME=FILE] [-j 2] [--only BENCH ...] [--view sch|ext]
 
 --cell simulates a saved version of a leaf cell in place of cells/NAME.spice (the
 configurations are copied into build/crossings/ with that change).
@@ -137,6 +137,7 @@ def main(argv=None):
     ap.add_argument("--cell", action="append", default=[], metavar="NAME=FILE")
     ap.add_argument("-j", type=int, default=2, help="simulations at a time")
     ap.add_argument("--only", nargs="+", metavar="BENCH", help="run these benches only")
+    ap.add_argument("--view", choices=("sch", "ext"), help="run this view only")
     args = ap.parse_args(argv)
     os.makedirs(OUT, exist_ok=True)
     configs = {CROSSINGS_TOML: CROSSINGS_TOML, CASES_TOML: CASES_TOML}
@@ -151,7 +152,8 @@ def main(argv=None):
                 fh.write(text)
     started = datetime.datetime.now().strftime("%Y-%m-%d %H:%M")
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.j) as pool:
-        runs = [r for r in RUNS if not args.only or r[1] in args.only]
+        runs = [r for r in RUNS if (not args.only or r[1] in args.only)
+                and (not args.view or r[3] == args.view)]
         futures = [pool.submit(run, configs.get(cfg, cfg), b, c, v) for cfg, b, c, v in runs]
         lines = []
         for fut in futures:
