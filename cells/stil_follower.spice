@@ -125,12 +125,14 @@ XMn12 OUT VNLO VSS VSS sg13_lv_nmos w=60u l=0.5u ng=12 as=12.15p ad=12.15p ps=69
 
 * ---- Miller compensation with a nulling resistor that serves both modes (R2) ----
 * Rz near (1 + C_OUT/Cc)/gm2, the zero on the output pole, with C_OUT = 220 fF load + 1.2 pF (XCx):
-* Rf (0.5u x 10u rppd, about 5.4 kohm; 3.3 kohm before XCx) alone in fast mode; Rf + Rl (plus 10 kohm,
-* 0.5u x 19u) in low power; a transmission gate shorts Rl when FAST=1 (its nodes sit at 0.5-0.9 V,
+* Rf (0.5u x 10u rppd, about 5.4 kohm; 3.3 kohm before XCx) alone in fast mode; Rf + Rl (plus about
+* 18 kohm, 0.5u x 34u) in low power, where 1/gm2 is about 12 kohm and the zero must sit near the
+* output pole (about 9 MHz): at 0.5u x 19u (10 kohm) the zero lay far above it when the passives are
+* fast (bcs) and the MOS slow, and pm_lp fell to 53.5 deg at ss_cold_pbcs (crossings); a transmission gate shorts Rl when FAST=1 (its nodes sit at 0.5-0.9 V,
 * so one device alone would not conduct at every corner). The gate's halves are 8u (2 fingers):
 * at 2u its on-resistance (about 1.5 kohm) added to Rf and its channel noise was 0.09 LSB rms at OUT
 XRf X2 Z1 VSS rppd w=0.5u l=10u b=0
-XRl Z1 Z2 VSS rppd w=0.5u l=19u b=0
+XRl Z1 Z2 VSS rppd w=0.5u l=34u b=0
 XMrzn Z1 FAST Z2 VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
 XMrzp Z1 FASTB Z2 VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.12p ad=2.12p ps=13.06u pd=13.06u
 * Cc: 34.6u x 34.6u cmim, about 1.8 pF: gm1/(2 pi Cc) about 20-30 MHz fast; with 1.4 pF on OUT the

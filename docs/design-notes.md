@@ -387,6 +387,21 @@ wide/fast and `rusage all` added (kept in build/, not committed), run with `sign
   1.26 V from its working voltage rather than 0.3 V and the first stage slews it. The IBIAS line's
   pull on VBP is not removed: no hold can keep the pin up without the sink's 5 uA flowing from VDD
   in power-down, which the ipd row does not allow.
+- **Low-power phase margin 53.5 deg at the crossing ss_cold_pbcs (third cut).** What failed: `make
+  crossings` (2026-12-25 07:49 UTC, pm on the schematic follower, benches/block/crossings.toml) gave
+  pm_lp 53.457 deg at ss_cold_pbcs (slow MOS, -20 C, 1.14 V, fast passives) against the 55 deg row;
+  every other crossing kept at least 74 deg. Cause: in low power 1/gm2 is about 12 kohm and the
+  nulling resistor Rf + Rl (5.4 + 10 kohm) put the zero far above the output pole (about 9 MHz with
+  1.4 pF on OUT); with the fast corner's smaller rppd and Cc the zero moved further up and the
+  crossover to 6.3 MHz. Fix: Rl 0.5u x 34u (about 18 kohm) in place of 0.5u x 19u. Trial with
+  0.5u x 26u: pm_lp 63.9 deg at ss_cold_pbcs. With 34u (`signoff sim ... pm --corner C`,
+  2026-12-25 08:05-08:10 UTC): pm_lp 74.5 (ss_cold_pbcs), 86.8 (ss_cold), 97.0 (tt), 102.6
+  (ff_hot), 92.7-101.6 at the other crossings; pm_fast unchanged (fast mode shorts Rl). Cost: the
+  zero now lies below the low-power crossover, a slow doublet: step_lp 279 / 412 / 256 ns at tt /
+  ss_cold / ff_hot (232 / 349 / 193 before; row 1000 ns); lin_other (150 ns holds, nominal) INL
+  0.018-0.020 LSB and drift 0.019-0.020 LSB at tt, ss_cold, ff_hot (0.004-0.013 and 0.008-0.042
+  before); low-power output noise 0.227 LSB rms at tt (0.207 before; Rl's own noise), fast mode
+  0.217 unchanged. The case is kept as the crossing in `make crossings`.
 - **Holding X1/X2 high and VNL up leaked 0.56 uA at ff_hot.** What failed: ipd 0.969 uA and
   ipd_midrail 0.954 uA at ff_hot (row 1 uA; signoff sim, 2026-12-25, commit 1809f35). Cause: the
   folding sinks, their gates on the held VNL, and the off NMOS cascodes (gate at VSS, drain at VDD)
