@@ -112,3 +112,17 @@ def test_extracted_run_passes_when_the_ladder_is_not_a_schematic(monkeypatch, tm
 def test_schematic_cells():
     assert crossings.schematic_cells("Not a sign-off. Schematic of a, b; runs in x") == {"a", "b"}
     assert crossings.schematic_cells("no such line") == set()
+
+
+def test_tables_put_each_corner_in_its_column():
+    summary = ("crossings, started x\n"
+               "pm ss_hot sch: pm_fast_deg=74.6, pm_lp_deg=97.3\n"
+               "pm ff_cold sch: pm_fast_deg=68.6, pm_lp_deg=92.7\n"
+               "wake ss_hot ext: t_wake_ns=215.5\n"
+               "wake ff_cold ext: FAILED exit 1: x\n")
+    text = crossings.tables(summary)
+    assert "| figure | ss_hot | ff_cold |" in text
+    assert "| pm_fast_deg | 74.6 | 68.6 |" in text
+    assert "| pm_lp_deg | 97.3 | 92.7 |" in text
+    assert "#### wake, extracted ladder" in text and "| t_wake_ns | 215.5 |" in text
+    assert "- wake ff_cold ext: FAILED exit 1: x" in text

@@ -19,6 +19,7 @@ figure line, or lacks a figure or prints one that is not a number is a failure. 
 lines go to build/crossings/summary.txt; the exit status is 1 if any run failed.
 
     python3 tools/crossings.py [--cell NAME=FILE] [-j 2] [--only BENCH ...] [--view sch|ext]
+    python3 tools/crossings.py --tables build/crossings/summary.txt   (docs/crossings.md's tables)
 
 --cell simulates a saved version of a leaf cell in place of cells/NAME.spice (the
 configurations are copied into build/crossings/ with that change).
@@ -132,13 +133,50 @@ def run(config, bench, corner, view):
     return f"{label}: " + ", ".join(f"{k}={v:.5g}" for k, v in figures.items())
 
 
+def tables(summary):
+    """Markdown tables of a summary.txt: one per bench and view, a column per corner.
+
+    Only the lines with figures are tabled; a FAILED line is listed below its table.
+    """
+    runs, failed = {}, []
+    for line in summary.splitlines():
+        m = re.match(r"(\w+) (\w+) (sch|ext): (.*)$", line)
+        if not m:
+            continue
+        bench, corner, view, rest = m.groups()
+        if rest.startswith("FAILED"):
+            failed.append(line)
+            continue
+        figs = dict(item.split("=", 1) for item in rest.split(", "))
+        runs.setdefault((bench, view), {})[corner] = figs
+    out = []
+    for (bench, view), by_corner in runs.items():
+        corners = list(by_corner)
+        names = list(dict.fromkeys(n for c in corners for n in by_corner[c]))
+        out.append(f"#### {bench}, {'extracted ladder' if view == 'ext' else 'schematic'}")
+        out.append("")
+        out.append("| figure | " + " | ".join(corners) + " |")
+        out.append("|---|" + "---|" * len(corners))
+        for n in names:
+            out.append(f"| {n} | " + " | ".join(by_corner[c].get(n, "") for c in corners) + " |")
+        out.append("")
+    if failed:
+        out.append("Runs that gave no figures:")
+        out += [f"- {ln}" for ln in failed]
+    return "\n".join(out)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--cell", action="append", default=[], metavar="NAME=FILE")
     ap.add_argument("-j", type=int, default=2, help="simulations at a time")
     ap.add_argument("--only", nargs="+", metavar="BENCH", help="run these benches only")
     ap.add_argument("--view", choices=("sch", "ext"), help="run this view only")
+    ap.add_argument("--tables", metavar="SUMMARY", help="print the markdown tables of a summary and stop")
     args = ap.parse_args(argv)
+    if args.tables:
+        print(tables(open(args.tables).read()))
+        return 0
     os.makedirs(OUT, exist_ok=True)
     configs = {CROSSINGS_TOML: CROSSINGS_TOML, CASES_TOML: CASES_TOML}
     if args.cell:
