@@ -79,33 +79,30 @@ def test_failed_run_counts(monkeypatch, tmp_path):
     assert "idd ss_hot sch: FAILED" in summary
 
 
-def fake_signoff(tmp_path, text):
-    """A stand-in `signoff` on PATH that prints `text` and exits 0."""
+def run_ext_wake(monkeypatch, tmp_path, schematics):
+    """One extracted wake run through a stand-in `signoff` that names `schematics`;
+    returns the script's exit status and its summary."""
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path) + os.pathsep + os.environ["PATH"])
     exe = tmp_path / "signoff"
-    exe.write_text("#!/bin/sh\ncat <<'EOF'\n" + text + "EOF\n")
+    exe.write_text("#!/bin/sh\ncat <<'EOF'\nwake ss_hot: t_wake_ns=150.2\n"
+                   f"Not a sign-off. Schematic of {schematics}; runs in x\nEOF\n")
     exe.chmod(0o755)
+    monkeypatch.setattr(crossings, "RUNS", [("c.toml", "wake", "ss_hot", "ext")])
+    status = crossings.main(["-j", "1"])
+    return status, (tmp_path / "build" / "crossings" / "summary.txt").read_text()
 
 
 def test_extracted_run_on_the_schematic_ladder_fails(monkeypatch, tmp_path):
     # an ext run that says it simulated the ladder's schematic is not an extracted run
-    monkeypatch.chdir(tmp_path)
-    monkeypatch.setenv("PATH", str(tmp_path) + os.pathsep + os.environ["PATH"])
-    fake_signoff(tmp_path, "wake ss_hot: t_wake_ns=150.2\n"
-                 "Not a sign-off. Schematic of stil_ladder, stil_bias; runs in x\n")
-    monkeypatch.setattr(crossings, "RUNS", [("c.toml", "wake", "ss_hot", "ext")])
-    assert crossings.main(["-j", "1"]) == 1
-    summary = (tmp_path / "build" / "crossings" / "summary.txt").read_text()
+    status, summary = run_ext_wake(monkeypatch, tmp_path, "stil_ladder, stil_bias")
+    assert status == 1
     assert "wake ss_hot ext: FAILED the ladder was simulated as its schematic" in summary
 
 
 def test_extracted_run_passes_when_the_ladder_is_not_a_schematic(monkeypatch, tmp_path):
-    monkeypatch.chdir(tmp_path)
-    monkeypatch.setenv("PATH", str(tmp_path) + os.pathsep + os.environ["PATH"])
-    fake_signoff(tmp_path, "wake ss_hot: t_wake_ns=150.2\n"
-                 "Not a sign-off. Schematic of stil_follower, stil_bias; runs in x\n")
-    monkeypatch.setattr(crossings, "RUNS", [("c.toml", "wake", "ss_hot", "ext")])
-    assert crossings.main(["-j", "1"]) == 0
-    summary = (tmp_path / "build" / "crossings" / "summary.txt").read_text()
+    status, summary = run_ext_wake(monkeypatch, tmp_path, "stil_follower, stil_bias")
+    assert status == 0
     assert "wake ss_hot ext: t_wake_ns=150.2" in summary
 
 
