@@ -63,7 +63,8 @@ unit:
 # the project's own measure of two kit rules (LU.b, space beside wide lines) on each drawn
 # block; the kit's DRC in signoff judges
 kit-rules: build
-	$(PYTHON) tools/kit_rules.py build/gds/stil_ladder.gds | tee build/gds/stil_ladder.kit_rules.txt
+	@$(PYTHON) tools/kit_rules.py build/gds/stil_ladder.gds > build/gds/stil_ladder.kit_rules.txt; \
+	  status=$$?; cat build/gds/stil_ladder.kit_rules.txt; exit $$status
 
 test: build check-generated unit kit-rules
 	@set -e; for c in $(RUNCONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
