@@ -40,10 +40,12 @@ EDGE = 1e-9
 
 # (mode number, RNG, FAST, hold per code in s); mode numbers as in benches/post/lin.py:
 # 0 wide/low power, 1 wide/fast, 2 narrow/low power, 3 narrow/fast (RNG=0 is wide).
-# Fast mode (crossover about 16 MHz): 80 ns; low power (about 6 MHz): 150 ns.
+# Fast mode (crossover about 14 MHz): 80 ns. Low power: 300 ns; its nulling zero sits below the
+# crossover (a slow doublet, docs/design-notes.md), and with 150 ns holds lin_other's OUT read
+# 0.020 LSB off a tight operating point at ss_cold (lin's tolerance check, D4).
 DECKS = {
     "lin": [(1, 0, 1, 80e-9), (3, 1, 1, 80e-9)],
-    "other": [(0, 0, 0, 150e-9), (2, 1, 0, 150e-9)],
+    "other": [(0, 0, 0, 300e-9), (2, 1, 0, 300e-9)],
 }
 # A code at a coarse boundary (a multiple of 16) switches the coarse gates as well: OUT
 # first moves about 3 narrow LSB past its value and comes back with a time constant of

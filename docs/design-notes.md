@@ -180,6 +180,19 @@ wide/fast and `rusage all` added (kept in build/, not committed), run with `sign
   coarse boundary (400 ns holds) reads up to 0.01 LSB higher than at the ordinary codes (80 ns), and
   code 255 sits 4-9 uV below its operating point: the last of the follower's settling in an 80 ns
   hold at ss_cold, not the solver's tolerance.
+  Rerun on the merged circuit (extracted ladder, third-cut follower with Rl 0.5u x 34u; lin_op.toml
+  now simulates the extracted ladder as lin does): `make lin-spot`, 2026-12-25 08:34-08:47 UTC.
+  Fast mode agreed within 0.0034 LSB at both corners, but low power, with its 150 ns holds,
+  read 0.0202 LSB (narrow) and 0.0199 (wide) off at ss_cold, 0.0164 / 0.0160 at ff_hot: the new
+  low-power zero below the crossover leaves a slow tail in a 150 ns hold (the same lag at most
+  codes, more settled after the 400 ns coarse-boundary holds). Fix: low-power holds of 300 ns in
+  lin_other (lin, fast mode, unchanged). Check with the same operating points (`signoff sim
+  benches/block/lin_op.toml lin_op --corner ss_cold` rerun at 08:41, ff_hot's from make lin-spot)
+  against lin_other with 300 ns holds (`signoff sim signoff/stil.toml lin_other --corner C
+  --samples 0`, 08:41-08:50 UTC) and the fast lin of the same corner (ss_cold: the run of 07:40 on
+  the same fast-mode circuit): low power within 0.0007 LSB at ss_cold and 0.0004 at ff_hot, fast
+  within 0.0033 / 0.0031. lin_other's drift fell to 0.0014-0.0021 LSB (tt, ss_cold, ff_hot) and
+  one run takes about 280 s with five others side by side. lin stays at reltol 1e-3.
 
 ## Ladder and reference switches (stil_ladder, stil_refsw)
 
