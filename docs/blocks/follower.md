@@ -11,7 +11,8 @@ sinks on a common source switch, NMOS cascodes, low-voltage PMOS cascode mirror)
 output X2 sits one PMOS Vsg below VDD (0.5-0.9 V), where cascodes on both sides have room. Second
 stage: PMOS common source (8u/0.5u) into a wide NMOS sink (60u/0.5u, weak inversion) that is the
 only device at Vds = OUT. Miller Cc 1.8 pF (cmim) with a nulling resistor switched with FAST
-(about 5.4 kohm fast, 15 kohm low power, rppd, part shorted by a transmission gate of 8u halves),
+(about 5.4 kohm fast, 23 kohm low power, rppd 0.5u x 10u plus 0.5u x 34u, the second shorted by a
+transmission gate of 8u halves in fast mode),
 and 1.2 pF of cmim on OUT beside the 220 fF load. Cascode gates (VBNC, VBPC) come from local
 self-cascode replica legs; the large NMOS sink gates hang on a local diode net VNL fed by two VBP
 units, so VBP and VBN stay small. The output sink's gate is VNLO: VNL through 7.5 kohm of rppd
@@ -34,14 +35,21 @@ with the chip's 0.5 pF line):
 
 | corner | pm_fast_deg | pm_lp_deg | fc_fast_mhz | fc_lp_mhz | a0_fast_01_db | a0_fast_045_db | a0_lp_01_db | a0_lp_045_db |
 |---|---|---|---|---|---|---|---|---|
-| tt | 71.5 | 78.2 | 14.0 | 6.0 | 63.0 | 68.3 | 71.1 | 75.2 |
-| ss_cold | 74.9 | 65.1 | 14.2 | 5.3 | 68.6 | 71.0 | 76.3 | 78.3 |
-| ff_hot | 76.0 | 84.4 | 13.1 | 5.8 | 55.8 | 66.4 | 64.6 | 72.6 |
+| tt | 71.7 | 97.0 | 14.1 | 8.3 | 63.0 | 68.3 | 71.1 | 75.2 |
+| ss_cold | 77.3 | 86.8 | 14.7 | 6.9 | 68.6 | 71.0 | 76.3 | 78.3 |
+| ff_hot | 76.1 | 102.6 | 13.1 | 7.5 | 55.8 | 66.4 | 64.6 | 72.6 |
 
-Rows pm_fast and pm_lp (>= 55 deg) met at all three corners, the lowest 65.1 deg (low power,
-ss_cold); the plan's 60 deg too. Crossover at ss_cold 14.2 MHz fast (the plan's 15 MHz is missed by
-0.8 MHz; it was 27.1 before the output capacitor) and 5.3 MHz low power (plan >= 2.5). Before this
-cut (2026-12-24, no IBIAS line, no output capacitor): 87.9 / 90.3, 108.5 / 80.1, 81.1 / 92.5 deg.
+Runs of 2026-12-25 08:06-08:10 UTC, schematic follower, with the low-power nulling resistor at
+0.5u x 34u. With 0.5u x 19u (runs of the same morning before it) the figures were 71.5 / 78.2
+(tt), 74.9 / 65.1 (ss_cold), 76.0 / 84.4 (ff_hot), and the crossing ss_cold_pbcs gave pm_lp
+53.5 deg, under the row (docs/crossings.md); with 34u the lowest margin over the locked corners
+and the seven crossings is 67.5 deg fast and 74.5 deg low power, both at ss_cold_pbcs. The
+low-power zero now lies below the crossover (margins near 100 deg at the fast corners): a slow
+doublet that lengthens low-power settling (step_lp 279.5 / 411.9 / 255.9 ns at tt / ss_cold /
+ff_hot, runs of 08:06 UTC) and made lin_other's holds 300 ns. Crossover at ss_cold 14.7 MHz fast
+(the plan's 15 MHz missed by 0.3 MHz; 27.1 before the output capacitor) and 6.9 MHz low power
+(plan >= 2.5). Before this cut (2026-12-24, no IBIAS line, no output capacitor): 87.9 / 90.3,
+108.5 / 80.1, 81.1 / 92.5 deg.
 
 Whole-DAC rows on the follower (`signoff sim signoff/stil.toml BENCH --corner C`):
 
@@ -51,7 +59,7 @@ Whole-DAC rows on the follower (`signoff sim signoff/stil.toml BENCH --corner C`
 | wake v_peak_mv (OUT's highest after EN; code 255's final is about 0.397-0.398 V) | 398.7 | 396.6 | 399.9 | (no row) | same runs |
 | wake v_over_mv (worst overshoot above the code's own final) | 1.9 | 0.6 | 2.3 | (no row) | same runs |
 | step_fast t_settle_ns | 82.3 | 109.3 | 73.4 | <= 150 | 15-18 |
-| step_lp t_settle_ns | 232.1 | 349.2 | 193.3 | <= 1000 | 30-35 |
+| step_lp t_settle_ns (Rl 0.5u x 19u; with 34u: 279.5 / 411.9 / 255.9) | 232.1 | 349.2 | 193.3 | <= 1000 | 30-35 |
 | idd i_fast_ua / i_lp_ua | 107.6 / 35.6 | | | <= 400 / 100 (tt) | 3 |
 | ipd i_pd_ua (whole DAC) | 0.093 | | 0.385 | <= 1 (ff_hot) | 34-38 |
 | ipd_midrail i_pd_ua (whole DAC) | | | 0.385 | <= 1 (ff_hot) | 38 |
