@@ -1,63 +1,38 @@
-# Run time of CI (design review R11)
+# Run time of CI (design review R11, D1)
 
-The plan asks for all of `signoff run` within 20 minutes on 8 cores. Table of runs x time per
-run from the CI run of commit 142a2ea (a clean clone in /tmp, `HOME` empty, `bash .ci/run`,
-2026-12-25 01:32-02:59 UTC, 8 cores), which ended SIGNOFF OPEN: the run counts are those
-that `signoff run signoff/stil.toml` made; each run's time is from its run folder (deck
-written to post script done), so it includes the time that runs side by side took from each
-other. The CI run before it (commit c08ccb6) gave the same figures, and lin run times within
-2 %.
+The specification aims at 30 minutes for CI on 8 cores. Table of runs x time per run from the
+CI run of commit 77ead7f: a clean clone in /tmp, `HOME` empty, `CI=true bash .ci/run`,
+2026-12-25 08:50-09:10 UTC on this machine (8 cores), which ended SIGNOFF OPEN for
+signoff/stil.toml (only the pending rows open) and SIGNOFF PASS for signoff/stil_ladder.toml.
+Each run's time is from its run folder (deck written to its last file written), so it includes
+the time that runs side by side took from each other; signoff ran up to eight at a time.
 
-| bench | corners | runs | time per run (s) | core-seconds |
-|---|---|---|---|---|
-| lin | tt, ss_cold, ff_hot, 10 mismatch samples each | 30 | 1187-1385 | about 39,000 |
-| func | tt, ss_cold, ff_hot | 3 | 135-155 | 440 |
-| wake | tt, ss_cold, ff_hot | 3 | 40-53 | 140 |
-| step_fast | tt, ss_cold, ff_hot | 3 | 15-17 | 48 |
-| step_lp | tt, ss_cold, ff_hot | 3 | 31-41 | 108 |
-| pm | tt, ss_cold, ff_hot | 3 | 1-2 | 5 |
-| idd | tt | 1 | 3 | 3 |
-| ipd | ff_hot | 1 | 35 | 35 |
-| ipd_midrail (the project's row) | ff_hot | 1 | 57 | 57 |
-| fault miller_cap_tenth (pm_fast at 3 corners) | tt, ss_cold, ff_hot | 3 | about 1 | 3 |
+| configuration | bench or check | corners | runs | time per run (s) | core-seconds |
+|---|---|---|---|---|---|
+| stil.toml | lin (fast mode, locked rows) | tt, ss_cold, ff_hot, 10 mismatch samples each | 30 | 183-219 | 5,856 |
+| stil.toml | lin_other (low power, the project's rows) | tt, ss_cold, ff_hot | 3 | 321-337 | 991 |
+| stil.toml | func | tt, ss_cold, ff_hot | 3 | 193-199 | 585 |
+| stil.toml | wake | tt, ss_cold, ff_hot | 3 | 55-56 | 166 |
+| stil.toml | step_fast | tt, ss_cold, ff_hot | 3 | 20-23 | 65 |
+| stil.toml | step_lp | tt, ss_cold, ff_hot | 3 | 43-47 | 133 |
+| stil.toml | pm | tt, ss_cold, ff_hot | 3 | 2-3 | 8 |
+| stil.toml | idd | tt | 1 | 4 | 4 |
+| stil.toml | ipd | ff_hot | 1 | 51 | 51 |
+| stil.toml | ipd_midrail (the project's row) | ff_hot | 1 | 52 | 52 |
+| stil.toml | fault miller_cap_tenth (pm_fast) | tt, ss_cold, ff_hot | | | 5 s for the check |
+| stil_ladder.toml | drc, lvs, pex | | | | 10, 2, 2 s |
+| stil_ladder.toml | ladder (ladder_inl_narrow) | tt, ss_cold, ff_hot, 10 samples each | 30 | 2.8-7.1 | 119 |
+| stil_ladder.toml | fault ladder_strap_on_neighbour (lvs) | | | | 4 s for the check |
 
-Whole `make test`: 5197 s (86 min 40 s) wall, of which the spec check 5189 s; 659 min of CPU. Synthesis, the
-generated-file check and the 98 script tests take under 10 s of it.
+Whole `make test`: **1179 s (19 min 39 s)** wall, printed by .ci/run; the whole .ci/run from
+08:50:16 to 09:09:59 UTC (19 min 43 s), package installs included. Of it, signoff's spec check
+on stil.toml took 1136 s, the ladder's whole configuration about 40 s, and synthesis, the
+drawing of the ladder, the generated-file check, 174 script tests and the kit-rules measure
+under 30 s. About 8,000 core-seconds of simulation in all.
 
-**R11 is unmet**: lin alone is about 39,000 core-seconds, 81 minutes on 8 cores, four times
-the plan's 20 minutes for the whole run. Each lin run is a transient staircase of 1,024
-codes (docs/design-notes.md says why the plan's .dc sweep was given up: it took about 50
-minutes a run); the limits ask for 10 mismatch samples at each of three corners. Ways
-left: shorter holds away from the coarse boundaries (the lag there is equal from code to
-code and the endpoint correction removes it), or a lin run that shares one operating
-point between the two follower modes.
-
-## lin after that run (not yet run in CI)
-
-lin was changed after the CI run above (docs/design-notes.md, "lin: run time and tolerances"):
-the select lines come from bench sources instead of the synthesised logic, the code markers no
-longer set breakpoints of their own, trtol is 20, and each run steps one follower mode (512
-codes): lin, fast mode, carries the locked rows' 30 mismatch runs; lin_other, low power, the
-project's rows at tt, ss_cold and ff_hot without samples. Measured with `signoff sim` on this
-machine (schematic, 2026-12-25), not in a CI run:
-
-| bench | corners | runs | time per run (s) | core-seconds (estimate) |
-|---|---|---|---|---|
-| lin | tt, ss_cold, ff_hot, 10 mismatch samples each | 30 | 107-135, alone or with up to four side by side (tt 135.5 alone; 107-109 and 122-130 four side by side; 110-130 at ss_cold and ff_hot) | about 3,900 |
-| lin_other (the project's rows) | tt, ss_cold, ff_hot | 3 | 142-187 with three to five side by side | about 500 |
-
-So lin's share falls from about 39,000 to about 4,400 core-seconds, if eight runs side by side
-cost no more than four (not measured; four cost no more than one here, and other worktrees'
-simulations shared the machine during these runs). The other rows of the table above add up
-to about 850 core-seconds and are unchanged, so the whole spec check would be about 5,300
-core-seconds, some 11 minutes on 8 cores if the runs pack well; a CI run is still to confirm it.
-
-## The drawn ladder's own configuration
-
-`signoff run signoff/stil_ladder.toml` (2026-12-25 06:40 UTC, this machine, 8 cores): SIGNOFF PASS
-in 24 s wall. DRC 7 s, LVS 1 s, pex 1 s, spec 21 s (30 runs of the ladder bench, 2.9-7.0 s each,
-signoff running 8 side by side), the planted fault 3 s; a rerun at 06:54 took 35 s (DRC 14 s,
-spec 30 s); the machine is shared with other work, which may explain the spread. `make kit-rules` takes under 1 s. It adds
-under a minute to `make test`. One whole-DAC step_fast run at tt on the extracted ladder took
-18 s (alone), as on the schematic.
-
+How the 1136 s fall: signoff started the 30 lin runs first (about 800 s for four waves of
+eight), and lin_other, func and the other benches after them; lin_other (337 s) ended last.
+The previous CI run (commit 142a2ea, 2026-12-25 01:32-02:59 UTC) took 5197 s for `make test`,
+lin alone 30 runs of 1187-1385 s (about 39,000 core-seconds): the levers that cut it are in
+docs/design-notes.md ("lin: run time and tolerances"). Room left under the 30 minutes: about
+10 minutes, for the model's bench and the logic's flow still to come.
