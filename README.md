@@ -23,50 +23,52 @@ power-down, FAST=1 fast mode, RNG=1 narrow range.
 
 ## Results
 
-Every figure below is from the **schematic** (estimated wire loads), from runs made before the
-ladder was drawn; none of them has been rerun on the extracted ladder yet. The ladder is now drawn
-(cells/stil_ladder_gds.py) and signed off alone by `signoff run signoff/stil_ladder.toml`
-(DRC, LVS, and its INL row on the extracted ladder: docs/blocks/ladder.md), and every whole-DAC
-bench now simulates its extracted netlist; of those, only step_fast at tt has been run (78.1 ns). The INL and DNL rows are the worst of 10 mismatch samples
-at each corner, from the CI run of `signoff run signoff/stil.toml` recorded in
-docs/runtime.md, made with the second-cut follower; the third-cut follower (power-down hold and
-noise, design review D2 and D3) has been run through lin without mismatch only (below). The
-other rows were printed by `signoff sim signoff/stil.toml BENCH --corner C` on 2026-12-25 with
-the third-cut follower and the chip's 0.5 pF IBIAS line in the benches, without mismatch; CI has
-not run them yet. Limits are the specification's.
+Figures from the CI run of commit 77ead7f (a clean clone, `bash .ci/run`, 2026-12-25
+08:50-09:10 UTC; docs/runtime.md): `signoff run signoff/stil.toml`, which ended SIGNOFF OPEN
+with only the pending rows open. Every whole-DAC bench there simulates the **extracted ladder**
+(the drawn ladder, cells/stil_ladder_gds.py, extracted by Magic with capacitance only; each run's
+cells.spice says "stil_ladder, extracted by Magic") with the other blocks as **schematics** and
+the select logic as its synthesised sg13g2 cells; signoff's table words these rows "met on the
+schematic" because those blocks are not drawn. pm and idd simulate the follower and bias alone
+(schematic). INL and DNL are the worst of 10 mismatch samples at each corner, in fast mode;
+low power is judged without mismatch by the project's rows `*_other` (docs/design-notes.md,
+"lin: one follower mode per run"). Limits are the specification's.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| INL wide (lin, 10 samples) | ±0.5 LSB | 0.137 LSB | 0.134 LSB | 0.169 LSB | met |
-| INL narrow (lin, 10 samples) | ±0.5 LSB | 0.135 LSB | 0.137 LSB | 0.130 LSB | met |
-| DNL wide (lin, 10 samples) | ±0.5 LSB | 0.024 LSB | 0.025 LSB | 0.025 LSB | met |
-| DNL narrow (lin, 10 samples) | ±0.5 LSB | 0.030 LSB | 0.038 LSB | 0.026 LSB | met |
-| wake, fast mode (wake) | <= 400 ns | 170.0 ns | 192.2 ns | 154.6 ns | met |
-| settling, fast (step_fast) | <= 150 ns | 82.3 ns | 109.3 ns | 73.4 ns | met |
-| settling, low power (step_lp) | <= 1000 ns | 232.1 ns | 349.2 ns | 193.3 ns | met |
-| phase margin, fast (pm) | >= 55 deg | 71.5 | 74.9 | 76.0 | met |
-| phase margin, low power (pm) | >= 55 deg | 78.2 | 65.1 | 84.4 | met |
-| follower + bias current, fast (idd) | <= 400 uA | 107.6 uA | | | met (tt only) |
-| follower + bias current, low power (idd) | <= 100 uA | 35.6 uA | | | met (tt only) |
-| power-down current (ipd) | <= 1 uA | 0.093 uA | | 0.385 uA | met (row at ff_hot) |
-| power-down current, logic inputs at VDD/2 (ipd_midrail, the project's row) | <= 1 uA | | | 0.385 uA | met (row at ff_hot) |
-| main function (func) | <= 0.5 LSB | 0.0081 LSB | 0.0063 LSB | 0.0238 LSB | met |
-| model agreement (model_gap) | ±0.1 LSB | | | | not built yet |
-| model yield, stretch (model_yield) | >= 90 % | | | | not built yet (gates nothing) |
-| logic bench, reset, flow | 0, 0, slack >= 0 | | | | not built yet as signoff benches |
+| row | limit | tt | ss_cold | ff_hot | view | status |
+|---|---|---|---|---|---|---|
+| INL wide (lin, fast, 10 samples) | ±0.5 LSB | 0.114 LSB | 0.118 LSB | 0.139 LSB | extracted ladder | met |
+| INL narrow (lin, fast, 10 samples) | ±0.5 LSB | 0.112 LSB | 0.114 LSB | 0.114 LSB | extracted ladder | met |
+| DNL wide (lin, fast, 10 samples) | ±0.5 LSB | 0.022 LSB | 0.022 LSB | 0.021 LSB | extracted ladder | met |
+| DNL narrow (lin, fast, 10 samples) | ±0.5 LSB | 0.023 LSB | 0.021 LSB | 0.023 LSB | extracted ladder | met |
+| INL wide / narrow, low power (lin_other, the project's rows, no mismatch) | ±0.5 LSB | 0.003 / 0.001 | 0.002 / 0.002 | 0.011 / 0.002 | extracted ladder | met |
+| DNL wide / narrow, low power (lin_other, the project's rows) | ±0.5 LSB | 0.001 / 0.001 | 0.001 / 0.001 | 0.001 / 0.002 | extracted ladder | met |
+| wake, fast mode (wake) | <= 400 ns | 170.2 ns | 189.1 ns | 154.6 ns | extracted ladder | met |
+| settling, fast (step_fast) | <= 150 ns | 82.9 ns | 111.1 ns | 74.0 ns | extracted ladder | met |
+| settling, low power (step_lp) | <= 1000 ns | 279.5 ns | 411.9 ns | 255.9 ns | extracted ladder | met |
+| phase margin, fast (pm) | >= 55 deg | 71.7 | 77.3 | 76.1 | schematic | met |
+| phase margin, low power (pm) | >= 55 deg | 97.0 | 86.8 | 102.6 | schematic | met |
+| follower + bias current, fast (idd) | <= 400 uA | 107.6 uA | | | schematic | met (tt only) |
+| follower + bias current, low power (idd) | <= 100 uA | 35.6 uA | | | schematic | met (tt only) |
+| power-down current (ipd) | <= 1 uA | | | 0.385 uA | extracted ladder | met (row at ff_hot) |
+| power-down current, logic inputs at VDD/2 (ipd_midrail, the project's row) | <= 1 uA | | | 0.385 uA | extracted ladder | met (row at ff_hot) |
+| main function (func) | <= 0.5 LSB | 0.0081 LSB | 0.0063 LSB | 0.0238 LSB | extracted ladder | met |
+| ladder alone, INL narrow (ladder_inl_narrow, signoff/stil_ladder.toml, 10 samples) | ±0.5 LSB | 0.133 LSB | 0.133 LSB | 0.128 LSB | extracted ladder | met; DRC 0, LVS matched: SIGNOFF PASS |
+| model agreement (model_gap) | ±0.1 LSB | | | | | not built yet |
+| model yield, stretch (model_yield) | >= 90 % | | | | | not built yet (gates nothing) |
+| logic bench, reset, flow | 0, 0, slack >= 0 | | | | | not built yet as signoff benches |
 
-Also printed (schematic, same runs): range ends from lin, `v0_*_mv` and `v255_*_mv` (over the 30 samples: wide 97.2-102.1 to 442.3-448.5 mV, narrow 195.9-200.8 to 393.3-399.3 mV; nominal 100 to 448.6 and 200 to 399.2); pm's
-crossover at ss_cold 14.2 MHz fast and 5.3 MHz low power (27.1 and 6.1 before the 1.2 pF output
-capacitor), loop gain at DC 55.8-78.3 dB over the corners (the plan's 76 dB is not reached: see
-docs/review.md, R7 and R10); wake's OUT peak after the EN edge, v_peak_mv 398.7 / 396.6 / 399.9 mV
-(tt / ss_cold / ff_hot), at most 2.3 mV over code 255's own final (551.9 / 396.2 / 577.7 mV with
-the second cut). lin with the third-cut follower, one nominal run a corner
-(`signoff sim signoff/stil.toml lin --corner C --samples 0`, 2026-12-25, 1189-1271 s a run with two
-side by side): INL wide / narrow 0.024 / 0.006 (tt), 0.014 / 0.019 (ss_cold), 0.039 / 0.011 LSB
-(ff_hot), DNL at most 0.022 LSB, the holds' drift 0.077 / 0.071 / 0.057 LSB against the post
-script's 0.1 refusal (narrow range, fast mode). Output noise (not a row; docs/blocks/noise.md):
-0.216 / 0.207 narrow LSB rms fast / low power at tt against the plan's 0.15 / 0.1, unmet. What is not
-met or not built yet stands in `signoff/pending`, which CI prints.
+Also printed by that run: range ends from lin over the 30 samples, wide 96.4-103.6 to
+441.5-450.3 mV, narrow 195.0-202.3 to 392.5-400.8 mV (nominal 100 to 448.6 and 200 to 399.2);
+lin's worst hold drift 0.035 LSB (the post script refuses 0.1); pm's crossover at ss_cold 14.7 MHz
+fast and 6.9 MHz low power, loop gain at DC 55.8-78.3 dB over the corners (the plan's 76 dB is
+not reached: docs/review.md, R7 and R10); wake's OUT peak after the EN edge, v_over_mv = 2.1 / 0.6 / 2.5 mV over
+the code's own final value at tt / ss_cold / ff_hot (design review D2: 343.5 / 15.7 / 368.9 mV
+before the repair; docs/blocks/follower.md). The crossings of the
+specification's ranges (seven more corners, each block's shortest bench, on the ladder's
+schematic and extracted layout) are in docs/crossings.md (outside CI, run of 2026-12-25 08:19).
+Output noise (not a row; docs/blocks/noise.md, schematic): 0.217 / 0.227 narrow LSB rms fast /
+low power at tt against the plan's 0.15 / 0.1, **unmet** (design review D3). What is not met or
+not built yet stands in `signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -94,8 +96,10 @@ tolerances against tight operating points at ss_cold and ff_hot, outside CI
   (`build/stil_sel.spice`, simulated as transistors in the DAC).
 - `benches/`: plain ngspice decks, one per bench of the locked rows, with their post scripts
   in `benches/post/`; `benches/block/`: block benches used while designing.
-- `signoff/`: the configuration, the locked limits' copy and the pending list.
-- `tests/`: the post scripts' and tools' tests, the planted fault (`tests/faults/`) and the
+- `signoff/`: the configurations (stil.toml, kind models, the whole DAC; stil_ladder.toml, kind
+  analog, the drawn ladder), the locked limits' copies and the pending list.
+- `tests/`: the post scripts' and tools' tests, the planted faults (`tests/faults/`: a circuit slip
+  and a layout slip) and the
   project's own cases (`tests/cases/`).
 - `docs/`: design notes with each failure met, the review table, the run-time table, block
   notes and crossings.

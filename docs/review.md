@@ -1,24 +1,25 @@
-# Review table: the plan's findings R1-R12
+# Review table: the plan's findings R1-R12 and the first working DAC's D1-D7
 
 One row per finding of the plan's design review, with the test or run that shows it and
-its result now. Every figure is from the schematic (no extracted layout yet), from
-`signoff sim signoff/stil.toml BENCH --corner C` on 2026-12-24 unless the row names
-another run; "met" means met at the corners named, "unmet" is written as such.
+its result now. Each row names the run that made its figures; the whole-DAC figures of the CI
+run of commit 77ead7f (2026-12-25 08:50-09:10 UTC) simulate the extracted ladder with the other
+blocks as schematics, pm and idd the follower and bias alone (schematic). "met" means met at the
+corners named, "unmet" is written as such.
 
 | finding | test or run | result now |
 |---|---|---|
-| R1 func corrects endpoints across states | tests/test_func.py: two states with different offset and gain give 0 (per-state endpoints); a missing state, a missing endpoint, OUT left high in the last power-down each give 99; worst state in both orders; benches/post/func.py | met: tests pass; func err_lsb 0.0087 (tt), 0.0068 (ss_cold), 0.0255 (ff_hot) |
-| R2 one nulling resistor for both modes | pm bench, both modes, three corners; the nulling resistor is switched with FAST (3.3 kohm fast, 13 kohm low power, rppd and a TG) | met: pm_fast 71.5 / 74.9 / 76.0 deg, pm_lp 78.2 / 65.1 / 84.4 deg (tt / ss_cold / ff_hot; third-cut follower with 1.2 pF on OUT, 2026-12-25; the nulling resistor is now about 5.4 kohm fast, 15 kohm low power) |
-| R3 bias nets must not be slewed from a rail at wake | wake bench at three corners; stil_bias opens series switches, no gate net is pulled to a rail | met: t_wake 170.0 / 192.2 / 154.6 ns (tt / ss_cold / ff_hot, 2026-12-25, third-cut follower, 0.5 pF IBIAS line in the bench). R3 was not true of the second cut (D2 below): VBP, VBPC rested at VDD and VNL, VBNC, X2 at VSS. Now VNL is held near its bias and X1/X2 high with the cascodes off; VBP still rests at VDD and the IBIAS line's charge pulls it to about 0.39 V within 1 ns of wake (tt, a probe run of the wake deck at code 128), whatever its rest voltage. Bias release at ss_cold (a probe run of the wake deck, code 128 only, ngspice-45 on the committed cells, 2026-12-25; t_wake of that code 186.5 ns): VBP within 10 mV of its final value 21 ns after EN, VBN 19 ns, VNL 29 ns, VBNC 26 ns, the filtered VNLO 61 ns (it rests 35 mV high at ss_cold), X2 135 ns |
-| R4 settling budget from loop crossover | pm prints crossover beside margin; step_fast and step_lp at three corners | met for the rows: settle_fast 82.3 / 109.3 / 73.4 ns, settle_lp 232.1 / 349.2 / 193.3 ns (2026-12-25, third-cut follower). Crossover at ss_cold 14.2 MHz fast (plan >= 15: missed by 0.8 MHz since the 1.2 pF output capacitor) and 5.3 MHz low power (plan >= 2.5) |
-| R5 top switches at ss_cold | benches/block/refsw_r.sp (block run) and lin's range ends | switch resistance at ss_cold: narrow top 139.6 ohm (<= about 175), wide top 81.7 ohm (<= 100), wide bottom 12.7 ohm (<= 20): met. Range ends from lin (fast mode, nominal runs of the deck that signoff writes for each corner, run with ngspice at 23:33 on 2026-12-24): wide 100.25-446.44 mV at tt, 99.91-445.10 at ss_cold, 100.54-447.01 at ff_hot (nominal 100-448.6); narrow 199.15-397.33, 198.59-396.17, 199.25-397.75 mV (nominal 200-399.2) |
+| R1 func corrects endpoints across states | tests/test_func.py: two states with different offset and gain give 0 (per-state endpoints); a missing state, a missing endpoint, OUT left high in the last power-down each give 99; worst state in both orders; benches/post/func.py | met: tests pass; func err_lsb 0.0081 (tt), 0.0063 (ss_cold), 0.0238 (ff_hot), the CI run of 77ead7f (docs/runtime.md), extracted ladder |
+| R2 one nulling resistor for both modes | pm bench, both modes, three corners; the nulling resistor is switched with FAST (about 5.4 kohm fast, 23 kohm low power: rppd 0.5u x 10u, plus 0.5u x 34u shorted by a TG in fast mode) | met: pm_fast 71.7 / 77.3 / 76.1 deg, pm_lp 97.0 / 86.8 / 102.6 deg (tt / ss_cold / ff_hot; the CI run of 77ead7f, schematic follower and bias); at the crossings at least 67.5 / 74.5 deg (ss_cold_pbcs, docs/crossings.md), where the 0.5u x 19u low-power resistor had given 53.5 deg |
+| R3 bias nets must not be slewed from a rail at wake | wake bench at three corners; stil_bias opens series switches, no gate net is pulled to a rail | met: t_wake 170.2 / 189.1 / 154.6 ns (tt / ss_cold / ff_hot, the CI run of 77ead7f, extracted ladder, 0.5 pF IBIAS line in the bench; at most 215.6 ns at the crossings, ss_hot). R3 was not true of the second cut (D2 below): VBP, VBPC rested at VDD and VNL, VBNC, X2 at VSS. Now VNL is held near its bias and X1/X2 high with the cascodes off; VBP still rests at VDD and the IBIAS line's charge pulls it to about 0.39 V within 1 ns of wake (tt, a probe run of the wake deck at code 128), whatever its rest voltage. Bias release at ss_cold (a probe run of the wake deck, code 128 only, ngspice-45 on the committed cells, 2026-12-25; t_wake of that code 186.5 ns): VBP within 10 mV of its final value 21 ns after EN, VBN 19 ns, VNL 29 ns, VBNC 26 ns, the filtered VNLO 61 ns (it rests 35 mV high at ss_cold), X2 135 ns |
+| R4 settling budget from loop crossover | pm prints crossover beside margin; step_fast and step_lp at three corners | met for the rows: settle_fast 82.9 / 111.1 / 74.0 ns, settle_lp 279.5 / 411.9 / 255.9 ns (tt / ss_cold / ff_hot, the CI run of 77ead7f (docs/runtime.md), extracted ladder). Crossover at ss_cold 14.7 MHz fast (plan >= 15: missed by 0.3 MHz since the 1.2 pF output capacitor) and 6.9 MHz low power (plan >= 2.5); settle_fast is 105.3 ns at the crossing ss_hot (docs/crossings.md), over the plan's 100 ns and inside the row |
+| R5 top switches at ss_cold | benches/block/refsw_r.sp (block run) and lin's range ends | switch resistance at ss_cold: narrow top 139.6 ohm (<= about 175), wide top 81.7 ohm (<= 100), wide bottom 12.7 ohm (<= 20): met. Range ends from lin (fast mode, the CI run of 77ead7f, extracted ladder, over the 30 mismatch samples): wide 96.4-103.6 mV to 441.5-450.3 mV (nominal 100-448.6), narrow 195.0-202.3 to 392.5-400.8 mV (nominal 200-399.2); the switches at the crossings: docs/crossings.md (narrow top 140.6 ohm at ss_cold_pbcs) |
 | R6 benches that pass a DAC that never moves | tests/test_wake.py, test_step.py, test_idd.py, test_ipd.py, test_settle.py: flat trace, never-settling trace, output off the tap, small swing, dead bias, dead DAC all fail with no figure | met: tests pass |
-| R7 bottom of the wide range, hot | lin at ff_hot; pm's loop gain at 0.1 V | loop gain at 0.1 V, ff_hot: 55.7 dB fast, 64.4 dB low power, below the plan's 76 dB: unmet as a plan target. Its effect on INL is small: lin at ff_hot, 10 mismatch samples (CI run of docs/runtime.md), gives INL wide at most 0.169 LSB and DNL wide at most 0.025 LSB (rows met at every corner; the README's table) |
-| R8 logic inputs mid-rail in power-down | ipd at ff_hot (row); tests/cases/ipd_midrail.sp with D, FAST, RNG at VDD/2 through 1 kohm, the project's own row ipd_midrail (signoff/stil.toml, ff_hot, <= 1 uA), run in CI; every input's first gate a kept NAND2 with EN on the series NMOS, checked by the synthesis script and tools/check_gating.py | met: ipd 0.385 uA at ff_hot; mid-rail case 0.385 uA at ff_hot (2026-12-25, third-cut follower; 0.408 and 0.402 before; doc/design_review.rst, case 1) |
+| R7 bottom of the wide range, hot | lin at ff_hot; pm's loop gain at 0.1 V | loop gain at 0.1 V, ff_hot: 55.8 dB fast, 64.6 dB low power, below the plan's 76 dB: unmet as a plan target. Its effect on INL is small: lin at ff_hot, 10 mismatch samples, INL wide at most 0.139 LSB and DNL wide at most 0.021 LSB (the CI run of 77ead7f (docs/runtime.md), extracted ladder; rows met at every corner) |
+| R8 logic inputs mid-rail in power-down | ipd at ff_hot (row); tests/cases/ipd_midrail.sp with D, FAST, RNG at VDD/2 through 1 kohm, the project's own row ipd_midrail (signoff/stil.toml, ff_hot, <= 1 uA), run in CI; every input's first gate a kept NAND2 with EN on the series NMOS, checked by the synthesis script and tools/check_gating.py | met: ipd 0.385 uA at ff_hot; mid-rail case 0.385 uA at ff_hot (the CI run of 77ead7f (docs/runtime.md), extracted ladder; 0.408 and 0.402 before the D2 repair; docs/review-cases.md, case 1) |
 | R9 fine-string term 2 sigma_f | the ladder's generated header (tools/gen_ladder.py) | met: sigma_c 0.167 %, sigma_f 0.518 %, coarse term 0.0485 LSB, fine term 0.0104 LSB, 4 sigma 0.198 LSB; the model's comparison (model_gap) is not built yet |
-| R10 budget lines in narrow LSB | pm's loop gain at 0.1 and 0.45 V at every corner; lin at every corner | loop gain 55.7-78.3 dB over corners, modes and levels, below 76 dB except low power at ss_cold: unmet as a plan target. The follower's DC error (block bench fdc) is at most 0.25 mV and varies by at most 0.10 mV over the narrow range; INL: see R7 |
-| R11 CI time | the CI log's time for `signoff run`, in docs/runtime.md | unmet: the plan's one .dc sweep fell back to gmin stepping at nearly every code (about 50 minutes a run); lin is now a transient staircase (docs/design-notes.md); in CI each lin run took 1187-1385 s with 8 runs side by side, the limits ask for 30 lin runs, and the whole `make test` took 87 min (docs/runtime.md), against the plan's 20 |
-| R12 noise | benches/block/noise.sp (.noise of follower and ladder), after checking that rppd makes noise | rppd makes thermal noise in .noise (within 0.02 % of sqrt(4kTR) at three corners, checked in every run). Run: `signoff sim benches/block/noise.toml noise --corner C`, narrow LSB rms, 1 Hz-1 GHz, code 128 (docs/blocks/noise.md): ladder, switches and decoder 0.042 fast / 0.032 low power at tt, met against the plan's 0.07 estimate; whole DAC 0.216 fast / 0.207 low power at tt, 0.17-0.26 over corners (third-cut follower, 2026-12-25; 0.478 / 0.409 before): **unmet** against the plan's 0.15 / 0.1, now set by both follower stages' own devices near their kT/C floors (D3 below) |
+| R10 budget lines in narrow LSB | pm's loop gain at 0.1 and 0.45 V at every corner; lin at every corner | loop gain 55.8-78.3 dB over corners, modes and levels (the CI run of 77ead7f), below 76 dB except low power at ss_cold: unmet as a plan target. The follower's DC error (block bench fdc, second cut) is at most 0.25 mV and varies by at most 0.10 mV over the narrow range; INL: see R7 |
+| R11 CI time | the CI log's time for `make test`, in docs/runtime.md | met against the specification's 30 minutes, not against the plan's 20: `make test` 1179 s (19 min 39 s) in the clean-clone CI run of 77ead7f, lin 30 runs of 183-219 s (1187-1385 s before). How: docs/design-notes.md, "lin: run time and tolerances" (D1) |
+| R12 noise | benches/block/noise.sp (.noise of follower and ladder), after checking that rppd makes noise | rppd makes thermal noise in .noise (within 0.02 % of sqrt(4kTR), checked in every run). Run: `signoff sim benches/block/noise.toml noise --corner C`, narrow LSB rms, 1 Hz-1 GHz, code 128, schematic (docs/blocks/noise.md): ladder, switches and decoder 0.042 fast / 0.034 low power at tt, met against the plan's 0.07 estimate; whole DAC 0.217 fast / 0.227 low power at tt (2026-12-25 08:06 UTC; 0.478 / 0.409 before the D3 repair): **unmet** against the plan's 0.15 / 0.1, set by both follower stages' own devices near their kT/C floors (D3 below) |
 
 ## Findings of the review of the first working DAC (D1-D7)
 
@@ -26,7 +27,7 @@ Runs of 2026-12-25; each row says whether its figures come from the schematic or
 
 | finding | test or run | result now |
 |---|---|---|
-| D1 CI at 87 of its 120 minutes | docs/runtime.md from the clean-clone CI run; lin's levers recorded in docs/design-notes.md ("lin: run time and tolerances") | CI_D1_RESULT |
+| D1 CI at 87 of its 120 minutes | docs/runtime.md from the clean-clone CI run; lin's levers recorded in docs/design-notes.md ("lin: run time and tolerances") | met: `make test` 1179 s in the CI run of 77ead7f (5197 s before), about 8,000 core-seconds of simulation (41,000 before); lin 30 runs of 183-219 s with eight side by side. Every code of both ranges, both follower modes at every corner (lin fast with 10 samples, lin_other low power without) and the drift check stay; the select logic is left out of lin only (func covers it at every corner) |
 | D2 bias nets and X2 at the rails in power-down; OUT thrown up at wake | wake prints OUT's peak after the EN edge (v_peak_mv, v_over_mv) beside t_wake (benches/post/wake.py, tests/test_wake.py: known peak, worst code in both orders, a dip that is not a peak, a spike before the edge, garbled and missing input); the front end loads the IBIAS pin with the chip's 0.5 pF line (also pm, idd, noise); ipd and ipd_midrail at ff_hot | met: v_peak_mv 398.7 / 396.6 / 399.9 (tt / ss_cold / ff_hot), 1.9 / 0.6 / 2.3 mV above code 255's own final, against 551.9 / 396.2 / 577.7 before (overshoot 343.5 / 15.7 / 368.9 mV); t_wake 170.0 / 192.2 / 154.6 ns (126.0 / 155.4 / 110.9 before); ipd 0.385 uA and ipd_midrail 0.385 uA at ff_hot (0.408 / 0.402 before). `signoff sim signoff/stil.toml BENCH --corner C`, 2026-12-25, schematic. VBP is not held (its wake is set by the IBIAS line's charge; docs/design-notes.md) |
 | D3 output noise three times the plan's target | benches/block/noise.sp (`signoff sim benches/block/noise.toml noise --corner C`), rppd checked in every run | **unmet**, reduced: 0.217 / 0.227 LSB rms fast / low power at tt after the low-power nulling resistor grew for the crossing ss_cold_pbcs (2026-12-25 08:06 UTC, schematic); 0.216 / 0.207 before that change, 0.183 / 0.171 at ss_cold and 0.258 / 0.251 at ff_hot (0.478 / 0.409 at tt before the repair). Ten attempts with their figures in docs/design-notes.md; both stages now sit near their kT/C floors. Listed in signoff/pending as noise_d3 |
 | D4 lin's numerical floor unproven | `make lin-spot`: benches/block/lin_op.sp, `op` at reltol 1e-6 and vntol 1e-9 at 21 codes (0, 1, 2, 15, 16, 17, 31, 32, 63, 64, 100, 127, 128, 129, 191, 192, 239, 240, 241, 254, 255) of both ranges in both follower modes, against lin and lin_other after endpoint correction (benches/post/lin_spot.py, tests/test_lin_spot.py), at ss_cold and ff_hot, extracted ladder | met: at most 0.0033 LSB (fast) and 0.0007 LSB (low power, 300 ns holds) at ss_cold, 0.0031 / 0.0004 at ff_hot (2026-12-25 08:34-08:50 UTC); with 150 ns low-power holds the low-power figure was 0.0202 LSB at ss_cold, so the holds were doubled. lin stays at reltol 1e-3 |
