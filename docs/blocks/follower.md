@@ -104,7 +104,8 @@ rppd from a DC source swept 0.10-0.45 V; error = V(OUT) - V(source), mV):
 
 Within the 0.5 mV target at every point, and a little below the second cut's (0.247 mV worst).
 
-Output noise (docs/blocks/noise.md): 0.216 / 0.207 narrow LSB rms fast / low power at tt
+Output noise (docs/blocks/noise.md): 0.217 / 0.227 narrow LSB rms fast / low power at tt (0.216 / 0.207 with the
+0.5u x 19u low-power resistor)
 (0.183-0.258 over the corners), from 0.478 / 0.409; the plan's 0.15 / 0.1 are still unmet.
 
 ## Design choices
@@ -123,7 +124,7 @@ Output noise (docs/blocks/noise.md): 0.216 / 0.207 narrow LSB rms fast / low pow
 
 ## Open
 
-- **Output noise 0.216 / 0.207 LSB rms at tt against 0.15 / 0.1** (D3, R12): both stages now sit
+- **Output noise 0.217 / 0.227 LSB rms at tt against 0.15 / 0.1** (D3, R12): both stages now sit
   near their kT/C floors (design-notes, follower section, with each attempt).
 - **Loop gain 55.8-78.3 dB against the 76 dB target (R7/R10).** Worst at OUT = 0.1 V, ff_hot, fast:
   the output sink at Vds = 3.2 Ut has gm/gds about 9 whatever its size. Routes not yet tried:
