@@ -110,6 +110,10 @@ ladder, tt, no mismatch (2026-12-25, the other rows and corners not rerun here):
 `signoff sim signoff/stil.toml lin --corner tt --samples 0`: INL wide 0.0109, narrow 0.0105 LSB,
 DNL wide 0.0065, narrow 0.0124 LSB, range ends wide 100.25-446.44 mV, narrow 199.15-397.33 mV,
 worst hold drift 0.050 LSB; 1410 s, with func beside it for its first 3 minutes.
+Every whole-DAC row at tt, ss_cold and ff_hot, with lin's 10 mismatch samples a corner, then
+ran on the extracted ladder in the CI run of commit 77ead7f (the README's table): all met, INL
+at most 0.139 LSB and DNL at most 0.023 LSB (these runs without the select logic in lin and with
+the third-cut follower, so they are not comparable run for run with the figures above).
 
 ## Earlier notes (schematic with estimated wire loads)
 
