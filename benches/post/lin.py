@@ -6,9 +6,9 @@ staircase of benches/lin.sp (fast) or benches/lin_other.sp (lp): in each state t
 bench holds every code 0..255 in turn, and v(code), v(mode) carry the schedule. Mode 0
 is wide/low power, 1 wide/fast, 2 narrow/low power, 3 narrow/fast; the argument names
 the follower mode whose two states (wide and narrow) the trace must hold, and no other.
-A hold is a run of samples with the same integer code and mode; its value is OUT at the hold's last sample, just before
-the next edge. The drift of OUT over the last fifth of each hold is printed as
-drift_lsb, and a hold that drifts by more than MAX_DRIFT_LSB has not settled: the
+A hold is a run of samples with the same integer code and mode; its value is OUT at
+the hold's last sample, just before the next edge. The drift of OUT over the last
+fifth of each hold is printed as drift_lsb, and a hold that drifts by more than MAX_DRIFT_LSB has not settled: the
 run gets no figure. Each (range, mode) sweep is corrected by its own endpoints:
 
     lsb      = (V(255) - V(0)) / 255
