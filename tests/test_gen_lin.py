@@ -43,7 +43,7 @@ def test_each_deck_steps_every_code_once_in_order_in_one_follower_mode():
 
 
 def test_pwl_holds_each_value_until_its_next_time():
-    pts = gen_lin.pwl([0, 1, 1, 0], [0.0, 1e-6, 2e-6, 3e-6], 1e-9, str)
+    pts = gen_lin.pwl([0, 1, 1, 0], [0.0, 1e-6, 2e-6, 3e-6], str, 1e-9)
     assert pts == "0.0000n 0 1000.0000n 0 1001.0000n 1 3000.0000n 1 3001.0000n 0"
 
 

@@ -33,13 +33,14 @@ def logic_level(lv):
     return "{vdd}" if lv else "0"
 
 
-def pwl(levels, times, value=logic_level):
-    """PWL points of a signal that takes levels[i] from times[i] on, 100 ps edges."""
+def pwl(levels, times, value=logic_level, edge=EDGE):
+    """PWL points of a signal that takes levels[i] from times[i] on, edges of `edge`
+    (100 ps by default)."""
     pts = [(0.0, levels[0])]
     for t, lv, prev in zip(times[1:], levels[1:], levels[:-1]):
         if lv != prev:
             pts.append((t, prev))
-            pts.append((t + EDGE, lv))
+            pts.append((t + edge, lv))
     return " ".join(f"{t * 1e9:.4f}n {value(lv)}" for t, lv in pts)
 
 

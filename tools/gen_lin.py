@@ -30,6 +30,7 @@ Usage: python3 tools/gen_lin.py [other] > benches/lin.sp (or benches/lin_other.s
 
 import sys
 
+from gen_func import logic_level as logic, pwl
 from gen_ladder import fold
 from gen_top import N_GROUPS, analog_instances, selects
 
@@ -84,25 +85,11 @@ def levels(fast, rng, code):
     return lv
 
 
-def pwl(values, times, edge, fmt):
-    """PWL points of a signal that takes values[i] from times[i] on, edges of `edge`."""
-    pts = [(0.0, values[0])]
-    for t, v, prev in zip(times[1:], values[1:], values[:-1]):
-        if v != prev:
-            pts.append((t, prev))
-            pts.append((t + edge, v))
-    return " ".join(f"{t * 1e9:.4f}n {fmt(v)}" for t, v in pts)
-
-
-def logic(v):
-    return "{vdd}" if v else "0"
-
-
 def source(name, node, values, times, edge, fmt):
     """A PWL source, or a DC one if the signal never changes."""
     if all(v == values[0] for v in values):
         return f"V{name} {node} 0 {fmt(values[0])}"
-    return fold([f"V{name}", node, "0", f"PWL({pwl(values, times, edge, fmt)})"])
+    return fold([f"V{name}", node, "0", f"PWL({pwl(values, times, fmt, edge)})"])
 
 
 def dut():
