@@ -114,13 +114,20 @@ def out_name(w, l):
 
 
 def unit_cells(g, folder):
-    """One kit PCell run per size, one at a time; returns {kind: gdstk cell}."""
+    """One kit PCell run per size, one at a time; returns {kind: gdstk cell}.
+
+    The kit's PCell library writes a preprocessed module under the temporary folder
+    and deletes it again, so two drawings side by side (two worktrees, or a fault's
+    copy beside the product) race on one file name: each run gets TMPDIR = folder.
+    """
     import gdstk
     exe = os.environ.get("PYTHON_EXE", sys.executable)
+    env = dict(os.environ, TMPDIR=os.path.abspath(folder))
     cells = {}
     for kind, (w, l) in g.sizes().items():
         path = os.path.join(folder, out_name(w, l) + ".gds")
-        subprocess.run([exe, os.path.abspath(__file__), "--pcell", str(w), str(l), path], check=True)
+        subprocess.run([exe, os.path.abspath(__file__), "--pcell", str(w), str(l), path],
+                       check=True, env=env)
         lib = gdstk.read_gds(path)
         cell = [c for c in lib.cells if c.name == out_name(w, l)]
         if len(cell) != 1:
