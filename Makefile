@@ -5,6 +5,8 @@
 #                   ladder, then `signoff run` on every configuration in signoff/
 #   make crossings  block benches at the crossings of the specification's ranges,
 #                   outside CI (see the target for what it runs and does not run)
+#   make logic      the select logic's self-checking bench and reset test (signoff bench logic)
+#   make flow       the stock OpenROAD flow on the select logic, with its slacks (signoff bench flow)
 #   make lin-spot   lin's tolerances, outside CI: benches/block/lin_op.sp (tight operating
 #                   points) against lin and lin_other at ss_cold and ff_hot, no mismatch
 PYTHON  ?= python3
@@ -60,6 +62,13 @@ func: build
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the select logic's two command benches, outside signoff; work folders build/logic, build/flow
+logic: build/stil_sel.spice
+	$(PYTHON) benches/logic/run.py
+
+flow: build/stil_sel.spice
+	$(PYTHON) flow/run.py
+
 # the project's own measure of two kit rules (LU.b, space beside wide lines) on each drawn
 # block; the kit's DRC in signoff judges
 kit-rules: build
@@ -97,4 +106,4 @@ lin-spot: build
 clean:
 	rm -rf build
 
-.PHONY: all build check-generated func unit kit-rules test crossings lin-spot clean
+.PHONY: all build check-generated func unit logic flow kit-rules test crossings lin-spot clean

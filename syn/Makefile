@@ -29,21 +29,10 @@ clean:
 
 .PHONY: all clean
 
-# Self-checking Icarus bench of the RTL and of the gate netlist against the
-# behavioural model (tests/logic/tb_stil_sel.sv). Icarus cannot read the kit
-# models' specify blocks (ifnone on edge paths): a copy without them is made
-# in build/logic/ (the kit's file itself is untouched).
-KIT_V   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-LOGIC   := $(BUILD)/logic
-
-$(LOGIC)/sg13g2_stdcell_func.v: $(KIT_V)/sg13g2_stdcell.v
-	mkdir -p $(LOGIC)
-	sed '/^[[:space:]]*specify/,/^[[:space:]]*endspecify/d' $< > $@
-
-logic: $(LOGIC)/sg13g2_stdcell_func.v $(BUILD)/stil_sel.v
-	iverilog -g2012 -o $(LOGIC)/tb_rtl.vvp $(ROOT)/tests/logic/tb_stil_sel.sv $(ROOT)/rtl/stil_sel.sv $(LOGIC)/sg13g2_stdcell_func.v $(KIT_V)/sg13g2_udp.v
-	iverilog -g2012 -o $(LOGIC)/tb_gates.vvp $(ROOT)/tests/logic/tb_stil_sel.sv $(BUILD)/stil_sel.v $(LOGIC)/sg13g2_stdcell_func.v $(KIT_V)/sg13g2_udp.v
-	@echo "rtl:";   vvp -n $(LOGIC)/tb_rtl.vvp   | grep -v finish
-	@echo "gates:"; vvp -n $(LOGIC)/tb_gates.vvp | grep -v finish
+# Self-checking Icarus bench of the RTL and of the gate netlist against the behavioural
+# model, with the reset test (tests/logic/tb_stil_sel.sv, run by benches/logic/run.py,
+# the signoff bench `logic`). Its work files go to build/logic/.
+logic: $(BUILD)/stil_sel.spice
+	cd $(ROOT) && $(PYTHON) benches/logic/run.py
 
 .PHONY: logic

@@ -1,61 +1,118 @@
-// Self-checking bench of stil_sel: the design under test (the RTL, or the
-// synthesised gate netlist build/stil_sel.v, each with the kit's Verilog cell
-// models) against a behavioural model, exhaustively over D, EN, FAST and RNG.
-// Then a reset test: EN low with D, FAST and RNG unknown; every output must be
-// known. Prints "failures = N" and "x_outputs = N".
+// Self-checking bench of stil_sel (the `logic` bench, run by benches/logic/run.py).
+//
+// The design under test is the RTL (rtl/stil_sel.sv) or the synthesised gate netlist
+// (build/stil_sel.v), each with the kit's Verilog cell models, against a behavioural model
+// of the selects' steady-state function. Every input vector (D[7:0], EN, FAST, RNG: 2048)
+// is applied twice, in counting order and in a scrambled order (so each vector is also
+// reached from other predecessors), each after SETTLE ns.
+//
+// Reset test: every output must be known and at its power-down level
+//   - at power-up, with EN undriven and D, FAST, RNG undriven (z), then unknown (x);
+//   - with EN driven low and D, FAST, RNG unknown (x);
+//   - the same two after the exhaustive run, from an enabled state.
+// The EN pin's weak pull-down (stil_enpd) lies outside this block; here it is a pulldown
+// on the EN net, which an undriven EN driver (z) leaves to it.
+//
+// Prints "vectors = N", "resets = N", "failures = N" (vectors and reset cases whose known
+// outputs differ from the model), "x_outputs = N" (unknown outputs summed over the reset
+// cases), then "end of bench". Failing vectors are listed without '='.
 `timescale 1ns/10ps
 
 module tb_stil_sel;
+  parameter int SETTLE = 50;  // ns after each change; the kit's cell models carry no delay
+
   logic [7:0]  D;
-  logic        EN, FAST, RNG;
+  logic        FAST, RNG;
+  logic        en_drv;        // the EN pin's driver; 1'bz = undriven
+  wire         EN;
   wire  [15:0] FS, FSB, CS, CSB;
   wire         ENN, ENNB, ENW, ENWB, ENA, ENAB, FSTA, FSTAB;
+
+  assign EN = en_drv;
+  pulldown (EN);              // stands for stil_enpd, the pin's weak pull-down
 
   stil_sel dut (.D(D), .EN(EN), .FAST(FAST), .RNG(RNG), .FS(FS), .FSB(FSB), .CS(CS), .CSB(CSB),
                 .ENN(ENN), .ENNB(ENNB), .ENW(ENW), .ENWB(ENWB), .ENA(ENA), .ENAB(ENAB),
                 .FSTA(FSTA), .FSTAB(FSTAB));
 
-  // the behavioural model: all outputs as one vector
+  // the behavioural model: all outputs as one vector, in the order of `got`
   function automatic logic [75:0] model(input logic [7:0] d, input logic en, fast, rng);
     logic [15:0] fs, cs;
     logic enn, enw, fsta;
-    fs = en ? (16'b1 << d[3:0]) : 16'b0;
-    cs = en ? (16'b1 << d[7:4]) : 16'b0;
-    enn = en & rng;
-    enw = en & ~rng;
+    fs   = en ? (16'b1 << d[3:0]) : 16'b0;
+    cs   = en ? (16'b1 << d[7:4]) : 16'b0;
+    enn  = en & rng;
+    enw  = en & ~rng;
     fsta = en & fast;
     return {fs, ~fs, cs, ~cs, enn, ~enn, enw, ~enw, en, ~en, fsta, ~fsta};
   endfunction
 
   wire [75:0] got = {FS, FSB, CS, CSB, ENN, ENNB, ENW, ENWB, ENA, ENAB, FSTA, FSTAB};
+  localparam logic [75:0] POWER_DOWN = {16'h0000, 16'hffff, 16'h0000, 16'hffff,
+                                        1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b1};
 
-  integer failures = 0, x_outputs = 0, vectors = 0;
-  logic [75:0] want;
+  integer failures = 0, x_outputs = 0, vectors = 0, resets = 0;
+
+  task automatic apply(input int v);
+    logic [75:0] want;
+    {en_drv, FAST, RNG, D} = v[10:0];
+    #SETTLE;
+    want = model(D, en_drv, FAST, RNG);
+    vectors++;
+    if (got !== want) begin
+      failures++;
+      if (failures <= 10)
+        $display("FAIL vector D %h EN %b FAST %b RNG %b: got %h want %h", D, EN, FAST, RNG, got, want);
+    end
+  endtask
+
+  task automatic reset_case(input string what);
+    int unknown = 0;
+    #SETTLE;
+    resets++;
+    for (int i = 0; i < 76; i++)
+      if (got[i] !== 1'b0 && got[i] !== 1'b1) unknown++;
+    x_outputs += unknown;
+    if (unknown > 0)
+      $display("FAIL reset (%s): %0d unknown outputs, got %h", what, unknown, got);
+    // known outputs must sit at their power-down level
+    for (int i = 0; i < 76; i++)
+      if ((got[i] === 1'b0 || got[i] === 1'b1) && got[i] !== POWER_DOWN[i]) begin
+        failures++;
+        $display("FAIL reset (%s): output bit %0d is %b, power-down level %b", what, i, got[i],
+                 POWER_DOWN[i]);
+        break;
+      end
+  endtask
 
   initial begin
-    for (int v = 0; v < 2048; v++) begin
-      {EN, FAST, RNG, D} = v[10:0];
-      #1;
-      want = model(D, EN, FAST, RNG);
-      vectors++;
-      if (got !== want) begin
-        failures++;
-        if (failures <= 10)
-          $display("FAIL D=%h EN=%b FAST=%b RNG=%b got=%h want=%h", D, EN, FAST, RNG, got, want);
-      end
-    end
-    // reset test: power-down with unknown inputs
-    D = 8'bx; FAST = 1'bx; RNG = 1'bx; EN = 1'b0;
-    #1;
-    for (int i = 0; i < 76; i++)
-      if (got[i] !== 1'b0 && got[i] !== 1'b1) x_outputs++;
-    if (got !== model(8'b0, 1'b0, 1'b0, 1'b0)) begin
-      failures++;
-      $display("FAIL power-down with unknown inputs: got=%h", got);
-    end
+    // power-up: nothing drives the pins
+    en_drv = 1'bz; D = 8'bz; FAST = 1'bz; RNG = 1'bz;
+    reset_case("power-up, EN undriven, D FAST RNG undriven");
+    D = 8'bx; FAST = 1'bx; RNG = 1'bx;
+    reset_case("power-up, EN undriven, D FAST RNG unknown");
+    en_drv = 1'b0;
+    reset_case("EN low, D FAST RNG unknown");
+
+    // exhaustive, in counting order, then in the order v * 1237 mod 2048 (odd: a permutation)
+    for (int v = 0; v < 2048; v++) apply(v);
+    for (int v = 0; v < 2048; v++) apply((v * 1237) % 2048);
+
+    // power-down again from an enabled state
+    en_drv = 1'b1; D = 8'hb7; FAST = 1'b1; RNG = 1'b1;
+    #SETTLE;
+    en_drv = 1'b0; D = 8'bx; FAST = 1'bx; RNG = 1'bx;
+    reset_case("EN low after enabled, D FAST RNG unknown");
+    en_drv = 1'b1; D = 8'h4c; FAST = 1'b0; RNG = 1'b0;
+    #SETTLE;
+    en_drv = 1'bz; D = 8'bz; FAST = 1'bz; RNG = 1'bz;
+    reset_case("EN undriven after enabled, D FAST RNG undriven");
+
     $display("vectors = %0d", vectors);
+    $display("resets = %0d", resets);
     $display("failures = %0d", failures);
     $display("x_outputs = %0d", x_outputs);
+    $display("end of bench");
     $finish;
   end
 endmodule
