@@ -55,7 +55,8 @@ low power is judged without mismatch by the project's rows `*_other` (docs/desig
 | ladder alone, INL narrow (ladder_inl_narrow, signoff/stil_ladder.toml, 10 samples) | ±0.5 LSB | 0.133 LSB | 0.133 LSB | 0.128 LSB | extracted ladder | met; DRC 0, LVS matched: SIGNOFF PASS |
 | model agreement (model_gap) | ±0.1 LSB | | | | | not built yet |
 | model yield, stretch (model_yield) | >= 90 % | | | | | not built yet (gates nothing) |
-| logic bench, reset, flow | 0, 0, slack >= 0 | | | | | not built yet as signoff benches |
+| logic bench, reset test (logic; signoff sim at tt, 2026-12-25, not the CI run) | 0, 0 | 0, 0 | | | RTL and gate netlist | met (no corners) |
+| flow: setup, hold slack (worst of slow and fast, 5 % derate), route violations (flow; signoff sim, 2026-12-25, not the CI run) | >= 0, >= 0, 0 | 10.241 ns, 0.265 ns, 0 | | | routed by the stock flow | met (the flow's own corners) |
 
 Also printed by that run: range ends from lin over the 30 samples, wide 96.4-103.6 to
 441.5-450.3 mV, narrow 195.0-202.3 to 392.5-400.8 mV (nominal 100 to 448.6 and 200 to 399.2);

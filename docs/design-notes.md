@@ -292,6 +292,40 @@ wide/fast and `rusage all` added (kept in build/, not committed), run with `sign
   copy without the specify blocks in build/logic/ (the kit file untouched)
   and adds the kit's sg13g2_udp.v.
 
+## Logic bench and stock flow (benches/logic/run.py, flow/)
+
+Runs of 2026-12-25 (docs/blocks/logic.md has the figures and commands).
+
+- **Power grid does not fit**: the stock flow stopped in floorplanning with PDN-0185
+  (insufficient width, 43.68 um, for the TopMetal1 straps) at CORE_UTILIZATION 40.
+  Cause: the platform's grid puts 2.2 um straps every 75.6 um from 13.6 um in, and a
+  110-cell block at 40 % has a core of 44 um. Fix: 20 % (die 97.6 um square).
+- **The stock flow changed the project's netlist**: timing-driven global placement removed
+  the kept EN buffer, repair_design buffered EN and en_n (fanout over 8) and resized or
+  buffered the drivers of the heaviest loads (u_ena to nor2_2; with the first loads also
+  buf_8 on ENNB and ENWB). Cause: the flow has no notion of (* keep *); the netlist it
+  writes is not the one the DAC simulates and leaks more in power-down. Fix: flow/keep.tcl
+  (PRE_FLOORPLAN_TCL) sets every instance and net dont_touch, DONT_BUFFER_PORTS = 1, and
+  flow/run.py fails if 6_final.v differs from build/stil_sel.v.
+- **Output loads first overestimated**: ENNB and ENWB were first loaded with 0.35 and
+  0.6 pF from an oxide-capacitance estimate; the flow then reported max-capacitance misses
+  on both inverters and a 3.73 ns slew on ENWB. A transient of the kit's devices at tt
+  gives 0.150 and 0.255 pF of gate charge over 1.2 V; with those (plus wire) both are
+  within the Liberty's 0.3 pF. ENA, ENAB, FSTA and FSTAB were first 20 fF each; from the
+  gate areas in stil_bias and stil_follower they are 0.21, 0.075, 0.035 and 0.03 pF.
+- **Liberty limits still exceeded (not a locked row)**: u_ena (nor2_1) slews 2.69 ns into
+  0.21 pF at the slow corner against 2.51 ns; u_en_buf and u_en_inv drive 17 and 13 pins
+  against a fanout limit of 8. Left as they are: the RTL's sizes come from the power-down
+  leakage budget, and these nets switch only at wake or a mode change, which the
+  transistor-level benches simulate. For the RTL's owner to weigh.
+- **A multicycle exception that was not needed**: the first SDC gave EN, FAST and RNG five
+  periods. Without it the worst such path (EN to ENWB) meets the 20 ns period with
+  10.2 ns to spare, so the exception was dropped.
+- **Fault check through signoff is heavy**: `signoff run` with `--only faults` on a
+  configuration holding only the logic fault first reran the whole clean spec (lin with
+  its mismatch samples); the run was stopped. The fault was checked on a patched copy with
+  `signoff sim ... logic` instead.
+
 ## Follower and bias (stil_follower, stil_bias)
 
 - **Wide single-finger devices (first cut).** What failed: the output stage carried 2.3 uA instead of

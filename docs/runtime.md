@@ -36,3 +36,8 @@ The previous CI run (commit 142a2ea, 2026-12-25 01:32-02:59 UTC) took 5197 s for
 lin alone 30 runs of 1187-1385 s (about 39,000 core-seconds): the levers that cut it are in
 docs/design-notes.md ("lin: run time and tolerances"). Room left under the 30 minutes: about
 10 minutes, for the model's bench and the logic's flow still to come.
+
+Benches added since that run, not yet timed in a CI run: `logic` 1.5 s and `flow` 58 s (one
+core, `NUM_CORES=1`), each one run without corners, from `signoff sim signoff/stil.toml
+BENCH --corner tt` of 2026-12-25 09:59 UTC, the two side by side (docs/blocks/logic.md).
+The planted logic fault reruns only the logic bench (about 1.5 s).
