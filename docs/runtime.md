@@ -40,4 +40,4 @@ docs/design-notes.md ("lin: run time and tolerances"). Room left under the 30 mi
 Benches added since that run, not yet timed in a CI run: `logic` 1.5 s and `flow` 58 s (one
 core, `NUM_CORES=1`), each one run without corners, from `signoff sim signoff/stil.toml
 BENCH --corner tt` of 2026-12-25 09:59 UTC, the two side by side (docs/blocks/logic.md).
-The planted logic fault reruns only the logic bench (about 1.5 s).
+The planted logic fault's patched copy needs only the logic bench (about 1.5 s a run).
