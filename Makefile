@@ -14,7 +14,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNCONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 GENERATED := cells/stil.spice cells/stil_ladder.spice cells/stil_tgarray.spice benches/func.sp benches/lin.sp \
-             benches/lin_other.sp benches/block/lin_op.sp \
+             benches/lin_other.sp benches/block/lin_op.sp benches/model/narrow.sp \
              benches/ladder.sp tests/cases/stil_ladder_ties.spice
 
 all: build func
@@ -45,6 +45,8 @@ benches/lin_other.sp: tools/gen_lin.py tools/gen_top.py tools/gen_ladder.py
 	$(PYTHON) $< other > $@
 benches/block/lin_op.sp: tools/gen_lin.py tools/gen_top.py tools/gen_ladder.py
 	$(PYTHON) $< op > $@
+benches/model/narrow.sp: tools/gen_lin.py tools/gen_top.py tools/gen_ladder.py
+	$(PYTHON) $< model > $@
 benches/ladder.sp: tools/gen_ladder_bench.py tools/gen_ladder.py tools/gen_tgarray.py
 	$(PYTHON) $< > $@
 tests/cases/stil_ladder_ties.spice: tools/gen_ladder_ties.py cells/stil_ladder_gds.py tools/gen_ladder.py

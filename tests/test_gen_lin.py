@@ -77,3 +77,14 @@ def test_spot_deck_sets_every_select_before_each_op():
         elif line == "op":
             fast, rng, code = next(points)
             assert state == gen_lin.levels(fast, rng, code)
+
+
+def test_model_deck_is_the_narrow_range_in_fast_mode_with_its_readout_place():
+    segs, _ = gen_lin.schedule(gen_lin.DECKS["model"])
+    assert {(s[2], s[3]) for s in segs} == {(1, 1)}
+    assert [s[4] for s in segs] == list(range(256))
+    text = gen_lin.deck(gen_lin.DECKS["model"], "t", [], model=True)
+    assert text.count(gen_lin.MODEL_MARK) == 1
+    assert "wrdata ends.dat v(vref) v(xdut.rtn)" in text
+    # the spot check keeps its four states
+    assert len(gen_lin.SPOT_STATES) == 4

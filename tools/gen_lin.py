@@ -26,6 +26,8 @@ Bench-side sources `code` and `mode` carry the schedule into the trace.
 Usage: python3 tools/gen_lin.py [other] > benches/lin.sp (or benches/lin_other.sp)
        python3 tools/gen_lin.py op > benches/block/lin_op.sp (the spot check of lin's
        tolerances by operating points, docs/design-notes.md)
+       python3 tools/gen_lin.py model > benches/model/narrow.sp (the narrow range alone in
+       fast mode, for the model's command bench, model/bench.py)
 """
 
 import sys
@@ -47,6 +49,9 @@ EDGE = 1e-9
 DECKS = {
     "lin": [(1, 0, 1, 80e-9), (3, 1, 1, 80e-9)],
     "other": [(0, 0, 0, 300e-9), (2, 1, 0, 300e-9)],
+    # the model's comparison with the transistors: the narrow range in fast mode, the worse
+    # of the two follower modes by lin's figures (docs/blocks/model.md)
+    "model": [(3, 1, 1, 80e-9)],
 }
 # A code at a coarse boundary (a multiple of 16) switches the coarse gates as well: OUT
 # first moves about 3 narrow LSB past its value and comes back with a time constant of
@@ -104,7 +109,14 @@ def dut():
     return lines
 
 
-def deck(states, title, covers):
+# The model's deck also keeps the reference end of the ladder, the narrow top tap and three
+# taps, and leaves a line where model/bench.py puts the readout of the ladder's resistors
+# (their instance names come from the netlist that signoff simulates).
+MODEL_SAVES = ["v(vref)", "v(xdut.rtn)", "v(xdut.t0)", "v(xdut.t128)", "v(xdut.t255)"]
+MODEL_MARK = "* model/bench.py: readout of the ladder's resistors goes here"
+
+
+def deck(states, title, covers, model=False):
     segs, t_end = schedule(states)
     times = [s[0] for s in segs]
     lines = [title,
@@ -141,9 +153,13 @@ def deck(states, title, covers):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        "save v(out) v(code) v(mode)",
+        " ".join(["save v(out) v(code) v(mode)"] + (MODEL_SAVES if model else [])),
         f"tran 1n {t_end * 1e9:.1f}n 0 {TMAX * 1e9:.0f}n",
         "wrdata lin.dat v(code) v(mode) v(out)",
+    ]
+    if model:
+        lines += ["wrdata ends.dat " + " ".join(MODEL_SAVES), MODEL_MARK]
+    lines += [
         ".endc",
         ".end",
     ]
@@ -154,7 +170,7 @@ def deck(states, title, covers):
 # boundary, mid-scale) in both ranges of both follower modes, each by a tight operating point.
 SPOT_CODES = [0, 1, 2, 15, 16, 17, 31, 32, 63, 64, 100, 127, 128, 129, 191, 192, 239, 240, 241,
               254, 255]
-SPOT_STATES = [(m, rng, fast) for states in DECKS.values() for m, rng, fast, _ in states]
+SPOT_STATES = [(m, rng, fast) for deck in ("lin", "other") for m, rng, fast, _ in DECKS[deck]]
 
 
 def spot_deck():
@@ -225,10 +241,17 @@ def main():
         text = deck(DECKS["other"], "STIL lin_other: endpoint-corrected INL and DNL, both ranges, low power",
                     ["Low power (FAST=0), wide then narrow range: the project's own rows at each",
                      "corner without mismatch; fast mode is benches/lin.sp."])
+    elif which == "model":
+        text = deck(DECKS["model"], "STIL model: the narrow-range staircase in fast mode, for the model's comparison",
+                    ["Narrow range (RNG=1), fast mode (FAST=1) only: the comparison of the Python model",
+                     "(model/) with the transistors, run by the command bench model (model/bench.py),",
+                     "which includes signoff's header and netlist before this deck and reads every",
+                     "ladder resistor's value from this same run. Also writes ends.dat (the reference,",
+                     "the narrow top tap and taps 0, 128, 255 along the run)."], model=True)
     elif which == "op":
         text = spot_deck()
     else:
-        sys.exit(f"usage: {sys.argv[0]} [other|op]")
+        sys.exit(f"usage: {sys.argv[0]} [other|op|model]")
     sys.stdout.write(text)
 
 
