@@ -77,7 +77,7 @@ S_M1 = 0.32          # Metal1 space kept everywhere (M1.b 0.18; 0.22 beside a wi
 W_RUN = 0.5          # strap run width
 V1 = 0.19            # via1 size (V1.a)
 V1_S = 0.22          # via1 space (V1.b)
-N_TIE_PAD = 16       # via1 of a coarse tie on its pad
+N_TIE_PAD = 16       # via1 of a coarse tie on its pad (fewer if the pad is narrower: tie_vias)
 N_TIE_RUN = 8        # via1 of a coarse tie on its fine node's run
 
 
@@ -155,6 +155,14 @@ class Drawing:
             self.rect(VIA1, x, y, x + V1, y + V1)
 
 
+
+
+def tie_vias(wc):
+    """Via1 of a coarse tie on its pad: N_TIE_PAD, or as many as fit in a row on a pad of a
+    coarse resistor of width wc (0.15 um in from each end), so that no via lands beyond the
+    pad; at the ladder's 7.5 um, 16 of the 18 that would fit."""
+    room = wc - 2 * STRIP_IN - 2 * 0.15
+    return min(N_TIE_PAD, int((room + V1_S) // (V1 + V1_S)))
 
 
 def r3(x):
@@ -295,6 +303,7 @@ def draw(out):
         put("C", x_c, cy(j), f"RC{j}" if 0 <= j < g.M_COARSE else "D")
         put("C", x_d, cy(j), "D")
     node_y = [fy(2 * j) + mid for j in range(g.M_COARSE + 1)]
+    n_pad = tie_vias(wc)
     pads, ties = {}, {}
     for j in range(g.M_COARSE + 1):
         yn = node_y[j]
@@ -318,14 +327,14 @@ def draw(out):
         xv = (fx(-1) + run_a + fx(-1) + run_b) / 2 - V1 / 2
         run_top = yn - mid + STRIP_HI                        # the turn run ends at the strip's top
         y_v = run_top - 0.06 - V1 - (N_TIE_RUN - 1) * (V1 + V1_S)
-        d.vias(c_lo + 0.15, yn - V1 / 2, N_TIE_PAD)
+        d.vias(c_lo + 0.15, yn - V1 / 2, n_pad)
         d.vias(xv, y_v, N_TIE_RUN, dx=False)
         x0, x1 = c_lo + 0.09, xv + V1 + 0.06
         y0, y1 = y_v - 0.06, run_top
         d.rect(M2, x0, y0, x1, y1)
-        x_pad = c_lo + 0.15 + (N_TIE_PAD * (V1 + V1_S) - V1_S) / 2    # the pad's vias' middle
+        x_pad = c_lo + 0.15 + (n_pad * (V1 + V1_S) - V1_S) / 2    # the pad's vias' middle
         st.pieces.append((x1 - x_pad, y1 - y0))
-        st.vias = (N_TIE_PAD, N_TIE_RUN)
+        st.vias = (n_pad, N_TIE_RUN)
         ties[j] = st
     for j in (-1, g.M_COARSE):                                # outer strips of the column ends
         for lo, hi in ((STRIP_LO, STRIP_HI), (ct_lo, ct_hi)):
@@ -372,8 +381,10 @@ def draw(out):
     d.label("RTN", ux(n_top) + wu / 2, y_ut + (ut_lo + ut_hi) / 2)
 
     # T0 pad down to U0's top strip, RT pad up to U13's bottom strip: Metal2, 8 via1 each end
-    m2x = (x_c + 0.3, x_c + wu - 0.3)
-    nv = 8
+    # (over the narrower of the coarse pad and the unit's strip, so that every via lands on both
+    # Metal1 shapes: at the ladder's sizes the unit's 4 um, and 8 via1)
+    m2x = (x_c + 0.3, x_c + min(wu, wc) - 0.3)
+    nv = min(8, int((m2x[1] - m2x[0] - 0.2 + V1_S) // (V1 + V1_S)))
     vx0 = (m2x[0] + m2x[1]) / 2 - (nv * V1 + (nv - 1) * V1_S) / 2
     y_t0 = y_ub + (ut_lo + ut_hi) / 2
     y_rt = y_ut + mid

@@ -301,10 +301,12 @@ def monte_carlo(sig, lad, fol, dec, r_th, vref):
 
 
 def noise_figures(spec, r_src, temp):
-    """{mode: (model's v_out rms, the block .noise total rms)} in volts."""
+    """{mode: (model's v_out rms, the block .noise total rms, the ladder's and gates' part
+    alone)} in volts."""
     out = {}
     for mode, (f, s_fol, h2, total) in spec.items():
-        out[mode] = (output_noise(f, s_fol, h2, r_src, temp), math.sqrt(integrate_power(f, total)))
+        out[mode] = (output_noise(f, s_fol, h2, r_src, temp), math.sqrt(integrate_power(f, total)),
+                     output_noise(f, np.zeros_like(s_fol), h2, r_src, temp))
     return out
 
 
@@ -372,8 +374,10 @@ def compute(env):
         ("r_src_code128_ohm", r_src),
         ("noise_fast_lsb", nz["fast"][0] / LSB_NARROW),
         ("noise_fol_fast_lsb", nz["fast"][1] / LSB_NARROW),
+        ("noise_src_fast_lsb", nz["fast"][2] / LSB_NARROW),
         ("noise_lp_lsb", nz["lp"][0] / LSB_NARROW),
         ("noise_fol_lp_lsb", nz["lp"][1] / LSB_NARROW),
+        ("noise_src_lp_lsb", nz["lp"][2] / LSB_NARROW),
         ("rppd_noise_ratio", ratio),
     ]
     figures += [(f"t_{k}_s", v) for k, v in times.items()]

@@ -53,8 +53,9 @@ low power is judged without mismatch by the project's rows `*_other` (docs/desig
 | power-down current, logic inputs at VDD/2 (ipd_midrail, the project's row) | <= 1 uA | | | 0.385 uA | extracted ladder | met (row at ff_hot) |
 | main function (func) | <= 0.5 LSB | 0.0081 LSB | 0.0063 LSB | 0.0238 LSB | extracted ladder | met |
 | ladder alone, INL narrow (ladder_inl_narrow, signoff/stil_ladder.toml, 10 samples) | ±0.5 LSB | 0.133 LSB | 0.133 LSB | 0.128 LSB | extracted ladder | met; DRC 0, LVS matched: SIGNOFF PASS |
-| model agreement (model_gap) | ±0.1 LSB | | | | | not built yet |
-| model yield, stretch (model_yield) | >= 90 % | | | | | not built yet (gates nothing) |
+| model agreement (model_gap: transistor minus model max \|INL\|, narrow, mean of 10 samples) | ±0.1 LSB | -0.0006 LSB | | | extracted ladder against model | met (row at tt; `signoff sim` run of 2026-12-25, docs/blocks/model.md, not yet in a CI run) |
+| model yield, stretch (model_yield, narrow, ±0.5 LSB) | >= 90 % | 100 % | | | model | met (gates nothing; same run) |
+| model's predicted spread (model_spread, the project's row: 99th percentile of max \|INL\|, narrow, 2 samples) | <= 0.38 LSB | 0.138-0.157 LSB | | | model | met (samples 1-2 of the same run) |
 | logic bench, reset, flow | 0, 0, slack >= 0 | | | | | not built yet as signoff benches |
 
 Also printed by that run: range ends from lin over the 30 samples, wide 96.4-103.6 to
@@ -98,8 +99,10 @@ tolerances against tight operating points at ss_cold and ff_hot, outside CI
   in `benches/post/`; `benches/block/`: block benches used while designing.
 - `signoff/`: the configurations (stil.toml, kind models, the whole DAC; stil_ladder.toml, kind
   analog, the drawn ladder), the locked limits' copies and the pending list.
-- `tests/`: the post scripts' and tools' tests, the planted faults (`tests/faults/`: a circuit slip
-  and a layout slip) and the
+- `model/`: the Python model of ladder mismatch, decoder leakage, follower error and noise, and
+  its command bench `model` (`python3 -m model.bench`, docs/blocks/model.md).
+- `tests/`: the post scripts', tools' and model's tests, the planted faults (`tests/faults/`: two
+  circuit slips, one of them moving a model figure, and a layout slip) and the
   project's own cases (`tests/cases/`).
 - `docs/`: design notes with each failure met, the review table, the run-time table, block
   notes and crossings.

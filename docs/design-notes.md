@@ -432,3 +432,25 @@ wide/fast and `rusage all` added (kept in build/, not committed), run with `sign
   rewritten against the new file, the same slip (Cc's width 3.46u for 34.6u); with it the pm deck
   gives pm_fast 0.6 / 0.4 / 0.1 deg at tt / ss_cold / ff_hot (scratch pm deck, 2026-12-25), far
   under the row's 55.
+
+## Model (model/, command bench model)
+
+Figures are from `signoff sim signoff/stil.toml model --corner tt` runs of 2026-12-25 on the
+extracted ladder (docs/blocks/model.md).
+
+- **Vectors for the resistors' readout could not be indexed.** What failed: the first run
+  stopped in its sigma deck with ngspice's "When creating a new vector, it cannot be indexed."
+  Cause: `let const.rc_r = vector(128)` after `op` does not create a vector in the const plot,
+  so `let const.rc_r[0] = ...` had nothing to index. Fix: `setplot const` before creating and
+  filling the vector (the readout after the DAC's transient does the same); in the decoder
+  deck the vectors are created before the first analysis, while const is the current plot.
+- **The spot check's deck grew when the model's state was added.** What failed: `make
+  check-generated` found benches/block/lin_op.sp with 105 operating points in place of 84.
+  Cause: tools/gen_lin.py's SPOT_STATES took every entry of DECKS, and the model's deck is a
+  third entry. Fix: SPOT_STATES names lin's and lin_other's states; a test holds it at four.
+- **The follower's bend is the gap's largest part.** Seen, not mended: over 10 samples the gap
+  is -0.014 to +0.006 LSB (mean -0.0006); in the two largest (samples 3 and 6) the model's
+  follower term is 0.011-0.015 LSB. The block run's follower copy draws its own mismatch, so
+  its e(V) bends otherwise than the DAC's own follower; the ladder is the same draw in both.
+  Reading the DAC follower's own error would need a second whole-DAC run (or a DC sweep of
+  SEL in the DAC), about 90 s more a sample; not done, the row's mean is far inside ±0.1.

@@ -16,7 +16,7 @@ corners named, "unmet" is written as such.
 | R6 benches that pass a DAC that never moves | tests/test_wake.py, test_step.py, test_idd.py, test_ipd.py, test_settle.py: flat trace, never-settling trace, output off the tap, small swing, dead bias, dead DAC all fail with no figure | met: tests pass |
 | R7 bottom of the wide range, hot | lin at ff_hot; pm's loop gain at 0.1 V | loop gain at 0.1 V, ff_hot: 55.8 dB fast, 64.6 dB low power, below the plan's 76 dB: unmet as a plan target. Its effect on INL is small: lin at ff_hot, 10 mismatch samples, INL wide at most 0.139 LSB and DNL wide at most 0.021 LSB (the CI run of 77ead7f (docs/runtime.md), extracted ladder; rows met at every corner) |
 | R8 logic inputs mid-rail in power-down | ipd at ff_hot (row); tests/cases/ipd_midrail.sp with D, FAST, RNG at VDD/2 through 1 kohm, the project's own row ipd_midrail (signoff/stil.toml, ff_hot, <= 1 uA), run in CI; every input's first gate a kept NAND2 with EN on the series NMOS, checked by the synthesis script and tools/check_gating.py | met: ipd 0.385 uA at ff_hot; mid-rail case 0.385 uA at ff_hot (the CI run of 77ead7f (docs/runtime.md), extracted ladder; 0.408 and 0.402 before the D2 repair; docs/review-cases.md, case 1) |
-| R9 fine-string term 2 sigma_f | the ladder's generated header (tools/gen_ladder.py) | met: sigma_c 0.167 %, sigma_f 0.518 %, coarse term 0.0485 LSB, fine term 0.0104 LSB, 4 sigma 0.198 LSB; the model's comparison (model_gap) is not built yet |
+| R9 fine-string term 2 sigma_f | the ladder's generated header (tools/gen_ladder.py) | met: sigma_c 0.167 %, sigma_f 0.518 %, coarse term 0.0485 LSB, fine term 0.0104 LSB, 4 sigma 0.198 LSB; the model's comparison (model_gap, docs/blocks/model.md): transistors with the extracted ladder minus the model for the same draw, mean -0.0006 LSB over 10 samples at tt (`signoff sim`, 2026-12-25), the model solving the ladder by the intermeshed closed form |
 | R10 budget lines in narrow LSB | pm's loop gain at 0.1 and 0.45 V at every corner; lin at every corner | loop gain 55.8-78.3 dB over corners, modes and levels (the CI run of 77ead7f), below 76 dB except low power at ss_cold: unmet as a plan target. The follower's DC error (block bench fdc, second cut) is at most 0.25 mV and varies by at most 0.10 mV over the narrow range; INL: see R7 |
 | R11 CI time | the CI log's time for `make test`, in docs/runtime.md | met against the specification's 30 minutes, not against the plan's 20: `make test` 1179 s (19 min 39 s) in the clean-clone CI run of 77ead7f, lin 30 runs of 183-219 s (1187-1385 s before). How: docs/design-notes.md, "lin: run time and tolerances" (D1) |
 | R12 noise | benches/block/noise.sp (.noise of follower and ladder), after checking that rppd makes noise | rppd makes thermal noise in .noise (within 0.02 % of sqrt(4kTR), checked in every run). Run: `signoff sim benches/block/noise.toml noise --corner C`, narrow LSB rms, 1 Hz-1 GHz, code 128, schematic (docs/blocks/noise.md): ladder, switches and decoder 0.042 fast / 0.034 low power at tt, met against the plan's 0.07 estimate; whole DAC 0.217 fast / 0.227 low power at tt (2026-12-25 08:06 UTC; 0.478 / 0.409 before the D3 repair): **unmet** against the plan's 0.15 / 0.1, set by both follower stages' own devices near their kT/C floors (D3 below) |

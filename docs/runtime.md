@@ -36,3 +36,10 @@ The previous CI run (commit 142a2ea, 2026-12-25 01:32-02:59 UTC) took 5197 s for
 lin alone 30 runs of 1187-1385 s (about 39,000 core-seconds): the levers that cut it are in
 docs/design-notes.md ("lin: run time and tolerances"). Room left under the 30 minutes: about
 10 minutes, for the model's bench and the logic's flow still to come.
+
+**The model's bench** (not yet in a CI run; `signoff sim`, 2026-12-25, docs/blocks/model.md):
+one run (one sample at tt) takes 97-103 s alone or three side by side (block runs about 7 s,
+the whole DAC's narrow staircase 81-101 s); the locked rows' 10 samples about 970
+core-seconds (`signoff sim signoff/stil.toml model --corner tt --samples 10 -j 3`: 6 min 39 s
+wall, 968 s of CPU). The planted fault coarse_area_tenth reruns the project's row
+model_spread (2 samples) on a clean and a faulted copy: about 4 more runs.
