@@ -454,3 +454,18 @@ extracted ladder (docs/blocks/model.md).
   its e(V) bends otherwise than the DAC's own follower; the ladder is the same draw in both.
   Reading the DAC follower's own error would need a second whole-DAC run (or a DC sweep of
   SEL in the DAC), about 90 s more a sample; not done, the row's mean is far inside ±0.1.
+- **The planted fault's ladder could not be extracted.** What failed: the first fault run
+  (`signoff run signoff/stil.toml --only faults`, coarse_area_tenth) gave "stil_ladder can't be
+  extracted: the ports T0 and T16 are shorted (that net is the substrate's); ...". Cause: the
+  drawing placed each coarse tie's 16 via1 in a row on its pad, 6.5 um long, and the end
+  links' 8 via1 across the unit's 4 um: on a 2.4 um coarse pad they landed beyond it, on the
+  fine dummies' VSS rail. Fix: cells/stil_ladder_gds.py bounds both via rows by the pads they
+  land on (`tie_vias`, and the narrower of the coarse pad and the unit's strip); at the
+  product's sizes the drawing is the same polygon for polygon (16 and 8 via1; the tie
+  printout unchanged). With the fault the ladder then passed DRC, LVS and extraction
+  (`signoff run signoff/stil_ladder.toml --only drc,lvs,pex` on a patched copy).
+- **`--only faults` reran the whole clean specification.** What was seen: `signoff run
+  signoff/stil.toml --only faults -j 3` started a clean run of every row (lin's 30 runs among
+  them, at -j 1) before judging the faults; stopped after 4 minutes. The model's fault was
+  checked with a scratch configuration holding only the model bench, the row model_spread and
+  the fault (build/fault_model.toml, not committed).

@@ -169,8 +169,10 @@ copy has its own mismatch draw, and its e(V) bends by up to 0.015 LSB over the n
 where the DAC's own follower bends otherwise; the ladder itself is the same draw in both.
 Output noise, model: 0.221-0.225 LSB rms fast, 0.234-0.256 low power, beside the block .noise
 totals it came from, 0.221-0.225 and 0.234-0.257 (the block's 5 kohm source rppd is close to the
-ladder's and gates' 4.87 kohm at code 128). The whole-DAC .noise (docs/blocks/noise.md,
-schematic, tt, no mismatch) gives 0.217 / 0.227.
+ladder's and gates' 4.87 kohm at code 128); the ladder's and gates' part alone
+(noise_src_*, printed from the fault check's clean runs below) is 0.058 LSB fast and
+0.046-0.048 LSB low power. The whole-DAC .noise (docs/blocks/noise.md, schematic, tt, no
+mismatch) gives 0.217 / 0.227 in all, 0.042 / 0.034 of it from the source blocks.
 
 **Nominal at tt** (no mismatch), the same bench before the 10 samples: `signoff sim
 signoff/stil.toml model --corner tt --samples 0`, 2026-12-25, 103 s alone: INL 0.00411 (sim)
@@ -181,7 +183,8 @@ Carlo is then trivially 100 %).
 **Cost** (the limits ask 10 samples at tt for model_gap and model_yield, 2 of which also serve
 model_spread): about 97 core-seconds a run, 90 % of it the whole DAC's staircase; 10 runs
 about 970 core-seconds, within the 1,500 set aside for it. The planted fault reruns
-model_spread's 2 samples on the clean copy and on the faulted one.
+model_spread's 2 samples on the faulted copy (and, where no full run precedes it, on a clean
+one): in the check below the runs took 103-118 s each, three or four side by side.
 
 ## Planted fault
 
@@ -191,7 +194,24 @@ a tenth of its area; the drawing and extraction still work. The model's sigma bl
 extracted ladder's new coarse size, so sigma_c rises about threefold and the predicted spread
 with it. It is caught by the project's row **model_spread** (model.inl_narrow_mc_p99_lsb <= 0.38
 LSB at tt, 2 samples): 0.38 LSB is the plan's INL budget without its margin (ladder mismatch
-0.21, systematics 0.05, leakage 0.04, follower 0.08, architecture.md). FAULT_RESULT
+0.21, systematics 0.05, leakage 0.04, follower 0.08, architecture.md).
+
+Check: `signoff run build/fault_model.toml --only faults -j 3` (a scratch configuration with
+only the model bench, the row model_spread and this fault; `--only faults` on
+signoff/stil.toml starts a clean run of every row first), 2026-12-25 10:01-10:05 UTC, 4 min
+17 s wall for the clean copy's 2 runs and the faulted copy's 2 runs: **caught**, "coarse_area_tenth:
+caught by spec:model_spread: 0.479845 LSB (at most 0.38) at tt sample 1; 2 values from 0.42902 to
+0.47985". Figures of the same samples (extracted ladder for the transistors, model for the rest):
+
+| copy | sample | sigma_c % (block / DAC's own) | INL sim | INL model | gap | MC p99 narrow / wide | yield narrow |
+|---|---|---|---|---|---|---|---|
+| clean | 1 | 0.168 / 0.175 | 0.1066 | 0.1096 | -0.0031 | 0.157 / 0.163 | 100 % |
+| clean | 2 | 0.151 / 0.148 | 0.0686 | 0.0664 | +0.0022 | 0.138 / 0.137 | 100 % |
+| fault | 1 | 0.557 / 0.579 | 0.1948 | 0.1917 | +0.0031 | 0.480 / 0.485 | 99.3 % |
+| fault | 2 | 0.498 / 0.401 | 0.1530 | 0.1560 | -0.0030 | 0.429 / 0.428 | 99.8 % |
+
+The model follows the faulted transistors as closely as the clean ones (gap within ±0.004
+LSB); the stretch row's yield would not have caught the slip (99.3-99.8 % against 90 %).
 
 ## Not done
 
