@@ -41,3 +41,10 @@ Benches added since that run, not yet timed in a CI run: `logic` 1.5 s and `flow
 core, `NUM_CORES=1`), each one run without corners, from `signoff sim signoff/stil.toml
 BENCH --corner tt` of 2026-12-25 09:59 UTC, the two side by side (docs/blocks/logic.md).
 The planted logic fault's patched copy needs only the logic bench (about 1.5 s a run).
+
+**The model's bench** (not yet in a CI run; `signoff sim`, 2026-12-25, docs/blocks/model.md):
+one run (one sample at tt) takes 97-103 s alone or three side by side (block runs about 7 s,
+the whole DAC's narrow staircase 81-101 s); the locked rows' 10 samples about 970
+core-seconds (`signoff sim signoff/stil.toml model --corner tt --samples 10 -j 3`: 6 min 39 s
+wall, 968 s of CPU). The planted fault coarse_area_tenth reruns the project's row
+model_spread (2 samples) on a clean and a faulted copy: about 4 more runs.
