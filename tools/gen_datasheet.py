@@ -407,22 +407,28 @@ def plot_current(plt, build, out, run):
 
 
 def plot_noise(plt, build, out, run):
-    """Output noise density at tt, both modes, from the model bench's .noise run."""
-    import model.noise as mnoise
+    """Output noise density at tt, both modes: the .noise runs of the model bench (its first
+    run folder at tt), the follower with the ladder's and the gates' source resistance."""
+    import numpy as np
+    sys.path.insert(0, ROOT)
+    from model.bench import read_noise
     fig, ax = plt.subplots(figsize=(6, 3))
-    samples = sorted(d for d in os.listdir(os.path.join(build, "stil", "spec", "model"))
-                     if d.startswith("tt"))
-    if not samples:
+    top = os.path.join(build, "stil", "spec", "model")
+    if not os.path.isdir(top):
+        raise DatasheetError(f"{top}: missing run folder")
+    runs = sorted(d for d in os.listdir(top) if d == "tt" or d.startswith("tt_sample_"))
+    if not runs:
         raise DatasheetError("model: no run folder at tt")
-    folder = run_folder(build, "model", samples[0])
-    for mode, f, density in mnoise.densities(folder):
-        ax.loglog(f, density * 1e9, lw=0.8, label=mode)
+    folder = run_folder(build, "model", runs[0])
+    dens, _ = read_noise(folder)
+    for mode, label in (("fast", "fast"), ("lp", "low power")):
+        f, _, _, total = dens[mode]
+        ax.loglog(f, np.sqrt(total) * 1e9, lw=0.8, label=label)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("output noise (nV/rtHz)")
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3, which="both")
-    ax.set_title(f"output noise density at tt, narrow range (model's .noise; {run}, {samples[0]})",
-                 fontsize=7)
+    ax.set_title(f"output noise density at tt (model bench's .noise, {runs[0]}; {run})", fontsize=7)
     return save(plt, fig, out)
 
 
