@@ -89,11 +89,43 @@ module stil_sel (
     (* keep *) sg13g2_nand2_1 u_p3 (.Y(pn[g][3]), .A(dg[2*g+1]),  .B(dg[2*g]));
   end
 
+  // Break before make on the coarse select (design review D6). Each coarse
+  // predecode line pn[2][j], pn[3][j] also runs through a chain of CS_STAGES kit
+  // gates with all inputs tied, alternately nor4 and nand4, to pd[g][j]. A
+  // falling pn (a coarse select being made) passes only through the stacks of
+  // four (the nor4's PMOS, the nand4's NMOS): about 0.47 ns a stage at ss_cold,
+  // 0.26 ns at ff_hot (schematic runs, each stage loaded by the next); a rising
+  // pn (a select being broken) passes through the parallel devices, about
+  // 0.03 ns a stage. In power-down pn = 1, so the nor4 outputs are 0 with every
+  // input 1 and the nand4 outputs 1 with every input 0: each off network is a
+  // stack of four.
+  localparam int CS_STAGES = 4;
+  logic [3:0] pc [2:3][CS_STAGES+1];
+  for (genvar g = 2; g < 4; g++) begin : g_cdly
+    for (genvar j = 0; j < 4; j++) begin : g_line
+      assign pc[g][0][j] = pn[g][j];
+      for (genvar i = 0; i < CS_STAGES; i++) begin : g_stage
+        if (i % 2 == 0) begin : g_nor
+          (* keep *) sg13g2_nor4_1 u_d (.Y(pc[g][i+1][j]), .A(pc[g][i][j]), .B(pc[g][i][j]),
+                                        .C(pc[g][i][j]), .D(pc[g][i][j]));
+        end else begin : g_nand
+          (* keep *) sg13g2_nand4_1 u_d (.Y(pc[g][i+1][j]), .A(pc[g][i][j]), .B(pc[g][i][j]),
+                                         .C(pc[g][i][j]), .D(pc[g][i][j]));
+        end
+      end
+    end
+  end
+
   // Selects: FS[k] = (D[3:0] == k) & EN, CS[s] = (D[7:4] == s) & EN.
+  // CS[s] is a nor4 of its two predecode lines and their delayed copies: it falls
+  // as soon as either line rises (break), and rises only when both delayed copies
+  // have fallen (make), after FS has settled (FS from nor2_2 into about 0.2 pF:
+  // 90 % of VDD about 1.8 ns after its inputs at ss_cold, 1.0 ns at ff_hot).
   for (genvar k = 0; k < 16; k++) begin : g_sel
     (* keep *) sg13g2_nor2_2 u_fs  (.Y(FS[k]),  .A(pn[0][k % 4]), .B(pn[1][k / 4]));
     (* keep *) sg13g2_inv_1  u_fsb (.Y(FSB[k]), .A(FS[k]));
-    (* keep *) sg13g2_nor2_1 u_cs  (.Y(CS[k]),  .A(pn[2][k % 4]), .B(pn[3][k / 4]));
+    (* keep *) sg13g2_nor4_1 u_cs  (.Y(CS[k]),  .A(pn[2][k % 4]), .B(pn[3][k / 4]),
+                                    .C(pc[2][CS_STAGES][k % 4]), .D(pc[3][CS_STAGES][k / 4]));
     (* keep *) sg13g2_inv_1  u_csb (.Y(CSB[k]), .A(CS[k]));
   end
 

@@ -33,15 +33,13 @@ def main():
     p("Ron vdd g_on 1k")
     p("Roff g_off 0 1k")
     p(fold(["Xlad", "rtn", "rtw"] + taps + ["rbw", "0", "stil_ladder"]))
-    fn_w, fn_l = tg.SIZES["fine_n"]
-    fp_w, fp_l = tg.SIZES["fine_p"]
     sel_f = 0                                              # code 128: fine select 0
     for s in range(tg.N_BUS):
         for f in range(tg.N_FINE):
             tap = taps[tg.N_FINE * s + f]
             on = f == sel_f
-            p(tg.mos(f"XNF{s}_{f}", tap, "g_on" if on else "g_off", f"b{s}", "0", "sg13_lv_nmos", fn_w, fn_l))
-            p(tg.mos(f"XPF{s}_{f}", tap, "g_off" if on else "g_on", f"b{s}", "vdd", "sg13_lv_pmos", fp_w, fp_l))
+            p(tg.device("fine_n", f"XNF{s}_{f}", tap, "g_on" if on else "g_off", f"b{s}", "0"))
+            p(tg.device("fine_p", f"XPF{s}_{f}", tap, "g_off" if on else "g_on", f"b{s}", "vdd"))
     p(".control")
     p("set num_threads=1")
     p("set wr_singlescale")

@@ -31,17 +31,31 @@ Z_DIFF = 0.34       # um, diffusion extent for the first junction estimate (ng=1
 #   45 kohm um at ff_hot at 0.45 V; its junction to the n-well leaks about
 #   5 pA at ff_hot at w=0.5 um.
 SIZES = {
-    "fine_n": (6.0, L_MIN),
+    "fine_n": (2.0, L_MIN),
     "fine_p": (0.5, L_MIN),
     "coarse_n": (4.0, L_MIN),
-    "coarse_p": (0.5, L_MIN),
+    "coarse_p": (6.0, L_MIN),
+}
+# Layout of each device for its junction estimate: (fingers, the terminal on the
+# middle diffusion). With two fingers the middle diffusion has half the area of a
+# one-finger drain; the bus is put there, since the bus's capacitance sets the
+# charge that every bus moves into the ladder at a coarse boundary (design review
+# D6, docs/design-notes.md "D6: coarse-boundary steps").
+LAYOUT = {
+    "fine_n": (2, "s"),      # drain at the tap, bus (source) in the middle
+    "fine_p": (1, None),
+    "coarse_n": (2, "d"),    # drain at the bus, in the middle; SEL on the outer two
+    "coarse_p": (2, "d"),
 }
 REASONS = {
     "fine_n": [
-        "7.5 kohm um / 6 um = 1.25 kohm at 0.45 V, ss_cold. Its off copies on the selected",
-        "bus see at most 15 fine steps (20 mV) and leak little; those on other buses leak",
-        "only into their own bus. Wider would load each FS line (16 gates, about 0.2 pF",
-        "at 6 um) and each bus (16 junctions) for no gain in leakage.",
+        "7.5 kohm um / 2 um = 3.75 kohm at 0.45 V, ss_cold (1.9 kohm at the narrow",
+        "range's top, 0.4 V). Narrow for the bus's sake: at a coarse boundary (fine code",
+        "15 <-> 0) all 16 buses move 15 LSB and put their charge into the ladder, which",
+        "gives it back with a time constant of about 15 ns that the follower tracks;",
+        "the OUT glitch of a 127 -> 128 step at ss_cold fell from 1.34 LSB at 3 um to",
+        "1.05 LSB at 2 um (schematic runs of the whole DAC, D6 notes). It also cuts",
+        "each FS line's load to a third of the first 6 um (faster FS, less injection).",
     ],
     "fine_p": [
         "small: below 0.45 V it conducts little (at 0.45 V, 45 kohm um at ff_hot, none",
@@ -49,14 +63,21 @@ REASONS = {
         "and its n-well junction leakage (about 5 pA at ff_hot) small.",
     ],
     "coarse_n": [
-        "7.5 kohm um / 4 um = 1.9 kohm at 0.45 V, ss_cold, so tap to SEL is 3.1 kohm at",
-        "most (0.37 kohm at 0.1 V). Width is bounded by the leakage of the 15 off coarse",
+        "7.5 kohm um / 4 um = 1.9 kohm at 0.45 V, ss_cold, so with the 2 um fine NMOS tap",
+        "to SEL is 5.7 kohm at most (0.75 kohm at 0.1 V). Width is bounded by the leakage of the 15 off coarse",
         "TGs at the wide range's bottom (SEL at 0.1 V, the other buses up to 0.43 V):",
         "15 x 4 um x 57 pA/um = 3.4 nA plus 16 PMOS junctions (about 0.1 nA), under",
         "the 6 nA of R10 with margin; at SEL = 0.2 V (narrow bottom) 0.2 nA. The block",
         "bench decode_dc (schematic, ff_hot, every select off) gives 2.8 nA at 0.1 V.",
     ],
-    "coarse_p": ["as the fine PMOS."],
+    "coarse_p": [
+        "wide for charge balance, not conduction: with break-before-make SEL floats",
+        "for about 2.5 ns at ss_cold between the old coarse select falling and the new",
+        "one rising, and the falling NMOS's channel and overlap charge alone kicked",
+        "SEL by -25 LSB (0.5 um PMOS); the rising CSB on a 4 um / 6 um PMOS returns",
+        "most of it (OUT dip 1.1 / 0.5 LSB, D6 notes). Its n-well junction leaks about",
+        "60 pA at ff_hot.",
+    ],
 }
 
 # Wire-load estimates (kit cparasitic, fF). A bus runs past its 16 fine TGs at
@@ -82,16 +103,35 @@ HEADER = """\
 * drain 0.45 V) at ff_hot 57 pA/um (3 pA/um with the source at 0.2 V);
 * PMOS 11 Mohm um at ss_cold, 45 kohm um at ff_hot, at 0.45 V.
 * Wire loads (cparasitic): bus {cb} fF, SEL {cs} fF, each FS/FSB {cf} fF, each CS/CSB {cc} fF.
-* Junctions: as = ad = w x {z} um, ps = pd = 2 (w + {z} um), ng = 1.
+* Junctions, one finger: as = ad = w x {z} um, ps = pd = 2 (w + {z} um). Two fingers
+* (ng = 2, w the total): the outer pair w x {z} um and 2 (w + 2 x {z} um), the middle
+* w/2 x {z} um and w + 2 x {z} um; the bus sits on the middle diffusion.
 """
 
 
-def mos(name, d, g, s, b, model, w, l):
-    """One sg13_lv device line with its junction estimate."""
-    area = w * Z_DIFF
-    perim = 2 * (w + Z_DIFF)
-    return (f"{name} {d} {g} {s} {b} {model} w={w:g}u l={l:g}u ng=1 "
-            f"as={area:.4g}p ad={area:.4g}p ps={perim:.4g}u pd={perim:.4g}u")
+def mos(name, d, g, s, b, model, w, l, ng=1, mid=None):
+    """One sg13_lv device line with its junction estimate. ng = 2 puts terminal mid
+    ("d" or "s") on the middle diffusion and the other on the outer two."""
+    if ng == 1:
+        a_d = a_s = w * Z_DIFF
+        p_d = p_s = 2 * (w + Z_DIFF)
+    elif ng == 2 and mid in ("d", "s"):
+        a_mid, p_mid = w / 2 * Z_DIFF, w + 2 * Z_DIFF
+        a_out, p_out = w * Z_DIFF, 2 * (w + 2 * Z_DIFF)
+        (a_d, p_d, a_s, p_s) = ((a_mid, p_mid, a_out, p_out) if mid == "d"
+                                else (a_out, p_out, a_mid, p_mid))
+    else:
+        raise ValueError(f"{name}: no junction estimate for ng={ng}, mid={mid}")
+    return (f"{name} {d} {g} {s} {b} {model} w={w:g}u l={l:g}u ng={ng} "
+            f"as={a_s:.4g}p ad={a_d:.4g}p ps={p_s:.4g}u pd={p_d:.4g}u")
+
+
+def device(key, name, d, g, s, b):
+    """One decoder device of kind key (SIZES, LAYOUT)."""
+    w, l = SIZES[key]
+    ng, mid = LAYOUT[key]
+    model = "sg13_lv_nmos" if key.endswith("_n") else "sg13_lv_pmos"
+    return mos(name, d, g, s, b, model, w, l, ng, mid)
 
 
 def ports():
@@ -114,10 +154,6 @@ def wrap(words, first, width=100):
 
 
 def netlist():
-    fn_w, fn_l = SIZES["fine_n"]
-    fp_w, fp_l = SIZES["fine_p"]
-    cn_w, cn_l = SIZES["coarse_n"]
-    cp_w, cp_l = SIZES["coarse_p"]
     out = HEADER.format(l=L_MIN, cb=C_BUS_FF, cs=C_SEL_FF,
                         cf=C_FSEL_FF, cc=C_CSEL_FF, z=Z_DIFF).splitlines()
     for key, title in (("fine_n", "fine NMOS"), ("fine_p", "fine PMOS"),
@@ -130,10 +166,10 @@ def netlist():
         out.append(f"* bus B{s}: taps T{16 * s}..T{16 * s + 15}")
         for f in range(N_FINE):
             tap = f"T{N_FINE * s + f}"
-            out.append(mos(f"XNF{s}_{f}", tap, f"FS{f}", f"B{s}", "VSS", "sg13_lv_nmos", fn_w, fn_l))
-            out.append(mos(f"XPF{s}_{f}", tap, f"FSB{f}", f"B{s}", "VDD", "sg13_lv_pmos", fp_w, fp_l))
-        out.append(mos(f"XNC{s}", f"B{s}", f"CS{s}", "SEL", "VSS", "sg13_lv_nmos", cn_w, cn_l))
-        out.append(mos(f"XPC{s}", f"B{s}", f"CSB{s}", "SEL", "VDD", "sg13_lv_pmos", cp_w, cp_l))
+            out.append(device("fine_n", f"XNF{s}_{f}", tap, f"FS{f}", f"B{s}", "VSS"))
+            out.append(device("fine_p", f"XPF{s}_{f}", tap, f"FSB{f}", f"B{s}", "VDD"))
+        out.append(device("coarse_n", f"XNC{s}", f"B{s}", f"CS{s}", "SEL", "VSS"))
+        out.append(device("coarse_p", f"XPC{s}", f"B{s}", f"CSB{s}", "SEL", "VDD"))
         out.append(f"XWB{s} B{s} VSS cparasitic c={C_BUS_FF}f")
     out.append("* wire loads of SEL and of the select lines")
     out.append(f"XWSEL SEL VSS cparasitic c={C_SEL_FF}f")
