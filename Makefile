@@ -13,7 +13,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 # the configurations themselves, not the locked limits files they include
 RUNCONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-GENERATED := cells/stil.spice cells/stil_ladder.spice cells/stil_tgarray.spice benches/func.sp benches/boundary.sp benches/lin.sp \
+GENERATED := cells/stil.spice cells/stil_ladder.spice cells/stil_tgarray.spice benches/func.sp benches/boundary.sp benches/boundary_lp.sp benches/lin.sp \
              benches/lin_other.sp benches/block/lin_op.sp \
              benches/ladder.sp tests/cases/stil_ladder_ties.spice
 
@@ -40,7 +40,9 @@ cells/stil_tgarray.spice: tools/gen_tgarray.py
 benches/func.sp: tools/gen_func.py
 	$(PYTHON) $< > $@
 benches/boundary.sp: tools/gen_boundary.py tools/gen_func.py
-	$(PYTHON) $< > $@
+	$(PYTHON) $< fast > $@
+benches/boundary_lp.sp: tools/gen_boundary.py tools/gen_func.py
+	$(PYTHON) $< lp > $@
 benches/lin.sp: tools/gen_lin.py tools/gen_top.py tools/gen_ladder.py
 	$(PYTHON) $< > $@
 benches/lin_other.sp: tools/gen_lin.py tools/gen_top.py tools/gen_ladder.py

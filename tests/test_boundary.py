@@ -21,13 +21,14 @@ def level(code):
     return 0.2 + code * LSB
 
 
-def trace(write_dat, glitch=None, sign_swap=(), bits_inverted=False, drop=(), tau=None):
+def trace(write_dat, mode="fast", glitch=None, sign_swap=(), bits_inverted=False, drop=(),
+          tau=None):
     """The bench's schedule as an ideal trace. glitch maps (mode, from, to) to g: OUT
     first sits g LSB beyond the band on the side away from the new code (g > 0) or past
     the new code (g < 0), for T_P, then settles to the new code with TAU."""
     glitch = glitch or {}
     tau = tau or {}
-    segs, t_end = gen_boundary.schedule()
+    segs, t_end = gen_boundary.schedule(gen_boundary.MODES[mode])
     t = np.arange(0, t_end, DT)
     out = np.zeros(len(t))
     fast = np.zeros(len(t))
@@ -77,84 +78,89 @@ def settle(g, tk=TAU):
     return (T_P + tk * np.log(2 * (1 + g))) * 1e9
 
 
-def test_clean_known_answer(write_dat):
-    trace(write_dat)
-    f = dict(boundary.compute())
+@pytest.mark.parametrize("mode", ["fast", "lp"])
+def test_clean_known_answer(write_dat, mode):
+    trace(write_dat, mode)
+    f = dict(boundary.compute(mode))
     assert f["glitch_lsb"] == pytest.approx(0.0, abs=0.01)
-    assert f["t_settle_fast_ns"] == pytest.approx(settle(0), rel=0.05)
-    assert f["t_settle_lp_ns"] == pytest.approx(settle(0), rel=0.05)
+    assert f["t_settle_ns"] == pytest.approx(settle(0), rel=0.05)
 
 
-def test_glitch_known_answer_and_mode(write_dat):
-    trace(write_dat, glitch={("fast", 127, 128): 3.0})
-    f = dict(boundary.compute())
+@pytest.mark.parametrize("mode", ["fast", "lp"])
+def test_glitch_known_answer(write_dat, mode):
+    trace(write_dat, mode, glitch={(mode, 127, 128): 3.0})
+    f = dict(boundary.compute(mode))
     assert f["glitch_lsb"] == pytest.approx(3.0, rel=0.01)
-    assert f["glitch_fast_lsb"] == pytest.approx(3.0, rel=0.01)
-    assert f["glitch_lp_lsb"] == pytest.approx(0.0, abs=0.01)
-    assert f["t_settle_fast_ns"] == pytest.approx(settle(3.0), rel=0.02)
-    assert f["t_settle_lp_ns"] == pytest.approx(settle(0), rel=0.05)
+    assert f["t_settle_ns"] == pytest.approx(settle(3.0), rel=0.02)
     assert f["sel_glitch_lsb"] == pytest.approx(3.0, rel=0.01)
 
 
 def test_overshoot_past_the_new_code(write_dat):
-    trace(write_dat, glitch={("lp", 240, 239): -2.0})
-    f = dict(boundary.compute())
+    trace(write_dat, "lp", glitch={("lp", 240, 239): -2.0})
+    f = dict(boundary.compute("lp"))
     assert f["glitch_lsb"] == pytest.approx(2.0, rel=0.01)
-    assert f["glitch_lp_lsb"] == pytest.approx(2.0, rel=0.01)
-    assert f["glitch_fast_lsb"] == pytest.approx(0.0, abs=0.01)
 
 
 @pytest.mark.parametrize("first,second", [(2.0, 4.0), (4.0, 2.0)])
 def test_worst_picked_in_both_orders(write_dat, first, second):
-    trace(write_dat, glitch={("fast", 15, 16): first, ("fast", 240, 239): second,
-                             ("lp", 16, 15): first, ("lp", 128, 127): second})
-    f = dict(boundary.compute())
-    assert f["glitch_fast_lsb"] == pytest.approx(4.0, rel=0.01)
-    assert f["glitch_lp_lsb"] == pytest.approx(4.0, rel=0.01)
-    assert f["t_settle_fast_ns"] == pytest.approx(settle(4.0), rel=0.02)
+    trace(write_dat, glitch={("fast", 15, 16): first, ("fast", 240, 239): second})
+    f = dict(boundary.compute("fast"))
+    assert f["glitch_lsb"] == pytest.approx(4.0, rel=0.01)
+    assert f["t_settle_ns"] == pytest.approx(settle(4.0), rel=0.02)
 
 
 @pytest.mark.parametrize("slow", [("fast", 16, 15), ("fast", 239, 240)])
 def test_slowest_settling_picked(write_dat, slow):
     trace(write_dat, tau={slow: 20e-9})
-    f = dict(boundary.compute())
-    assert f["t_settle_fast_ns"] == pytest.approx(settle(0, 20e-9), rel=0.05)
-    assert f["t_settle_lp_ns"] == pytest.approx(settle(0), rel=0.05)
+    f = dict(boundary.compute("fast"))
+    assert f["t_settle_ns"] == pytest.approx(settle(0, 20e-9), rel=0.05)
+
+
+def test_wrong_mode_fails(write_dat):
+    trace(write_dat, "lp")
+    with pytest.raises(TraceError, match="mode"):
+        boundary.compute("fast")
+
+
+def test_unknown_mode_fails(write_dat):
+    trace(write_dat, "fast")
+    with pytest.raises(TraceError):
+        boundary.compute("")
 
 
 def test_wrong_sign_fails(write_dat):
-    trace(write_dat, sign_swap={("lp", 127, 128)})
+    trace(write_dat, "lp", sign_swap={("lp", 127, 128)})
     with pytest.raises(TraceError, match="LSB"):
-        boundary.compute()
+        boundary.compute("lp")
 
 
 def test_inverted_bits_fail(write_dat):
     trace(write_dat, bits_inverted=True)
     with pytest.raises(TraceError):
-        boundary.compute()
+        boundary.compute("fast")
 
 
 def test_missing_step_fails(write_dat):
-    trace(write_dat, drop={("lp", 15, 16)})
+    trace(write_dat, "lp", drop={("lp", 15, 16)})
     with pytest.raises(TraceError, match="missing"):
-        boundary.compute()
+        boundary.compute("lp")
 
 
 def test_unsettled_fails(write_dat):
     trace(write_dat, tau={("fast", 128, 127): 150e-9})
     with pytest.raises(TraceError):
-        boundary.compute()
+        boundary.compute("fast")
 
 
 def test_missing_file_fails(rundir):
     with pytest.raises(TraceError):
-        boundary.compute()
+        boundary.compute("fast")
 
 
 def test_missing_column_fails(write_dat):
     write_dat("boundary.dat", {"time": [0.0, 1e-9, 2e-9], "v(out)": [0.2, 0.2, 0.2]})
     with pytest.raises(TraceError):
-        boundary.compute()
+        boundary.compute("fast")
 
 
 def test_garbled_line_fails(write_dat, rundir):
@@ -164,4 +170,4 @@ def test_garbled_line_fails(write_dat, rundir):
     lines[100] = lines[100].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(TraceError):
-        boundary.compute()
+        boundary.compute("fast")

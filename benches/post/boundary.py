@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
-"""boundary post script: one-LSB steps across coarse boundaries, narrow range (D6).
+"""boundary post script (boundary, boundary_lp): one-LSB steps across coarse
+boundaries, narrow range (design review D6). Usage: boundary.py fast|lp
 
 Reads boundary.dat (time, v(out), v(xdut.sel), v(fast_s), v(d0_s) .. v(d7_s)). The code
 is read from the bit sources (a bit is 1 above half the highest bit level), the mode
 from v(fast_s). Each code change opens a window that runs to the next code or mode
 change (or the end). The steps measured are the one-LSB steps across the coarse
-boundaries 15/16, 127/128 and 239/240, up and down, in both modes: all twelve must be
-in the trace. Other code changes only move the code and are not measured.
+boundaries 15/16, 127/128 and 239/240, up and down, in the mode that the argument
+names: all six must be in the trace, and no step in the other mode. Other code changes
+only move the code and are not measured.
 
 For each measured step, with v_before the mean of OUT over the last 20 ns before the
 edge and v_after its final value (settle.final_value):
@@ -17,10 +19,9 @@ edge and v_after its final value (settle.final_value):
 - glitch: OUT's largest excursion outside [min(v_before, v_after), max(...)], in LSB;
 - t_settle: from the code edge to OUT's last exit of v_after +/- 0.5 LSB
   (settle.settle_time), which must come before the window's last 20 ns.
-LSB = 0.2 V / 256 (narrow range). Figures: glitch_lsb (worst over steps and modes),
-glitch_fast_lsb, glitch_lp_lsb, t_settle_fast_ns, t_settle_lp_ns (worst in each mode),
-and sel_glitch_lsb, the same excursion measure on SEL (the follower's input). One line
-for each step (no figure) says where each worst comes from.
+LSB = 0.2 V / 256 (narrow range). Figures: glitch_lsb and t_settle_ns, the worst over
+the six steps, and sel_glitch_lsb, the same excursion measure on SEL (the follower's
+input). One line for each step (no figure) says where each worst comes from.
 """
 import sys
 
@@ -79,8 +80,10 @@ def excursion(t, v, t0, t1, a, b):
     return max(0.0, float(np.max(vw)) - max(a, b), min(a, b) - float(np.min(vw)))
 
 
-def steps(path="boundary.dat"):
+def steps(path, mode):
     """One dict per measured step: mode, codes, glitch (LSB), SEL's glitch, t_settle (s)."""
+    if mode not in MODES:
+        raise TraceError(f"mode {mode!r} is neither fast nor lp")
     d = load(path, COLUMNS)
     t, out, sel, fast = d["time"], d["v(out)"], d["v(xdut.sel)"], d["v(fast_s)"]
     bits = [d[b] for b in BITS]
@@ -99,7 +102,7 @@ def steps(path="boundary.dat"):
         if abs(a - b) != 1 or (min(a, b), max(a, b)) not in BOUNDARIES:
             continue
         t_end = min(s for s in stops if s > t_e + MERGE)
-        mode = "fast" if np.interp(t_e, t, fast) > level else "lp"
+        step_mode = "fast" if np.interp(t_e, t, fast) > level else "lp"
         pre = (t >= t_e - FINAL_WINDOW) & (t <= t_e)
         if np.count_nonzero(pre) < 2 or t_e - FINAL_WINDOW < t[0]:
             raise TraceError(f"{a}->{b} at {t_e * 1e9:.1f} ns: no settled trace before the edge")
@@ -113,12 +116,15 @@ def steps(path="boundary.dat"):
                              " in the code's direction, not one LSB")
         s_before = float(np.mean(sel[pre]))
         s_after = final_value(t, sel, t_end)
-        found.append({"mode": mode, "from": a, "to": b, "t_edge": t_e,
+        found.append({"mode": step_mode, "from": a, "to": b, "t_edge": t_e,
                       "v_before": v_before, "v_after": v_after,
                       "glitch": excursion(t, out, t_e, t_end, v_before, v_after) / LSB,
                       "sel_glitch": excursion(t, sel, t_e, t_end, s_before, s_after) / LSB,
                       "t_settle": t_set})
-    want = {(m, a, b) for m in MODES for lo, hi in BOUNDARIES for a, b in ((lo, hi), (hi, lo))}
+    other = [s for s in found if s["mode"] != mode]
+    if other:
+        raise TraceError(f"steps in {other[0]['mode']} mode, the bench is {mode}")
+    want = {(mode, a, b) for lo, hi in BOUNDARIES for a, b in ((lo, hi), (hi, lo))}
     have = [(s["mode"], s["from"], s["to"]) for s in found]
     missing = sorted(want - set(have))
     if missing:
@@ -136,23 +142,16 @@ def steps(path="boundary.dat"):
     return found
 
 
-def compute(path="boundary.dat"):
-    found = steps(path)
+def compute(mode, path="boundary.dat"):
+    found = steps(path, mode)
     for s in found:
         print(f"# {s['mode']:4s} {s['from']:3d} -> {s['to']:3d} at {s['t_edge'] * 1e9:7.1f} ns:"
               f" glitch {s['glitch']:.3f} LSB, SEL {s['sel_glitch']:.3f} LSB,"
               f" settled in {s['t_settle'] * 1e9:.1f} ns")
-
-    def worst(key, mode=None):
-        return max(s[key] for s in found if mode is None or s["mode"] == mode)
-
-    return [("glitch_lsb", worst("glitch")),
-            ("glitch_fast_lsb", worst("glitch", "fast")),
-            ("glitch_lp_lsb", worst("glitch", "lp")),
-            ("t_settle_fast_ns", worst("t_settle", "fast") * 1e9),
-            ("t_settle_lp_ns", worst("t_settle", "lp") * 1e9),
-            ("sel_glitch_lsb", worst("sel_glitch"))]
+    return [("glitch_lsb", max(s["glitch"] for s in found)),
+            ("t_settle_ns", max(s["t_settle"] for s in found) * 1e9),
+            ("sel_glitch_lsb", max(s["sel_glitch"] for s in found))]
 
 
 if __name__ == "__main__":
-    sys.exit(main(compute))
+    sys.exit(main(lambda: compute(sys.argv[1] if len(sys.argv) > 1 else "")))

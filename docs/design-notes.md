@@ -432,3 +432,43 @@ wide/fast and `rusage all` added (kept in build/, not committed), run with `sign
   rewritten against the new file, the same slip (Cc's width 3.46u for 34.6u); with it the pm deck
   gives pm_fast 0.6 / 0.4 / 0.1 deg at tt / ss_cold / ff_hot (scratch pm deck, 2026-12-25), far
   under the row's 55.
+
+## D6: coarse-boundary steps (stil_sel, stil_tgarray; benches boundary, boundary_lp)
+
+Bench: `benches/boundary.sp` (fast mode) and `benches/boundary_lp.sp` (low power), both
+written by `tools/gen_boundary.py`, post `benches/post/boundary.py`: one-LSB steps up and
+down across 15/16, 127/128 and 239/240, narrow range, whole DAC with its logic and the
+extracted ladder (the rest schematic). `glitch_lsb` is OUT's largest excursion outside the
+band of the two codes' final values, `t_settle_ns` the last exit of final +/- 0.5 LSB, each
+the worst of the six steps. Runs: `signoff sim signoff/stil.toml boundary --corner
+tt,ss_cold,ff_hot -j 3 --out build/runs/NAME`, 2026-12-25; attempts 0-2 ran the first form of
+the bench, one deck with both modes (figures per mode from the same post script).
+
+- **Before the fix (attempt 0, run b1)**: fast mode glitch 3.54 / 3.81 / 3.41 LSB and
+  settling 54.9 / 61.1 / 50.5 ns at tt / ss_cold / ff_hot; low power 2.74 / 2.80 / 2.42 LSB,
+  59.3 / 67.9 / 53.7 ns. Worst step 127 -> 128 in fast mode at ss_cold. SEL itself swung up to
+  30-39 LSB. A first deck with 2 ns steps (run b0) gave the same within 0.1 LSB.
+- **Attempt 1: break before make in the logic alone (run a1)**: each coarse predecode line
+  delayed on its selecting edge by four tied nor4/nand4 stages, CS = nor4 of the lines and
+  their delayed copies. Glitch rose to 5.26 / 5.95 / 4.92 LSB fast (tt / ss_cold / ff_hot).
+  Cause, from probed runs of one 127 -> 128 -> 127 step at ss_cold (a scratch deck on the
+  run's netlist): (a) in the 2.5 ns gap SEL floats, and the falling coarse NMOS's channel and
+  overlap charge (the 0.5 um PMOS returns little) kicked it to -25 LSB; (b) the whole ladder
+  (RBW and every tap alike) jumped by +6 to +8 LSB and decayed with about 15 ns: at a coarse
+  boundary the fine code goes 15 <-> 0, so all 16 buses move 15 LSB and give their charge to
+  the ladder, whose common mode (about 2-3 pF through the end strings) the follower then
+  tracks. Part (b) was there before the fix too (the late OUT peak, 17 ns after the edge).
+- **Attempt 2: the decoder too (run a2)**: scratch variants of the 127/128 step at ss_cold,
+  fast mode, OUT glitch up / down: coarse PMOS 4 um 3.03 / 2.08; plus two-finger fine NMOS with
+  the bus on the middle diffusion 2.38 / 1.62; fine NMOS 3 um 1.62 / 1.60; both 1.18 / 1.34;
+  coarse PMOS 6 um 1.52 / 0.95; fine NMOS 2 um 1.01 / 0.84; coarse devices also two-finger with
+  the bus in the middle 1.05 / 0.72; a 1.5 um fine PMOS made it worse (1.59 / 1.37), and two
+  delay stages in place of four too (1.76 / 1.06: the bus has not settled). Kept: fine NMOS
+  2 um, coarse PMOS 6 um, bus on the middle diffusion, four stages. Whole bench: fast glitch
+  1.66 / 1.62 / 1.75 LSB, settling 33.2 / 33.2 / 31.0 ns; low power 1.13 / 0.83 / 1.23 LSB,
+  25.0 / 29.2 / 20.5 ns (tt / ss_cold / ff_hot). The worst steps are now 16 -> 15 and
+  240 -> 239 in fast mode (1.62 and 1.12 at ss_cold), the 127/128 steps 1.16 / 0.81.
+- **Bench run time**: the one deck with both modes took 85 s a corner before the fix and
+  150 s after it (three side by side; 1994 and 2462 time points at tt): each code edge costs
+  about 140 time points of the whole DAC, 100 of them in the 20 ns after the edge.
+  Fix: one deck a mode (`boundary`, `boundary_lp`), which run side by side.
