@@ -31,7 +31,7 @@ Z_DIFF = 0.34       # um, diffusion extent for the first junction estimate (ng=1
 #   45 kohm um at ff_hot at 0.45 V; its junction to the n-well leaks about
 #   5 pA at ff_hot at w=0.5 um.
 SIZES = {
-    "fine_n": (2.0, L_MIN),
+    "fine_n": (3.0, L_MIN),
     "fine_p": (0.5, L_MIN),
     "coarse_n": (4.0, L_MIN),
     "coarse_p": (6.0, L_MIN),
@@ -49,13 +49,14 @@ LAYOUT = {
 }
 REASONS = {
     "fine_n": [
-        "7.5 kohm um / 2 um = 3.75 kohm at 0.45 V, ss_cold (1.9 kohm at the narrow",
+        "7.5 kohm um / 3 um = 2.5 kohm at 0.45 V, ss_cold (1.3 kohm at the narrow",
         "range's top, 0.4 V). Narrow for the bus's sake: at a coarse boundary (fine code",
         "15 <-> 0) all 16 buses move 15 LSB and put their charge into the ladder, which",
         "gives it back with a time constant of about 15 ns that the follower tracks;",
-        "the OUT glitch of a 127 -> 128 step at ss_cold fell from 1.34 LSB at 3 um to",
-        "1.05 LSB at 2 um (schematic runs of the whole DAC, D6 notes). It also cuts",
-        "each FS line's load to a third of the first 6 um (faster FS, less injection).",
+        "the OUT glitch of a 127 -> 128 step at ss_cold was 1.56 LSB at 3 um and 1.05",
+        "LSB at 2 um (schematic runs of the whole DAC, D6 notes), but at 2 um the",
+        "power-down operating point of func at ss_cold did not converge. It also cuts",
+        "each FS line's load to half of the first 6 um (faster FS, less injection).",
     ],
     "fine_p": [
         "small: below 0.45 V it conducts little (at 0.45 V, 45 kohm um at ff_hot, none",
@@ -63,8 +64,8 @@ REASONS = {
         "and its n-well junction leakage (about 5 pA at ff_hot) small.",
     ],
     "coarse_n": [
-        "7.5 kohm um / 4 um = 1.9 kohm at 0.45 V, ss_cold, so with the 2 um fine NMOS tap",
-        "to SEL is 5.7 kohm at most (0.75 kohm at 0.1 V). Width is bounded by the leakage of the 15 off coarse",
+        "7.5 kohm um / 4 um = 1.9 kohm at 0.45 V, ss_cold, so with the 3 um fine NMOS tap",
+        "to SEL is 4.4 kohm at most (0.6 kohm at 0.1 V). Width is bounded by the leakage of the 15 off coarse",
         "TGs at the wide range's bottom (SEL at 0.1 V, the other buses up to 0.43 V):",
         "15 x 4 um x 57 pA/um = 3.4 nA plus 16 PMOS junctions (about 0.1 nA), under",
         "the 6 nA of R10 with margin; at SEL = 0.2 V (narrow bottom) 0.2 nA. The block",

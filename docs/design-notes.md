@@ -463,11 +463,27 @@ the bench, one deck with both modes (figures per mode from the same post script)
   the bus on the middle diffusion 2.38 / 1.62; fine NMOS 3 um 1.62 / 1.60; both 1.18 / 1.34;
   coarse PMOS 6 um 1.52 / 0.95; fine NMOS 2 um 1.01 / 0.84; coarse devices also two-finger with
   the bus in the middle 1.05 / 0.72; a 1.5 um fine PMOS made it worse (1.59 / 1.37), and two
-  delay stages in place of four too (1.76 / 1.06: the bus has not settled). Kept: fine NMOS
-  2 um, coarse PMOS 6 um, bus on the middle diffusion, four stages. Whole bench: fast glitch
-  1.66 / 1.62 / 1.75 LSB, settling 33.2 / 33.2 / 31.0 ns; low power 1.13 / 0.83 / 1.23 LSB,
-  25.0 / 29.2 / 20.5 ns (tt / ss_cold / ff_hot). The worst steps are now 16 -> 15 and
-  240 -> 239 in fast mode (1.62 and 1.12 at ss_cold), the 127/128 steps 1.16 / 0.81.
+  delay stages in place of four too (1.76 / 1.06: the bus has not settled). First kept: fine
+  NMOS 2 um, coarse PMOS 6 um, bus on the middle diffusion, four stages. Whole bench (run a2):
+  fast glitch 1.66 / 1.62 / 1.75 LSB, settling 33.2 / 33.2 / 31.0 ns; low power 1.13 / 0.83 /
+  1.23 LSB, 25.0 / 29.2 / 20.5 ns (tt / ss_cold / ff_hot). Worst steps 16 -> 15 and 240 -> 239
+  in fast mode (1.62 and 1.12 at ss_cold), the 127/128 steps 1.16 / 0.81.
+- **func's power-down operating point at ss_cold failed with that decoder** (`signoff sim
+  signoff/stil.toml func --corner tt,ss_cold`: tt err_lsb 0.0082, ss_cold "Transient op
+  failed, timestep too small" after gmin and source stepping; singular-matrix warnings at an
+  rppd's internal node of the extracted ladder). In power-down the ladder, the buses and SEL
+  float behind off switches that leak fA at -20 C. An op-only copy of the run's deck: the
+  first decoder converges; the new one fails, and so it does with one-finger junctions or a
+  3, 4 or 5 um coarse PMOS; it converges with a 0.5 or 1 um coarse PMOS (which loses the
+  balance: 127/128 glitch 3.75 / 3.14 LSB at 0.5 um, 3.29 / 2.72 at 1 um), with a 6 um or a
+  3 um fine NMOS, and with the front end's rshunt at 1e11 in place of 1e12 (not taken: every
+  whole-DAC bench shares it). Kept: fine NMOS 3 um (the rest as above); its power-down
+  operating point converges at ss_cold in the op-only deck and in the func run below. This is
+  a convergence margin, not a design margin: the floating nodes' operating point is found or
+  not by small changes of leakage.
+- **Attempt 2 as kept (fine NMOS 3 um; runs a3_ss, a3_tf)**: figures in docs/blocks/decode.md
+  ("Code steps across coarse boundaries"); at ss_cold fast glitch 2.03 LSB (16 -> 15; 127 ->
+  128 1.65), settling 39.3 ns; low power 1.08 LSB, 36.3 ns.
 - **Bench run time**: the one deck with both modes took 85 s a corner before the fix and
   150 s after it (three side by side; 1994 and 2462 time points at tt): each code edge costs
   about 140 time points of the whole DAC, 100 of them in the 20 ns after the edge.

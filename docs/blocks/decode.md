@@ -26,8 +26,9 @@ Single-device sizing runs (plain ngspice op, kit PSP models, schematic):
 | kit nand2_1, both inputs low | - | 0.04 nA | 0.47 nA |
 | stil_enpd, EN at VDD | 0.28 uA | 0.31 uA | 0.31 uA |
 
-Decoder path, tap to SEL (fine 6 um + coarse 4 um NMOS): about 3.1 kohm at
-0.45 V and 0.37 kohm at 0.1 V at ss_cold (from the rows above).
+Decoder path, tap to SEL (fine 3 um + coarse 4 um NMOS, since the D6 fix; it was 6 um + 4 um
+in the runs of this section's tables): about 4.4 kohm at 0.45 V and 0.6 kohm at 0.1 V at ss_cold
+(from the rows above).
 
 Bench `decode` (taps 0.1-0.45 V from a 255-rppd string, inputs through 1 kohm,
 100 ps edges, SEL loaded with 40 fF):
@@ -79,7 +80,63 @@ by the Yosys script (count) and by `tools/check_gating.py` (each D, FAST, RNG
 bit reaches exactly one NAND2 A pin whose B is the buffered EN; EN reaches only
 its buffer).
 
+## Code steps across coarse boundaries (design review D6)
+
+Timing of a code step in the select logic (`rtl/stil_sel.sv`): the fine selects FS come from
+nor2_2 into about 0.2 pF at the first 6 um fine NMOS (0.1 pF at 3 um); the coarse selects CS
+are now a nor4 of the two coarse predecode lines and copies of them delayed by four tied
+nor4/nand4 stages, which pass a falling (selecting) line through their stacks of four and a
+rising one through their parallel devices. So a coarse select falls at once (one gate) and
+rises only after the delay: break before make. Single-cell runs (plain ngspice, kit PSP
+models, a scratch deck, 2026-12-25): the nor4/nand4 stage takes about 0.47 ns at ss_cold and
+0.26 ns at ff_hot for the selecting edge, 0.03 ns for the other; FS from nor2_2 into 0.2 pF
+reaches 90 % of VDD 1.78 / 1.36 / 1.02 ns after its input edge at ss_cold / tt / ff_hot. In
+the whole DAC at ss_cold (127 -> 128, probed in a copy of the boundary run's deck) the new
+FS is up at about 51.5 ns and the new CS rises at about 52.7-53.5 ns, for a code edge at
+50.05 ns. Both delays come from stacked devices charging a gate load, so they move together
+over the corners.
+
+Decoder (`tools/gen_tgarray.py`): with break before make, SEL floats for the gap, and the
+falling coarse NMOS's charge kicked it by -25 LSB; the coarse PMOS is now 6 um (was 0.5) so
+that its rising gate returns most of that charge. At a coarse boundary the fine code wraps
+15 <-> 0 and every one of the 16 buses moves 15 LSB, putting its charge into the ladder,
+whose common mode (every tap together) comes back with about 15 ns and is tracked by the
+follower: the fine NMOS is now 3 um (was 6) and the bus sits on the middle diffusion of
+two-finger devices, to cut the bus capacitance. 2 um gave less glitch but the power-down
+operating point of func at ss_cold then failed (docs/design-notes.md, D6).
+
+Benches `boundary` (fast mode) and `boundary_lp` (low power), `benches/boundary.sp` and
+`benches/boundary_lp.sp` from `tools/gen_boundary.py`, post `benches/post/boundary.py`: the
+whole DAC with its logic and the extracted ladder, the other blocks schematic; narrow range;
+from code 15 the steps 15 -> 16 -> 15, 127 -> 128 -> 127, 239 -> 240 -> 239 with jumps
+between. Runs: `signoff sim signoff/stil.toml boundary boundary_lp --corner C --out
+build/runs/NAME`, 2026-12-25, ss_cold in run a3_ss, tt and ff_hot in run a3_tf; before the
+fix, the first one-deck form of the bench with both modes (run b1, same steps and windows).
+
+| figure | before, tt | before, ss_cold | before, ff_hot | now, tt | now, ss_cold | now, ff_hot |
+|---|---|---|---|---|---|---|
+| glitch, fast mode (LSB) | 3.54 | 3.81 | 3.41 | 2.05 | 2.03 | 2.11 |
+| glitch, low power (LSB) | 2.74 | 2.80 | 2.42 | 1.44 | 1.08 | 1.52 |
+| settling to 0.5 LSB, fast (ns) | 54.9 | 61.1 | 50.5 | 38.1 | 39.3 | 35.8 |
+| settling to 0.5 LSB, low power (ns) | 59.3 | 67.9 | 53.7 | 30.4 | 36.3 | 26.6 |
+
+The project's target, glitch at most 1 LSB, is missed (rows boundary_glitch_fast and
+boundary_glitch_lp pending); the settling rows (150 ns fast, 1000 ns low power, the
+full-scale step rows' limits) are met. The worst step is now 16 -> 15 in fast mode at every
+corner. What is left is mostly the charge that the 16 buses move into the ladder; a fine
+decode that runs in the opposite direction on odd buses would leave the fine selects still
+at a coarse boundary, but it changes the logic's steady-state function and was not done.
+
+Run time of each bench: 72-84 s at tt and ss_cold, 140-153 s at ff_hot, the latter with
+three simulations side by side on three cores; one corner of `boundary` alone took 79 s at
+ss_cold.
+
 ## Not done
+
+- The block benches decode and decode_dc were not rerun with the D6 decoder (3 um fine NMOS,
+  6 um coarse PMOS, two-finger junctions) and the delayed coarse selects: the tables above are
+  the first decoder's. The leakage into SEL (R10) and the EN-pin figures are therefore not
+  remeasured; the 6 um coarse PMOS adds an n-well junction on SEL of each coarse switch.
 
 - The stil_sel SPICE is mapped with the typical Liberty only; no timing is
   checked here (the flow bench is separate).
