@@ -488,3 +488,13 @@ the bench, one deck with both modes (figures per mode from the same post script)
   150 s after it (three side by side; 1994 and 2462 time points at tt): each code edge costs
   about 140 time points of the whole DAC, 100 of them in the 20 ns after the edge.
   Fix: one deck a mode (`boundary`, `boundary_lp`), which run side by side.
+- **The other benches with the kept fix** (`signoff sim signoff/stil.toml BENCH --corner C`,
+  2026-12-25, extracted ladder, the rest schematic; before = the CI run of 77ead7f): func
+  err_lsb 0.0063 LSB at ss_cold (run v_func3, 359 s) and 0.0082 at tt (run v_func3tt);
+  wake 168.7 / 184.5 / 153.7 ns at tt / ss_cold / ff_hot (170.0 / 192.2 / 154.6 before);
+  step_fast 84.5 / 113.2 / 76.0 ns (82.9 / 111.1 / 74.0 before); ipd 0.409 uA at ff_hot (0.385
+  before: the coarse PMOS junctions and the 32 delay gates); lin at tt without mismatch
+  (`--samples 0`) INL 0.012 / 0.005 LSB and DNL 0.005 / 0.003 LSB wide / narrow. The logic's
+  Icarus bench (`make -C syn logic`): 2048 vectors, 0 failures, 0 unknown outputs, RTL and
+  gates. Not rerun: step_lp, lin_other, pm, idd, ipd_midrail, the block benches decode and
+  decode_dc, the crossings, and lin with mismatch.
