@@ -39,6 +39,8 @@ from model.spice import SimError, TraceError
 sys.path.insert(0, os.path.join(spice.ROOT, "benches", "post"))
 import lin  # noqa: E402  (holds and linearity, as the lin bench reads its staircase)
 import noise as noise_post  # noqa: E402  (its binary rawfile reader)
+sys.path.insert(0, os.path.join(spice.ROOT, "tools"))
+from gen_tgarray import fine_select  # noqa: E402  (the decoder's folded fine map)
 
 N_SIGMA = 128            # instances of each kind in the sigma run
 MC_DRAWS = 4000          # the model's Monte Carlo
@@ -86,10 +88,11 @@ def sigma_deck(size):
 
 
 def select_levels(code):
-    """{select line: 0/1} of stil_tgarray for one code: fine f = code % 16, coarse code // 16."""
+    """{select line: 0/1} of stil_tgarray for one code: the fine select of the decoder's
+    folded map (tools/gen_tgarray.py, fine_select), coarse code // 16."""
     lv = {}
     for k in range(16):
-        lv[f"fs{k}"] = int(code % 16 == k)
+        lv[f"fs{k}"] = int(fine_select(code) == k)
         lv[f"fsb{k}"] = 1 - lv[f"fs{k}"]
         lv[f"cs{k}"] = int(code // 16 == k)
         lv[f"csb{k}"] = 1 - lv[f"cs{k}"]

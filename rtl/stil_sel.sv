@@ -1,7 +1,8 @@
 // stil_sel: select logic of the STIL DAC.
 //
-// Combinational. With EN=1: FS one-hot at D[3:0] (fine select), CS one-hot at
-// D[7:4] (coarse select), FSB/CSB their complements; RNG=1 turns the narrow
+// Combinational. With EN=1: FS one-hot at D[3:0] XOR {4{D[4]}} (fine select,
+// folded: design review D6), CS one-hot at D[7:4] (coarse select), FSB/CSB their
+// complements; RNG=1 turns the narrow
 // range's reference switch on (ENN=1, ENNB=0), RNG=0 the wide one (ENW=1,
 // ENWB=0); ENA/ENAB and FSTA/FSTAB are the buffered enable and fast-mode pairs
 // for the analog blocks.
@@ -56,37 +57,72 @@ module stil_sel (
     output logic        FSTAB
 );
 
-  // EN first through a kept buffer; en_n is its complement (1 in power-down).
-  logic en_b, en_n;
-  (* keep *) sg13g2_buf_1 u_en_buf (.X(en_b), .A(EN));
-  (* keep *) sg13g2_inv_1 u_en_inv (.Y(en_n), .A(en_b));
+  // EN first through a kept buffer, then a tree that keeps every net within the
+  // library's fanout of 8 (default_max_fanout of the kit's Liberty): en_b (the
+  // root: two buffers, three inverters, ENAB's two pins) feeds en_ba (first gates
+  // of D[4:0], FAST and RNG: 7 pins) and en_bb (first gates of D[7:5] and the
+  // four predecode NAND3s: 7); the complements, 1 in power-down, are en_na (the
+  // eight dg NORs), en_nb (the four fold NORs, ENN, ENW, FSTA: 7) and en_nc
+  // (ENA's two pins). In power-down each buffer's PMOS and each inverter's NMOS
+  // is off: about 4.5 and 1.4 nA at ff_hot.
+  logic en_b, en_ba, en_bb, en_na, en_nb, en_nc;
+  (* keep *) sg13g2_buf_1 u_en_buf (.X(en_b),  .A(EN));
+  (* keep *) sg13g2_buf_1 u_en_ba  (.X(en_ba), .A(en_b));
+  (* keep *) sg13g2_buf_1 u_en_bb  (.X(en_bb), .A(en_b));
+  (* keep *) sg13g2_inv_1 u_en_na  (.Y(en_na), .A(en_b));
+  (* keep *) sg13g2_inv_1 u_en_nb  (.Y(en_nb), .A(en_b));
+  (* keep *) sg13g2_inv_1 u_en_nc  (.Y(en_nc), .A(en_b));
 
   // First gates: NAND2 with EN on B (series NMOS next to VSS).
   // d_n = ~(D & EN): 1 in power-down.
   logic [7:0] d_n;
   logic       fast_n, rng_n;
   for (genvar i = 0; i < 8; i++) begin : g_din
-    (* keep *) sg13g2_nand2_1 u_nand (.Y(d_n[i]), .A(D[i]), .B(en_b));
+    if (i < 5) begin : g_a
+      (* keep *) sg13g2_nand2_1 u_nand (.Y(d_n[i]), .A(D[i]), .B(en_ba));
+    end else begin : g_b
+      (* keep *) sg13g2_nand2_1 u_nand (.Y(d_n[i]), .A(D[i]), .B(en_bb));
+    end
   end
-  (* keep *) sg13g2_nand2_1 u_fast_nand (.Y(fast_n), .A(FAST), .B(en_b));
-  (* keep *) sg13g2_nand2_1 u_rng_nand (.Y(rng_n), .A(RNG), .B(en_b));
+  (* keep *) sg13g2_nand2_1 u_fast_nand (.Y(fast_n), .A(FAST), .B(en_ba));
+  (* keep *) sg13g2_nand2_1 u_rng_nand (.Y(rng_n), .A(RNG), .B(en_ba));
 
-  // Gated true bits dg = D & EN = ~(d_n | en_n): 0 in power-down, both NOR
+  // Gated true bits dg = D & EN = ~(d_n | ~EN): 0 in power-down, both NOR
   // inputs 1 (PMOS stack off).
   logic [7:0] dg;
   for (genvar i = 0; i < 8; i++) begin : g_dg
-    (* keep *) sg13g2_nor2_1 u_nor (.Y(dg[i]), .A(d_n[i]), .B(en_n));
+    (* keep *) sg13g2_nor2_1 u_nor (.Y(dg[i]), .A(d_n[i]), .B(en_na));
   end
 
-  // Predecode, active low: pn[g][j] = ~(D[2g+1:2g] == j & EN), 1 in
-  // power-down. Group 0: D[1:0], 1: D[3:2], 2: D[5:4], 3: D[7:6].
-  // j = 0 would see d_n = 11 in power-down, so EN enters its NAND3.
+  // Folded fine code (design review D6): f = D[3:0] XOR {4{D[4]}}, so that on an
+  // odd coarse group the fine code runs down. The decoder's odd buses are wired
+  // alike (tools/gen_tgarray.py): across every coarse boundary (15/16, 31/32, ...)
+  // the fine select then stays put and only the coarse select changes, so no bus
+  // swings by 15 LSB and gives its charge to the ladder. dg and d_n are exact
+  // complements at every EN (both gated), so
+  //   fn = ~(f & EN) = XNOR(dg[i], dg[4]) = ~((dg[i] & d_n[4]) | (d_n[i] & dg[4])),
+  // an a22oi that is 1 in power-down with each NMOS branch a stack with an off
+  // device, and fg = f & EN = ~(fn | ~EN), a NOR whose inputs are then both 1.
+  // dg[i] and dg[4] reach the a22oi through equal gates (nand2, nor2), so when
+  // D[4] and D[3:0] change together f holds but for their skew; FS's nor2_2 into
+  // 0.2 pF does not pass so short a pulse.
+  logic [7:0] fn, fg;
+  for (genvar i = 0; i < 4; i++) begin : g_fold
+    (* keep *) sg13g2_a22oi_1 u_fn (.Y(fn[i]), .A1(dg[i]), .A2(d_n[4]), .B1(d_n[i]), .B2(dg[4]));
+    (* keep *) sg13g2_nor2_1  u_fg (.Y(fg[i]), .A(fn[i]), .B(en_nb));
+  end
+  assign fn[7:4] = d_n[7:4];
+  assign fg[7:4] = dg[7:4];
+
+  // Predecode, active low: pn[g][j] = ~(f[2g+1:2g] == j & EN), 1 in
+  // power-down. Group 0: f[1:0], 1: f[3:2], 2: D[5:4], 3: D[7:6].
+  // j = 0 would see fn = 11 in power-down, so EN enters its NAND3.
   logic [3:0] pn [4];
   for (genvar g = 0; g < 4; g++) begin : g_pre
-    (* keep *) sg13g2_nand3_1 u_p0 (.Y(pn[g][0]), .A(d_n[2*g+1]), .B(d_n[2*g]), .C(en_b));
-    (* keep *) sg13g2_nand2_1 u_p1 (.Y(pn[g][1]), .A(d_n[2*g+1]), .B(dg[2*g]));
-    (* keep *) sg13g2_nand2_1 u_p2 (.Y(pn[g][2]), .A(dg[2*g+1]),  .B(d_n[2*g]));
-    (* keep *) sg13g2_nand2_1 u_p3 (.Y(pn[g][3]), .A(dg[2*g+1]),  .B(dg[2*g]));
+    (* keep *) sg13g2_nand3_1 u_p0 (.Y(pn[g][0]), .A(fn[2*g+1]), .B(fn[2*g]), .C(en_bb));
+    (* keep *) sg13g2_nand2_1 u_p1 (.Y(pn[g][1]), .A(fn[2*g+1]), .B(fg[2*g]));
+    (* keep *) sg13g2_nand2_1 u_p2 (.Y(pn[g][2]), .A(fg[2*g+1]),  .B(fn[2*g]));
+    (* keep *) sg13g2_nand2_1 u_p3 (.Y(pn[g][3]), .A(fg[2*g+1]),  .B(fg[2*g]));
   end
 
   // Break before make on the coarse select (design review D6). Each coarse
@@ -116,7 +152,7 @@ module stil_sel (
     end
   end
 
-  // Selects: FS[k] = (D[3:0] == k) & EN, CS[s] = (D[7:4] == s) & EN.
+  // Selects: FS[k] = (f == k) & EN, CS[s] = (D[7:4] == s) & EN.
   // CS[s] is a nor4 of its two predecode lines and their delayed copies: it falls
   // as soon as either line rises (break), and rises only when both delayed copies
   // have fallen (make), after FS has settled (FS from nor2_2 into about 0.2 pF:
@@ -129,15 +165,17 @@ module stil_sel (
     (* keep *) sg13g2_inv_1  u_csb (.Y(CSB[k]), .A(CS[k]));
   end
 
-  // Range switches: ENN = RNG & EN, ENW = ~RNG & EN = ~(ENN | en_n).
-  (* keep *) sg13g2_nor2_1  u_enn   (.Y(ENN),   .A(rng_n), .B(en_n));
+  // Range switches: ENN = RNG & EN, ENW = ~RNG & EN = ~(ENN | ~EN).
+  (* keep *) sg13g2_nor2_1  u_enn   (.Y(ENN),   .A(rng_n), .B(en_nb));
   (* keep *) sg13g2_inv_1   u_ennb  (.Y(ENNB),  .A(ENN));
-  (* keep *) sg13g2_nor2_1  u_enw   (.Y(ENW),   .A(ENN),   .B(en_n));
+  (* keep *) sg13g2_nor2_1  u_enw   (.Y(ENW),   .A(ENN),   .B(en_nb));
   (* keep *) sg13g2_inv_1   u_enwb  (.Y(ENWB),  .A(ENW));
   // Enable and fast-mode pairs for the analog blocks.
-  (* keep *) sg13g2_nor2_1  u_ena   (.Y(ENA),   .A(en_n),  .B(en_n));
+  // ENA: nor2_2, as nor2_1 slewed 2.69 ns into its load at the slow corner
+  // against the library's 2.51 ns (the stock flow's report)
+  (* keep *) sg13g2_nor2_2  u_ena   (.Y(ENA),   .A(en_nc), .B(en_nc));
   (* keep *) sg13g2_nand2_1 u_enab  (.Y(ENAB),  .A(en_b),  .B(en_b));
-  (* keep *) sg13g2_nor2_1  u_fsta  (.Y(FSTA),  .A(fast_n), .B(en_n));
+  (* keep *) sg13g2_nor2_1  u_fsta  (.Y(FSTA),  .A(fast_n), .B(en_nb));
   (* keep *) sg13g2_inv_1   u_fstab (.Y(FSTAB), .A(FSTA));
 
 endmodule

@@ -15,7 +15,9 @@ import gen_top  # noqa: E402
 @pytest.mark.parametrize("code", [0, 1, 15, 16, 17, 127, 128, 200, 240, 255])
 def test_one_fine_and_one_coarse_select_with_complements(code):
     lv = gen_lin.levels(fast=1, rng=0, code=code)
-    assert [k for k in range(16) if lv[f"FS{k}"]] == [code % 16]
+    # the folded fine map (tools/gen_tgarray.py): odd coarse groups count down
+    fine = code % 16 if (code // 16) % 2 == 0 else 15 - code % 16
+    assert [k for k in range(16) if lv[f"FS{k}"]] == [fine]
     assert [k for k in range(16) if lv[f"CS{k}"]] == [code // 16]
     for k in range(16):
         assert lv[f"FSB{k}"] == 1 - lv[f"FS{k}"]

@@ -142,3 +142,22 @@ def test_gating_garbled_json_fails(tmp_path):
     bad = tmp_path / "bad.json"
     bad.write_text("[1, 2")
     assert check_gating.main([str(bad)]) == 1
+
+
+def _cell(kind, out, inp):
+    return {"type": kind, "port_directions": {"X": "output", "A": "input"} if "buf" in kind
+            else {"Y": "output", "A": "input"},
+            "connections": {("X" if "buf" in kind else "Y"): [out], "A": [inp]}}
+
+
+def test_gating_through_a_buffer_tree_passes():
+    # u1's B from a second-level buffer fed by the root buffer u_en
+    mod = gated(b_bit=13, a_load=_cell("sg13g2_buf_1", 13, 9))
+    assert check_gating.check(mod, ["D"], "EN") == (2, "u_en")
+
+
+def test_gating_through_an_inverter_fails():
+    # an inverter is not a buffer: its output is not the buffered EN
+    mod = gated(b_bit=13, a_load=_cell("sg13g2_inv_1", 13, 9))
+    with pytest.raises(check_gating.GatingError, match="B on another net"):
+        check_gating.check(mod, ["D"], "EN")

@@ -3,8 +3,9 @@
 
 Each gated input bit (D[7:0], FAST, RNG) must reach exactly one pin: the A
 input of a kit NAND2 (sg13g2_nand2_1), whose B input (the series NMOS next to
-VSS) is driven by a kit buffer whose only input is the EN port. EN must reach
-nothing but that buffer. Prints one line and exits 0, or says what is wrong and
+VSS) is driven by the buffered EN: the one kit buffer that EN reaches, or a kit
+buffer fed from it through kit buffers alone (a buffer tree that keeps each
+net within the library's fanout). EN must reach nothing but that buffer. Prints one line and exits 0, or says what is wrong and
 exits 1.
 
 Usage: check_gating.py NETLIST.json [--top stil_sel] [--inputs "D FAST RNG"] [--enable EN]
@@ -40,7 +41,19 @@ def check(mod, inputs, enable):
     if len(en_loads) != 1 or cells[en_loads[0][0]]["type"] not in BUFFERS or en_loads[0][1] != "A":
         raise GatingError(f"{enable} must reach only the A pin of one kit buffer, reaches {en_loads}")
     buf = en_loads[0][0]
-    gate_bit = cells[buf]["connections"]["X"][0]
+    # the buffered EN: the root buffer's output and every buffer output fed from it
+    # through buffers alone
+    gate_bits = {cells[buf]["connections"]["X"][0]}
+    frontier = list(gate_bits)
+    while frontier:
+        bit = frontier.pop()
+        for cname, pin in loads.get(bit, []):
+            cell = cells[cname]
+            if cell["type"] in BUFFERS and pin == "A":
+                out = cell["connections"]["X"][0]
+                if out not in gate_bits:
+                    gate_bits.add(out)
+                    frontier.append(out)
     count = 0
     for name in inputs:
         if name not in ports:
@@ -54,7 +67,7 @@ def check(mod, inputs, enable):
             cell = cells[cname]
             if cell["type"] != NAND or pin != "A":
                 raise GatingError(f"{where} reaches {cell['type']} pin {pin}, not {NAND} pin A")
-            if cell["connections"]["B"] != [gate_bit]:
+            if len(cell["connections"]["B"]) != 1 or cell["connections"]["B"][0] not in gate_bits:
                 raise GatingError(f"{where}: the NAND2 {cname} has B on another net than the buffered {enable}")
             count += 1
     return count, buf

@@ -33,10 +33,10 @@ def main():
     p("Ron vdd g_on 1k")
     p("Roff g_off 0 1k")
     p(fold(["Xlad", "rtn", "rtw"] + taps + ["rbw", "0", "stil_ladder"]))
-    sel_f = 0                                              # code 128: fine select 0
+    sel_f = tg.fine_select(128)                            # code 128: fine select 0
     for s in range(tg.N_BUS):
         for f in range(tg.N_FINE):
-            tap = taps[tg.N_FINE * s + f]
+            tap = taps[tg.fine_tap(s, f)]
             on = f == sel_f
             p(tg.device("fine_n", f"XNF{s}_{f}", tap, "g_on" if on else "g_off", f"b{s}", "0"))
             p(tg.device("fine_p", f"XPF{s}_{f}", tap, "g_off" if on else "g_on", f"b{s}", "vdd"))

@@ -35,6 +35,7 @@ import sys
 from gen_func import logic_level as logic, pwl
 from gen_ladder import fold
 from gen_top import N_GROUPS, analog_instances, selects
+import gen_tgarray as tg
 
 # Select-line edges: a logic gate's output into its load. The bookkeeping sources code
 # and mode switch with the same edges, so that a code change sets no breakpoints of
@@ -81,7 +82,7 @@ def levels(fast, rng, code):
     """{select line: 0/1} as stil_sel drives them with EN=1 (rtl/stil_sel.sv)."""
     lv = {}
     for k in range(N_GROUPS):
-        lv[f"FS{k}"] = int(code % 16 == k)
+        lv[f"FS{k}"] = int(tg.fine_select(code) == k)
         lv[f"FSB{k}"] = 1 - lv[f"FS{k}"]
         lv[f"CS{k}"] = int(code // 16 == k)
         lv[f"CSB{k}"] = 1 - lv[f"CS{k}"]

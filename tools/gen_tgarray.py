@@ -1,8 +1,13 @@
 #!/usr/bin/env python3
 """Writes cells/stil_tgarray.spice, the two-level transmission-gate decoder.
 
-256 fine TGs take tap T[16s+f] to bus s (NMOS gate FS f, PMOS gate FSB f) and
-16 coarse TGs take bus s to SEL (NMOS gate CS s, PMOS gate CSB s). Each TG is an
+256 fine TGs take a tap of group s to bus s (NMOS gate FS f, PMOS gate FSB f) and
+16 coarse TGs take bus s to SEL (NMOS gate CS s, PMOS gate CSB s). The fine map is
+folded (design review D6): on an even bus fine select f takes tap T[16s+f], on an odd
+bus tap T[16s+15-f], and the select logic folds its fine code alike (f = D[3:0] XOR
+D4, rtl/stil_sel.sv). So the fine select is the same on both sides of every coarse
+boundary (code 15: f = 15 on bus 0; code 16: f = 15 on bus 1, tap T16), and a
+one-LSB step there switches only the coarse level: no bus moves by 15 LSB. Each TG is an
 sg13_lv NMOS (bulk VSS) and an sg13_lv PMOS (bulk VDD), every one its own
 instance, with junction areas and perimeters. Wire loads are the kit's
 cparasitic estimates.
@@ -110,6 +115,18 @@ HEADER = """\
 """
 
 
+def fine_tap(s, f):
+    """Tap index that fine select f takes to bus s (the folded map)."""
+    return N_FINE * s + (f if s % 2 == 0 else N_FINE - 1 - f)
+
+
+def fine_select(code):
+    """The fine select line that is on for a code: its low four bits, inverted when the
+    coarse group (code // 16) is odd, so that fine_tap(code // 16, fine_select(code)) == code."""
+    f = code % N_FINE
+    return f if (code // N_FINE) % 2 == 0 else N_FINE - 1 - f
+
+
 def mos(name, d, g, s, b, model, w, l, ng=1, mid=None):
     """One sg13_lv device line with its junction estimate. ng = 2 puts terminal mid
     ("d" or "s") on the middle diffusion and the other on the outer two."""
@@ -164,9 +181,10 @@ def netlist():
         out += [f"*   {line}" for line in REASONS[key][1:]]
     out += wrap(ports(), ".subckt stil_tgarray")
     for s in range(N_BUS):
-        out.append(f"* bus B{s}: taps T{16 * s}..T{16 * s + 15}")
+        order = "FS0 at the lowest" if s % 2 == 0 else "folded: FS0 at the highest"
+        out.append(f"* bus B{s}: taps T{16 * s}..T{16 * s + 15}, {order}")
         for f in range(N_FINE):
-            tap = f"T{N_FINE * s + f}"
+            tap = f"T{fine_tap(s, f)}"
             out.append(device("fine_n", f"XNF{s}_{f}", tap, f"FS{f}", f"B{s}", "VSS"))
             out.append(device("fine_p", f"XPF{s}_{f}", tap, f"FSB{f}", f"B{s}", "VDD"))
         out.append(device("coarse_n", f"XNC{s}", f"B{s}", f"CS{s}", "SEL", "VSS"))

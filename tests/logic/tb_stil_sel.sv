@@ -39,7 +39,7 @@ module tb_stil_sel;
   function automatic logic [75:0] model(input logic [7:0] d, input logic en, fast, rng);
     logic [15:0] fs, cs;
     logic enn, enw, fsta;
-    fs   = en ? (16'b1 << d[3:0]) : 16'b0;
+    fs   = en ? (16'b1 << (d[3:0] ^ {4{d[4]}})) : 16'b0;   // folded fine code
     cs   = en ? (16'b1 << d[7:4]) : 16'b0;
     enn  = en & rng;
     enw  = en & ~rng;

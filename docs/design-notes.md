@@ -569,3 +569,17 @@ the bench, one deck with both modes (figures per mode from the same post script)
   Icarus bench (`make -C syn logic`): 2048 vectors, 0 failures, 0 unknown outputs, RTL and
   gates. Not rerun: step_lp, lin_other, pm, idd, ipd_midrail, the block benches decode and
   decode_dc, the crossings, and lin with mismatch.
+- **Attempt 3: a folded fine decode (runs f3, f3lp)**: what attempt 2 left was the charge that
+  all 16 buses give the ladder when the fine code wraps 15 <-> 0 at a coarse boundary. The
+  fine code is now folded: f = D[3:0] XOR {4{D4}} in the logic (rtl/stil_sel.sv, an a22oi and
+  a nor2 a bit, with the power-down stacks of the header's rule), and the decoder's odd buses
+  wired alike (tools/gen_tgarray.py: fine select f takes tap T[16s+15-f] on an odd bus). Across
+  every coarse boundary the fine select then stays put and only the coarse level switches;
+  inside a group the fine select moves by one, as before. The steady-state map from code to
+  tap is unchanged (tests/test_tgarray_map.py); lin and the model drive the folded select
+  lines from the same map. Whole bench (`signoff sim signoff/stil.toml boundary --corner
+  tt,ss_cold,ff_hot -j 3`, 2026-12-25 10:45-10:52 UTC, extracted ladder, the rest schematic):
+  fast glitch **0.52 / 0.44 / 0.60 LSB**, settling 15.9 / 14.5 / 15.6 ns; low power **0.42 /
+  0.35 / 0.50 LSB**, 19.4 / 21.9 / 18.8 ns at tt / ss_cold / ff_hot. The project's target of
+  1 LSB is met in both modes; SEL itself still moves by 15-19 LSB for a few ns in the
+  break-before-make gap (sel_glitch_lsb), which the follower does not pass.

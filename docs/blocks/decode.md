@@ -98,34 +98,40 @@ over the corners.
 
 Decoder (`tools/gen_tgarray.py`): with break before make, SEL floats for the gap, and the
 falling coarse NMOS's charge kicked it by -25 LSB; the coarse PMOS is now 6 um (was 0.5) so
-that its rising gate returns most of that charge. At a coarse boundary the fine code wraps
-15 <-> 0 and every one of the 16 buses moves 15 LSB, putting its charge into the ladder,
-whose common mode (every tap together) comes back with about 15 ns and is tracked by the
-follower: the fine NMOS is now 3 um (was 6) and the bus sits on the middle diffusion of
-two-finger devices, to cut the bus capacitance. 2 um gave less glitch but the power-down
-operating point of func at ss_cold then failed (docs/design-notes.md, D6).
+that its rising gate returns most of that charge. The fine NMOS is 3 um (was 6) and the bus
+sits on the middle diffusion of two-finger devices, to cut the bus capacitance; 2 um gave
+less glitch but the power-down operating point of func at ss_cold then failed
+(docs/design-notes.md, D6).
+
+Folded fine map: at a coarse boundary the fine code used to wrap 15 <-> 0, so every one of
+the 16 buses moved 15 LSB and put its charge into the ladder, whose common mode came back
+with about 15 ns and was tracked by the follower (2 LSB of glitch left after the two changes
+above). The fine code is now folded: the logic selects f = D[3:0] XOR {4{D4}}, and on an odd
+bus fine select f takes tap T[16s+15-f] (on an even bus T[16s+f]). Code 15 is f = 15 on bus
+0 (T15), code 16 is f = 15 on bus 1 (T16): across every coarse boundary the fine select
+stays put and only the coarse level switches. The code-to-tap map is unchanged.
 
 Benches `boundary` (fast mode) and `boundary_lp` (low power), `benches/boundary.sp` and
 `benches/boundary_lp.sp` from `tools/gen_boundary.py`, post `benches/post/boundary.py`: the
 whole DAC with its logic and the extracted ladder, the other blocks schematic; narrow range;
 from code 15 the steps 15 -> 16 -> 15, 127 -> 128 -> 127, 239 -> 240 -> 239 with jumps
 between. Runs: `signoff sim signoff/stil.toml boundary boundary_lp --corner C --out
-build/runs/NAME`, 2026-12-25, ss_cold in run a3_ss, tt and ff_hot in run a3_tf; before the
-fix, the first one-deck form of the bench with both modes (run b1, same steps and windows).
+build/runs/NAME`, 2026-12-25; before the fix, the first one-deck form of the bench with both
+modes (run b1, same steps and windows); break before make and the decoder's sizes, runs a3_ss
+(ss_cold) and a3_tf (tt, ff_hot); with the folded map too, runs f3 and f3lp (10:45-10:52 UTC).
 
-| figure | before, tt | before, ss_cold | before, ff_hot | now, tt | now, ss_cold | now, ff_hot |
-|---|---|---|---|---|---|---|
-| glitch, fast mode (LSB) | 3.54 | 3.81 | 3.41 | 2.05 | 2.03 | 2.11 |
-| glitch, low power (LSB) | 2.74 | 2.80 | 2.42 | 1.44 | 1.08 | 1.52 |
-| settling to 0.5 LSB, fast (ns) | 54.9 | 61.1 | 50.5 | 38.1 | 39.3 | 35.8 |
-| settling to 0.5 LSB, low power (ns) | 59.3 | 67.9 | 53.7 | 30.4 | 36.3 | 26.6 |
+| figure | before, tt | before, ss_cold | before, ff_hot | sizes, tt | sizes, ss_cold | sizes, ff_hot | folded, tt | folded, ss_cold | folded, ff_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| glitch, fast mode (LSB) | 3.54 | 3.81 | 3.41 | 2.05 | 2.03 | 2.11 | 0.52 | 0.44 | 0.60 |
+| glitch, low power (LSB) | 2.74 | 2.80 | 2.42 | 1.44 | 1.08 | 1.52 | 0.42 | 0.35 | 0.50 |
+| settling to 0.5 LSB, fast (ns) | 54.9 | 61.1 | 50.5 | 38.1 | 39.3 | 35.8 | 15.9 | 14.5 | 15.6 |
+| settling to 0.5 LSB, low power (ns) | 59.3 | 67.9 | 53.7 | 30.4 | 36.3 | 26.6 | 19.4 | 21.9 | 18.8 |
 
-The project's target, glitch at most 1 LSB, is missed (rows boundary_glitch_fast and
-boundary_glitch_lp pending); the settling rows (150 ns fast, 1000 ns low power, the
-full-scale step rows' limits) are met. The worst step is now 16 -> 15 in fast mode at every
-corner. What is left is mostly the charge that the 16 buses move into the ladder; a fine
-decode that runs in the opposite direction on odd buses would leave the fine selects still
-at a coarse boundary, but it changes the logic's steady-state function and was not done.
+The project's target, glitch at most 1 LSB, is met in both modes with the folded map (rows
+boundary_glitch_fast and boundary_glitch_lp), and the settling rows (150 ns fast, 1000 ns low
+power, the full-scale step rows' limits) are met. SEL itself still moves by 15-19 LSB for a
+few ns in the break-before-make gap (sel_glitch_lsb); the follower does not pass it. The
+figures of the CI run are in docs/datasheet.md.
 
 Run time of each bench: 72-84 s at tt and ss_cold, 140-153 s at ff_hot, the latter with
 three simulations side by side on three cores; one corner of `boundary` alone took 79 s at

@@ -20,7 +20,7 @@ Icarus (`iverilog -g2012`) runs the bench twice: on the RTL and on the synthesis
 netlist, each with the kit's Verilog cell models (a copy without their specify blocks,
 written to the work folder: Icarus cannot read their edge paths with ifnone). The bench
 compares all 76 outputs with a behavioural model of the selects' steady-state function
-(FS one-hot at D[3:0], CS one-hot at D[7:4], the complements, ENN = RNG & EN,
+(FS one-hot at D[3:0] XOR {4{D[4]}} (the folded fine code of design review D6), CS one-hot at D[7:4], the complements, ENN = RNG & EN,
 ENW = ~RNG & EN, ENA = EN, FSTA = FAST & EN, everything off with EN low). Every one of the
 2048 vectors of D, EN, FAST and RNG is applied twice, in counting order and in the order
 v * 1237 mod 2048, so that each vector is also reached from other predecessors; each is
@@ -105,18 +105,24 @@ ff_hot) counts on the project's netlist. So flow/keep.tcl keeps every instance a
 and flow/run.py fails if the final netlist (6_final.v) differs from build/stil_sel.v in
 any instance or cell; the slacks are then those of the netlist the DAC simulates.
 
-What that leaves past the Liberty's design limits (printed by the script, not judged by
-a locked row; the transistor-level benches wake, func and ipd simulate these nets):
-u_ena/Y slew 2.69 ns at the slow corner against 2.51 ns (nor2_1 into the 0.21 pF of
-ENA), and fanout 17 on u_en_buf/X and 13 on u_en_inv/Y against 8. These are for the RTL's
-owner to weigh against the leakage budget; the RTL is not changed here.
+The first netlist left pins past the Liberty's design limits (printed by the script, not
+judged by a locked row): u_ena/Y slew 2.69 ns at the slow corner against 2.51 ns (nor2_1
+into the 0.21 pF of ENA), and fanout 17 on u_en_buf/X and 13 on u_en_inv/Y against 8. The
+RTL now enters EN through a tree of kept buffers and inverters with every net within 8
+pins (rtl/stil_sel.sv; tools/check_gating.py accepts first gates on any buffer of a tree
+rooted at EN's one buffer), and u_ena is a nor2_2. The flow then reports max slew 0, max
+capacitance 0 and max fanout 0 (run flow1 below).
 
 | run | corner | setup slack | hold slack | worst setup path | route violations |
 |---|---|---|---|---|---|
-| `signoff sim signoff/stil.toml flow --corner tt`, 2026-12-25 09:59 UTC, commit 154a542, layout routed by the stock flow, wires from its extraction | slow (1.08 V, 125 C) | 10.241 ns | 0.359 ns | EN to ENWB (7.76 ns arrival with the 4 ns input delay) | |
+| `signoff sim signoff/stil.toml flow --corner tt`, 2026-12-25 09:59 UTC, commit 154a542 (before the folded fine code and the EN tree), layout routed by the stock flow, wires from its extraction | slow (1.08 V, 125 C) | 10.241 ns | 0.359 ns | EN to ENWB (7.76 ns arrival with the 4 ns input delay) | |
 | same | fast (1.32 V, -40 C) | 12.521 ns | 0.265 ns | | |
 | same, figures | worst | **10.241 ns** | **0.265 ns** | | **0** |
+| `signoff sim signoff/stil.toml flow --corner tt --out build/runs/flow1`, 2026-12-25 10:55 UTC, with the folded fine code, the break-before-make coarse selects and the EN tree | slow | 9.685 ns | 0.365 ns | | |
+| same | fast | 12.316 ns | 0.267 ns | | |
+| same, figures | worst | **9.685 ns** | **0.267 ns** | | **0** |
 
+The figures of the CI run are in docs/datasheet.md. For the first run:
 The code path D[3] to FSB[15] arrives at 6.45 ns at the slow corner (2.45 ns of logic,
 the nor2_2 into 0.2 pF 1.14 ns of it). The worst hold path is RNG to ENN (0.36 ns slow,
 0.26 ns fast, from the 0.2 ns minimum input delay). The flow's own final report gave the
