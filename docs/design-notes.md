@@ -578,7 +578,7 @@ the bench, one deck with both modes (figures per mode from the same post script)
   inside a group the fine select moves by one, as before. The steady-state map from code to
   tap is unchanged (tests/test_tgarray_map.py); lin and the model drive the folded select
   lines from the same map. Whole bench (`signoff sim signoff/stil.toml boundary --corner
-  tt,ss_cold,ff_hot -j 3`, 2026-12-25 10:45-10:52 UTC, extracted ladder, the rest schematic):
+  tt,ss_cold,ff_hot -j 3`, 2026-12-25 10:45-10:48 UTC, extracted ladder, the rest schematic):
   fast glitch **0.52 / 0.44 / 0.60 LSB**, settling 15.9 / 14.5 / 15.6 ns; low power **0.42 /
   0.35 / 0.50 LSB**, 19.4 / 21.9 / 18.8 ns at tt / ss_cold / ff_hot. The project's target of
   1 LSB is met in both modes; SEL itself still moves by 15-19 LSB for a few ns in the

@@ -118,7 +118,7 @@ from code 15 the steps 15 -> 16 -> 15, 127 -> 128 -> 127, 239 -> 240 -> 239 with
 between. Runs: `signoff sim signoff/stil.toml boundary boundary_lp --corner C --out
 build/runs/NAME`, 2026-12-25; before the fix, the first one-deck form of the bench with both
 modes (run b1, same steps and windows); break before make and the decoder's sizes, runs a3_ss
-(ss_cold) and a3_tf (tt, ff_hot); with the folded map too, runs f3 and f3lp (10:45-10:52 UTC).
+(ss_cold) and a3_tf (tt, ff_hot); with the folded map too, runs f3 and f3lp (10:45-10:48 UTC).
 
 | figure | before, tt | before, ss_cold | before, ff_hot | sizes, tt | sizes, ss_cold | sizes, ff_hot | folded, tt | folded, ss_cold | folded, ff_hot |
 |---|---|---|---|---|---|---|---|---|---|

@@ -118,7 +118,7 @@ capacitance 0 and max fanout 0 (run flow1 below).
 | `signoff sim signoff/stil.toml flow --corner tt`, 2026-12-25 09:59 UTC, commit 154a542 (before the folded fine code and the EN tree), layout routed by the stock flow, wires from its extraction | slow (1.08 V, 125 C) | 10.241 ns | 0.359 ns | EN to ENWB (7.76 ns arrival with the 4 ns input delay) | |
 | same | fast (1.32 V, -40 C) | 12.521 ns | 0.265 ns | | |
 | same, figures | worst | **10.241 ns** | **0.265 ns** | | **0** |
-| `signoff sim signoff/stil.toml flow --corner tt --out build/runs/flow1`, 2026-12-25 10:55 UTC, with the folded fine code, the break-before-make coarse selects and the EN tree | slow | 9.685 ns | 0.365 ns | | |
+| `signoff sim signoff/stil.toml flow --corner tt --out build/runs/flow1`, 2026-12-25 10:49 UTC, with the folded fine code, the break-before-make coarse selects and the EN tree | slow | 9.685 ns | 0.365 ns | | |
 | same | fast | 12.316 ns | 0.267 ns | | |
 | same, figures | worst | **9.685 ns** | **0.267 ns** | | **0** |
 
