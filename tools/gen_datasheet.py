@@ -327,11 +327,19 @@ def plot_steps(plt, build, out, run):
     axes[0].legend(fontsize=7)
     axes[0].grid(alpha=0.3)
     import boundary as bpost
-    for mode, t, v, t_edge, lo, hi, label in bpost.curves(run_folder(build, "boundary", "tt")):
-        axes[1].plot((t - t_edge) * 1e9, (v - lo) / bpost.LSB, lw=0.8, label=label)
+    for bench, mode, color in (("boundary", "fast", "tab:blue"), ("boundary_lp", "lp", "tab:green")):
+        path = os.path.join(run_folder(build, bench, "tt"), "boundary.dat")
+        d = load(path, ["time", "v(out)"])
+        t, v = d["time"], d["v(out)"]
+        for k, st in enumerate(bpost.steps(path, mode)):
+            w = (t >= st["t_edge"] - 10e-9) & (t <= st["t_edge"] + 80e-9)
+            sign = 1.0 if st["to"] > st["from"] else -1.0
+            label = ("fast" if mode == "fast" else "low power") + ", six steps" if k == 0 else None
+            axes[1].plot((t[w] - st["t_edge"]) * 1e9, sign * (v[w] - st["v_before"]) / bpost.LSB,
+                         color=color, lw=0.7, label=label)
     axes[1].set_xlabel("time from the code edge (ns)")
-    axes[1].set_ylabel("OUT - lower code's final (LSB)")
-    axes[1].set_title("one-LSB steps across coarse boundaries", fontsize=9)
+    axes[1].set_ylabel("OUT from the old code, step up (LSB)")
+    axes[1].set_title("one-LSB steps at 15/16, 127/128, 239/240", fontsize=9)
     axes[1].legend(fontsize=6)
     axes[1].grid(alpha=0.3)
     fig.suptitle(f"steps at tt (step_fast, step_lp, boundary; {run})", fontsize=8)
