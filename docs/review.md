@@ -32,5 +32,5 @@ Runs of 2026-12-25; each row says whether its figures come from the schematic or
 | D3 output noise three times the plan's target | benches/block/noise.sp (`signoff sim benches/block/noise.toml noise --corner C`), rppd checked in every run | **unmet**, reduced: 0.217 / 0.227 LSB rms fast / low power at tt after the low-power nulling resistor grew for the crossing ss_cold_pbcs (2026-12-25 08:06 UTC, schematic); 0.216 / 0.207 before that change, 0.183 / 0.171 at ss_cold and 0.258 / 0.251 at ff_hot (0.478 / 0.409 at tt before the repair). Ten attempts with their figures in docs/design-notes.md; both stages now sit near their kT/C floors. Listed in signoff/pending as noise_d3 |
 | D4 lin's numerical floor unproven | `make lin-spot`: benches/block/lin_op.sp, `op` at reltol 1e-6 and vntol 1e-9 at 21 codes (0, 1, 2, 15, 16, 17, 31, 32, 63, 64, 100, 127, 128, 129, 191, 192, 239, 240, 241, 254, 255) of both ranges in both follower modes, against lin and lin_other after endpoint correction (benches/post/lin_spot.py, tests/test_lin_spot.py), at ss_cold and ff_hot, extracted ladder | met: at most 0.0033 LSB (fast) and 0.0007 LSB (low power, 300 ns holds) at ss_cold, 0.0031 / 0.0004 at ff_hot (2026-12-25 08:34-08:50 UTC); with 150 ns low-power holds the low-power figure was 0.0202 LSB at ss_cold, so the holds were doubled. lin stays at reltol 1e-3 |
 | D5 unequal tie and strap resistance | the drawing script's printout (`make build`): 255 tap straps of 12.827 Metal1 squares (1.411 ohm), 17 coarse ties of 3.05 Metal2 squares and 16 + 8 via1 (1.96 ohm), every Rc with the same 0.184 pad squares; the ties case tests/cases/stil_ladder_ties.spice through benches/block/ladder_ties.toml, schematic, no mismatch and 10 samples at tt, ss_cold, ff_hot | done: no spread along the coarse row; with the drawn resistances the narrow INL without mismatch is 0.0068-0.0091 LSB (0.0001-0.0055 without them), and the worst of 10 samples rises by 0.0014-0.0016 LSB (0.1779 against 0.1764 at tt). Placement: the 16 coarse resistors are not interleaved or common-centroid: each stands beside its own 16 fine resistors and the segments are stacked in order, as the ladder's header argues (a linear gradient along the stack bows INL by about 34 x its relative size in LSB, 0.034 LSB for 0.1 % over the 216 um stack, while reordering the segments would put unequal links in series with whole segments, about 0.04 LSB an ohm); a common-centroid order was not drawn or simulated |
-| D6 one-LSB step across a coarse boundary throws OUT 2-4 LSB | a bench of one-LSB steps across coarse boundaries | not built yet: break-before-make selects and the boundary bench come with the select logic's step (its flow and bench) |
+| D6 one-LSB step across a coarse boundary throws OUT 2-4 LSB | benches boundary and boundary_lp (tools/gen_boundary.py, benches/post/boundary.py with tests/test_boundary.py): one-LSB steps up and down across 15/16, 127/128, 239/240, narrow, whole DAC with its logic, three corners; the project's rows boundary_glitch_fast/_lp (<= 1 LSB) and boundary_settle_fast/_lp (150 / 1000 ns), run in CI | met with the third attempt (docs/design-notes.md, D6): break before make on the coarse selects (delayed make through four kept nor4/nand4 stages), a balanced decoder (6 um coarse PMOS, 3 um two-finger fine NMOS), and a folded fine code (f = D[3:0] XOR D4 in the logic, odd buses wired down), so that the fine select holds across every coarse boundary. Glitch fast 0.52 / 0.44 / 0.60 LSB, low power 0.42 / 0.35 / 0.50 LSB, settling 15.9 / 14.5 / 15.6 and 19.4 / 21.9 / 18.8 ns (tt / ss_cold / ff_hot; `signoff sim`, runs f3 and f3lp, 2026-12-25 10:45-10:48 UTC, extracted ladder, the rest schematic), from 3.54 / 3.81 / 3.41 and 2.74 / 2.80 / 2.42 LSB before; the CI run's figures are in docs/datasheet.md |
 | D7 two kit rules measured by the project | tools/kit_rules.py with tests/test_kit_rules.py (one case each side of LU.b and of each spacing tier, worst of two in both orders, missing, garbled and cut files); `make kit-rules` on the drawn ladder, run by `make test` | done: no N+ area outside an n-well (LU.b: no such shape); smallest space beside a wide Metal1 line 0.385 um (rule 0.22); no wide-line neighbour within 2 um on Metal2; no Metal3-5 or TopMetal2; 0 violations. The kit's DRC in `signoff run signoff/stil_ladder.toml`: 0 errors |
