@@ -109,7 +109,15 @@ lin-spot: build
 	    build/signoff/stil.sim.lin_other/spec/lin_other/$$c/lin.dat; \
 	done
 
+# The datasheet (docs/datasheet.md, docs/datasheet/*.png) and the README's results table,
+# from the folders of one whole run (build/signoff/ after `make test`, or RUNDIR=...), outside
+# CI; it imports matplotlib:  make datasheet RUN="CI run of commit X, date" [RUNDIR=dir]
+RUNDIR ?= build/signoff
+datasheet:
+	@test -n "$(RUN)" || { echo "datasheet: RUN must name the run"; exit 1; }
+	$(PYTHON) tools/gen_datasheet.py --run "$(RUN)" --build $(RUNDIR)
+
 clean:
 	rm -rf build
 
-.PHONY: all build check-generated func unit logic flow kit-rules test crossings lin-spot clean
+.PHONY: all build check-generated func unit logic flow kit-rules test crossings lin-spot datasheet clean
