@@ -105,21 +105,10 @@ def read_table(path, columns):
 
 
 def read_values(path):
-    """`name = number` lines (ngspice print or echo) as {name: float}; a line with '=' whose
-    value is not a number fails."""
-    if not os.path.isfile(path):
-        raise SimError(f"{os.path.basename(path)}: missing")
-    out = {}
-    with open(path) as fh:
-        for line in fh:
-            if "=" not in line:
-                continue
-            key, _, val = line.partition("=")
-            try:
-                out[key.strip().lower()] = float(val)
-            except ValueError as exc:
-                raise SimError(f"{os.path.basename(path)}: {line.strip()!r} is not a number") from exc
-    for k, v in out.items():
-        if not np.isfinite(v):
-            raise SimError(f"{os.path.basename(path)}: {k} is not finite")
-    return out
+    """`name = number` lines (ngspice print or echo) as {name: float}; a missing file, or a
+    line with '=' whose value is not a finite number, fails (benches/post/common.py)."""
+    from common import read_values as common_read_values
+    try:
+        return common_read_values(path)
+    except TraceError as exc:
+        raise SimError(str(exc)) from exc

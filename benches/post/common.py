@@ -57,6 +57,27 @@ def load(name, columns):
     return out
 
 
+def read_values(name):
+    """`key = value` lines (ngspice print or echo) as {key: float}. The file must exist; a
+    line with '=' whose value is not a finite number fails."""
+    path = name if os.path.isabs(name) else os.path.join(run_dir(), name)
+    if not os.path.isfile(path):
+        raise TraceError(f"{name}: missing")
+    out = {}
+    with open(path) as fh:
+        for line in fh:
+            if "=" not in line:
+                continue
+            key, _, val = line.partition("=")
+            try:
+                out[key.strip().lower()] = float(val)
+            except ValueError as exc:
+                raise TraceError(f"{name}: {line.strip()!r} is not a number") from exc
+            if not math.isfinite(out[key.strip().lower()]):
+                raise TraceError(f"{name}: {key.strip()} is not finite")
+    return out
+
+
 def emit(name, value, digits=6):
     """Print one figure in the form that signoff reads."""
     if value is None or not math.isfinite(value):

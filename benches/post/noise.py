@@ -26,7 +26,7 @@ import sys
 
 import numpy as np
 
-from common import TraceError, main, run_dir
+from common import TraceError, main, read_values, run_dir
 
 LSB_NARROW = 0.2 / 256           # V: the narrow range spans 0.2 V in 256 steps
 F_LO, F_HI = 1.0, 1e9            # Hz: the band of the figure
@@ -93,24 +93,6 @@ def read_raw(name):
     if not np.all(np.isfinite(data)):
         raise TraceError(f"{name}: a value is not finite")
     return names, data
-
-
-def read_values(name):
-    """Read `key = value` lines written by ngspice's print into a dict of floats."""
-    path = path_of(name)
-    if not os.path.isfile(path):
-        raise TraceError(f"{name}: missing")
-    out = {}
-    with open(path) as fh:
-        for line in fh:
-            if "=" not in line:
-                continue
-            key, _, val = line.partition("=")
-            try:
-                out[key.strip().lower()] = float(val)
-            except ValueError as exc:
-                raise TraceError(f"{name}: {line.strip()!r} is not a number") from exc
-    return out
 
 
 def integrate_power(f, p):
