@@ -14,6 +14,7 @@ mode drives the 200 fF slicer input. Two ranges: wide 0.1-0.45 V (LSB 1.37 mV) a
    ladder: 16 coarse Rc in parallel with 256 fine Rf, tied every 16th tap; taps T0..T255
    RB ─ 2/7 R_L ─ RBW ─ 5/7 R_L ─ VSS          RBW ─[N sw, wide]─ VSS
  T[16s+f] ─[fine TG f]─ bus s ─[coarse TG s]─ SEL ─► follower INP ─► OUT (200 fF slicer)
+   (on an odd bus fine TG f takes T[16s+15-f]: the folded fine code, f = D[3:0] XOR D4)
  D[7:0] EN FAST RNG ─► stil_sel (sg13g2 cells) ─► fine and coarse selects, switch gates, modes
  IBIAS (5 uA sink) ─► stil_bias (mirror, PD clamp) ─► follower bias (fast / low power)
 ```
