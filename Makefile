@@ -8,7 +8,7 @@
 #   make logic      the select logic's self-checking bench and reset test (signoff bench logic)
 #   make flow       the stock OpenROAD flow on the select logic, with its slacks (signoff bench flow)
 #   make lin-spot   lin's tolerances, outside CI: benches/block/lin_op.sp (tight operating
-#                   points) against lin and lin_other at ss_cold and ff_hot, no mismatch
+#                   points) against lin, lin_lp_wide and lin_lp_narrow at ss_cold and ff_hot, no mismatch
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
@@ -16,7 +16,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNCONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 GENERATED := cells/stil.spice cells/stil_ladder.spice cells/stil_tgarray.spice benches/func.sp benches/boundary.sp benches/boundary_lp.sp benches/lin.sp \
-             benches/lin_other.sp benches/block/lin_op.sp benches/model/narrow.sp \
+             benches/lin_lp_wide.sp benches/lin_lp_narrow.sp benches/block/lin_op.sp benches/model/narrow.sp \
              benches/ladder.sp tests/cases/stil_ladder_ties.spice
 
 all: build func
@@ -47,8 +47,10 @@ benches/boundary_lp.sp: tools/gen_boundary.py tools/gen_func.py
 	$(PYTHON) $< lp > $@
 benches/lin.sp: tools/gen_lin.py tools/gen_top.py tools/gen_ladder.py
 	$(PYTHON) $< > $@
-benches/lin_other.sp: tools/gen_lin.py tools/gen_top.py tools/gen_ladder.py
-	$(PYTHON) $< other > $@
+benches/lin_lp_wide.sp: tools/gen_lin.py tools/gen_top.py tools/gen_ladder.py
+	$(PYTHON) $< lp_wide > $@
+benches/lin_lp_narrow.sp: tools/gen_lin.py tools/gen_top.py tools/gen_ladder.py
+	$(PYTHON) $< lp_narrow > $@
 benches/block/lin_op.sp: tools/gen_lin.py tools/gen_top.py tools/gen_ladder.py
 	$(PYTHON) $< op > $@
 benches/model/narrow.sp: tools/gen_lin.py tools/gen_top.py tools/gen_ladder.py
@@ -102,11 +104,13 @@ lin-spot: build
 	  echo "== lin-spot $$c"; \
 	  $(SIGNOFF) sim benches/block/lin_op.toml lin_op --corner $$c > build/lin_op.$$c.log & p1=$$!; \
 	  $(SIGNOFF) sim signoff/stil.toml lin --corner $$c --samples 0 > build/lin.$$c.log & p2=$$!; \
-	  $(SIGNOFF) sim signoff/stil.toml lin_other --corner $$c --samples 0 > build/lin_other.$$c.log & p3=$$!; \
-	  wait $$p1; wait $$p2; wait $$p3; \
+	  $(SIGNOFF) sim signoff/stil.toml lin_lp_wide --corner $$c --samples 0 > build/lin_lp_wide.$$c.log & p3=$$!; \
+	  $(SIGNOFF) sim signoff/stil.toml lin_lp_narrow --corner $$c --samples 0 > build/lin_lp_narrow.$$c.log & p4=$$!; \
+	  wait $$p1; wait $$p2; wait $$p3; wait $$p4; \
 	  $(PYTHON) benches/post/lin_spot.py build/signoff/lin_op.sim.lin_op/spec/lin_op/$$c/spot.dat \
 	    build/signoff/stil.sim.lin/spec/lin/$$c/lin.dat \
-	    build/signoff/stil.sim.lin_other/spec/lin_other/$$c/lin.dat; \
+	    build/signoff/stil.sim.lin_lp_wide/spec/lin_lp_wide/$$c/lin.dat \
+	    build/signoff/stil.sim.lin_lp_narrow/spec/lin_lp_narrow/$$c/lin.dat; \
 	done
 
 # The datasheet (docs/datasheet.md, docs/datasheet/*.png) and the README's results table,

@@ -20,8 +20,13 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 from common import TraceError  # noqa: E402  (shared with the post scripts)
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-# words in an ngspice log that void a run
-LOG_ERRORS = ("error", "timestep too small", "aborted", "singular matrix", "no convergence",
+# words in an ngspice log that void a run. "singular matrix" is not one of them: ngspice
+# warns of it at the first try of an operating point and then finds the point by gmin
+# stepping ("Dynamic gmin stepping completed"), as the whole-DAC decks of lin and func do in
+# signoff's own runs; a point that is not found shows as "stepping failed" or one of the
+# others, and the figures' own checks (holds, drift, the model's taps against the run's)
+# come after.
+LOG_ERRORS = ("error", "timestep too small", "aborted", "stepping failed", "no convergence",
               "not found", "unknown subckt", "cannot", "fatal")
 
 
@@ -74,6 +79,11 @@ def deck_body(path):
     return text.split("\n", 1)[1]
 
 
+def log_errors(text_log):
+    """The lines of an ngspice log that void its run (LOG_ERRORS)."""
+    return [ln for ln in text_log.splitlines() if any(w in ln.lower() for w in LOG_ERRORS)]
+
+
 def run(name, text, folder, timeout=900):
     """Write folder/name.sp, run ngspice on it there (log name.log); fail on any error."""
     deck = os.path.join(folder, f"{name}.sp")
@@ -88,7 +98,7 @@ def run(name, text, folder, timeout=900):
             raise SimError(f"{name}: ngspice ran past {timeout} s") from exc
     with open(log, errors="replace") as fh:
         text_log = fh.read()
-    bad = [ln for ln in text_log.splitlines() if any(w in ln.lower() for w in LOG_ERRORS)]
+    bad = log_errors(text_log)
     if proc.returncode != 0 or bad:
         raise SimError(f"{name}: ngspice exit {proc.returncode}; "
                        f"{bad[0].strip() if bad else 'see ' + log}")

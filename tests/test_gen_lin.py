@@ -35,10 +35,11 @@ def test_range_enable_and_mode_lines(fast, rng):
 
 
 def test_each_deck_steps_every_code_once_in_order_in_one_follower_mode():
-    for name, fast in (("lin", 1), ("other", 0)):
+    for name, fast, ranges in (("lin", 1, (0, 1)), ("lp_wide", 0, (0,)), ("lp_narrow", 0, (1,))):
         segs, t_end = gen_lin.schedule(gen_lin.DECKS[name])
         assert {s[2] for s in segs} == {fast}
-        for rng in (0, 1):
+        assert {s[3] for s in segs} == set(ranges)
+        for rng in ranges:
             assert [s[4] for s in segs if s[3] == rng] == list(range(256))
         times = [s[0] for s in segs]
         assert times == sorted(times) and t_end > times[-1]

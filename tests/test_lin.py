@@ -201,3 +201,35 @@ def test_worst_drift_over_modes_in_both_orders(write_dat):
     assert figures()["drift_lsb"] == pytest.approx(0.06, rel=0.05)
     sweep(write_dat, ideal_modes(FAST), late={1: np.full(256, 0.06 * lsb_w), 3: np.full(256, 0.02 * lsb_n)})
     assert figures()["drift_lsb"] == pytest.approx(0.06, rel=0.05)
+
+
+def test_one_range_trace_with_its_range_argument(write_dat):
+    # the low-power staircase of one range (lin_lp_narrow): a bow of 0.2 LSB at mid-scale
+    lsb = 0.2 / 256
+    bow = 0.2 * lsb * np.sin(np.pi * CODES / 255)
+    sweep(write_dat, {2: ideal("narrow") + bow})
+    figs = dict(lin.compute("lp", ranges=("narrow",)))
+    assert figs["inl_narrow_lsb"] == pytest.approx(0.2, abs=0.005)
+    assert "inl_wide_lsb" not in figs and "v0_wide_mv" not in figs
+    assert figs["v0_narrow_mv"] == pytest.approx(200.0, abs=0.01)
+    # the same trace read for the other range, or for both, fails
+    with pytest.raises(TraceError):
+        lin.compute("lp", ranges=("wide",))
+    with pytest.raises(TraceError):
+        lin.compute("lp")
+
+
+def test_two_range_trace_read_for_one_range_fails(write_dat):
+    sweep(write_dat, ideal_modes(LP))
+    with pytest.raises(TraceError, match="another bench"):
+        lin.compute("lp", ranges=("wide",))
+    with pytest.raises(TraceError):
+        lin.compute("lp", ranges=("middle",))
+
+
+def test_cli_takes_a_range(write_dat, capsys):
+    sweep(write_dat, {0: ideal("wide")})
+    assert lin.cli(["lin.py", "lp", "wide"]) == 0
+    out = capsys.readouterr().out
+    assert "inl_wide_lsb" in out and "inl_narrow_lsb" not in out
+    assert lin.cli(["lin.py", "lp", "wide", "extra"]) == 2

@@ -182,6 +182,22 @@ def test_failed_simulation_fails(tmp_path):
         spice.run("bad", deck, str(tmp_path), timeout=60)
 
 
+def test_log_singular_matrix_then_gmin_stepping_is_no_error():
+    found = ("Warning: singular matrix:  check node xdut.xfol.z1\n\n"
+             "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert spice.log_errors(found) == []
+    failed = found.replace("Note: Dynamic gmin stepping completed", "Warning: Dynamic gmin stepping failed")
+    assert spice.log_errors(failed) == ["Warning: Dynamic gmin stepping failed"]
+    assert spice.log_errors("doAnalyses: TRAN:  Timestep too small\n") != []
+
+
+def test_operating_point_not_found_by_gmin_stepping_fails(tmp_path):
+    # a node tied to nothing but capacitors: ngspice's gmin stepping fails on it
+    deck = "floating\nV1 a 0 1\nR1 a b 1k\nC1 b c 1p\nC2 c 0 1p\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(SimError, match="stepping failed"):
+        spice.run("float", deck, str(tmp_path), timeout=60)
+
+
 def test_values_file_garbled_or_missing_fails(tmp_path):
     with pytest.raises(SimError):
         spice.read_values(str(tmp_path / "none.txt"))

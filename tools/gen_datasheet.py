@@ -37,7 +37,8 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 # bench -> the view its figures come from
 VIEW = {
     "lin": "transistors, extracted ladder",
-    "lin_other": "transistors, extracted ladder",
+    "lin_lp_wide": "transistors, extracted ladder",
+    "lin_lp_narrow": "transistors, extracted ladder",
     "func": "transistors, extracted ladder",
     "wake": "transistors, extracted ladder",
     "step_fast": "transistors, extracted ladder",
@@ -276,7 +277,7 @@ def run_folder(build, bench, corner, config="stil"):
 
 def plot_inl(plt, build, out, run):
     """INL and DNL against code, both ranges, fast mode (lin: the tt samples) and low power
-    (lin_other at tt)."""
+    (lin_lp_wide and lin_lp_narrow at tt)."""
     import numpy as np
     from common import load
     import lin as linpost
@@ -285,12 +286,12 @@ def plot_inl(plt, build, out, run):
                      if d.startswith("tt_sample_"))
     if not samples:
         raise DatasheetError("lin: no tt samples")
-    traces = [(run_folder(build, "lin", s), "fast", s) for s in samples]
-    traces.append((run_folder(build, "lin_other", "tt"), "lp", "tt"))
+    traces = [(run_folder(build, "lin", s), "fast", s, linpost.RANGES) for s in samples]
+    traces += [(run_folder(build, f"lin_lp_{rng}", "tt"), "lp", "tt", (rng,)) for rng in linpost.RANGES]
     codes = np.arange(256)
-    for folder, mode, label in traces:
+    for folder, mode, label, ranges in traces:
         d = load(os.path.join(folder, "lin.dat"), ["time", "v(code)", "v(mode)", "v(out)"])
-        per_mode, _ = linpost.sweeps(d, mode)
+        per_mode, _ = linpost.sweeps(d, mode, ranges)
         for m, vout in per_mode.items():
             rng = linpost.MODES[m][0]
             col = 0 if rng == "wide" else 1
@@ -309,7 +310,8 @@ def plot_inl(plt, build, out, run):
         for r in (0, 1):
             axes[r][col].grid(alpha=0.3)
     axes[0][0].legend(fontsize=7)
-    fig.suptitle(f"INL and DNL at tt, endpoint-corrected (lin, lin_other; {run})", fontsize=8)
+    fig.suptitle(f"INL and DNL at tt, endpoint-corrected (lin, lin_lp_wide, lin_lp_narrow; {run})",
+                 fontsize=8)
     return save(plt, fig, out)
 
 

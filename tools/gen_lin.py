@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Write benches/lin.sp and benches/lin_other.sp, the whole-DAC staircases that give
-INL and DNL.
+"""Write benches/lin.sp, benches/lin_lp_wide.sp and benches/lin_lp_narrow.sp, the
+whole-DAC staircases that give INL and DNL.
 
 Each deck steps the code 0, 1, .., 255 in order, one code a hold, in each range of one
-follower mode: lin.sp in fast mode (the mode of the locked rows' mismatch samples),
-lin_other.sp in low power (the project's own rows, no samples); why the split is sound:
+follower mode: lin.sp in fast mode, both ranges (the mode of the locked rows' mismatch
+samples); lin_lp_wide.sp and lin_lp_narrow.sp in low power, one range each (the project's
+own rows, no samples; one range a deck so that the two slow low-power runs go side by
+side); why the split by follower mode is sound:
 docs/design-notes.md ("lin: one follower mode per run"). The post script takes OUT at the
 end of each hold. Why a transient and not a .dc sweep: docs/design-notes.md ("lin: the DC
 sweep falls back to gmin stepping").
@@ -23,7 +25,8 @@ Holds: a 1-LSB step settles as a small signal, so the lag at the end of a hold i
 same at every code and the endpoint correction removes it; the hold only has to make
 that lag small and equal, and the post script refuses any hold whose OUT still drifts.
 Bench-side sources `code` and `mode` carry the schedule into the trace.
-Usage: python3 tools/gen_lin.py [other] > benches/lin.sp (or benches/lin_other.sp)
+Usage: python3 tools/gen_lin.py > benches/lin.sp
+       python3 tools/gen_lin.py lp_wide > benches/lin_lp_wide.sp (lp_narrow: lin_lp_narrow.sp)
        python3 tools/gen_lin.py op > benches/block/lin_op.sp (the spot check of lin's
        tolerances by operating points, docs/design-notes.md)
        python3 tools/gen_lin.py model > benches/model/narrow.sp (the narrow range alone in
@@ -45,11 +48,12 @@ EDGE = 1e-9
 # (mode number, RNG, FAST, hold per code in s); mode numbers as in benches/post/lin.py:
 # 0 wide/low power, 1 wide/fast, 2 narrow/low power, 3 narrow/fast (RNG=0 is wide).
 # Fast mode (crossover about 14 MHz): 80 ns. Low power: 300 ns; its nulling zero sits below the
-# crossover (a slow doublet, docs/design-notes.md), and with 150 ns holds lin_other's OUT read
+# crossover (a slow doublet, docs/design-notes.md), and with 150 ns holds low power's OUT read
 # 0.020 LSB off a tight operating point at ss_cold (lin's tolerance check, D4).
 DECKS = {
     "lin": [(1, 0, 1, 80e-9), (3, 1, 1, 80e-9)],
-    "other": [(0, 0, 0, 300e-9), (2, 1, 0, 300e-9)],
+    "lp_wide": [(0, 0, 0, 300e-9)],
+    "lp_narrow": [(2, 1, 0, 300e-9)],
     # the model's comparison with the transistors: the narrow range in fast mode, the worse
     # of the two follower modes by lin's figures (docs/blocks/model.md)
     "model": [(3, 1, 1, 80e-9)],
@@ -171,7 +175,8 @@ def deck(states, title, covers, model=False):
 # boundary, mid-scale) in both ranges of both follower modes, each by a tight operating point.
 SPOT_CODES = [0, 1, 2, 15, 16, 17, 31, 32, 63, 64, 100, 127, 128, 129, 191, 192, 239, 240, 241,
               254, 255]
-SPOT_STATES = [(m, rng, fast) for deck in ("lin", "other") for m, rng, fast, _ in DECKS[deck]]
+SPOT_STATES = [(m, rng, fast) for deck in ("lin", "lp_wide", "lp_narrow")
+               for m, rng, fast, _ in DECKS[deck]]
 
 
 def spot_deck():
@@ -237,11 +242,12 @@ def main():
     if which == "lin":
         text = deck(DECKS["lin"], "STIL lin: endpoint-corrected INL and DNL, both ranges, fast mode",
                     ["Fast mode (FAST=1), wide then narrow range: the mode of the locked rows'",
-                     "mismatch samples; low power is benches/lin_other.sp."])
-    elif which == "other":
-        text = deck(DECKS["other"], "STIL lin_other: endpoint-corrected INL and DNL, both ranges, low power",
-                    ["Low power (FAST=0), wide then narrow range: the project's own rows at each",
-                     "corner without mismatch; fast mode is benches/lin.sp."])
+                     "mismatch samples; low power is benches/lin_lp_wide.sp and lin_lp_narrow.sp."])
+    elif which in ("lp_wide", "lp_narrow"):
+        rng = which[3:]
+        text = deck(DECKS[which], f"STIL lin_{which}: endpoint-corrected INL and DNL, {rng} range, low power",
+                    [f"Low power (FAST=0), {rng} range: the project's own rows at each corner",
+                     "without mismatch; fast mode is benches/lin.sp."])
     elif which == "model":
         text = deck(DECKS["model"], "STIL model: the narrow-range staircase in fast mode, for the model's comparison",
                     ["Narrow range (RNG=1), fast mode (FAST=1) only: the comparison of the Python model",
@@ -252,7 +258,7 @@ def main():
     elif which == "op":
         text = spot_deck()
     else:
-        sys.exit(f"usage: {sys.argv[0]} [other|op|model]")
+        sys.exit(f"usage: {sys.argv[0]} [lp_wide|lp_narrow|op|model]")
     sys.stdout.write(text)
 
 

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """lin post script: endpoint-corrected INL and DNL of the whole DAC.
 
-Usage: lin.py fast|lp. Reads lin.dat (columns time, v(code), v(mode), v(out)) from the
+Usage: lin.py fast|lp [wide|narrow]. Reads lin.dat (columns time, v(code), v(mode), v(out)) from the
 staircase of benches/lin.sp (fast) or benches/lin_other.sp (lp): in each state the
 bench holds every code 0..255 in turn, and v(code), v(mode) carry the schedule. Mode 0
 is wide/low power, 1 wide/fast, 2 narrow/low power, 3 narrow/fast; the argument names
-the follower mode whose two states (wide and narrow) the trace must hold, and no other.
+the follower mode whose two states (wide and narrow) the trace must hold, and no other; a
+second argument names one range, whose state alone the trace must then hold (the low-power
+staircase runs as two benches, one a range).
 A hold is a run of samples with the same integer code and mode; its value is OUT at
 the hold's last sample, just before the next edge. The drift of OUT over the last
 fifth of each hold is printed as drift_lsb, and a hold that drifts by more than MAX_DRIFT_LSB has not settled: the
@@ -69,10 +71,13 @@ def holds(data):
     return out
 
 
-def sweeps(data, follower):
+RANGES = ("wide", "narrow")
+
+
+def sweeps(data, follower, ranges=RANGES):
     """{mode: v(out) at the end of each hold, codes 0..255} and the worst drift in volts,
-    for the two modes (wide, narrow) of the follower mode `follower`."""
-    wanted = [m for m, (_, fm) in MODES.items() if fm == follower]
+    for the modes of the follower mode `follower` in `ranges` (both by default)."""
+    wanted = [m for m, (rng, fm) in MODES.items() if fm == follower and rng in ranges]
     t, vout = data["time"], data["v(out)"]
     per_mode = {}
     drift = {}
@@ -82,7 +87,8 @@ def sweeps(data, follower):
         per_mode.setdefault(m, []).append((c, vout[i1], abs(vout[i1] - np.interp(t0 + 0.8 * (t1 - t0), t, vout))))
     for m in per_mode:
         if m not in wanted:
-            raise TraceError(f"mode {m} is not a {follower} mode: the trace is another bench's")
+            raise TraceError(f"mode {m} is not a {follower} mode of {'/'.join(ranges)}: "
+                             "the trace is another bench's")
     out = {}
     for m in wanted:
         if m not in per_mode:
@@ -95,11 +101,13 @@ def sweeps(data, follower):
     return out, drift
 
 
-def compute(follower, path="lin.dat"):
+def compute(follower, path="lin.dat", ranges=RANGES):
     if follower not in FOLLOWER_MODES:
         raise TraceError(f"follower mode {follower!r}: not one of {', '.join(FOLLOWER_MODES)}")
+    if not ranges or any(r not in RANGES for r in ranges):
+        raise TraceError(f"ranges {ranges!r}: not among {', '.join(RANGES)}")
     data = load(path, ["time", "v(code)", "v(mode)", "v(out)"])
-    per_mode, drift = sweeps(data, follower)
+    per_mode, drift = sweeps(data, follower, ranges)
     worst = {}
     worst_drift = 0.0
     ends = {}
@@ -117,25 +125,23 @@ def compute(follower, path="lin.dat"):
         worst[("inl", rng)] = max(worst.get(("inl", rng), 0.0), float(np.max(np.abs(inl))))
         worst[("dnl", rng)] = max(worst.get(("dnl", rng), 0.0), float(np.max(np.abs(dnl))))
         ends[rng] = (vout[0], vout[-1])
-    return [
-        ("inl_wide_lsb", worst[("inl", "wide")]),
-        ("inl_narrow_lsb", worst[("inl", "narrow")]),
-        ("dnl_wide_lsb", worst[("dnl", "wide")]),
-        ("dnl_narrow_lsb", worst[("dnl", "narrow")]),
-        ("v0_wide_mv", ends["wide"][0] * 1e3),
-        ("v255_wide_mv", ends["wide"][1] * 1e3),
-        ("v0_narrow_mv", ends["narrow"][0] * 1e3),
-        ("v255_narrow_mv", ends["narrow"][1] * 1e3),
-        ("drift_lsb", worst_drift),
-    ]
+    out = []
+    for kind in ("inl", "dnl"):
+        out += [(f"{kind}_{rng}_lsb", worst[(kind, rng)]) for rng in RANGES if rng in ranges]
+    for rng in RANGES:
+        if rng in ranges:
+            out += [(f"v0_{rng}_mv", ends[rng][0] * 1e3), (f"v255_{rng}_mv", ends[rng][1] * 1e3)]
+    return out + [("drift_lsb", worst_drift)]
 
 
 def cli(argv):
-    """The figures of the follower mode named by the one argument."""
-    if len(argv) != 2:
-        print(f"usage: {argv[0]} fast|lp", file=sys.stderr)
+    """The figures of the follower mode named by the first argument, in the range named by
+    the second (both ranges without it)."""
+    if len(argv) not in (2, 3):
+        print(f"usage: {argv[0]} fast|lp [wide|narrow]", file=sys.stderr)
         return 2
-    return main(functools.partial(compute, argv[1]))
+    ranges = (argv[2],) if len(argv) == 3 else RANGES
+    return main(functools.partial(compute, argv[1], ranges=ranges))
 
 
 if __name__ == "__main__":

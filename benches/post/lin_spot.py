@@ -4,7 +4,7 @@
 Usage: lin_spot.py SPOT_DAT LIN_DAT [LIN_DAT ...]
 SPOT_DAT is spot.dat of benches/block/lin_op.sp (columns point, mode, code, out: OUT by
 `op` at reltol=1e-6, vntol=1e-9 at a few codes of each state); each LIN_DAT is lin.dat of
-benches/lin.sp or benches/lin_other.sp at the same corner (one follower mode each, read
+benches/lin.sp, lin_lp_wide.sp or lin_lp_narrow.sp at the same corner (one follower mode each, read
 as benches/post/lin.py reads it, drift check included). For every state of the lin
 files, both sets of values at the spot codes are corrected by their own endpoints
 (codes 0 and 255):
@@ -50,7 +50,8 @@ def lin_values(path):
     follower = lin.MODES[hs[0][0]][1] if hs[0][0] in lin.MODES else None
     if follower is None:
         raise TraceError(f"{path}: mode {hs[0][0]} is unknown")
-    per_mode, drift = lin.sweeps(data, follower)
+    ranges = tuple(sorted({lin.MODES[m][0] for m, *_ in hs if m in lin.MODES}))
+    per_mode, drift = lin.sweeps(data, follower, ranges)
     for m, vout in per_mode.items():
         lsb = (vout[-1] - vout[0]) / (lin.CODES - 1)
         if lsb <= 0:
