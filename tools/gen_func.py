@@ -28,6 +28,9 @@ def schedule():
     return segs, t + T_PD_END
 
 
+TMAX = 20e-9        # longest time step of func's transient
+
+
 def logic_level(lv):
     """A logic level as a PWL value: {vdd} or 0."""
     return "{vdd}" if lv else "0"
@@ -44,7 +47,7 @@ def pwl(levels, times, value=logic_level, edge=EDGE):
     return " ".join(f"{t * 1e9:.4f}n {value(lv)}" for t, lv in pts)
 
 
-def print_head(title, generator, signals, times):
+def print_head(title, generator, signals, times, options="method=gear reltol=1e-4"):
     """The deck's title, the whole DAC with its logic (benches/inc/dac_top.sp), one bench
     source a signal (PWL, or DC where it never changes) and the control block's settings, up
     to the `save` line, for the whole-DAC transient decks written by gen_func and
@@ -57,7 +60,7 @@ def print_head(title, generator, signals, times):
             print(f"V{name} {name} 0 {{vdd * {levels[0]}}}")
         else:
             print(f"V{name} {name} 0 PWL({pwl(levels, times)})")
-    print(".options method=gear reltol=1e-4")
+    print(f".options {options}")
     print(".control")
     print("set num_threads=1")
     print("set wr_singlescale")
@@ -72,11 +75,15 @@ def main():
                "rng_s": [s[3] for s in segs]}
     for b in range(8):
         signals[f"d{b}_s"] = [(s[4] >> b) & 1 for s in segs]
+    # trtol 20 (ngspice's default 7) and a longest step of 20 ns (tstep's 5 ns by default)
+    # let the step grow in the holds, where OUT sits settled: the figures moved by at most
+    # 0.0004 LSB at tt and ss_cold and the run took half the time (docs/design-notes.md,
+    # "func: time step")
     print_head("STIL func: the whole DAC wakes, decodes and changes range and mode",
-               "tools/gen_func.py", signals, times)
+               "tools/gen_func.py", signals, times, options="method=gear reltol=1e-4 trtol=20")
     sig = " ".join(f"v({n})" for n in signals)
     print(f"save v(out) {sig}")
-    print(f"tran 5n {t_end * 1e9:.1f}n")
+    print(f"tran 5n {t_end * 1e9:.1f}n 0 {TMAX * 1e9:.0f}n")
     print(f"wrdata func.dat v(out) {sig}")
     print(".endc")
     print(".end")

@@ -583,3 +583,24 @@ the bench, one deck with both modes (figures per mode from the same post script)
   0.35 / 0.50 LSB**, 19.4 / 21.9 / 18.8 ns at tt / ss_cold / ff_hot. The project's target of
   1 LSB is met in both modes; SEL itself still moves by 15-19 LSB for a few ns in the
   break-before-make gap (sel_glitch_lsb), which the follower does not pass.
+
+## func: time step
+
+The CI run of 2026-12-25 11:05 UTC (commit b845119, with the folded decode) took 385-433 s for
+each func run (195 s in the CI run of 77ead7f): the select logic grew by about 380
+transistors (break before make, the fold, the EN tree), and func's 7,500 time points cost
+about 51 ms each, against lin's 18 ms without the logic. Most holds are settled, and there
+the step was held by ngspice's default longest step (tstep, 5 ns) and truncation tolerance
+(trtol 7). Tried at tt and ss_cold (`signoff sim signoff/stil.toml func --corner
+tt,ss_cold -j 2` on copies of the tree, 2026-12-25 11:45-11:50 UTC, four runs side by side;
+extracted ladder, the rest schematic):
+
+| func deck | points (tt) | run time tt / ss_cold (s) | err_lsb tt / ss_cold |
+|---|---|---|---|
+| as it was (run t_func, five runs side by side) | 7,506 | 387 / 409 | 0.0081 / 0.0062 |
+| trtol 20 | 6,343 | 240 / 263 | 0.0081 / 0.0063 |
+| trtol 20, longest step 20 ns | 3,310 | 174 / 199 | 0.0083 / 0.0059 |
+
+Kept: trtol 20 and a longest step of 20 ns (tools/gen_func.py); the figure moves by at most
+0.0004 LSB, against the row's 0.5. The boundary benches keep the default step, since their
+glitch is a fast excursion.
