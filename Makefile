@@ -83,8 +83,18 @@ kit-rules: build
 	@$(PYTHON) tools/kit_rules.py build/gds/stil_ladder.gds > build/gds/stil_ladder.kit_rules.txt; \
 	  status=$$?; cat build/gds/stil_ladder.kit_rules.txt; exit $$status
 
+# The configurations run side by side (the ladder's takes under a minute beside the whole
+# DAC's); each one's output is printed when all have ended, and any failure fails the target.
 test: build check-generated unit kit-rules
-	@set -e; for c in $(RUNCONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+	@mkdir -p build/test; \
+	for c in $(RUNCONFIGS); do n=$$(basename $$c .toml); \
+	  ( $(SIGNOFF) run $$c > build/test/$$n.log 2>&1; echo $$? > build/test/$$n.rc ) & \
+	done; wait; status=0; \
+	for c in $(RUNCONFIGS); do n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat build/test/$$n.log; \
+	  rc=$$(cat build/test/$$n.rc 2>/dev/null || echo 1); \
+	  [ "$$rc" = 0 ] || { echo "== signoff run $$c exited $$rc"; status=1; }; \
+	done; exit $$status
 
 # Outside CI: each block's shortest bench at the crossings of the ranges, and the
 # power-down case with the logic inputs at VDD/2. Results go to build/crossings/
