@@ -105,7 +105,7 @@ def test_negative_bow_and_step_read_as_magnitudes(write_dat):
 
 
 def test_other_follower_mode_in_the_trace_fails(write_dat):
-    # a trace with a low-power state in it is not lin's, and lin_other's is not lin's
+    # a trace with a low-power state in it is not lin's, and low power's is not lin's
     sweep(write_dat, {0: ideal("wide"), 1: ideal("wide"), 3: ideal("narrow")})
     with pytest.raises(TraceError):
         figures("fast")

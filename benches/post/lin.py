@@ -2,7 +2,7 @@
 """lin post script: endpoint-corrected INL and DNL of the whole DAC.
 
 Usage: lin.py fast|lp [wide|narrow]. Reads lin.dat (columns time, v(code), v(mode), v(out)) from the
-staircase of benches/lin.sp (fast) or benches/lin_other.sp (lp): in each state the
+staircase of benches/lin.sp (fast) or benches/lin_lp_wide.sp and lin_lp_narrow.sp (lp): in each state the
 bench holds every code 0..255 in turn, and v(code), v(mode) carry the schedule. Mode 0
 is wide/low power, 1 wide/fast, 2 narrow/low power, 3 narrow/fast; the argument names
 the follower mode whose two states (wide and narrow) the trace must hold, and no other; a

@@ -604,3 +604,21 @@ extracted ladder, the rest schematic):
 Kept: trtol 20 and a longest step of 20 ns (tools/gen_func.py); the figure moves by at most
 0.0004 LSB, against the row's 0.5. The boundary benches keep the default step, since their
 glitch is a fast excursion.
+
+## CI time after the model, the flow and the boundary benches
+
+The first clean-clone CI run with all of them (commit b845119, 2026-12-25 11:05-11:37 UTC)
+took about 32 minutes and failed on two items (the model bench voided a sample on a
+singular-matrix warning that gmin stepping had resolved; the logic fault's patch no longer
+applied after the EN tree). Its spec check took 1693 s: about 12,500 core-seconds on eight
+cores, and lin_other (three runs of 350 s, low power, both ranges) started last, at 1325 s,
+after every bench of a locked row, and ran alone on three cores for the last 150 s. What
+changed for the next run:
+- lin_other became lin_lp_wide and lin_lp_narrow, one range each (168-178 s a run at tt,
+  `signoff sim`, 2026-12-25 11:40 UTC), so low power's six runs go side by side.
+- func's step (previous section): 174-199 s a run instead of 387-409.
+- `make test` runs the two configurations side by side.
+- The model fault's build remakes only the ladder's drawing and netlist.
+- A fine NMOS of 6 um (one finger) instead of 3 um (two) was tried for lin's time: 212 s
+  against 210 s for lin at tt (`signoff sim ... lin --corner tt --samples 0`, 11:40 UTC), no
+  gain; not kept.
