@@ -109,3 +109,39 @@ def test_fmt_keeps_three_figures():
     assert g.fmt(0.0233985) == "0.0234"
     assert g.fmt(0) == "0"
     assert g.fmt(None) == ""
+
+
+def test_a_row_judged_on_its_mean(tmp_path):
+    p = tmp_path / "values.csv"
+    p.write_text('row,where,value,unit,netlist\nmodel_gap,"tt, mean of 10 samples",0.0012,LSB,s\n')
+    s = g.summary(g.read_values(str(p))["model_gap"])
+    assert s["typ"] == pytest.approx(0.0012) and s["typ_note"] == "mean of 10 samples"
+    assert g.corner_of("tt, mean of 10 samples") == ("tt", None)
+
+
+def test_model_samples_read_and_fail(tmp_path):
+    top = tmp_path / "stil" / "spec" / "model"
+    for k, gap in ((2, -0.01), (1, 0.02)):
+        d = top / f"tt_sample_{k}"
+        d.mkdir(parents=True)
+        lines = [f"{key} = {gap if key == 'inl_gap_lsb' else 1.5}" for key, _ in g.MODEL_COLUMNS]
+        (d / "command.log").write_text("model: sigma ran in 0.5 s\n" + "\n".join(lines) + "\n")
+    runs = g.model_samples(str(tmp_path))
+    assert [k for k, _ in runs] == [1, 2]
+    assert runs[0][1]["inl_gap_lsb"] == pytest.approx(0.02)
+    assert "| 2 |" in g.model_table(runs)
+    (top / "tt_sample_2" / "command.log").write_text("inl_gap_lsb = 0.1\n")
+    with pytest.raises(g.DatasheetError):
+        g.model_samples(str(tmp_path))
+    (top / "tt_sample_2" / "command.log").write_text("inl_gap_lsb = garbage\n")
+    with pytest.raises(g.DatasheetError):
+        g.model_samples(str(tmp_path))
+    with pytest.raises(g.DatasheetError):
+        g.model_samples(str(tmp_path / "none"))
+
+
+def test_stretch_row_status_by_its_own_limit():
+    row = {"name": "y", "config": "stil.limits.toml", "min": 90, "stretch": True}
+    assert g.status_text(row, {}, set()) == "stretch, gates nothing: not measured"
+    assert g.status_text(row, {}, set(), {"min": 95.0, "max": 100.0}).endswith(": met")
+    assert g.status_text(row, {}, set(), {"min": 80.0, "max": 100.0}).endswith(": not met")

@@ -46,6 +46,7 @@ VIEW = {
     "ipd": "transistors, extracted ladder",
     "ipd_midrail": "transistors, extracted ladder",
     "boundary": "transistors, extracted ladder",
+    "boundary_lp": "transistors, extracted ladder",
     "pm": "schematic (follower and bias)",
     "idd": "schematic (follower and bias)",
     "model": "model against transistors, extracted ladder",
@@ -54,7 +55,7 @@ VIEW = {
     "ladder": "extracted layout (ladder alone)",
 }
 # figures of the model bench that are the model's own (not a difference with the transistors)
-MODEL_OWN = ("yield_", "inl_spread", "sigma", "noise")
+MODEL_OWN = ("yield_", "inl_narrow_mc", "inl_wide_mc", "sigma", "noise")
 
 
 class DatasheetError(Exception):
@@ -140,10 +141,12 @@ def read_pending(path):
 # ---------------------------------------------------------------- one row's summary
 
 def corner_of(where):
-    """'tt sample 3' -> ('tt', 3); 'ff_hot' -> ('ff_hot', None)."""
-    m = re.fullmatch(r"(\S+)(?: sample (\d+))?", where.strip())
+    """'tt sample 3' -> ('tt', 3); 'ff_hot' -> ('ff_hot', None); 'tt, mean of 10 samples'
+    (a row judged on its samples' mean) -> ('tt', None)."""
+    m = re.fullmatch(r"(\S+?)(?: sample (\d+)|, mean of \d+ samples)?", where.strip())
     if not m:
-        raise DatasheetError(f"where {where!r} is not 'CORNER' or 'CORNER sample N'")
+        raise DatasheetError(f"where {where!r} is not 'CORNER', 'CORNER sample N' or "
+                             "'CORNER, mean of N samples'")
     return m.group(1), (int(m.group(2)) if m.group(2) else None)
 
 
@@ -157,9 +160,12 @@ def summary(values):
         return None
     vals = [v for _, v, _, _ in values]
     tt = [v for w, v, _, _ in values if corner_of(w)[0] == "tt"]
-    tt_samples = [w for w, _, _, _ in values if corner_of(w) [0] == "tt" and corner_of(w)[1]]
+    tt_samples = [w for w, _, _, _ in values if corner_of(w)[0] == "tt" and corner_of(w)[1]]
     typ = sum(tt) / len(tt) if tt else None
     note = f"mean of {len(tt)} samples" if tt_samples else ""
+    means = [w for w, _, _, _ in values if "mean of" in w]
+    if means:
+        note = means[0].split(", ", 1)[1]
     lo = min(range(len(vals)), key=lambda i: vals[i])
     hi = max(range(len(vals)), key=lambda i: vals[i])
     return {"min": vals[lo], "min_at": values[lo][0], "max": vals[hi], "max_at": values[hi][0],
@@ -205,12 +211,21 @@ def fmt(x):
     return f"{x:.2g}" if a < 0.001 else f"{x:.4f}"
 
 
-def status_text(row, report, pending_keys):
+def within(row, value):
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+def status_text(row, report, pending_keys, s=None):
+    """met, not met (pending or not), not run; a stretch row, which signoff's report leaves
+    out, by its own limit against the value that the run printed (s: summary())."""
     st, text = report.get(row["name"], (None, ""))
     conf = row["config"].replace(".limits.toml", "").replace(".toml", "")
     pend = f"{conf}:spec:{row['name']}" in pending_keys
     if row.get("stretch"):
-        return "stretch, gates nothing" + ("" if st else ": not measured")
+        if s is None:
+            return "stretch, gates nothing: not measured"
+        ok = within(row, s["min"]) and within(row, s["max"])
+        return "stretch, gates nothing: " + ("met" if ok else "not met")
     if st == "pass":
         return "met"
     if st is None:
@@ -230,7 +245,7 @@ def table_rows(configs, build, pending):
         for row in config_rows(config):
             s = summary(values.get(row["name"], []))
             out.append({"row": row, "summary": s, "view": view_of(row),
-                        "status": status_text(row, report, keys), "config": name,
+                        "status": status_text(row, report, keys, s), "config": name,
                         "verdict": verdict})
     return out
 
@@ -263,6 +278,61 @@ def markdown_table(rows, short=False):
         else:
             lines.append(f"| {row['name']} | {about} | {limit_text(row)} | {lo} | {typ} | {hi} | "
                          f"{unit} | {corners_text(row)} | {r['view']} | {r['status']} |")
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- the model's samples
+
+MODEL_COLUMNS = [("inl_narrow_sim_lsb", "transistors max \\|INL\\| (LSB)"),
+                 ("inl_narrow_model_lsb", "model max \\|INL\\| (LSB)"),
+                 ("inl_gap_lsb", "gap (LSB)"),
+                 ("sigma_rc_pct", "sigma Rc (%)"), ("sigma_rf_pct", "sigma Rf (%)"),
+                 ("inl_narrow_mc_p99_lsb", "model p99, narrow (LSB)"),
+                 ("inl_wide_mc_p99_lsb", "model p99, wide (LSB)"),
+                 ("yield_narrow_pct", "model yield, narrow (%)"),
+                 ("noise_fast_lsb", "noise fast (LSB rms)"), ("noise_lp_lsb", "noise low power (LSB rms)")]
+
+
+def read_figures(path):
+    """`name = number` lines of a command bench's log as {name: float}."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing")
+    out = {}
+    with open(path, errors="replace") as fh:
+        for line in fh:
+            m = re.fullmatch(r"\s*([a-z0-9_]+) = (\S+)\s*", line)
+            if m:
+                try:
+                    out[m.group(1)] = float(m.group(2))
+                except ValueError as exc:
+                    raise DatasheetError(f"{path}: {line.strip()!r}") from exc
+    return out
+
+
+def model_samples(build):
+    """[(sample, {figure: value})] of the model bench's runs at tt, in sample order."""
+    top = os.path.join(build, "stil", "spec", "model")
+    if not os.path.isdir(top):
+        raise DatasheetError(f"{top}: missing run folder")
+    runs = []
+    for d in os.listdir(top):
+        m = re.fullmatch(r"tt_sample_(\d+)", d)
+        if m:
+            figs = read_figures(os.path.join(top, d, "command.log"))
+            missing = [k for k, _ in MODEL_COLUMNS if k not in figs]
+            if missing:
+                raise DatasheetError(f"model {d}: no {', '.join(missing)}")
+            runs.append((int(m.group(1)), figs))
+    if not runs:
+        raise DatasheetError("model: no sample at tt")
+    return sorted(runs)
+
+
+def model_table(runs):
+    head = "| sample | " + " | ".join(label for _, label in MODEL_COLUMNS) + " |"
+    lines = [head, "|" + "---|" * (len(MODEL_COLUMNS) + 1)]
+    for k, figs in runs:
+        lines.append(f"| {k} | " + " | ".join(fmt(figs[key]) for key, _ in MODEL_COLUMNS) + " |")
     return "\n".join(lines)
 
 
@@ -501,7 +571,7 @@ def pin_table(spice):
     return "\n".join(lines)
 
 
-def document(rows, pending, run, verdicts, plots):
+def document(rows, pending, run, verdicts, plots, model_runs):
     unmet = [r for r in rows if r["status"].startswith("not")]
     out = [
         "# STIL datasheet",
@@ -541,6 +611,17 @@ def document(rows, pending, run, verdicts, plots):
         "",
         markdown_table(rows),
         "",
+        "## The model against the transistors",
+        "",
+        "Each of the model bench's runs at tt (one mismatch sample each): the whole DAC's",
+        "narrow staircase in fast mode on transistors with the extracted ladder, and the Python",
+        "model (model/) of that same draw, its resistors read from the same run; the model's",
+        "own Monte Carlo (fixed seed) from the sigma of Rc and Rf of that run's block",
+        "simulations; the output noise from the model with the follower's and the source's",
+        ".noise densities (docs/blocks/model.md).",
+        "",
+        model_table(model_runs),
+        "",
         "## Not met",
         "",
     ]
@@ -568,7 +649,9 @@ README_END = "<!-- end of results -->"
 def readme_block(rows, run):
     return "\n".join([README_BEGIN,
                       f"Figures from the {run}, as in docs/datasheet.md (generated from the same",
-                      "run by tools/gen_datasheet.py). Limits are the specification's.", "",
+                      "run by tools/gen_datasheet.py). Limits are the specification's; min and max",
+                      "over the corners and mismatch samples, typ the value at tt or the mean of",
+                      "tt's samples.", "",
                       markdown_table(rows, short=True), README_END])
 
 
@@ -593,10 +676,11 @@ def main(argv=None):
         verdicts = {}
         for r in rows:
             verdicts[r["config"]] = r["verdict"]
+        model_runs = model_samples(args.build)
         plots = [] if args.no_plots else make_plots(args.build, os.path.join(ROOT, "docs", "datasheet"), args.run)
         if not args.no_plots:
             with open(os.path.join(ROOT, "docs", "datasheet.md"), "w") as fh:
-                fh.write(document(rows, pending, args.run, verdicts, plots))
+                fh.write(document(rows, pending, args.run, verdicts, plots, model_runs))
         readme = os.path.join(ROOT, "README.md")
         with open(readme) as fh:
             text = fh.read()

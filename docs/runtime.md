@@ -1,50 +1,46 @@
 # Run time of CI (design review R11, D1)
 
 The specification aims at 30 minutes for CI on 8 cores. Table of runs x time per run from the
-CI run of commit 77ead7f: a clean clone in /tmp, `HOME` empty, `CI=true bash .ci/run`,
-2026-12-25 08:50-09:10 UTC on this machine (8 cores), which ended SIGNOFF OPEN for
-signoff/stil.toml (only the pending rows open) and SIGNOFF PASS for signoff/stil_ladder.toml.
-Each run's time is from its run folder (deck written to its last file written), so it includes
-the time that runs side by side took from each other; signoff ran up to eight at a time.
+CI run of commit 1a95149: a clean clone in /tmp, `HOME` empty, `CI=true bash .ci/run`,
+2026-12-25 11:51:18-12:15:29 UTC on this machine (8 cores), which ended **SIGNOFF PASS** for
+both signoff/stil.toml and signoff/stil_ladder.toml. Each run's time is from its run folder
+(first file written to last), so it includes the time that runs side by side took from each
+other; signoff ran up to eight at a time, and `make test` ran the two configurations side by
+side. Start and end are seconds from the first run of stil.toml.
 
-| configuration | bench or check | corners | runs | time per run (s) | core-seconds |
-|---|---|---|---|---|---|
-| stil.toml | lin (fast mode, locked rows) | tt, ss_cold, ff_hot, 10 mismatch samples each | 30 | 183-219 | 5,856 |
-| stil.toml | lin_other (low power, the project's rows) | tt, ss_cold, ff_hot | 3 | 321-337 | 991 |
-| stil.toml | func | tt, ss_cold, ff_hot | 3 | 193-199 | 585 |
-| stil.toml | wake | tt, ss_cold, ff_hot | 3 | 55-56 | 166 |
-| stil.toml | step_fast | tt, ss_cold, ff_hot | 3 | 20-23 | 65 |
-| stil.toml | step_lp | tt, ss_cold, ff_hot | 3 | 43-47 | 133 |
-| stil.toml | pm | tt, ss_cold, ff_hot | 3 | 2-3 | 8 |
-| stil.toml | idd | tt | 1 | 4 | 4 |
-| stil.toml | ipd | ff_hot | 1 | 51 | 51 |
-| stil.toml | ipd_midrail (the project's row) | ff_hot | 1 | 52 | 52 |
-| stil.toml | fault miller_cap_tenth (pm_fast) | tt, ss_cold, ff_hot | | | 5 s for the check |
-| stil_ladder.toml | drc, lvs, pex | | | | 10, 2, 2 s |
-| stil_ladder.toml | ladder (ladder_inl_narrow) | tt, ss_cold, ff_hot, 10 samples each | 30 | 2.8-7.1 | 119 |
-| stil_ladder.toml | fault ladder_strap_on_neighbour (lvs) | | | | 4 s for the check |
+| configuration | bench or check | corners | runs | time per run (s) | core-seconds | start - end (s) |
+|---|---|---|---|---|---|---|
+| stil.toml | lin (fast mode, locked rows) | tt, ss_cold, ff_hot, 10 mismatch samples each | 30 | 176-207 | 5,802 | 0 - 773 |
+| stil.toml | wake | tt, ss_cold, ff_hot | 3 | 72-121 | 279 | 594 - 752 |
+| stil.toml | step_fast | tt, ss_cold, ff_hot | 3 | 31-41 | 104 | 718 - 790 |
+| stil.toml | step_lp | tt, ss_cold, ff_hot | 3 | 63-70 | 200 | 759 - 838 |
+| stil.toml | pm | tt, ss_cold, ff_hot | 3 | 2-3 | 8 | 770 - 776 |
+| stil.toml | idd | tt | 1 | 3 | 3 | 773 - 776 |
+| stil.toml | ipd | ff_hot | 1 | 73 | 73 | 775 - 848 |
+| stil.toml | func | tt, ss_cold, ff_hot | 3 | 213-253 | 684 | 776 - 1029 |
+| stil.toml | model (command bench: block runs and the narrow staircase) | tt, 10 mismatch samples | 10 | 116-140 | 1,289 | 790 - 1121 |
+| stil.toml | logic (command bench, Icarus) | no corners | 1 | 2 | 2 | 989 - 991 |
+| stil.toml | flow (command bench, stock OpenROAD flow) | no corners | 1 | 79 | 79 | 991 - 1070 |
+| stil.toml | lin_lp_wide (low power, the project's rows) | tt, ss_cold, ff_hot | 3 | 186-215 | 609 | 1002 - 1237 |
+| stil.toml | lin_lp_narrow (low power, the project's rows) | tt, ss_cold, ff_hot | 3 | 184-194 | 571 | 1070 - 1275 |
+| stil.toml | ipd_midrail (the project's row) | ff_hot | 1 | 95 | 95 | 1089 - 1184 |
+| stil.toml | boundary (the project's rows) | tt, ss_cold, ff_hot | 3 | 69-96 | 253 | 1121 - 1286 |
+| stil.toml | boundary_lp (the project's rows) | tt, ss_cold, ff_hot | 3 | 68-81 | 223 | 1218 - 1314 |
+| stil.toml | faults: miller_cap_tenth (pm_fast), logic_predecode_swap (logic_bench), coarse_area_tenth (model_spread, 2 samples) | | | | | 104 s for the check |
+| stil_ladder.toml | drc, lvs, pex | | | | | 14, 2, 2 s |
+| stil_ladder.toml | ladder (ladder_inl_narrow) | tt, ss_cold, ff_hot, 10 samples each | 30 | 6-12 | 214 | 0 - 29 |
+| stil_ladder.toml | fault ladder_strap_on_neighbour (lvs) | | | | | 6 s for the check |
 
-Whole `make test`: **1179 s (19 min 39 s)** wall, printed by .ci/run; the whole .ci/run from
-08:50:16 to 09:09:59 UTC (19 min 43 s), package installs included. Of it, signoff's spec check
-on stil.toml took 1136 s, the ladder's whole configuration about 40 s, and synthesis, the
-drawing of the ladder, the generated-file check, 174 script tests and the kit-rules measure
-under 30 s. About 8,000 core-seconds of simulation in all.
+Whole `make test`: **1448 s (24 min 8 s)** wall, printed by .ci/run; the whole .ci/run 24 min
+11 s, package installs included. Of it, signoff's spec check on stil.toml took 1317 s and its
+faults 104 s; the ladder's configuration ran beside it; synthesis, the drawing of the ladder,
+the generated-file check, 294 script tests and the kit-rules measure took under 30 s. About
+10,500 core-seconds of simulation in all, of which lin 5,800.
 
-How the 1136 s fall: signoff started the 30 lin runs first (about 800 s for four waves of
-eight), and lin_other, func and the other benches after them; lin_other (337 s) ended last.
-The previous CI run (commit 142a2ea, 2026-12-25 01:32-02:59 UTC) took 5197 s for `make test`,
-lin alone 30 runs of 1187-1385 s (about 39,000 core-seconds): the levers that cut it are in
-docs/design-notes.md ("lin: run time and tolerances"). Room left under the 30 minutes: about
-10 minutes, for the model's bench and the logic's flow still to come.
-
-Benches added since that run, not yet timed in a CI run: `logic` 1.5 s and `flow` 58 s (one
-core, `NUM_CORES=1`), each one run without corners, from `signoff sim signoff/stil.toml
-BENCH --corner tt` of 2026-12-25 09:59 UTC, the two side by side (docs/blocks/logic.md).
-The planted logic fault's patched copy needs only the logic bench (about 1.5 s a run).
-
-**The model's bench** (not yet in a CI run; `signoff sim`, 2026-12-25, docs/blocks/model.md):
-one run (one sample at tt) takes 97-103 s alone or three side by side (block runs about 7 s,
-the whole DAC's narrow staircase 81-101 s); the locked rows' 10 samples about 970
-core-seconds (`signoff sim signoff/stil.toml model --corner tt --samples 10 -j 3`: 6 min 39 s
-wall, 968 s of CPU). The planted fault coarse_area_tenth reruns the project's row
-model_spread (2 samples) on a clean and a faulted copy: about 4 more runs.
+signoff starts the benches of the locked rows first, in the limits file's order, and the
+project's own rows' benches after them: the low-power linearity and the boundary benches run
+last. The run before (commit b845119, 11:05-11:37 UTC) took about 32 minutes and failed on two
+items; its spec check took 1693 s, with func at 385-433 s a run and the low-power staircase
+as one bench of three 350 s runs that ended alone. docs/design-notes.md ("CI time after the
+model, the flow and the boundary benches", "func: time step") has what changed. Room left under
+the 30 minutes: about 6 minutes.
