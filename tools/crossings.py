@@ -8,8 +8,10 @@ transistors (ss_cold_pbcs, ff_hot_pwcs) and the skewed MOS corners (sf_cold, fs_
 Each block's shortest bench runs with `signoff sim` at each crossing, in its own folder
 build/crossings/runs/BENCH.CORNER.VIEW: the reference switches with the ladder (refsw_r),
 the decoder's leakage (decode_dc), the follower and bias (pm, idd), and the whole DAC
-(step_fast, step_lp, wake, func). Every bench that holds the ladder runs twice: on the
-ladder's schematic (VIEW sch, `--schematic`) and on its extracted layout (VIEW ext); an
+(step_fast, step_lp, wake, func), and the one-LSB steps across coarse boundaries (boundary,
+boundary_lp, on the extracted ladder only, as in CI). Every other bench that holds the ladder
+runs twice: on the ladder's schematic (VIEW sch, `--schematic`) and on its extracted layout
+(VIEW ext); an
 ext run whose output names stil_ladder among the schematics it simulated is a failure.
 The power-down case with the logic inputs at VDD/2 (tests/cases/ipd_midrail.sp) and its
 reference benches/ipd.sp run at ff_hot from benches/block/cases.toml.
@@ -47,6 +49,8 @@ FIGURES = {
     "step_lp": ["t_settle_ns", "swing_mv"],
     "wake": ["t_wake_ns"],
     "func": ["err_lsb"],
+    "boundary": ["glitch_lsb", "t_settle_ns"],
+    "boundary_lp": ["glitch_lsb", "t_settle_ns"],
     "decode_dc": ["i_seloff_max_na", "i_enpd_ua", "v_enfloat_mv"],
     "ipd_midrail": ["i_pd_ua", "i_active_ua"],
     "ipd": ["i_pd_ua", "i_active_ua"],
@@ -54,8 +58,11 @@ FIGURES = {
 # benches that hold the ladder run on its schematic and on its extracted layout
 LADDER_BENCHES = ("refsw_r", "step_fast", "step_lp", "wake", "func")
 OTHER_BENCHES = ("decode_dc", "pm", "idd")
+# benches of the project's own rows that hold the ladder: on its extracted layout only, as CI
+EXT_BENCHES = ("boundary", "boundary_lp")
 RUNS = ([(CROSSINGS_TOML, b, c, v) for b in LADDER_BENCHES for c in CROSSINGS for v in ("sch", "ext")]
         + [(CROSSINGS_TOML, b, c, "sch") for b in OTHER_BENCHES for c in CROSSINGS]
+        + [(CROSSINGS_TOML, b, c, "ext") for b in EXT_BENCHES for c in CROSSINGS]
         + [(CASES_TOML, "ipd_midrail", "ff_hot", "ext"), (CASES_TOML, "ipd", "ff_hot", "ext")])
 TIMEOUT = 3600
 
@@ -124,7 +131,7 @@ def run(config, bench, corner, view):
     if proc.returncode != 0:
         first = next((ln for ln in text.splitlines() if ln.strip()), "no output")
         return f"{label}: FAILED exit {proc.returncode}: {first}"
-    if view == "ext" and bench in LADDER_BENCHES and "stil_ladder" in schematic_cells(text):
+    if view == "ext" and bench in LADDER_BENCHES + EXT_BENCHES and "stil_ladder" in schematic_cells(text):
         return f"{label}: FAILED the ladder was simulated as its schematic, not extracted"
     try:
         figures = parse_figures(text, bench, corner, FIGURES[bench])
