@@ -49,10 +49,20 @@ resistor grew from 0.5u x 19u to 0.5u x 34u (commit 68b9dcf). The case stays a c
 
 ## Run of 2026-12-25 08:19 UTC (commit 68b9dcf): 93 of 93 runs
 
-`python3 tools/crossings.py -j 8`, eight runs side by side, 08:19-08:33 UTC (14 minutes wall). Every run
-gave its figures and met the rows of the included limits. The tables below were printed by
-`python3 tools/crossings.py --tables build/crossings/summary.txt` from that run's summary
-(generated; do not edit by hand).
+Before the break-before-make selects, the balanced and folded decoder and the EN tree of
+design review D6: every run gave its figures and met the rows of the included limits (worst:
+settle_fast 105.3 ns and wake 215.6 ns at ss_hot, pm_lp 74.5 deg at ss_cold_pbcs, func 0.026
+LSB, decode_dc 2.82 nA into SEL). Its tables were replaced by those of the run below.
+
+## Run of 2026-12-25 12:21 UTC (commit 8a6b6ec): 107 of 107 runs
+
+After D6 (break before make, the balanced and folded decoder), the EN buffer tree, func's
+time step and the boundary benches added to the crossings. `python3 tools/crossings.py -j 8`,
+eight runs side by side, 12:21-12:52 UTC (31 minutes wall). Every run gave its figures and met
+the rows of the included limits (the boundary benches' rows are the project's own, in
+signoff/stil.toml, and are read here against their 1 LSB and 150 / 1000 ns). The tables below
+were printed by `python3 tools/crossings.py --tables build/crossings/summary.txt` from that
+run's summary (generated; do not edit by hand).
 
 #### refsw_r, schematic
 
@@ -98,95 +108,95 @@ gave its figures and met the rows of the included limits. The tables below were 
 
 | figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| t_settle_ns | 105.31 | 64.627 | 76.887 | 83.651 | 77.643 | 95.569 | 75.059 |
-| t_settle_up_ns | 75.309 | 55.532 | 68.354 | 70.887 | 77.643 | 73.027 | 73.878 |
-| t_settle_down_ns | 105.31 | 64.627 | 76.887 | 83.651 | 59.118 | 95.569 | 75.059 |
+| t_settle_ns | 107.06 | 65.279 | 78.071 | 85.438 | 86.624 | 96.266 | 76.206 |
+| t_settle_up_ns | 75.789 | 60.48 | 71.407 | 72.898 | 77.323 | 73.264 | 75.09 |
+| t_settle_down_ns | 107.06 | 65.279 | 78.071 | 85.438 | 86.624 | 96.266 | 76.206 |
 | swing_mv | 197.82 | 198.52 | 198.49 | 197.45 | 198.44 | 198.32 | 198.05 |
 
 #### step_fast, extracted ladder
 
 | figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| t_settle_ns | 105.07 | 64.375 | 76.47 | 83.661 | 78.281 | 95.533 | 74.76 |
-| t_settle_up_ns | 75.883 | 43.605 | 50.705 | 70.398 | 78.281 | 73.616 | 73.274 |
-| t_settle_down_ns | 105.07 | 64.375 | 76.47 | 83.661 | 59.898 | 95.533 | 74.76 |
+| t_settle_ns | 107.36 | 65.646 | 78.461 | 85.609 | 87.195 | 96.69 | 76.556 |
+| t_settle_up_ns | 75.876 | 61.035 | 71.948 | 73.343 | 77.37 | 73.246 | 75.489 |
+| t_settle_down_ns | 107.36 | 65.646 | 78.461 | 85.609 | 87.195 | 96.69 | 76.556 |
 | swing_mv | 197.82 | 198.52 | 198.49 | 197.45 | 198.44 | 198.32 | 198.05 |
 
 #### step_lp, schematic
 
 | figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| t_settle_ns | 354.82 | 217.78 | 260.13 | 316.47 | 359.1 | 324.69 | 254.41 |
-| t_settle_up_ns | 354.82 | 217.78 | 260.13 | 212.52 | 359.1 | 305.21 | 254.41 |
-| t_settle_down_ns | 269.15 | 161.66 | 230.01 | 316.47 | 332.96 | 324.69 | 215.92 |
-| swing_mv | 197.87 | 198.55 | 198.54 | 197.47 | 198.48 | 198.35 | 198.09 |
+| t_settle_ns | 356.95 | 219.01 | 261.57 | 319.24 | 360.29 | 326.97 | 255.94 |
+| t_settle_up_ns | 356.95 | 219.01 | 261.57 | 214.9 | 360.29 | 306.95 | 255.94 |
+| t_settle_down_ns | 271.12 | 162.99 | 231.43 | 319.24 | 334.09 | 326.97 | 217.35 |
+| swing_mv | 197.86 | 198.55 | 198.54 | 197.47 | 198.48 | 198.35 | 198.09 |
 
 #### step_lp, extracted ladder
 
 | figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| t_settle_ns | 354.81 | 217.77 | 260.13 | 316.42 | 359.11 | 324.67 | 254.41 |
-| t_settle_up_ns | 354.81 | 217.77 | 260.13 | 212.5 | 359.11 | 305.2 | 254.41 |
-| t_settle_down_ns | 269.16 | 161.62 | 230.02 | 316.42 | 332.99 | 324.67 | 215.93 |
-| swing_mv | 197.87 | 198.55 | 198.54 | 197.47 | 198.48 | 198.35 | 198.09 |
+| t_settle_ns | 356.94 | 218.99 | 261.55 | 319.2 | 360.28 | 326.95 | 255.92 |
+| t_settle_up_ns | 356.94 | 218.99 | 261.55 | 214.87 | 360.28 | 306.93 | 255.92 |
+| t_settle_down_ns | 271.08 | 162.92 | 231.41 | 319.2 | 334.08 | 326.95 | 217.32 |
+| swing_mv | 197.86 | 198.55 | 198.54 | 197.47 | 198.48 | 198.35 | 198.09 |
 
 #### wake, schematic
 
 | figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| t_wake_ns | 215.26 | 132.47 | 157.58 | 153.29 | 196.48 | 183.57 | 159.53 |
-| t_wake_0_ns | 207.07 | 124.68 | 152.95 | 138.37 | 192.91 | 174.08 | 152.87 |
-| t_wake_128_ns | 211.14 | 129.11 | 155.62 | 146.03 | 195.3 | 179.38 | 156.27 |
-| t_wake_255_ns | 215.26 | 132.47 | 157.58 | 153.29 | 196.48 | 183.57 | 159.53 |
-| v_peak_mv | 398.37 | 399.39 | 399.53 | 397.65 | 399.1 | 398.59 | 399.55 |
-| v_over_mv | 1.979 | 2.4803 | 2.1021 | 2.4899 | 1.3117 | 1.757 | 3.2375 |
-| v_peak_0_mv | 201.13 | 201.63 | 201.33 | 200.47 | 200.75 | 201.08 | 202.15 |
-| v_peak_128_mv | 300.21 | 300.94 | 300.95 | 299.72 | 300.34 | 300.21 | 301.42 |
-| v_peak_255_mv | 398.37 | 399.39 | 399.53 | 397.65 | 399.1 | 398.59 | 399.55 |
+| t_wake_ns | 212.86 | 130.16 | 155.43 | 147.68 | 194.75 | 180.58 | 157.38 |
+| t_wake_0_ns | 204.27 | 122.59 | 150.2 | 133.18 | 190.79 | 171.55 | 150.43 |
+| t_wake_128_ns | 208.29 | 126.39 | 152.72 | 139.8 | 193.1 | 176.34 | 153.61 |
+| t_wake_255_ns | 212.86 | 130.16 | 155.43 | 147.68 | 194.75 | 180.58 | 157.38 |
+| v_peak_mv | 398.34 | 399.5 | 399.54 | 397.8 | 399.13 | 398.72 | 399.57 |
+| v_over_mv | 2.1583 | 3.152 | 2.2812 | 2.8432 | 1.4774 | 2.2856 | 3.5081 |
+| v_peak_0_mv | 201.31 | 202.3 | 201.5 | 200.97 | 200.91 | 201.61 | 202.41 |
+| v_peak_128_mv | 300.26 | 301.41 | 301.07 | 299.93 | 300.42 | 300.47 | 301.62 |
+| v_peak_255_mv | 398.34 | 399.5 | 399.54 | 397.8 | 399.13 | 398.72 | 399.57 |
 
 #### wake, extracted ladder
 
 | figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| t_wake_ns | 215.63 | 132.5 | 157.95 | 153.94 | 196.72 | 183.72 | 159.89 |
-| t_wake_0_ns | 207.6 | 124.39 | 153.51 | 139.18 | 193.25 | 174.09 | 153.32 |
-| t_wake_128_ns | 211.75 | 129.15 | 156.29 | 146.79 | 195.68 | 179.54 | 156.9 |
-| t_wake_255_ns | 215.63 | 132.5 | 157.95 | 153.94 | 196.72 | 183.72 | 159.89 |
-| v_peak_mv | 398.35 | 399.24 | 399.46 | 397.62 | 399.04 | 398.56 | 399.47 |
-| v_over_mv | 1.8845 | 2.1654 | 1.9939 | 2.4093 | 1.2209 | 1.6021 | 3.0728 |
-| v_peak_0_mv | 201.03 | 201.32 | 201.22 | 200.18 | 200.66 | 200.93 | 201.98 |
-| v_peak_128_mv | 300.14 | 300.64 | 300.83 | 299.64 | 300.26 | 300.11 | 301.26 |
-| v_peak_255_mv | 398.35 | 399.24 | 399.46 | 397.62 | 399.04 | 398.56 | 399.47 |
+| t_wake_ns | 213.15 | 130.59 | 155.79 | 148.39 | 195.07 | 180.86 | 157.69 |
+| t_wake_0_ns | 204.75 | 122.98 | 150.8 | 133.79 | 191.24 | 171.69 | 150.88 |
+| t_wake_128_ns | 208.73 | 126.94 | 153.38 | 140.84 | 193.6 | 176.63 | 154.13 |
+| t_wake_255_ns | 213.15 | 130.59 | 155.79 | 148.39 | 195.07 | 180.86 | 157.69 |
+| v_peak_mv | 398.35 | 399.51 | 399.55 | 397.83 | 399.11 | 398.71 | 399.58 |
+| v_over_mv | 2.1036 | 3.0206 | 2.243 | 2.8234 | 1.4304 | 2.2493 | 3.4445 |
+| v_peak_0_mv | 201.25 | 202.17 | 201.47 | 200.95 | 200.86 | 201.57 | 202.35 |
+| v_peak_128_mv | 300.24 | 301.32 | 301.05 | 299.94 | 300.39 | 300.45 | 301.57 |
+| v_peak_255_mv | 398.35 | 399.51 | 399.55 | 397.83 | 399.11 | 398.71 | 399.58 |
 
 #### func, schematic
 
 | figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| err_lsb | 0.016291 | 0.0032906 | 0.025776 | 0.0064963 | 0.021851 | 0.0058573 | 0.015172 |
-| v_pd_end_mv | 0.0016978 | -0.00013284 | -0.0017553 | -0.00019618 | -0.0011689 | 0.00046446 | -0.0025922 |
+| err_lsb | 0.018666 | 0.003824 | 0.025535 | 0.0063782 | 0.024459 | 0.0060603 | 0.015254 |
+| v_pd_end_mv | 0.00078905 | -0.00044457 | -0.0038367 | -0.00018242 | -0.0029072 | 3.9318e-05 | -0.0030175 |
 
 #### func, extracted ladder
 
 | figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| err_lsb | 0.01629 | 0.0033056 | 0.025775 | 0.0064979 | 0.021972 | 0.0058747 | 0.015172 |
-| v_pd_end_mv | 0.0016978 | -0.00013346 | -0.0018352 | -0.00019614 | -0.0012408 | 0.00046528 | -0.002582 |
+| err_lsb | 0.018662 | 0.0038237 | 0.025538 | 0.0063794 | 0.024419 | 0.006064 | 0.015258 |
+| v_pd_end_mv | 0.00087143 | -0.00044504 | -0.003847 | -0.00017991 | -0.0029191 | 4.1877e-05 | -0.0030136 |
 
 #### decode_dc, schematic
 
 | figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| il100 | 5.6954e-11 | 3.0836e-11 | 2.8088e-09 | 8.6476e-13 | 2.8226e-09 | 6.5987e-12 | 1.2676e-09 |
-| il200 | 2.17e-12 | 1.1493e-11 | -1.784e-10 | 3.8273e-13 | -1.6981e-10 | 4.7718e-12 | -8.886e-11 |
-| il300 | -6.8123e-12 | 7.2088e-12 | -4.4517e-10 | 3.3793e-14 | -4.3721e-10 | 3.4827e-12 | -2.0989e-10 |
-| il450 | -4.6701e-11 | -1.1555e-13 | -6.6802e-10 | -6.6791e-13 | -6.6083e-10 | 1.5268e-12 | -3.3123e-10 |
+| il100 | 1.5243e-10 | 2.072e-10 | 2.6055e-09 | 1.181e-11 | 2.7128e-09 | 8.0669e-11 | 1.1075e-09 |
+| il200 | 6.2393e-11 | 1.5701e-10 | 1.2786e-10 | 8.7938e-12 | 2.103e-10 | 6.45e-11 | -4.7851e-12 |
+| il300 | 2.2341e-12 | 1.2676e-10 | -1.9586e-10 | 6.5783e-12 | -1.2522e-10 | 5.1396e-11 | -1.668e-10 |
+| il450 | -2.7498e-10 | 8.6898e-11 | -8.0616e-10 | 3.4409e-12 | -7.7886e-10 | 3.4626e-11 | -6.183e-10 |
 | ienh | -1.899e-07 | -4.7375e-07 | -2.5558e-07 | -2.8086e-07 | -3.067e-07 | -3.0688e-07 | -2.8915e-07 |
 | venf | 0.0037174 | 0.018538 | 0.039397 | 0.0010464 | 0.058694 | 0.0019966 | 0.034893 |
-| i_seloff_100_na | 0.056954 | 0.030836 | 2.8088 | 0.00086476 | 2.8226 | 0.0065987 | 1.2676 |
-| i_seloff_200_na | 0.00217 | 0.011493 | -0.1784 | 0.00038273 | -0.16981 | 0.0047718 | -0.08886 |
-| i_seloff_300_na | -0.0068123 | 0.0072088 | -0.44517 | 3.3792e-05 | -0.43721 | 0.0034827 | -0.20989 |
-| i_seloff_450_na | -0.046701 | -0.00011555 | -0.66802 | -0.00066791 | -0.66083 | 0.0015268 | -0.33123 |
-| i_seloff_max_na | 0.056954 | 0.030836 | 2.8088 | 0.00086476 | 2.8226 | 0.0065987 | 1.2676 |
+| i_seloff_100_na | 0.15243 | 0.2072 | 2.6055 | 0.01181 | 2.7128 | 0.08067 | 1.1075 |
+| i_seloff_200_na | 0.062393 | 0.15701 | 0.12786 | 0.0087938 | 0.2103 | 0.0645 | -0.0047851 |
+| i_seloff_300_na | 0.0022341 | 0.12676 | -0.19586 | 0.0065783 | -0.12522 | 0.051395 | -0.1668 |
+| i_seloff_450_na | -0.27498 | 0.086898 | -0.80616 | 0.0034409 | -0.77886 | 0.034626 | -0.6183 |
+| i_seloff_max_na | 0.27498 | 0.2072 | 2.6055 | 0.01181 | 2.7128 | 0.08067 | 1.1075 |
 | i_enpd_ua | 0.1899 | 0.47375 | 0.25558 | 0.28086 | 0.3067 | 0.30688 | 0.28915 |
 | v_enfloat_mv | 3.7174 | 18.538 | 39.397 | 1.0465 | 58.694 | 1.9966 | 34.894 |
 
@@ -210,39 +220,57 @@ gave its figures and met the rows of the included limits. The tables below were 
 | i_fast_ua | 99.725 | 118.28 | 128.32 | 80.073 | 136.44 | 93.379 | 123.85 |
 | i_lp_ua | 33.719 | 38.308 | 42.125 | 27.296 | 44.338 | 30.967 | 41.048 |
 
+#### boundary, extracted ladder
+
+| figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|
+| glitch_lsb | 0.39603 | 0.7001 | 0.52568 | 0.52623 | 0.50398 | 0.44166 | 0.61779 |
+| t_settle_ns | 19.276 | 13.31 | 15.885 | 14.317 | 15.589 | 13.809 | 17.94 |
+| sel_glitch_lsb | 14.421 | 18.574 | 15.543 | 14.85 | 17.798 | 14.304 | 18.378 |
+
+#### boundary_lp, extracted ladder
+
+| figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|
+| glitch_lsb | 0.31432 | 0.56598 | 0.43316 | 0.41781 | 0.41479 | 0.35272 | 0.49343 |
+| t_settle_ns | 25.072 | 15.751 | 19.523 | 23.369 | 19.401 | 18.202 | 21.42 |
+| sel_glitch_lsb | 15.359 | 19.915 | 16.603 | 15.882 | 18.99 | 15.355 | 19.549 |
+
 #### ipd_midrail, extracted ladder
 
 | figure | ff_hot |
 |---|---|
-| i_pd_ua | 0.38497 |
-| i_active_ua | 442.02 |
+| i_pd_ua | 0.4402 |
+| i_active_ua | 435.35 |
 
 #### ipd, extracted ladder
 
 | figure | ff_hot |
 |---|---|
-| i_pd_ua | 0.38459 |
-| i_active_ua | 157.28 |
-
+| i_pd_ua | 0.443 |
+| i_active_ua | 157.43 |
 
 
 ### What the run shows
 
-- Worst at the crossings, against the rows: settle_fast 105.3 ns at ss_hot (row 150 ns),
-  settle_lp 359 ns at ff_hot_pwcs (row 1000 ns), wake 215.6 ns at ss_hot (row 400 ns), pm_fast
+- Worst at the crossings, against the rows: settle_fast 107.4 ns at ss_hot (row 150 ns),
+  settle_lp 360.3 ns at ff_hot_pwcs (row 1000 ns), wake 213.2 ns at ss_hot (row 400 ns), pm_fast
   67.5 deg and pm_lp 74.5 deg at ss_cold_pbcs (row 55 deg), func at most 0.026 LSB
   (ff_hot_lowv; row 0.5), idd at most 136 / 44 uA fast / low power (ff_hot_pwcs; the rows hold
-  at tt), ipd and ipd_midrail 0.385 uA at ff_hot (row 1 uA). The slowest crossing for fast
-  settling and wake is slow and hot (ss_hot), which the locked ss_cold does not cover.
+  at tt), ipd 0.443 uA and ipd_midrail 0.440 uA at ff_hot (row 1 uA). The slowest crossing
+  for fast settling and wake is slow and hot (ss_hot), which the locked ss_cold does not cover.
+- One-LSB steps across coarse boundaries (extracted ladder): glitch at most **0.70 LSB** fast
+  and 0.57 LSB low power, both at ff_cold (the project's target 1 LSB); settling at most 19.3 /
+  25.1 ns (ss_hot).
 - Schematic against extracted ladder: the whole-DAC figures move by at most 0.7 ns (settling,
-  wake) and 0.00012 LSB (func) between the two views at the same corner; the extraction adds
+  wake) and 0.00004 LSB (func) between the two views at the same corner; the extraction adds
   capacitance only.
 - The narrow top switch is largest with slow MOS against fast passives (ss_cold_pbcs,
   140.6 ohm, 0.89 % of the string; plan <= 1 %); the wide bottom switch slow and hot (ss_hot,
   15.4 ohm, 0.14 %; plan <= 0.2 %).
-- The decoder's leakage into SEL with every select off (decode_dc, schematic) is at most
-  2.82 nA (ff_hot_pwcs; 2.81 at ff_hot_lowv, 1.27 at fs_hot), under the plan's 6 nA. An undriven
-  EN rests at most 58.7 mV (ff_hot_pwcs), a logic low.
+- The decoder's leakage into SEL with every select off (decode_dc, schematic, now the D6
+  decoder) is at most 2.71 nA (ff_hot_pwcs), under the plan's 6 nA. An undriven EN rests at
+  most 58.7 mV (ff_hot_pwcs), a logic low.
 
 ## R8: logic inputs at mid-rail in power-down
 
@@ -258,6 +286,8 @@ benches/ipd.sp beside it:
 | second cut (run of 2026-12-24) | ipd (inputs at logic levels) | 0.408 | 158.3 |
 | third cut, extracted ladder (run of 2026-12-25 08:19) | ipd_midrail | **0.385** | 442.0 |
 | third cut, extracted ladder (run of 2026-12-25 08:19) | ipd (inputs at logic levels) | 0.385 | 157.3 |
+| with D6 and the EN tree, extracted ladder (run of 2026-12-25 12:21) | ipd_midrail | **0.440** | 435.4 |
+| with D6 and the EN tree, extracted ladder (run of 2026-12-25 12:21) | ipd (inputs at logic levels) | 0.443 | 157.4 |
 
 With the inputs at mid-rail the power-down current is the same as with them at logic
 levels (within 2 %), and within the row's 1 uA: the EN gating on each input's first gate

@@ -139,10 +139,12 @@ ss_cold.
 
 ## Not done
 
-- The block benches decode and decode_dc were not rerun with the D6 decoder (3 um fine NMOS,
-  6 um coarse PMOS, two-finger junctions) and the delayed coarse selects: the tables above are
-  the first decoder's. The leakage into SEL (R10) and the EN-pin figures are therefore not
-  remeasured; the 6 um coarse PMOS adds an n-well junction on SEL of each coarse switch.
+- The block benches decode and decode_dc were not rerun at tt, ss_cold and ff_hot with the D6
+  decoder (3 um fine NMOS, 6 um coarse PMOS, two-finger junctions, folded map) and the delayed
+  coarse selects: the tables above are the first decoder's. decode_dc did run with the D6
+  decoder at the seven crossings (`make crossings`, 2026-12-25 12:21 UTC, docs/crossings.md):
+  leakage into SEL at most 2.71 nA (ff_hot_pwcs), under the plan's 6 nA; the 6 um coarse PMOS
+  adds an n-well junction on SEL of each coarse switch.
 
 - The stil_sel SPICE is mapped with the typical Liberty only; no timing is
   checked here (the flow bench is separate).
