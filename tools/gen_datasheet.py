@@ -380,7 +380,7 @@ def plot_inl(plt, build, out, run):
         for r in (0, 1):
             axes[r][col].grid(alpha=0.3)
     axes[0][0].legend(fontsize=7)
-    fig.suptitle(f"INL and DNL at tt, endpoint-corrected (lin, lin_lp_wide, lin_lp_narrow; {run})",
+    fig.suptitle(f"INL and DNL at tt, endpoint-corrected (lin, lin_lp_wide, lin_lp_narrow)\n{run}",
                  fontsize=8)
     return save(plt, fig, out)
 
@@ -414,7 +414,7 @@ def plot_steps(plt, build, out, run):
     axes[1].set_title("one-LSB steps at 15/16, 127/128, 239/240", fontsize=9)
     axes[1].legend(fontsize=6)
     axes[1].grid(alpha=0.3)
-    fig.suptitle(f"steps at tt (step_fast, step_lp, boundary; {run})", fontsize=8)
+    fig.suptitle(f"steps at tt (step_fast, step_lp, boundary, boundary_lp)\n{run}", fontsize=8)
     return save(plt, fig, out)
 
 
@@ -432,7 +432,7 @@ def plot_wake(plt, build, out, run):
     ax.set_ylabel("OUT (mV)")
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
-    ax.set_title(f"wake from power-down at tt (wake; {run})", fontsize=8)
+    ax.set_title(f"wake from power-down at tt (wake)\n{run}", fontsize=8)
     return save(plt, fig, out)
 
 
@@ -463,7 +463,7 @@ def plot_loop(plt, build, out, run):
     a1.legend(fontsize=7)
     for a in (a1, a2):
         a.grid(alpha=0.3)
-    a1.set_title(f"follower loop gain into 200 fF at tt (pm; {run})", fontsize=8)
+    a1.set_title(f"follower loop gain into 200 fF at tt (pm)\n{run}", fontsize=8)
     return save(plt, fig, out)
 
 
@@ -482,7 +482,7 @@ def plot_current(plt, build, out, run):
     ax.set_ylabel("current (uA)")
     for i, (_, v) in enumerate(bars):
         ax.text(i, v, f"{v:.3g} uA", ha="center", va="bottom", fontsize=7)
-    ax.set_title(f"current by mode (idd: follower and bias; ipd: whole DAC; {run})", fontsize=7)
+    ax.set_title(f"current by mode (idd: follower and bias; ipd: whole DAC)\n{run}", fontsize=7)
     return save(plt, fig, out)
 
 
@@ -508,7 +508,7 @@ def plot_noise(plt, build, out, run):
     ax.set_ylabel("output noise (nV/rtHz)")
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3, which="both")
-    ax.set_title(f"output noise density at tt (model bench's .noise, {runs[0]}; {run})", fontsize=7)
+    ax.set_title(f"output noise density at tt (model bench's .noise, {runs[0]})\n{run}", fontsize=7)
     return save(plt, fig, out)
 
 
