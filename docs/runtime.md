@@ -37,10 +37,20 @@ faults 104 s; the ladder's configuration ran beside it; synthesis, the drawing o
 the generated-file check, 294 script tests and the kit-rules measure took under 30 s. About
 10,500 core-seconds of simulation in all, of which lin 5,800.
 
+**A second clean-clone run**, of commit c18138b (2026-12-25 12:52:49-13:21:30 UTC; the same
+circuits and benches, later commits changed docs, the datasheet generator and the crossings'
+configuration), also ended SIGNOFF PASS for both configurations, with every figure equal to
+the first run's, but took **1716 s** for `make test` (28 min 41 s for the whole .ci/run): the
+machine ran slower, lin 234-289 s a run (7,690 core-seconds against 5,802), func 204-236 s, the
+model 102-129 s, lin_lp_wide and lin_lp_narrow 181-203 s, boundary and boundary_lp 78-87 s;
+the spec check 1551 s, its faults 126 s. The datasheet (docs/datasheet.md) is generated from
+this second run.
+
 signoff starts the benches of the locked rows first, in the limits file's order, and the
 project's own rows' benches after them: the low-power linearity and the boundary benches run
 last. The run before (commit b845119, 11:05-11:37 UTC) took about 32 minutes and failed on two
 items; its spec check took 1693 s, with func at 385-433 s a run and the low-power staircase
 as one bench of three 350 s runs that ended alone. docs/design-notes.md ("CI time after the
 model, the flow and the boundary benches", "func: time step") has what changed. Room left under
-the 30 minutes: about 6 minutes.
+the 30 minutes: about 6 minutes in the first run and about 1 minute in the second; lin's 30
+runs are the lever that is left (about 60 % of the core-seconds).
