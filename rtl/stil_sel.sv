@@ -30,13 +30,15 @@
 // tests/logic/tb_stil_sel.sv checks the function against a behavioural model.
 //
 // Drivers:
-//   FS: each drives 16 fine TG gates (16 x 6 um NMOS, about 0.2 pF with the
-//   wire): nor2_2 (two 2.24 um PMOS in series, about 3 ns into 0.2 pF).
+//   FS: each drives 16 fine TG gates (16 x 3 um NMOS since design review D6,
+//   about 0.1 pF with the wire; 0.2 pF at the first 6 um): nor2_2 (two 2.24 um
+//   PMOS in series, about 3 ns into 0.2 pF).
 //   FSB: 16 x 0.5 um PMOS gates (about 25 fF with the wire): inv_1 from FS.
-//   CS/CSB: one coarse TG each (about 10 fF): nor2_1 / inv_1.
+//   CS/CSB: one coarse TG each (4 um NMOS, 6 um PMOS): nor4_1 (the break-before-
+//   make gate below) / inv_1.
 //   ENN/ENNB/ENW/ENWB (reference switches), ENA/ENAB, FSTA/FSTAB (the analog
-//   blocks' switches): nor2_1 / inv_1 / nand2_1; they change only at wake or
-//   on a mode change, where tens of ns are allowed.
+//   blocks' switches): nor2_1 / inv_1 / nand2_1 (ENA nor2_2, below); they
+//   change only at wake or on a mode change, where tens of ns are allowed.
 
 module stil_sel (
     input  logic [7:0]  D,
@@ -127,7 +129,7 @@ module stil_sel (
 
   // Break before make on the coarse select (design review D6). Each coarse
   // predecode line pn[2][j], pn[3][j] also runs through a chain of CS_STAGES kit
-  // gates with all inputs tied, alternately nor4 and nand4, to pd[g][j]. A
+  // gates with all inputs tied, alternately nor4 and nand4, to pc[g][CS_STAGES][j]. A
   // falling pn (a coarse select being made) passes only through the stacks of
   // four (the nor4's PMOS, the nand4's NMOS): about 0.47 ns a stage at ss_cold,
   // 0.26 ns at ff_hot (schematic runs, each stage loaded by the next); a rising
@@ -155,8 +157,11 @@ module stil_sel (
   // Selects: FS[k] = (f == k) & EN, CS[s] = (D[7:4] == s) & EN.
   // CS[s] is a nor4 of its two predecode lines and their delayed copies: it falls
   // as soon as either line rises (break), and rises only when both delayed copies
-  // have fallen (make), after FS has settled (FS from nor2_2 into about 0.2 pF:
-  // 90 % of VDD about 1.8 ns after its inputs at ss_cold, 1.0 ns at ff_hot).
+  // have fallen (make), after FS has settled (FS from nor2_2 into 0.2 pF, the
+  // first decoder's load: 90 % of VDD about 1.8 ns after its inputs at ss_cold,
+  // 1.0 ns at ff_hot; less into today's 0.1 pF). With the folded fine code a
+  // one-LSB step across a coarse boundary changes no fine select; the delay
+  // still orders the two levels on larger code steps.
   for (genvar k = 0; k < 16; k++) begin : g_sel
     (* keep *) sg13g2_nor2_2 u_fs  (.Y(FS[k]),  .A(pn[0][k % 4]), .B(pn[1][k / 4]));
     (* keep *) sg13g2_inv_1  u_fsb (.Y(FSB[k]), .A(FS[k]));

@@ -5,8 +5,8 @@ Each gated input bit (D[7:0], FAST, RNG) must reach exactly one pin: the A
 input of a kit NAND2 (sg13g2_nand2_1), whose B input (the series NMOS next to
 VSS) is driven by the buffered EN: the one kit buffer that EN reaches, or a kit
 buffer fed from it through kit buffers alone (a buffer tree that keeps each
-net within the library's fanout). EN must reach nothing but that buffer. Prints one line and exits 0, or says what is wrong and
-exits 1.
+net within the library's fanout). EN must reach nothing but that buffer.
+Prints one line and exits 0, or says what is wrong and exits 1.
 
 Usage: check_gating.py NETLIST.json [--top stil_sel] [--inputs "D FAST RNG"] [--enable EN]
 """

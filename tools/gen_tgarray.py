@@ -43,9 +43,9 @@ SIZES = {
 }
 # Layout of each device for its junction estimate: (fingers, the terminal on the
 # middle diffusion). With two fingers the middle diffusion has half the area of a
-# one-finger drain; the bus is put there, since the bus's capacitance sets the
-# charge that every bus moves into the ladder at a coarse boundary (design review
-# D6, docs/design-notes.md "D6: coarse-boundary steps").
+# one-finger drain; the bus is put there, since the bus's capacitance set the
+# charge that every bus moved into the ladder at a coarse boundary before the fine
+# map was folded (design review D6, docs/design-notes.md "D6: coarse-boundary steps").
 LAYOUT = {
     "fine_n": (2, "s"),      # drain at the tap, bus (source) in the middle
     "fine_p": (1, None),
@@ -62,6 +62,10 @@ REASONS = {
         "LSB at 2 um (schematic runs of the whole DAC, D6 notes), but at 2 um the",
         "power-down operating point of func at ss_cold did not converge. It also cuts",
         "each FS line's load to half of the first 6 um (faster FS, less injection).",
+        "With the folded map (the third attempt) the buses no longer move at a coarse",
+        "boundary; 3 um was kept as run through every bench. A 6 um one-finger NMOS with",
+        "the folded map gave boundary glitch 0.41 / 0.56 LSB at ss_cold / ff_hot and lin",
+        "no faster (runs of 2026-12-25 11:40 UTC); it was not run through func or wake.",
     ],
     "fine_p": [
         "small: below 0.45 V it conducts little (at 0.45 V, 45 kohm um at ff_hot, none",
