@@ -21,11 +21,22 @@ GENERATED := cells/stil.spice cells/stil_ladder.spice cells/stil_tgarray.spice b
 
 all: build func
 
-build: $(GENERATED) build/stil_sel.spice build/gds/stil_ladder.gds
+# The project's Python packages (requirements.txt, pinned), installed into $(PYTHON) by the same
+# step for `make` and for .ci/run; the stamp is remade whenever the list changes. In a
+# virtual environment they go into it; a Python that refuses pip installs stops here.
+PYDEPS := build/.pydeps
+pydeps: $(PYDEPS)
+$(PYDEPS): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --disable-pip-version-check -q -r requirements.txt
+	$(PYTHON) -c "import numpy, gdstk, klayout.db, pytest, matplotlib"
+	@touch $@
+
+build: $(PYDEPS) $(GENERATED) build/stil_sel.spice build/gds/stil_ladder.gds
 
 # the drawn ladder: the kit's rppd PCell (through $PYTHON_EXE's klayout module) placed by
 # gdstk; its tie and strap table goes to build/gds/stil_ladder.ties.txt
-build/gds/stil_ladder.gds: cells/stil_ladder_gds.py tools/gen_ladder.py
+build/gds/stil_ladder.gds: cells/stil_ladder_gds.py tools/gen_ladder.py $(PYDEPS)
 	@mkdir -p build/gds
 	$(PYTHON) cells/stil_ladder_gds.py $@ > build/gds/stil_ladder.ties.txt
 	@cat build/gds/stil_ladder.ties.txt
@@ -67,7 +78,7 @@ check-generated: build
 func: build
 	$(SIGNOFF) sim signoff/stil.toml func --corner tt
 
-unit:
+unit: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests
 
 # the select logic's two command benches, outside signoff; work folders build/logic, build/flow
@@ -127,11 +138,11 @@ lin-spot: build
 # from the folders of one whole run (build/signoff/ after `make test`, or RUNDIR=...), outside
 # CI; it imports matplotlib:  make datasheet RUN="CI run of commit X, date" [RUNDIR=dir]
 RUNDIR ?= build/signoff
-datasheet:
+datasheet: $(PYDEPS)
 	@test -n "$(RUN)" || { echo "datasheet: RUN must name the run"; exit 1; }
 	$(PYTHON) tools/gen_datasheet.py --run "$(RUN)" --build $(RUNDIR)
 
 clean:
 	rm -rf build
 
-.PHONY: all build check-generated func unit logic flow kit-rules test crossings lin-spot datasheet clean
+.PHONY: all pydeps build check-generated func unit logic flow kit-rules test crossings lin-spot datasheet clean
