@@ -7,6 +7,7 @@ STIL ipd: power-down current of the whole DAC, VDD plus VREF
 Ven_s en_s 0 PWL(0 {vdd} 300n {vdd} 300.1n 0)
 Vfast_s fast_s 0 {vdd}
 Vrng_s rng_s 0 {vdd}
+Vstb_s stb_s 0 {vdd}
 Vd7_s d7_s 0 {vdd}
 Vd6_s d6_s 0 0
 Vd5_s d5_s 0 0

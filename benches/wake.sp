@@ -6,6 +6,7 @@ STIL wake: EN edge to within 0.5 LSB of final, narrow range, fast mode
 Ven_s en_s 0 PWL(0 0 100n 0 100.1n {vdd})
 Vfast_s fast_s 0 {vdd}
 Vrng_s rng_s 0 {vdd}
+Vstb_s stb_s 0 {vdd}
 Vd0_s d0_s 0 {vdd * (floor(code + 1e-6) - 2 * floor(code / 2 + 1e-6))}
 Vd1_s d1_s 0 {vdd * (floor(code / 2 + 1e-6) - 2 * floor(code / 4 + 1e-6))}
 Vd2_s d2_s 0 {vdd * (floor(code / 4 + 1e-6) - 2 * floor(code / 8 + 1e-6))}

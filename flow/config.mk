@@ -35,3 +35,10 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # The project's cells and nets are kept as they are (flow/keep.tcl says why).
 export PRE_FLOORPLAN_TCL = $(STIL_ROOT)/flow/keep.tcl
+
+# Clock tree: the strobe STB reaches the eight code latches through the kept gate pair
+# u_stb_nand / u_stb_g (an inv_1 into eight GATE pins, about 15 fF); the flow's clock-tree
+# step would buffer that net, which keep.tcl forbids. It is given only the STB pin's net,
+# which has one sink (the NAND), so it builds no tree; the sign-off timing propagates the
+# clock through the kept cells with the routed wires.
+export CTS_ARGS = -clk_nets STB

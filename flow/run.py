@@ -44,18 +44,31 @@ def route_violations(log_text):
     return int(counts[-1])
 
 
+# The only endpoints left untimed: the code latches' asynchronous clear, driven from EN, which
+# changes at wake and power-down asynchronous to the strobe (flow/stil_sel.sdc says why)
+ASYNC_ENDPOINTS = {f"g_lat[{i}].u_lat/RESET_B" for i in range(8)}
+
+
 def sta_slacks(text):
     """Worst setup and hold slack (ns) over both corners, from flow/sta.tcl's printout.
 
-    Each corner's line must appear exactly once, and every endpoint must be constrained."""
-    ends = re.findall(r"^sta: endpoints (\d+) unconstrained (\d+)\s*$", text, re.M)
+    Each corner's line must appear exactly once, and every endpoint must be timed but the
+    code latches' clear pins (ASYNC_ENDPOINTS), which must be the untimed ones, all of them."""
+    ends = re.findall(r"^sta: endpoints (\d+) untimed (\d+)\s*$", text, re.M)
     if len(ends) != 1:
         raise FlowError("no single endpoint count in the timing run's printout")
-    total, unconstrained = (int(x) for x in ends[0])
+    total, n_untimed = (int(x) for x in ends[0])
     if total == 0:
         raise FlowError("the timing run found no endpoint")
-    if unconstrained:
-        raise FlowError(f"{unconstrained} of {total} endpoints are not timed")
+    untimed = re.findall(r"^sta: untimed (\S+)\s*$", text, re.M)
+    if len(untimed) != n_untimed or len(set(untimed)) != len(untimed):
+        raise FlowError(f"{n_untimed} untimed endpoints counted, {len(untimed)} listed")
+    other = sorted(set(untimed) - ASYNC_ENDPOINTS)
+    if other:
+        raise FlowError(f"{len(other)} of {total} endpoints are not timed: {', '.join(other[:5])}")
+    if set(untimed) != ASYNC_ENDPOINTS:
+        raise FlowError("the code latches' clear pins are not the untimed endpoints: "
+                        f"{sorted(ASYNC_ENDPOINTS - set(untimed))[:3]} timed or missing")
     slacks = {}
     for corner in CORNERS:
         lines = re.findall(rf"^sta: {corner} setup ({NUMBER}) hold ({NUMBER})\s*$", text, re.M)

@@ -1,8 +1,9 @@
 // stil_sel: select logic of the STIL DAC.
 //
-// Combinational. With EN=1: FS one-hot at D[3:0] XOR {4{D[4]}} (fine select,
-// folded: design review D6), CS one-hot at D[7:4] (coarse select), FSB/CSB their
-// complements; RNG=1 turns the narrow
+// The code passes a latch: with EN=1 and STB=1 it is transparent, with STB=0 it holds the
+// code it had when STB fell, and in power-down (EN=0) it is cleared to 0. With EN=1 and
+// the latched code q: FS one-hot at q[3:0] XOR {4{q[4]}} (fine select, folded: design
+// review D6), CS one-hot at q[7:4] (coarse select), FSB/CSB their complements; RNG=1 turns the narrow
 // range's reference switch on (ENN=1, ENNB=0), RNG=0 the wide one (ENW=1,
 // ENWB=0); ENA/ENAB and FSTA/FSTAB are the buffered enable and fast-mode pairs
 // for the analog blocks.
@@ -10,7 +11,20 @@
 // whatever D, FAST and RNG are: FS=CS=0, FSB=CSB=all ones, ENN=ENW=0,
 // ENNB=ENWB=1, ENA=0, ENAB=1, FSTA=0, FSTAB=1.
 //
-// Input gating (design review R8): the first gate of every D, FAST and RNG
+// The code latch (design review E2): the bits of D may reach the DAC at different
+// times. While they disagree the decoder sees codes that are neither the old nor the new
+// one (15 -> 16 with D[3:0] 1 ns ahead of D4 passes through 0), and the folded fine
+// select swings to another tap for that time: 2.1 LSB at OUT (narrow, fast, tt). A
+// decoder cannot tell a short-lived code from a new one without a delay longer than
+// the skew on every select, so the code is taken into eight kit latches (dlhr_1, Q and
+// Q_N) on a strobe: STB low holds the code while D changes, in any order and with any
+// skew; STB high passes it, every bit at once (the eight latches open on one net). The
+// datasheet states the timing: D stable from t_su before STB rises until t_h after it
+// falls. With STB held at 1 the latch is transparent and D's bits must change together,
+// as before. Power-down clears the latches through RESET_B (the buffered EN), so that
+// the code is known in power-down and at wake whatever D and STB were.
+//
+// Input gating (design review R8): the first gate of every D, FAST, RNG and STB
 // input is a kit NAND2 with the buffered EN on its B input, which drives the
 // series NMOS next to VSS and one of the parallel PMOS. With EN=0 that NMOS is
 // off and the PMOS holds the output high, so a mid-rail input draws no crowbar
@@ -45,6 +59,7 @@ module stil_sel (
     input  logic        EN,
     input  logic        FAST,
     input  logic        RNG,
+    input  logic        STB,
     output logic [15:0] FS,
     output logic [15:0] FSB,
     output logic [15:0] CS,
@@ -61,16 +76,17 @@ module stil_sel (
 
   // EN first through a kept buffer, then a tree that keeps every net within the
   // library's fanout of 8 (default_max_fanout of the kit's Liberty): en_b (the
-  // root: two buffers, three inverters, ENAB's two pins) feeds en_ba (first gates
-  // of D[4:0], FAST and RNG: 7 pins) and en_bb (first gates of D[7:5] and the
-  // four predecode NAND3s: 7); the complements, 1 in power-down, are en_na (the
-  // eight dg NORs), en_nb (the four fold NORs, ENN, ENW, FSTA: 7) and en_nc
-  // (ENA's two pins). In power-down each buffer's PMOS and each inverter's NMOS
-  // is off: about 4.5 and 1.4 nA at ff_hot.
-  logic en_b, en_ba, en_bb, en_na, en_nb, en_nc;
+  // root: three buffers, three inverters, ENAB's two pins) feeds en_ba (first gates
+  // of D[4:0], FAST and RNG: 7 pins), en_bb (first gates of D[7:5] and STB and the
+  // four predecode NAND3s: 8) and en_bc (the latches' RESET_B: 8); the complements,
+  // 1 in power-down, are en_na (the eight dg NORs), en_nb (the four fold NORs, ENN,
+  // ENW, FSTA: 7) and en_nc (ENA's two pins). In power-down each buffer's PMOS and
+  // each inverter's NMOS is off: about 4.5 and 1.4 nA at ff_hot.
+  logic en_b, en_ba, en_bb, en_bc, en_na, en_nb, en_nc;
   (* keep *) sg13g2_buf_1 u_en_buf (.X(en_b),  .A(EN));
   (* keep *) sg13g2_buf_1 u_en_ba  (.X(en_ba), .A(en_b));
   (* keep *) sg13g2_buf_1 u_en_bb  (.X(en_bb), .A(en_b));
+  (* keep *) sg13g2_buf_1 u_en_bc  (.X(en_bc), .A(en_b));
   (* keep *) sg13g2_inv_1 u_en_na  (.Y(en_na), .A(en_b));
   (* keep *) sg13g2_inv_1 u_en_nb  (.Y(en_nb), .A(en_b));
   (* keep *) sg13g2_inv_1 u_en_nc  (.Y(en_nc), .A(en_b));
@@ -96,28 +112,45 @@ module stil_sel (
     (* keep *) sg13g2_nor2_1 u_nor (.Y(dg[i]), .A(d_n[i]), .B(en_na));
   end
 
-  // Folded fine code (design review D6): f = D[3:0] XOR {4{D[4]}}, so that on an
+  // The strobe: stb_n = ~(STB & EN), first gate as above; the latches' GATE is
+  // stb_g = STB & EN (inv_1 into eight GATE pins, about 15 fF), 0 in power-down.
+  logic stb_n, stb_g;
+  (* keep *) sg13g2_nand2_1 u_stb_nand (.Y(stb_n), .A(STB), .B(en_bb));
+  (* keep *) sg13g2_inv_1   u_stb_g    (.Y(stb_g), .A(stb_n));
+
+  // The code latches: ql = latched dg (Q), qn = its complement (Q_N), from one cell each
+  // so that every bit leaves its latch at the same time when STB rises. Cleared in
+  // power-down (RESET_B = en_bc): ql = 0, qn = 1, the levels dg and d_n had there, so
+  // every gate below keeps its power-down state and its off stack.
+  logic [7:0] ql, qn;
+  for (genvar i = 0; i < 8; i++) begin : g_lat
+    (* keep *) sg13g2_dlhr_1 u_lat (.Q(ql[i]), .Q_N(qn[i]), .D(dg[i]), .GATE(stb_g),
+                                    .RESET_B(en_bc));
+  end
+
+  // Folded fine code (design review D6): f = q[3:0] XOR {4{q[4]}}, so that on an
   // odd coarse group the fine code runs down. The decoder's odd buses are wired
   // alike (tools/gen_tgarray.py): across every coarse boundary (15/16, 31/32, ...)
   // the fine select then stays put and only the coarse select changes, so no bus
-  // swings by 15 LSB and gives its charge to the ladder. dg and d_n are exact
-  // complements at every EN (both gated), so
-  //   fn = ~(f & EN) = XNOR(dg[i], dg[4]) = ~((dg[i] & d_n[4]) | (d_n[i] & dg[4])),
+  // swings by 15 LSB and gives its charge to the ladder. With q the latched code
+  // (ql = q & EN, qn its complement),
+  //   fn = ~(f & EN) = XNOR(ql[i], ql[4]) = ~((ql[i] & qn[4]) | (qn[i] & ql[4])),
   // an a22oi that is 1 in power-down with each NMOS branch a stack with an off
   // device, and fg = f & EN = ~(fn | ~EN), a NOR whose inputs are then both 1.
-  // dg[i] and dg[4] reach the a22oi through equal gates (nand2, nor2), so when
-  // D[4] and D[3:0] change together f holds but for their skew; FS's nor2_2 into
-  // 0.2 pF does not pass so short a pulse.
+  // Here from the latches: ql and qn are complements at every EN (both 0/1 in
+  // power-down), and ql[i] and ql[4] leave latches of one kind on one GATE net, so when
+  // the latches open on a new code f holds but for their few tens of ps; FS's nor2_2
+  // into 0.1 pF does not pass so short a pulse.
   logic [7:0] fn, fg;
   for (genvar i = 0; i < 4; i++) begin : g_fold
-    (* keep *) sg13g2_a22oi_1 u_fn (.Y(fn[i]), .A1(dg[i]), .A2(d_n[4]), .B1(d_n[i]), .B2(dg[4]));
+    (* keep *) sg13g2_a22oi_1 u_fn (.Y(fn[i]), .A1(ql[i]), .A2(qn[4]), .B1(qn[i]), .B2(ql[4]));
     (* keep *) sg13g2_nor2_1  u_fg (.Y(fg[i]), .A(fn[i]), .B(en_nb));
   end
-  assign fn[7:4] = d_n[7:4];
-  assign fg[7:4] = dg[7:4];
+  assign fn[7:4] = qn[7:4];
+  assign fg[7:4] = ql[7:4];
 
   // Predecode, active low: pn[g][j] = ~(f[2g+1:2g] == j & EN), 1 in
-  // power-down. Group 0: f[1:0], 1: f[3:2], 2: D[5:4], 3: D[7:6].
+  // power-down. Group 0: f[1:0], 1: f[3:2], 2: q[5:4], 3: q[7:6].
   // j = 0 would see fn = 11 in power-down, so EN enters its NAND3.
   logic [3:0] pn [4];
   for (genvar g = 0; g < 4; g++) begin : g_pre
@@ -154,7 +187,7 @@ module stil_sel (
     end
   end
 
-  // Selects: FS[k] = (f == k) & EN, CS[s] = (D[7:4] == s) & EN.
+  // Selects: FS[k] = (f == k) & EN, CS[s] = (q[7:4] == s) & EN.
   // CS[s] is a nor4 of its two predecode lines and their delayed copies: it falls
   // as soon as either line rises (break), and rises only when both delayed copies
   // have fallen (make), after FS has settled (FS from nor2_2 into 0.2 pF, the

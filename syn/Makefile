@@ -5,7 +5,7 @@ BUILD     := $(ROOT)/build
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON    ?= python3
 # The subcircuit's ports, fixed for the DAC's top cell
-SEL_PORTS := D7 D6 D5 D4 D3 D2 D1 D0 EN FAST RNG \
+SEL_PORTS := D7 D6 D5 D4 D3 D2 D1 D0 EN FAST RNG STB \
              $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,FS$(i)) \
              $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,FSB$(i)) \
              $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,CS$(i)) \

@@ -23,10 +23,10 @@ opt_clean -purge
 tee -o build/stil_sel.stat.txt stat -liberty $lib
 check -assert
 
-# The gating of R8: exactly ten kept NAND2 first gates on D[7:0], FAST and
-# RNG (through their A pins) and the kept EN buffer must survive;
+# The gating of R8: exactly eleven kept NAND2 first gates on D[7:0], FAST,
+# RNG and STB (through their A pins) and the kept EN buffer must survive;
 # tools/check_gating.py then checks every connection in the JSON.
-select -assert-count 10 w:D w:FAST w:RNG %u %u %co:+\[A\] t:sg13g2_nand2_1 %i a:keep %i
+select -assert-count 11 w:D w:FAST w:RNG w:STB %u %u %u %co:+\[A\] t:sg13g2_nand2_1 %i a:keep %i
 select -assert-count 1 w:EN %co:+\[A\] t:sg13g2_buf_* %i a:keep %i
 
 write_verilog -noattr -noexpr build/stil_sel.v

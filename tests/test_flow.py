@@ -35,8 +35,11 @@ def test_route_violations_missing_fails(text):
         flow_run.route_violations(text)
 
 
-def sta(slow=(11.5, 0.36), fast=(13.0, 0.26), ends="72 unconstrained 0"):
-    return (f"OpenROAD\nsta: endpoints {ends}\nStartpoint: D[3]\n"
+CLEARS = "".join(f"sta: untimed g_lat[{i}].u_lat/RESET_B\n" for i in range(8))
+
+
+def sta(slow=(11.5, 0.36), fast=(13.0, 0.26), ends="88 untimed 8", untimed=CLEARS):
+    return (f"OpenROAD\nsta: endpoints {ends}\n{untimed}Startpoint: D[3]\n"
             f"sta: slow setup {slow[0]} hold {slow[1]}\n"
             f"sta: fast setup {fast[0]} hold {fast[1]}\n")
 
@@ -58,9 +61,15 @@ def test_slacks_worst_in_either_order(slow, fast):
     sta().replace("sta: fast setup 13.0 hold 0.26\n", ""),
     sta().replace("13.0", "INF"),
     sta() + "sta: slow setup 1.0 hold 1.0\n",
-    sta(ends="72 unconstrained 4"),
-    sta(ends="0 unconstrained 0"),
-    sta().replace("sta: endpoints 72 unconstrained 0\n", ""),
+    # an output left untimed, beside the clears
+    sta(ends="88 untimed 9", untimed=CLEARS + "sta: untimed FS[3]\n"),
+    # a clear pin timed or missing: the untimed set is not the clears'
+    sta(ends="88 untimed 7", untimed=CLEARS.replace("sta: untimed g_lat[5].u_lat/RESET_B\n", "")),
+    # count and list disagree, or a pin listed twice
+    sta(ends="88 untimed 9"),
+    sta(ends="88 untimed 9", untimed=CLEARS + "sta: untimed g_lat[0].u_lat/RESET_B\n"),
+    sta(ends="0 untimed 0", untimed=""),
+    sta().replace("sta: endpoints 88 untimed 8\n", ""),
 ])
 def test_slacks_missing_garbled_or_untimed_fails(text):
     with pytest.raises(FlowError):

@@ -16,7 +16,7 @@ spec.loader.exec_module(logic_run)
 BenchError = logic_run.BenchError
 
 
-def printout(vectors=4096, resets=5, failures=0, x_outputs=0, end=True, extra=""):
+def printout(vectors=8192, resets=6, failures=0, x_outputs=0, end=True, extra=""):
     text = (f"FAIL vector D 3a EN 1 FAST 0 RNG 1: got 1 want 2\n{extra}"
             f"vectors = {vectors}\nresets = {resets}\nfailures = {failures}\n"
             f"x_outputs = {x_outputs}\n")
@@ -25,7 +25,7 @@ def printout(vectors=4096, resets=5, failures=0, x_outputs=0, end=True, extra=""
 
 def test_known_printout():
     assert logic_run.parse(printout(failures=3, x_outputs=7)) == \
-        {"vectors": 4096, "resets": 5, "failures": 3, "x_outputs": 7}
+        {"vectors": 8192, "resets": 6, "failures": 3, "x_outputs": 7}
 
 
 @pytest.mark.parametrize("rtl,gates", [((2, 0), (0, 5)), ((0, 5), (2, 0))])
@@ -49,12 +49,38 @@ def test_a_missing_design_fails():
     printout().replace("failures = 0", "failures = -1"),
     printout().replace("x_outputs = 0", "x_outputs = 0.5"),
     printout(extra="failures = 0\n"),
-    printout(vectors=2048),
-    printout(resets=4),
+    printout(vectors=4096),
+    printout(resets=5),
 ])
 def test_missing_or_garbled_printout_fails(text):
     with pytest.raises(BenchError):
         logic_run.parse(text)
+
+
+LATCH = """module sg13g2_dlhr_1 (Q, Q_N, D, GATE, RESET_B);
+	reg notifier;
+	wire delayed_D, delayed_RESET_B, delayed_GATE;
+	not (int_fwire_r, delayed_RESET_B);
+	specify
+	\t$setuphold (negedge GATE, posedge D, 0.0, 0.0, notifier,,, delayed_GATE, delayed_D);
+	endspecify
+endmodule
+"""
+
+
+def test_functional_models_drive_the_delayed_nets():
+    text = logic_run.functional_models(LATCH)
+    assert "specify" not in text and "$setuphold" not in text
+    for pin in ("D", "RESET_B", "GATE"):
+        assert f"assign delayed_{pin} = {pin};" in text
+    # the declaration stays, and nothing else is assigned
+    assert "wire delayed_D, delayed_RESET_B, delayed_GATE;" in text
+    assert text.count("assign") == 3
+
+
+def test_functional_models_leave_combinational_cells():
+    cell = "module sg13g2_inv_1 (Y, A);\n\tnot (Y, A);\n\tspecify\n\t(A => Y) = 0;\n\tendspecify\nendmodule\n"
+    assert logic_run.functional_models(cell) == "module sg13g2_inv_1 (Y, A);\n\tnot (Y, A);\nendmodule\n"
 
 
 def run_bench(tmp_path, designs):
@@ -86,8 +112,9 @@ def test_swapped_fine_selects_are_caught(tmp_path):
     proc = run_bench(tmp_path, (("rtl", good), ("gates", str(bad))))
     assert proc.returncode == 0, proc.stderr
     fails = [l for l in proc.stdout.splitlines() if l.startswith("failures = ")]
-    # every enabled vector (1024, twice) shows a wrong fine select
-    assert fails == ["failures = 2048"]
+    # every enabled vector (2048, twice) shows a wrong fine select, and so does the wake
+    # case (code 0 after power-down)
+    assert fails == ["failures = 4097"]
 
 
 def test_missing_netlist_fails_without_figures(tmp_path):

@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 """Checks the power-down input gating of stil_sel in its Yosys JSON netlist (R8).
 
-Each gated input bit (D[7:0], FAST, RNG) must reach exactly one pin: the A
+Each gated input bit (D[7:0], FAST, RNG, STB) must reach exactly one pin: the A
 input of a kit NAND2 (sg13g2_nand2_1), whose B input (the series NMOS next to
 VSS) is driven by the buffered EN: the one kit buffer that EN reaches, or a kit
 buffer fed from it through kit buffers alone (a buffer tree that keeps each
 net within the library's fanout). EN must reach nothing but that buffer.
 Prints one line and exits 0, or says what is wrong and exits 1.
 
-Usage: check_gating.py NETLIST.json [--top stil_sel] [--inputs "D FAST RNG"] [--enable EN]
+Usage: check_gating.py NETLIST.json [--top stil_sel] [--inputs "D FAST RNG STB"] [--enable EN]
 """
 import argparse
 import json
@@ -77,7 +77,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("netlist")
     ap.add_argument("--top", default="stil_sel")
-    ap.add_argument("--inputs", default="D FAST RNG")
+    ap.add_argument("--inputs", default="D FAST RNG STB")
     ap.add_argument("--enable", default="EN")
     args = ap.parse_args(argv)
     try:

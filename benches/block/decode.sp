@@ -9,15 +9,15 @@ decode: block bench of the decoder (stil_tgarray), the select logic (stil_sel) a
 * ladder's 4.35 kohm.
 * Logic inputs through 1 kohm with 100 ps edges. SEL carries its next stage, the follower's input
 * (about 40 fF, kit cap_cmim 5.2 um x 5.2 um). stil_sel has its own supply (vdds) for its current.
-* Sequence (ns): 0-60 EN low, D FAST RNG at VDD/2 (power-down with mid-rail inputs);
-* 60-120 EN low, inputs at 0; EN rises at 120 with code 0; code 15 at 170, 16 at 220,
+* Sequence (ns): 0-60 EN low, D FAST RNG STB at VDD/2 (power-down with mid-rail inputs);
+* 60-120 EN low, inputs at 0 (STB at 1 from 60 ns: the code latch passes D once EN is high); EN rises at 120 with code 0; code 15 at 170, 16 at 220,
 * 255 at 270; end at 320.
 *
 * Figures: v_c0, v_c255 = SEL at codes 0 and 255 (V); err_c<code>_uv = V(SEL) - V(T<code>)
 * averaged over the last 9 ns of each code (uV); t_set_c<code>_ns = last exit of SEL from
 * +-0.39 mV (half a narrow-range LSB) of its tap after the code edge (code 0: after the EN
 * edge, from the power-down level); i_sel_pd_mid_ua, i_sel_pd_rail_ua = stil_sel supply
-* current in power-down with D, FAST, RNG at VDD/2 and at 0 (through 1 kohm).
+* current in power-down with D, FAST, RNG, STB at VDD/2 and at 0 (STB at 1) (through 1 kohm).
 * The EN pull-down's current is taken in decode_dc: its 80 um channel takes about
 * 100 ns to charge after the EN edge, longer than this run leaves it.
 
@@ -304,12 +304,14 @@ vfast fasts 0 pwl(0 {vdd/2} 60n {vdd/2} 60.1n 0)
 rfast fasts FAST 1k
 vrng rngs 0 pwl(0 {vdd/2} 60n {vdd/2} 60.1n 0)
 rrng rngs RNG 1k
+vstb stbs 0 pwl(0 {vdd/2} 60n {vdd/2} 60.1n {vdd})
+rstb stbs STB 1k
 ven ens 0 pwl(0 0 120n 0 120.1n {vdd})
 ren ens EN 1k
 
 * devices under test
 xpd EN 0 vdd stil_enpd
-xsel D7 D6 D5 D4 D3 D2 D1 D0 EN FAST RNG FS0 FS1 FS2 FS3 FS4 FS5 FS6 FS7 FS8 FS9 FS10 FS11 FS12
+xsel D7 D6 D5 D4 D3 D2 D1 D0 EN FAST RNG STB FS0 FS1 FS2 FS3 FS4 FS5 FS6 FS7 FS8 FS9 FS10 FS11 FS12
 + FS13 FS14 FS15 FSB0 FSB1 FSB2 FSB3 FSB4 FSB5 FSB6 FSB7 FSB8 FSB9 FSB10 FSB11 FSB12 FSB13 FSB14
 + FSB15 CS0 CS1 CS2 CS3 CS4 CS5 CS6 CS7 CS8 CS9 CS10 CS11 CS12 CS13 CS14 CS15 CSB0 CSB1 CSB2
 + CSB3 CSB4 CSB5 CSB6 CSB7 CSB8 CSB9 CSB10 CSB11 CSB12 CSB13 CSB14 CSB15 ENN ENNB ENW ENWB ENA

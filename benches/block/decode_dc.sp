@@ -2,7 +2,7 @@ decode_dc: DC figures of the decoder block: leakage into SEL with every select o
 * Schematic; the leakage matters at ff_hot (design review R10: net leakage into SEL <= 6 nA there).
 * Every source is constant except SEL's steps, so the run starts from its DC solution.
 * The decoder's selects come from stil_sel held in power-down (EN low through 1 kohm,
-* D FAST RNG at 0 through 1 kohm), so all 256 fine and 16 coarse TGs are off.
+* D FAST RNG STB at 0 through 1 kohm), so all 256 fine and 16 coarse TGs are off.
 * Taps: a string of 255 equal kit rppd resistors (2 um x 0.5 um, about 100 ohm) from
 * 0.1 V at T0 to 0.45 V at T255 (the wide range), each end fed through 10 ohm, so tap k
 * sits at 0.1 + 0.35 k / 255 V (plus about 0.14 mV at T0) whatever the corner's sheet
@@ -283,7 +283,7 @@ XR254 T254 T255 0 rppd w=2u l=0.5u
 vz zs 0 0
 rz zs ZL 1k
 ren zs EN 1k
-xsel ZL ZL ZL ZL ZL ZL ZL ZL EN ZL ZL FS0 FS1 FS2 FS3 FS4 FS5 FS6 FS7 FS8 FS9 FS10 FS11 FS12
+xsel ZL ZL ZL ZL ZL ZL ZL ZL EN ZL ZL ZL FS0 FS1 FS2 FS3 FS4 FS5 FS6 FS7 FS8 FS9 FS10 FS11 FS12
 + FS13 FS14 FS15 FSB0 FSB1 FSB2 FSB3 FSB4 FSB5 FSB6 FSB7 FSB8 FSB9 FSB10 FSB11 FSB12 FSB13 FSB14
 + FSB15 CS0 CS1 CS2 CS3 CS4 CS5 CS6 CS7 CS8 CS9 CS10 CS11 CS12 CS13 CS14 CS15 CSB0 CSB1 CSB2
 + CSB3 CSB4 CSB5 CSB6 CSB7 CSB8 CSB9 CSB10 CSB11 CSB12 CSB13 CSB14 CSB15 ENN ENNB ENW ENWB ENA

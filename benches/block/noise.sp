@@ -28,10 +28,12 @@ XMref nref nref 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 XMsnk ibias nref 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * the chip's IBIAS line, 0.5 pF (kit wire estimate), as in benches/inc/dac_frontend.sp
 Xibline ibias 0 cparasitic c=0.5p
-* logic at DC levels through 1 kohm: EN=1, RNG=1 (narrow), code 128 (D7=1), FAST set below
+* logic at DC levels through 1 kohm: EN=1, RNG=1 (narrow), STB=1 (the code latch passes D),
+* code 128 (D7=1), FAST set below
 Ven_s en_s 0 {vdd}
 Vfast_s fast_s 0 {vdd}
 Vrng_s rng_s 0 {vdd}
+Vstb_s stb_s 0 {vdd}
 Vd7_s d7_s 0 {vdd}
 Vd6_s d6_s 0 0
 Vd5_s d5_s 0 0
@@ -43,6 +45,7 @@ Vd0_s d0_s 0 0
 Ren en_s en 1k
 Rfast fast_s fast 1k
 Rrng rng_s rng 1k
+Rstb stb_s stb 1k
 Rd7 d7_s d7 1k
 Rd6 d6_s d6 1k
 Rd5 d5_s d5 1k
@@ -51,7 +54,7 @@ Rd3 d3_s d3 1k
 Rd2 d2_s d2 1k
 Rd1 d1_s d1 1k
 Rd0 d0_s d0 1k
-Xdut vdd 0 vref ibias en fast rng d7 d6 d5 d4 d3 d2 d1 d0 out stil
+Xdut vdd 0 vref ibias en fast rng stb d7 d6 d5 d4 d3 d2 d1 d0 out stil
 * slicer load: 11.5 um x 11.5 um MIM = 198 fF area + 2 fF fringe; wiring estimate 20 fF
 Xcload out 0 cap_cmim w=11.5u l=11.5u
 Xwload out 0 cparasitic c=20f

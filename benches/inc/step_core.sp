@@ -4,6 +4,8 @@
 Ven_s en_s 0 {vdd}
 Vfast_s fast_s 0 {vdd * fast}
 Vrng_s rng_s 0 {vdd}
+* STB at 1: the code latch passes D, whose bits switch together here
+Vstb_s stb_s 0 {vdd}
 Vd7_s d7_s 0 PWL(0 0 100n 0 100.1n {vdd} {100n + hold} {vdd} {100.1n + hold} 0)
 Vd6_s d6_s 0 PWL(0 0 100n 0 100.1n {vdd} {100n + hold} {vdd} {100.1n + hold} 0)
 Vd5_s d5_s 0 PWL(0 0 100n 0 100.1n {vdd} {100n + hold} {vdd} {100.1n + hold} 0)

@@ -10,7 +10,8 @@ simulation's printout is garbled or incomplete.
 
 Work files go to $SIGNOFF_DIR/logic, else build/logic: the compiled benches, and a copy of
 the kit's cell models without their specify blocks (Icarus cannot read their edge paths
-with ifnone; the kit's file itself is untouched).
+with ifnone; the kit's file itself is untouched), the latches' delayed_<PIN> nets assigned
+from their pins (functional_models).
 """
 import os
 import re
@@ -22,9 +23,9 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 TB = os.path.join(ROOT, "tests", "logic", "tb_stil_sel.sv")
 DESIGNS = (("rtl", os.path.join(ROOT, "rtl", "stil_sel.sv")),
            ("gates", os.path.join(ROOT, "build", "stil_sel.v")))
-# the bench applies every one of the 2048 input vectors twice, and five reset cases
-VECTORS = 4096
-RESETS = 5
+# the bench applies every one of the 4096 input vectors twice, and six reset cases
+VECTORS = 8192
+RESETS = 6
 FIGURES = ("vectors", "resets", "failures", "x_outputs")
 
 
@@ -69,6 +70,27 @@ def combine(results):
             "x_outputs": sum(r["x_outputs"] for r in results.values())}
 
 
+def functional_models(text):
+    """The kit's cell models without their specify blocks. A sequential cell's model takes
+    its inputs through `delayed_<PIN>` nets that only the timing checks of its specify block
+    drive ($setuphold, $recrem); with the block gone each is assigned from its pin, so the
+    cell works with no delay (as the combinational cells do)."""
+    out = []
+    inside = False
+    for line in text.splitlines(keepends=True):
+        if re.match(r"\s*specify\b", line):
+            inside = True
+        if not inside:
+            out.append(line)
+            m = re.match(r"\s*wire\s+(delayed_\w+(?:\s*,\s*delayed_\w+)*)\s*;", line)
+            if m:
+                for net in re.split(r"\s*,\s*", m.group(1)):
+                    out.append(f"\tassign {net} = {net[len('delayed_'):]};\n")
+        if re.match(r"\s*endspecify\b", line):
+            inside = False
+    return "".join(out)
+
+
 def run(cmd, what):
     proc = subprocess.run(cmd, capture_output=True, text=True)
     if proc.returncode != 0:
@@ -94,14 +116,7 @@ def main():
     os.makedirs(work, exist_ok=True)
     func = os.path.join(work, "sg13g2_stdcell_func.v")
     with open(cells) as src, open(func, "w") as dst:
-        inside = False
-        for line in src:
-            if re.match(r"\s*specify\b", line):
-                inside = True
-            if not inside:
-                dst.write(line)
-            if re.match(r"\s*endspecify\b", line):
-                inside = False
+        dst.write(functional_models(src.read()))
 
     results = {}
     for name, design in DESIGNS:

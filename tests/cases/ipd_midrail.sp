@@ -1,4 +1,4 @@
-STIL ipd_midrail: power-down current with D7..D0, FAST and RNG at VDD/2
+STIL ipd_midrail: power-down current with D7..D0, FAST, RNG and STB at VDD/2
 * Design review R8, the project's row ipd_midrail in signoff/stil.toml (corner ff_hot): the chip may
 * hold the logic inputs at any level while the DAC sleeps, mid-rail included. This is the
 * stimulus of benches/ipd.sp with every logic input but EN at VDD/2 through the front
@@ -10,6 +10,7 @@ STIL ipd_midrail: power-down current with D7..D0, FAST and RNG at VDD/2
 Ven_s en_s 0 PWL(0 {vdd} 300n {vdd} 300.1n 0)
 Vfast_s fast_s 0 {vdd/2}
 Vrng_s rng_s 0 {vdd/2}
+Vstb_s stb_s 0 {vdd/2}
 Vd7_s d7_s 0 {vdd/2}
 Vd6_s d6_s 0 {vdd/2}
 Vd5_s d5_s 0 {vdd/2}
