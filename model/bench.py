@@ -14,10 +14,18 @@ In the run folder ($SIGNOFF_DIR), on signoff's header and netlist, in this order
   5. dac:         the whole DAC on transistors with the extracted ladder, narrow range, fast
                   mode, every code (benches/model/narrow.sp), and the resistance of each of
                   its ladder's rppd read at the end of that same run.
-Then the model: the ladder of this very draw solved from its resistors (model/ladder.py),
-plus the decoder's term and the follower's error, corrected by its endpoints, against the
-transistors' INL of the same run; the model's own Monte Carlo from sigma_c and sigma_f;
-and the output noise from the densities. Figures print as `name = number` after all are
+Then the model, two ways against the transistors' narrow max |INL| of step 5:
+  - expected (inl_gap_lsb, the locked row model_gap): the model's own Monte Carlo
+    (model/montecarlo.py), ladders drawn from step 1's R_c, R_f, sigma_c and sigma_f,
+    with step 2's follower error and step 3's decoder term, each corrected by its
+    endpoints; the mean of max |INL| over the draws is the model's expected max |INL| at
+    this corner, and the gap is the transistors' figure minus it. Nothing of step 5
+    enters the draws, so the row's mean over samples compares the two distributions.
+    The same draws give the yield and the spread (rows model_yield, model_spread).
+  - same draw (inl_gap_draw_lsb): the ladder of this very draw solved from the
+    resistances read in step 5 (model/ladder.py), with the same decoder and follower
+    terms: a check of the model's equations and readout, not of its statistics.
+And the output noise from the densities. Figures print as `name = number` after all are
 computed; any failed simulation or garbled output prints none and exits 1.
 """
 import math
@@ -25,13 +33,19 @@ import os
 import sys
 import time
 
-import numpy as np
+# One thread for the linear algebra, as for ngspice (set before numpy loads OpenBLAS): the
+# bench runs side by side with others, one core each, and OpenBLAS's own threads took
+# 1.5 s for one 262-node solve on a loaded machine, against 7 ms on one thread.
+for _var in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ[_var] = "1"
+
+import numpy as np  # noqa: E402
 
 from model import spice
 from model.decoder import Decoder
 from model.follower import FollowerError, residual_inl
 from model.ladder import N_TAPS, endpoint_inl, solve_nodes, source_resistance
-from model.montecarlo import draw, max_inl, spread, yield_pct
+from model.montecarlo import MC_DRAWS, MC_SEED, expected_inl, gap, spread, yield_pct
 from model.netlist import NetlistError, ladder_from_values, ladder_instances, sizes
 from model.noise import integrate_power, output_noise
 from model.spice import SimError, TraceError
@@ -43,8 +57,6 @@ sys.path.insert(0, os.path.join(spice.ROOT, "tools"))
 from gen_tgarray import fine_select  # noqa: E402  (the decoder's folded fine map)
 
 N_SIGMA = 128            # instances of each kind in the sigma run
-MC_DRAWS = 4000          # the model's Monte Carlo
-MC_SEED = 20261225       # fixed: the same draws in every run
 INL_LIMIT = 0.5          # LSB
 DRIFT_LIMIT_LSB = 0.1    # as benches/post/lin.py: a hold still moving gives no figure
 TAP_CHECK_V = 50e-6      # the model's taps must reproduce the run's T0, T128, T255 within this
@@ -288,18 +300,16 @@ def compare(instances, r, last, vout, fol, dec, vref):
     }
 
 
-def monte_carlo(sig, lad, fol, dec, r_th, vref):
-    """Yield and spread of max |INL| in both ranges from the model's own draws."""
-    rng = np.random.default_rng(MC_SEED)
-    ladders = draw(rng, MC_DRAWS, sig["c"][0], sig["f"][0], sig["c"][1], sig["f"][1], lad.top, lad.bot)
-    def sel_error(v):
-        # the drawn ladders' source resistance is taken as this draw's (the term is small)
-        return dec.sel_error(v, r_th)
-
-    out = {}
-    for rng_name in ("narrow", "wide"):
-        worst = max_inl(ladders, rng_name, vref, fol, sel_error)
-        out[rng_name] = (yield_pct(worst, INL_LIMIT),) + spread(worst)
+def monte_carlo(sig, fol, dec, vref, inl_sim):
+    """The model's own draws from the block runs alone (sigma, follower, decoder): yield and
+    spread of max |INL| in both ranges, and the transistors' narrow max |INL| against the
+    narrow draws (model/montecarlo.py, `gap`)."""
+    if sorted(sig) != ["c", "f"] or any(len(sig[k]) != 2 for k in sig):
+        raise SimError(f"sigma run: {sorted(sig)}, not the mean and sigma of kinds c and f")
+    worst = expected_inl(sig["c"][0], sig["f"][0], sig["c"][1], sig["f"][1], vref, fol, dec,
+                         n=MC_DRAWS, seed=MC_SEED)
+    out = {name: (yield_pct(w, INL_LIMIT),) + spread(w) for name, w in worst.items()}
+    out["expect"] = gap(inl_sim, worst["narrow"])
     return out
 
 
@@ -344,13 +354,21 @@ def compute(env):
     if drift_lsb > DRIFT_LIMIT_LSB:
         raise SimError(f"OUT still moves by {drift_lsb:.3f} LSB at the end of a hold")
     cmp = compare(instances, r, last, vout, fol["fast"], dec, vref)
-    mc = monte_carlo(sig, cmp["lad"], fol["fast"], dec, cmp["r_th"], vref)
+    t0 = time.time()
+    mc = monte_carlo(sig, fol["fast"], dec, vref, cmp["inl_sim"])
+    times["mc"] = time.time() - t0
     r_src = cmp["r_th"][128] + float(dec.path(cmp["lad"].range_taps("narrow", vref, cmp["r_sw"])[128]))
     nz = noise_figures(spec, r_src, temp)
     lad = cmp["lad"]
     figures = [
-        ("inl_gap_lsb", cmp["inl_sim"] - cmp["inl_model"]),
+        # the transistors against the model's expectation (its Monte Carlo on the block runs)
+        ("inl_gap_lsb", mc["expect"]["gap"]),
         ("inl_narrow_sim_lsb", cmp["inl_sim"]),
+        ("inl_narrow_mc_mean_lsb", mc["expect"]["mean"]),
+        ("inl_narrow_mc_sigma_lsb", mc["expect"]["sd"]),
+        ("inl_narrow_sim_rank_pct", mc["expect"]["rank"]),
+        # the transistors against the model solved from this run's own resistances
+        ("inl_gap_draw_lsb", cmp["inl_sim"] - cmp["inl_model"]),
         ("inl_narrow_model_lsb", cmp["inl_model"]),
         ("inl_narrow_ladder_lsb", cmp["inl_ladder"]),
         ("inl_diff_max_lsb", cmp["inl_diff"]),
@@ -368,8 +386,6 @@ def compute(env):
         ("sigma_rf_dac_pct", 100 * float(np.std(lad.rf, ddof=1) / np.mean(lad.rf))),
         ("yield_narrow_pct", mc["narrow"][0]),
         ("yield_wide_pct", mc["wide"][0]),
-        ("inl_narrow_mc_mean_lsb", mc["narrow"][1]),
-        ("inl_narrow_mc_sigma_lsb", mc["narrow"][2]),
         ("inl_narrow_mc_p99_lsb", mc["narrow"][3]),
         ("inl_wide_mc_mean_lsb", mc["wide"][1]),
         ("inl_wide_mc_sigma_lsb", mc["wide"][2]),
