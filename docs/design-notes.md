@@ -504,6 +504,35 @@ extracted ladder (docs/blocks/model.md).
   checked with a scratch configuration holding only the model bench, the row model_spread and
   the fault (build/fault_model.toml, not committed).
 
+- **model_gap compared the transistors with themselves** (design review E3). What failed: the
+  model's INL of each sample was solved from the resistances read back from that same
+  whole-DAC run, so inl_gap_lsb (mean 0.0012 LSB over 10 samples in the CI run of c18138b) was
+  Kirchhoff's law checked twice, and sigma_c and sigma_f of the block runs fed only the
+  model's own Monte Carlo, never set against the transistors. Fix: inl_gap_lsb is now the
+  sample's transistor max |INL| minus the model's expected max |INL|, the mean over its
+  seeded Monte Carlo (4,000 draws, at most 20,000) drawn from the block runs alone: R_c, R_f,
+  sigma_c, sigma_f, the follower's e(V) and the decoder's term, with end strings and source
+  resistance of the mean ladder in place of the DAC's readout (model/montecarlo.py,
+  `expected_inl`, `gap`). The same-draw difference stays as inl_gap_draw_lsb, and the
+  expectation's spread (inl_narrow_mc_sigma_lsb) and the sample's rank among the draws
+  (inl_narrow_sim_rank_pct) are printed beside it. Run: `signoff sim signoff/stil.toml model
+  --corner tt -j 3 --out build/runs/e3_model`, 2026-12-25 14:55-15:01 UTC (extracted ladder;
+  transistors against model): **model_gap met, mean +0.0053 LSB**, -0.024 to +0.029 a sample;
+  transistors 0.084 ± 0.021 LSB (mean ± sd of 10) against the model's expected 0.070-0.088
+  (spread 0.022-0.029 over its draws); ranks 17-86 %; same draw -0.010 to +0.006 LSB. About
+  +0.004 of the gap is the transistors' own systematic without mismatch (nominal run
+  build/runs/e3_nominal, 15:03-15:05 UTC: 0.0077 LSB against the model's 0.0040; not traced).
+  The row's ±0.1 LSB is wider than the expectation (0.079 LSB): it would pass a model that
+  expected no INL; the spread and ranks are what judge the agreement (docs/blocks/model.md).
+- **OpenBLAS's threads took seconds on a 262-node solve.** What failed: a first timing of the
+  expected-INL Monte Carlo took 6.7 s, 6 s of it two solves of the mean ladder's node
+  equations (`np.linalg.solve` and `inv`, 262 nodes), while other runs loaded the shared
+  machine. Cause: numpy's OpenBLAS starts a thread for each of the 8 cores and they contend
+  with the other runs; one thread does the same solve and inverse in 7 ms. The bench's
+  same-draw comparison makes the same two calls (about 3 s in that timing). Fix: model/bench.py sets
+  OPENBLAS_NUM_THREADS, OMP_NUM_THREADS and MKL_NUM_THREADS to 1 before numpy loads, as
+  ngspice runs on one thread; the Monte Carlo then takes 0.16-0.23 s a run.
+
 ## D6: coarse-boundary steps (stil_sel, stil_tgarray; benches boundary, boundary_lp)
 
 Bench: `benches/boundary.sp` (fast mode) and `benches/boundary_lp.sp` (low power), both
