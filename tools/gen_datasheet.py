@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Write docs/datasheet.md, its curves (docs/datasheet/*.png) and the README's results table.
 
-    python3 tools/gen_datasheet.py --run "TEXT" [--build build/signoff] [--plots-only|--no-plots]
+    python3 tools/gen_datasheet.py --run "TEXT" [--build build/signoff] [--no-plots]
+                                   [--docs docs] [--readme README.md]
 
 Everything comes from one run of `signoff run` on every configuration in signoff/, read from
 its folders under --build (default build/signoff): for each configuration NAME, NAME/spec/
@@ -12,6 +13,12 @@ limits files that they include; what is not met or not built is read from signof
 --run names that run in every table and plot (for instance "CI run of commit 77ead7f,
 2026-12-25"). Nothing is typed in: a row with no value says so, and a configuration, report,
 value file or run folder that is missing stops the script (exit 1) rather than leave a gap.
+
+Figures that no row judges are read from the run folders' post.log ("name = number", as the
+post scripts print them): the range ends V(code 0) and V(code 255) that lin, lin_lp_wide and
+lin_lp_narrow print (v0_<range>_mv, v255_<range>_mv), at every corner that their rows name,
+and the wake times of wake and, where the run has it, wake_lp. A low-power wake that the run
+does not have is said to be not run; any other missing run, log or figure stops the script.
 
 Which view a figure comes from follows from its bench (VIEW below): the whole-DAC benches
 simulate the extracted ladder with every other block as its schematic and the select logic
@@ -41,6 +48,7 @@ VIEW = {
     "lin_lp_narrow": "transistors, extracted ladder",
     "func": "transistors, extracted ladder",
     "wake": "transistors, extracted ladder",
+    "wake_lp": "transistors, extracted ladder",
     "step_fast": "transistors, extracted ladder",
     "step_lp": "transistors, extracted ladder",
     "ipd": "transistors, extracted ladder",
@@ -258,6 +266,23 @@ def corners_text(row):
     return s
 
 
+# INL and DNL of the whole DAC: the specification takes them after endpoint correction, which
+# hides the absolute error of the range ends (design review E4); the rows and the text say so.
+ENDPOINT_BENCHES = ("lin", "lin_lp_wide", "lin_lp_narrow")
+ENDPOINT_NOTE = "endpoint-corrected; absolute error: Range ends"
+ENDPOINT_TEXT = (
+    "INL and DNL (rows inl_*, dnl_*) are endpoint-corrected, the specification's definition:\n"
+    "each sweep is measured against the straight line through its own V(code 0) and V(code 255),\n"
+    "which removes the follower's offset and gain error (and the reference switches' drop). They\n"
+    "do not show how far OUT lies from its nominal level: that absolute error is in the table\n"
+    "'Range ends' below.")
+
+
+def endpoint_corrected(row):
+    bench, _, fig = row["figure"].partition(".")
+    return bench in ENDPOINT_BENCHES and fig.startswith(("inl_", "dnl_"))
+
+
 def markdown_table(rows, short=False):
     head = "| row | what | limit | min | typ | max | unit | corners | from | status |"
     if short:
@@ -272,6 +297,8 @@ def markdown_table(rows, short=False):
         hi = fmt(s["max"]) if s else ""
         unit = row.get("unit", "")
         about = row.get("about", "").replace("|", "\\|")
+        if endpoint_corrected(row):
+            about += f" ({ENDPOINT_NOTE})"
         if short:
             lines.append(f"| {row['name']} | {limit_text(row)} | {lo} | {typ} | {hi} | {unit} | "
                          f"{r['view']} | {r['status']} |")
@@ -291,6 +318,18 @@ MODEL_COLUMNS = [("inl_narrow_sim_lsb", "transistors max \\|INL\\| (LSB)"),
                  ("inl_wide_mc_p99_lsb", "model p99, wide (LSB)"),
                  ("yield_narrow_pct", "model yield, narrow (%)"),
                  ("noise_fast_lsb", "noise fast (LSB rms)"), ("noise_lp_lsb", "noise low power (LSB rms)")]
+# The same-draw difference, printed beside inl_gap_lsb once inl_gap_lsb compares the sample's
+# transistors with the model's expected max |INL| (design review E3); a model bench that does
+# not print it gets neither the column nor a word about it.
+MODEL_DRAW = "inl_gap_draw_lsb"
+MODEL_GAP_LABELS = {"inl_gap_lsb": "gap to expected (LSB)", MODEL_DRAW: "same-draw gap (LSB)"}
+MODEL_GAP_TEXT = [
+    "- gap to expected (inl_gap_lsb, the row model_gap's figure): the sample's transistor max "
+    "|INL| minus the model's expected max |INL| from its own Monte Carlo on the block runs' "
+    "sigma of Rc and Rf.",
+    "- same-draw gap (inl_gap_draw_lsb): the sample's transistor max |INL| minus the model's "
+    "max |INL| for that same draw, its resistors read back from the same run.",
+]
 
 
 def read_figures(path):
@@ -310,7 +349,8 @@ def read_figures(path):
 
 
 def model_samples(build):
-    """[(sample, {figure: value})] of the model bench's runs at tt, in sample order."""
+    """[(sample, {figure: value})] of the model bench's runs at tt, in sample order. The
+    same-draw gap (MODEL_DRAW) is printed by every run or by none."""
     top = os.path.join(build, "stil", "spec", "model")
     if not os.path.isdir(top):
         raise DatasheetError(f"{top}: missing run folder")
@@ -325,14 +365,287 @@ def model_samples(build):
             runs.append((int(m.group(1)), figs))
     if not runs:
         raise DatasheetError("model: no sample at tt")
+    draw = [k for k, figs in runs if MODEL_DRAW in figs]
+    if draw and len(draw) != len(runs):
+        lack = sorted(k for k, figs in runs if MODEL_DRAW not in figs)
+        raise DatasheetError(f"model: {MODEL_DRAW} in some samples, not in sample(s) "
+                             f"{', '.join(map(str, lack))}")
     return sorted(runs)
 
 
+def model_columns(runs):
+    """MODEL_COLUMNS, with the same-draw gap after inl_gap_lsb and both gaps named apart
+    where the runs print it."""
+    if not runs or MODEL_DRAW not in runs[0][1]:
+        return list(MODEL_COLUMNS)
+    out = []
+    for key, label in MODEL_COLUMNS:
+        if key == "inl_gap_lsb":
+            out += [(key, MODEL_GAP_LABELS[key]), (MODEL_DRAW, MODEL_GAP_LABELS[MODEL_DRAW])]
+        else:
+            out.append((key, label))
+    return out
+
+
 def model_table(runs):
-    head = "| sample | " + " | ".join(label for _, label in MODEL_COLUMNS) + " |"
-    lines = [head, "|" + "---|" * (len(MODEL_COLUMNS) + 1)]
+    cols = model_columns(runs)
+    head = "| sample | " + " | ".join(label for _, label in cols) + " |"
+    lines = [head, "|" + "---|" * (len(cols) + 1)]
     for k, figs in runs:
-        lines.append(f"| {k} | " + " | ".join(fmt(figs[key]) for key, _ in MODEL_COLUMNS) + " |")
+        lines.append(f"| {k} | " + " | ".join(fmt(figs[key]) for key, _ in cols) + " |")
+    if runs and MODEL_DRAW in runs[0][1]:
+        lines += [""] + MODEL_GAP_TEXT
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- the benches' own figures
+
+def corner_runs(build, bench, corner, config="stil"):
+    """[(where, folder)] of a bench's runs at one corner, in signoff's naming: the folder
+    CORNER is a run without mismatch ('tt'), CORNER_sample_K mismatch sample K ('tt sample 3').
+    No run at that corner stops the script."""
+    top = os.path.join(build, config, "spec", bench)
+    if not os.path.isdir(top):
+        raise DatasheetError(f"{top}: missing run folder")
+    runs = []
+    for d in os.listdir(top):
+        if d == corner:
+            runs.append((0, corner, os.path.join(top, d)))
+        m = re.fullmatch(re.escape(corner) + r"_sample_(\d+)", d)
+        if m:
+            runs.append((int(m.group(1)), f"{corner} sample {m.group(1)}", os.path.join(top, d)))
+    if not runs:
+        raise DatasheetError(f"{top}: no run at {corner}")
+    return [(where, folder) for _, where, folder in sorted(runs)]
+
+
+def runs_text(wheres):
+    """'10 mismatch samples', 'one run, no mismatch', or both, from corner_of()'s places."""
+    samples = sum(1 for w in wheres if corner_of(w)[1] is not None)
+    nominal = len(wheres) - samples
+    parts = []
+    if nominal:
+        parts.append("one run without mismatch" if nominal == 1 else f"{nominal} runs without mismatch")
+    if samples:
+        parts.append(f"{samples} mismatch sample" + ("s" if samples > 1 else ""))
+    return " and ".join(parts)
+
+
+def bench_figures(build, bench, corner, names, config="stil"):
+    """[(where, {name: value})] of a deck bench's runs at one corner, from the post script's
+    figures in each run folder's post.log; a figure that a run did not print stops the script."""
+    out = []
+    for where, folder in corner_runs(build, bench, corner, config):
+        figs = read_figures(os.path.join(folder, "post.log"))
+        missing = [n for n in names if n not in figs]
+        if missing:
+            raise DatasheetError(f"{folder}/post.log: no {', '.join(missing)}")
+        out.append((where, {n: figs[n] for n in names}))
+    return out
+
+
+def bench_corners(rows, bench):
+    """The corners at which the rows on a bench judge it (CORNERS for a row that names none);
+    CORNERS where no row names the bench."""
+    seen = []
+    for r in rows:
+        row = r["row"] if "row" in r else r
+        if row["figure"].split(".", 1)[0] == bench:
+            for c in row.get("corners", CORNERS):
+                if c not in seen:
+                    seen.append(c)
+    if not seen:
+        return list(CORNERS)
+    return [c for c in CORNERS if c in seen] + [c for c in seen if c not in CORNERS]
+
+
+# ---------------------------------------------------------------- the range ends
+
+# Nominal levels: OUT = bottom + code x LSB, both ranges across the ladder's 256 fine steps
+# (cells/stil.spice; docs/blocks/ladder.md), so V(code 255) is one LSB below the range's top:
+# LSB 0.35 V / 256 = 1.367 mV wide, 0.2 V / 256 = 0.781 mV narrow (the specification's 1.37
+# and 0.78 mV), V(255) 448.63 and 399.22 mV.
+LADDER_STEPS = 256
+RANGE_V = {"wide": (0.100, 0.450), "narrow": (0.200, 0.400)}     # bottom, top (V)
+END_CODES = (0, 255)
+# (range, follower mode, bench): lin runs both ranges in fast mode with mismatch, the
+# low-power staircase one bench a range without; each prints v0_<range>_mv and v255_<range>_mv
+END_SOURCES = (("wide", "fast", "lin"), ("wide", "low power", "lin_lp_wide"),
+               ("narrow", "fast", "lin"), ("narrow", "low power", "lin_lp_narrow"))
+
+
+def lsb_mv(rng):
+    bottom, top = RANGE_V[rng]
+    return (top - bottom) / LADDER_STEPS * 1e3
+
+
+def nominal_mv(rng, code):
+    bottom, top = RANGE_V[rng]
+    return (bottom + code * (top - bottom) / LADDER_STEPS) * 1e3
+
+
+def end_figure(rng, code):
+    return f"v{code}_{rng}_mv"
+
+
+def end_cell(rng, code, values):
+    """One cell of the range-ends table from [(where, V in mV)], one value a run: min and max
+    over the runs, where each was taken, and each against nominal in mV and in LSB."""
+    if not values:
+        raise DatasheetError(f"V(code {code}) {rng}: no value")
+    for where, v in values:
+        if not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise DatasheetError(f"V(code {code}) {rng} at {where}: value {v!r}")
+    lo = min(values, key=lambda wv: wv[1])
+    hi = max(values, key=lambda wv: wv[1])
+    nom, lsb = nominal_mv(rng, code), lsb_mv(rng)
+    return {"range": rng, "code": code, "nominal_mv": nom, "lsb_mv": lsb, "n": len(values),
+            "runs": runs_text([w for w, _ in values]),
+            "min_mv": lo[1], "min_at": lo[0], "max_mv": hi[1], "max_at": hi[0],
+            "err_min_mv": lo[1] - nom, "err_max_mv": hi[1] - nom,
+            "err_min_lsb": (lo[1] - nom) / lsb, "err_max_lsb": (hi[1] - nom) / lsb}
+
+
+def range_ends(build, corners_of):
+    """The range-ends table's cells: for each range, follower mode, corner and end code, the
+    end's values over the bench's runs at that corner. corners_of(bench) names the corners
+    that must be there; a missing run folder, post.log or figure stops the script."""
+    cells = []
+    for rng, mode, bench in END_SOURCES:
+        names = [end_figure(rng, c) for c in END_CODES]
+        for corner in corners_of(bench):
+            runs = bench_figures(build, bench, corner, names)
+            for code in END_CODES:
+                cell = end_cell(rng, code, [(w, figs[end_figure(rng, code)]) for w, figs in runs])
+                cells.append(dict(cell, mode=mode, bench=bench, corner=corner))
+    return cells
+
+
+def signed(x, digits):
+    """x with its sign, '0.00' where it rounds to zero."""
+    t = f"{x:+.{digits}f}"
+    return t[1:] if float(t) == 0 else t
+
+
+def ends_table(cells):
+    head = ("| range | code | nominal (mV) | mode | corner | runs | min (mV) | max (mV) | "
+            "min - nominal (mV) | max - nominal (mV) | min - nominal (LSB) | max - nominal (LSB) |")
+    lines = [head, "|" + "---|" * (head.count("|") - 1)]
+    order = {rng: i for i, rng in enumerate(RANGE_V)}
+    for c in sorted(cells, key=lambda c: (order[c["range"]], c["code"])):
+        lines.append(f"| {c['range']} | {c['code']} | {c['nominal_mv']:.2f} | {c['mode']} | "
+                     f"{c['corner']} | {c['runs']} | {c['min_mv']:.2f} | {c['max_mv']:.2f} | "
+                     f"{signed(c['err_min_mv'], 2)} | {signed(c['err_max_mv'], 2)} | "
+                     f"{signed(c['err_min_lsb'], 2)} | {signed(c['err_max_lsb'], 2)} |")
+    return "\n".join(lines)
+
+
+def ends_worst(cells):
+    """{range: (the cell whose end lies furthest from nominal, its error in LSB)}."""
+    out = {}
+    for c in cells:
+        for key in ("err_min_lsb", "err_max_lsb"):
+            if c["range"] not in out or abs(c[key]) > abs(out[c["range"]][1]):
+                out[c["range"]] = (c, c[key])
+    return out
+
+
+def ends_sources(cells):
+    """'lin, fast: 10 mismatch samples at each corner; ...', from the cells' own runs."""
+    out = []
+    for bench in dict.fromkeys(c["bench"] for c in cells):
+        mine = [c for c in cells if c["bench"] == bench]
+        per_corner = {c["corner"]: c["runs"] for c in mine}
+        if len(set(per_corner.values())) == 1:
+            runs = f"{mine[0]['runs']} at each corner"
+        else:
+            runs = ", ".join(f"{r} at {corner}" for corner, r in per_corner.items())
+        out.append(f"{bench}, {mine[0]['mode']}: {runs}")
+    return "; ".join(out)
+
+
+def ends_text(cells):
+    worst = ends_worst(cells)
+    worst_txt = "; ".join(
+        f"{rng} {signed(e, 2)} LSB ({signed(e * c['lsb_mv'], 2)} mV, V(code {c['code']}), "
+        f"{c['mode']}, {c['max_at'] if e == c['err_max_lsb'] else c['min_at']})"
+        for rng, (c, e) in worst.items())
+    steps = ", ".join(f"{(RANGE_V[r][1] - RANGE_V[r][0]):g} V / {LADDER_STEPS} = {lsb_mv(r):.3f} mV {r}"
+                      for r in RANGE_V)
+    lines = [
+        "V(code 0) and V(code 255) of each range, at each corner and in each follower mode, on",
+        "transistors with the extracted ladder, VREF 0.6 V from the bench through 10 ohm. These",
+        "are absolute levels, OUT against VSS: they are not endpoint-corrected, and hold what",
+        "endpoint correction takes out of INL and DNL (the reference switches' drop, the",
+        "follower's offset and gain error, the ladder's mismatch at its end taps).",
+        f"Nominal: OUT = bottom + code x LSB over the ladder's {LADDER_STEPS} fine steps, LSB {steps};",
+        "an error in LSB is in that range's LSB. Each cell's min and max are over the runs in its",
+        f"'runs' column ({ends_sources(cells)}).",
+        "",
+        ends_table(cells),
+        "",
+        "Furthest from nominal: " + worst_txt + ".",
+    ]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- wake in both modes
+
+# Wake from power-down, narrow range, codes 0, 128 and 255, both benches through
+# benches/post/wake.py: fast mode (wake, the locked row wake_fast) and low power (wake_lp),
+# which a run may not have; without its run folder the datasheet says that it was not run.
+WAKE_BENCHES = (("wake", "fast"), ("wake_lp", "low power"))
+
+
+def wake_codes():
+    import wake as wpost
+    return wpost.CODES
+
+
+def wake_names():
+    return ["t_wake_ns"] + [f"t_wake_{c}_ns" for c in wake_codes()] + ["v_peak_mv"]
+
+
+def has_bench(build, bench, config="stil"):
+    return os.path.isdir(os.path.join(build, config, "spec", bench))
+
+
+def wake_runs(build, corners_of):
+    """[(bench, mode, [(corner, where, {figure: value})] or None)]: None for a low-power wake
+    that the run does not have. The fast-mode wake must be there."""
+    out = []
+    for bench, mode in WAKE_BENCHES:
+        if bench != "wake" and not has_bench(build, bench):
+            out.append((bench, mode, None))
+            continue
+        runs = []
+        for corner in corners_of(bench):
+            runs += [(corner, w, figs) for w, figs in bench_figures(build, bench, corner, wake_names())]
+        out.append((bench, mode, runs))
+    return out
+
+
+def wake_text(wakes):
+    codes = wake_codes()
+    head = ("| mode | bench | run | worst code (ns) | " +
+            " | ".join(f"code {c} (ns)" for c in codes) + " | OUT's highest after EN (mV) |")
+    lines = ["Wake from power-down: the EN edge to OUT within 0.5 narrow LSB of its final value,",
+             "narrow range, codes " + ", ".join(map(str, codes)) + " (benches/post/wake.py), on",
+             "transistors with the extracted ladder; the locked row wake_fast judges fast mode.",
+             "", head, "|" + "---|" * (head.count("|") - 1)]
+    absent = []
+    for bench, mode, runs in wakes:
+        if runs is None:
+            absent.append((bench, mode))
+            continue
+        for corner, where, figs in runs:
+            lines.append(f"| {mode} | {bench} | {where} | {fmt(figs['t_wake_ns'])} | " +
+                         " | ".join(fmt(figs[f't_wake_{c}_ns']) for c in codes) +
+                         f" | {fmt(figs['v_peak_mv'])} |")
+    for bench, mode in absent:
+        adj = mode.replace(" ", "-")
+        lines += ["", f"The {adj} wake was not run: this run has no {bench} run folder, so no "
+                  f"{adj} wake figure is given here."]
     return "\n".join(lines)
 
 
@@ -419,20 +732,25 @@ def plot_steps(plt, build, out, run):
 
 
 def plot_wake(plt, build, out, run):
-    """Wake from power-down at codes 0, 128, 255, narrow range, fast mode (tt)."""
+    """Wake from power-down at codes 0, 128, 255, narrow range (tt): fast mode (wake) and, where
+    the run has it, low power (wake_lp)."""
     from common import load
-    import wake as wpost
-    fig, ax = plt.subplots(figsize=(6, 3))
-    folder = run_folder(build, "wake", "tt")
-    for code in wpost.CODES:
-        d = load(os.path.join(folder, f"wake_{code}.dat"), ["time", "v(out)", "v(en_s)"])
-        ax.plot(d["time"] * 1e9, d["v(out)"] * 1e3, lw=0.8, label=f"code {code}")
-    ax.plot(d["time"] * 1e9, d["v(en_s)"] / max(d["v(en_s)"]) * 50, "k:", lw=0.8, label="EN (scaled)")
-    ax.set_xlabel("time (ns)")
-    ax.set_ylabel("OUT (mV)")
-    ax.legend(fontsize=7)
-    ax.grid(alpha=0.3)
-    ax.set_title(f"wake from power-down at tt (wake)\n{run}", fontsize=8)
+    benches = [(b, m) for b, m in WAKE_BENCHES if b == "wake" or has_bench(build, b)]
+    fig, axes = plt.subplots(1, len(benches), figsize=(6 * len(benches), 3), squeeze=False)
+    for ax, (bench, mode) in zip(axes[0], benches):
+        folder = run_folder(build, bench, "tt")
+        for code in wake_codes():
+            d = load(os.path.join(folder, f"wake_{code}.dat"), ["time", "v(out)", "v(en_s)"])
+            ax.plot(d["time"] * 1e9, d["v(out)"] * 1e3, lw=0.8, label=f"code {code}")
+        ax.plot(d["time"] * 1e9, d["v(en_s)"] / max(d["v(en_s)"]) * 50, "k:", lw=0.8, label="EN (scaled)")
+        ax.set_xlabel("time (ns)")
+        ax.set_ylabel("OUT (mV)")
+        ax.legend(fontsize=7)
+        ax.grid(alpha=0.3)
+        ax.set_title(f"{mode} ({bench})", fontsize=9)
+    names = ", ".join(b for b, _ in benches)
+    lp = "" if len(benches) == len(WAKE_BENCHES) else "; low-power wake not run"
+    fig.suptitle(f"wake from power-down at tt ({names}{lp})\n{run}", fontsize=8)
     return save(plt, fig, out)
 
 
@@ -538,10 +856,17 @@ def make_plots(build, folder, run):
 # ---------------------------------------------------------------- the document
 
 def ports(spice):
+    """The ports of .subckt stil, its continuation lines included."""
     with open(spice) as fh:
-        for line in fh:
-            if line.lower().startswith(".subckt stil "):
-                return line.split()[2:]
+        lines = fh.read().splitlines()
+    for i, line in enumerate(lines):
+        if line.lower().startswith(".subckt stil "):
+            words = line.split()[2:]
+            for more in lines[i + 1:]:
+                if not more.startswith("+"):
+                    break
+                words += more[1:].split()
+            return words
     raise DatasheetError(f"{spice}: no .subckt stil")
 
 
@@ -555,23 +880,42 @@ PIN_ROLE = {
     "RNG": "range: 1 narrow 0.2-0.4 V, 0 wide 0.1-0.45 V",
     "OUT": "threshold output, drives the slicer input (200 fF)",
 }
+CODE_BITS = 8
+# The most that the code's bits may be apart when D changes, either bit first (design review
+# E2); the pin table states it from here alone.
+D_SKEW_NS = 1.0
 
 
 def pin_table(spice):
+    """The pins of cells/stil.spice's .subckt stil in its order, each with its role: a port
+    without a role, a role without a port, or a code bus that is not D7..D0 stops the script."""
+    names = ports(spice)
+    codes = [p for p in names if re.fullmatch(r"D\d+", p)]
+    want = [f"D{k}" for k in range(CODE_BITS - 1, -1, -1)]
+    if codes != want:
+        raise DatasheetError(f"{spice}: code pins {' '.join(codes) or '(none)'}, not {' '.join(want)}")
+    others = [p for p in names if p not in codes]
+    lost = [p for p in others if p not in PIN_ROLE]
+    if lost:
+        raise DatasheetError(f"pin(s) {', '.join(lost)} of {spice} have no role in tools/gen_datasheet.py")
+    stale = [p for p in PIN_ROLE if p not in others]
+    if stale:
+        raise DatasheetError(f"tools/gen_datasheet.py gives a role to {', '.join(stale)}, "
+                             f"not a pin of {spice}")
+    if len(set(names)) != len(names):
+        raise DatasheetError(f"{spice}: a pin named twice")
     lines = ["| pin | role |", "|---|---|"]
-    codes = [p for p in ports(spice) if re.fullmatch(r"D\d", p)]
-    for p in ports(spice):
-        if p in codes:
-            continue
-        if p not in PIN_ROLE:
-            raise DatasheetError(f"pin {p} of cells/stil.spice has no role in tools/gen_datasheet.py")
-        lines.append(f"| {p} | {PIN_ROLE[p]} |")
-    if codes:
-        lines.append(f"| {codes[0]}..{codes[-1]} | code, D7 the MSB; held while EN is 1 |")
+    for p in names:
+        if p == codes[0]:
+            lines.append(f"| {codes[0]}..{codes[-1]} | code, {codes[0]} the MSB; may change at any "
+                         f"time while EN is 1, its bits arriving up to {D_SKEW_NS:g} ns apart in "
+                         "either order |")
+        elif p not in codes:
+            lines.append(f"| {p} | {PIN_ROLE[p]} |")
     return "\n".join(lines)
 
 
-def document(rows, pending, run, verdicts, plots, model_runs):
+def document(rows, pending, run, verdicts, plots, model_runs, ends, wakes, docs=None):
     unmet = [r for r in rows if r["status"].startswith("not")]
     out = [
         "# STIL datasheet",
@@ -593,9 +937,9 @@ def document(rows, pending, run, verdicts, plots, model_runs):
         "| mode | EN | FAST | RNG | output |",
         "|---|---|---|---|---|",
         "| power-down | 0 | x | x | follower off, ladder open, OUT pulled low |",
-        "| fast, wide | 1 | 1 | 0 | 0.1-0.45 V, LSB 1.37 mV |",
-        "| fast, narrow | 1 | 1 | 1 | 0.2-0.4 V, LSB 0.78 mV |",
-        "| low power, wide / narrow | 1 | 0 | 0 / 1 | as above, slower settling |",
+        f"| fast, wide | 1 | 1 | 0 | 0.1-0.45 V, LSB {lsb_mv('wide'):.2f} mV |",
+        f"| fast, narrow | 1 | 1 | 1 | 0.2-0.4 V, LSB {lsb_mv('narrow'):.2f} mV |",
+        "| low power, wide / narrow | 1 | 0 | 0 / 1 | as above, slower settling; wake below |",
         "",
         pin_table(os.path.join(ROOT, "cells", "stil.spice")),
         "",
@@ -603,13 +947,23 @@ def document(rows, pending, run, verdicts, plots, model_runs):
         "",
         "Min, typical and max over the corners (tt 1.20 V 27 C; ss_cold 1.14 V -20 C; ff_hot",
         "1.26 V 85 C) and mismatch samples where the row has them; typical is tt's value, or the",
-        "mean of tt's samples. INL and DNL are endpoint-corrected. 'transistors, extracted",
-        "ladder' is the whole DAC with the drawn ladder extracted (capacitance only) and every",
-        "other block as its schematic, the select logic as its synthesised kit cells.",
+        "mean of tt's samples. 'transistors, extracted ladder' is the whole DAC with the drawn",
+        "ladder extracted (capacitance only) and every other block as its schematic, the select",
+        "logic as its synthesised kit cells.",
+        "",
+        ENDPOINT_TEXT,
         "",
         "Verdicts of that run: " + "; ".join(f"signoff/{c}.toml {v}" for c, v in verdicts.items()) + ".",
         "",
         markdown_table(rows),
+        "",
+        "## Range ends",
+        "",
+        ends_text(ends),
+        "",
+        "## Wake from power-down",
+        "",
+        wake_text(wakes),
         "",
         "## The model against the transistors",
         "",
@@ -634,7 +988,7 @@ def document(rows, pending, run, verdicts, plots, model_runs):
     out += [f"- `{k}`: {reason}" for k, reason in pending] or ["- (empty)"]
     out += ["", "## Curves", ""]
     for path, (_, _, caption) in zip(plots, PLOTS):
-        rel = os.path.relpath(path, os.path.join(ROOT, "docs"))
+        rel = os.path.relpath(path, docs or os.path.join(ROOT, "docs"))
         out.append(f"![{caption}]({rel})")
         out.append("")
     out += ["The ladder's layout (cells/stil_ladder_gds.py, rendered by tools/render_gds.py):", "",
@@ -651,7 +1005,8 @@ def readme_block(rows, run):
                       f"Figures from the {run}, as in docs/datasheet.md (generated from the same",
                       "run by tools/gen_datasheet.py). Limits are the specification's; min and max",
                       "over the corners and mismatch samples, typ the value at tt or the mean of",
-                      "tt's samples.", "",
+                      "tt's samples. INL and DNL are endpoint-corrected (offset and gain removed);",
+                      "the absolute error of the range ends is in docs/datasheet.md, 'Range ends'.", "",
                       markdown_table(rows, short=True), README_END])
 
 
@@ -666,7 +1021,11 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", required=True, help="the run's name, printed in every table and plot")
     ap.add_argument("--build", default=os.path.join(ROOT, "build", "signoff"))
-    ap.add_argument("--no-plots", action="store_true")
+    ap.add_argument("--no-plots", action="store_true", help="the README's table alone")
+    ap.add_argument("--docs", default=os.path.join(ROOT, "docs"),
+                    help="folder for datasheet.md and datasheet/*.png (default docs/)")
+    ap.add_argument("--readme", default=os.path.join(ROOT, "README.md"),
+                    help="the README whose results block is replaced (default README.md)")
     args = ap.parse_args(argv)
     try:
         configs = sorted(os.path.join(ROOT, "signoff", f) for f in os.listdir(os.path.join(ROOT, "signoff"))
@@ -677,11 +1036,15 @@ def main(argv=None):
         for r in rows:
             verdicts[r["config"]] = r["verdict"]
         model_runs = model_samples(args.build)
-        plots = [] if args.no_plots else make_plots(args.build, os.path.join(ROOT, "docs", "datasheet"), args.run)
+        ends = range_ends(args.build, lambda bench: bench_corners(rows, bench))
+        wakes = wake_runs(args.build, lambda bench: bench_corners(rows, bench))
         if not args.no_plots:
-            with open(os.path.join(ROOT, "docs", "datasheet.md"), "w") as fh:
-                fh.write(document(rows, pending, args.run, verdicts, plots, model_runs))
-        readme = os.path.join(ROOT, "README.md")
+            plots = make_plots(args.build, os.path.join(args.docs, "datasheet"), args.run)
+            text = document(rows, pending, args.run, verdicts, plots, model_runs, ends, wakes,
+                            docs=args.docs)
+            with open(os.path.join(args.docs, "datasheet.md"), "w") as fh:
+                fh.write(text)
+        readme = args.readme
         with open(readme) as fh:
             text = fh.read()
         with open(readme, "w") as fh:
