@@ -431,3 +431,27 @@ def test_document_holds_the_new_sections(tmp_path):
     assert "removes the follower's offset and gain error" in text
     assert "The low-power wake was not run" in text
     assert "LSB 1.37 mV" in text and "LSB 0.78 mV" in text
+
+
+def test_main_reads_the_ends_and_wake_at_the_rows_corners(tmp_path, capsys):
+    """main() without plots on a whole run's folders: the range ends and the wake are read at
+    every corner that their rows name, and a corner missing from the run stops it (exit 1)."""
+    build = tmp_path / "signoff"
+    small_run(build, corners=g.CORNERS)
+    for c in g.CORNERS:
+        post_log(build / "stil" / "spec" / "wake" / c, wake_figs(170.0, (150.0, 160.0, 170.0)))
+    model_run(build / "stil" / "spec" / "model", 1)
+    for conf in ("stil", "stil_ladder"):
+        (build / conf / "spec").mkdir(parents=True, exist_ok=True)
+        write_values(build / conf / "spec" / "values.csv", [])
+        (build / conf / "report.json").write_text(json.dumps(
+            {"verdict": "OPEN", "checks": {"spec": {"items": []}}}))
+    readme = tmp_path / "README.md"
+    readme.write_text(f"head\n{g.README_BEGIN}\nold\n{g.README_END}\n")
+    args = ["--run", "test run", "--build", str(build), "--no-plots", "--readme", str(readme)]
+    assert g.main(args) == 0
+    assert "endpoint-corrected" in readme.read_text()
+    import shutil
+    shutil.rmtree(build / "stil" / "spec" / "lin_lp_narrow" / "ss_cold")
+    assert g.main(args) == 1
+    assert "lin_lp_narrow" in capsys.readouterr().err
