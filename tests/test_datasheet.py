@@ -380,25 +380,32 @@ STIL_SPICE = os.path.join(g.ROOT, "cells", "stil.spice")
 def test_pin_table_from_the_netlist(monkeypatch):
     table = g.pin_table(STIL_SPICE)
     ports = g.ports(STIL_SPICE)
-    assert ports[-1] == "OUT" and ports[7:15] == [f"D{k}" for k in range(7, -1, -1)]
+    assert ports[-1] == "OUT" and ports[8:16] == [f"D{k}" for k in range(7, -1, -1)]
     d_line = [line for line in table.splitlines() if line.startswith("| D7..D0 |")]
     assert len(d_line) == 1
-    assert "may change at any time while EN is 1" in d_line[0] and "held" not in d_line[0]
-    assert "up to 1 ns apart in either order" in d_line[0]
+    assert "may change at any time while EN is 1 and STB is 0" in d_line[0]
+    assert "benched: 1 ns, either bit group first" in d_line[0]
+    assert "settled 1 ns before STB rises, held 1 ns after it falls" in d_line[0]
+    stb_line = [line for line in table.splitlines() if line.startswith("| STB |")]
+    assert len(stb_line) == 1 and "cleared in power-down" in stb_line[0]
     # pins in the netlist's order, D7..D0 where D7 stands
     pins = [line.split("|")[1].strip() for line in table.splitlines()[2:]]
-    assert pins == ["VDD", "VSS", "VREF", "IBIAS", "EN", "FAST", "RNG", "D7..D0", "OUT"]
-    monkeypatch.setattr(g, "D_SKEW_NS", 0.5)
-    assert "up to 0.5 ns apart" in g.pin_table(STIL_SPICE)
+    assert pins == ["VDD", "VSS", "VREF", "IBIAS", "EN", "FAST", "RNG", "STB", "D7..D0", "OUT"]
+    # the timing comes from the boundary benches' generator, which exercises it
+    import gen_boundary
+    monkeypatch.setattr(gen_boundary, "SKEW", 0.5e-9)
+    monkeypatch.setattr(gen_boundary, "T_SETUP", 2e-9)
+    table = g.pin_table(STIL_SPICE)
+    assert "benched: 0.5 ns" in table and "settled 2 ns before STB rises" in table
 
 
 def test_pin_table_refuses_a_pin_without_role_or_a_stale_role(tmp_path):
     p = tmp_path / "stil.spice"
-    p.write_text(".subckt stil VDD VSS VREF IBIAS EN FAST RNG D7 D6 D5 D4\n"
+    p.write_text(".subckt stil VDD VSS VREF IBIAS EN FAST RNG STB D7 D6 D5 D4\n"
                  "+ D3 D2 D1 D0 OUT\n.ends\n")
     assert "| OUT |" in g.pin_table(str(p))               # continuation line read
-    p.write_text(".subckt stil VDD VSS VREF IBIAS EN FAST RNG STB D7 D6 D5 D4 D3 D2 D1 D0 OUT\n.ends\n")
-    with pytest.raises(g.DatasheetError, match="STB"):
+    p.write_text(".subckt stil VDD VSS VREF IBIAS EN FAST RNG STB LD D7 D6 D5 D4 D3 D2 D1 D0 OUT\n.ends\n")
+    with pytest.raises(g.DatasheetError, match="LD"):
         g.pin_table(str(p))
     p.write_text(".subckt stil VDD VSS VREF IBIAS EN RNG D7 D6 D5 D4 D3 D2 D1 D0 OUT\n.ends\n")
     with pytest.raises(g.DatasheetError, match="FAST"):

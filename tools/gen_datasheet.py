@@ -38,6 +38,7 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -878,12 +879,18 @@ PIN_ROLE = {
     "EN": "enable; 0 is power-down (weak pull-down inside)",
     "FAST": "follower mode: 1 fast, 0 low power",
     "RNG": "range: 1 narrow 0.2-0.4 V, 0 wide 0.1-0.45 V",
+    "STB": "code strobe: 1 the code latch passes D7..D0, 0 it holds the code; cleared in "
+           "power-down, so the DAC wakes at code 0 until STB is 1",
     "OUT": "threshold output, drives the slicer input (200 fF)",
 }
 CODE_BITS = 8
-# The most that the code's bits may be apart when D changes, either bit first (design review
-# E2); the pin table states it from here alone.
-D_SKEW_NS = 1.0
+
+
+def d_timing():
+    """The code's timing against STB (design review E2), from the boundary benches'
+    generator, which exercises it: (skew, setup, hold) in ns."""
+    import gen_boundary
+    return gen_boundary.SKEW * 1e9, gen_boundary.T_SETUP * 1e9, gen_boundary.T_HOLD * 1e9
 
 
 def pin_table(spice):
@@ -907,9 +914,13 @@ def pin_table(spice):
     lines = ["| pin | role |", "|---|---|"]
     for p in names:
         if p == codes[0]:
-            lines.append(f"| {codes[0]}..{codes[-1]} | code, {codes[0]} the MSB; may change at any "
-                         f"time while EN is 1, its bits arriving up to {D_SKEW_NS:g} ns apart in "
-                         "either order |")
+            skew, setup, hold = d_timing()
+            lines.append(f"| {codes[0]}..{codes[-1]} | code, {codes[0]} the MSB, through the code "
+                         "latch: it may change at any time while EN is 1 and STB is 0, its bits in "
+                         f"any order and with any skew (benched: {skew:g} ns, either bit group "
+                         f"first); settled {setup:g} ns before STB rises, held {hold:g} ns after it "
+                         "falls. With STB held at 1 the latch is transparent and D's bits must "
+                         "switch together |")
         elif p not in codes:
             lines.append(f"| {p} | {PIN_ROLE[p]} |")
     return "\n".join(lines)
