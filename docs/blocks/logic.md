@@ -14,27 +14,66 @@ logic_reset, flow_setup, flow_hold, flow_route):
 Outside signoff: `make logic` (or `make -C syn logic`) and `make flow`, with their work
 folders in build/logic and build/flow.
 
+## The code latch and STB (design review E2)
+
+The code D[7:0] reaches the decode through eight kit latches (sg13g2_dlhr_1, Q and Q_N),
+opened by the new pin STB: with EN and STB at 1 they pass D, with STB at 0 they hold the
+code, and in power-down (EN at 0) they are cleared through RESET_B, so the code is 0 at
+wake until STB is 1. STB's first gate is a NAND2 with the buffered EN (design review R8:
+a mid-rail STB draws nothing in power-down; tools/check_gating.py and the synthesis
+script count eleven such gates now), its output inverted onto the eight GATE pins.
+
+Why: the bits of D may reach the DAC at different times. While they disagree the decode
+sees codes that are neither the old nor the new one: 15 -> 16 with D[3:0] 1 ns ahead of
+D4 passes through code 0, and the folded fine select (design review D6) swings to
+another tap for that nanosecond. At OUT that was 2.10 LSB (narrow, fast, tt; 1.65 LSB in
+low power), against 0.52 LSB with every bit at once (docs/design-notes.md, "E2"). A
+decoder alone cannot tell a short-lived code from a new one without holding every select
+for longer than the skew; the latch takes the question away: D may change in any order
+and with any skew while STB is 0, and when STB rises every bit leaves its latch at once
+(one GATE net). With STB held at 1 the latch is transparent and the DAC behaves as
+before, its bits switching together.
+
+The timing that the datasheet states, and the boundary benches exercise at its limit at
+every corner: D settled 1 ns before STB rises (t_su), held 1 ns after STB falls (t_h),
+its bits up to 1 ns apart in either order (tools/gen_boundary.py: SKEW, T_SETUP, T_HOLD;
+the datasheet's pin table reads them from there). The flow's timing run checks both
+against the routed netlist (below): the D pin to latch path is at most 0.21 ns at the
+slow corner, so t_su keeps 1.03 ns of margin with the strobe's own path, and t_h 0.94 ns.
+
+What it costs (synthesis statistics and the flow's timing, 2026-12-25): area 1572.9 um2
+against 1291.7 before (+281 um2, +22 %: the eight latches 261 um2); delay from STB's
+rising edge to the last select 4.15 ns at the slow corner (1.66 ns fast), of which the
+strobe's gates and the latch are 0.83 ns, against the code pin's nand2 and nor2 (0.19 ns)
+before; power-down current in the ipd row (docs/design-notes.md, "E2").
+
 ## The logic bench (benches/logic/run.py, tests/logic/tb_stil_sel.sv)
 
 Icarus (`iverilog -g2012`) runs the bench twice: on the RTL and on the synthesised gate
 netlist, each with the kit's Verilog cell models (a copy without their specify blocks,
-written to the work folder: Icarus cannot read their edge paths with ifnone). The bench
-compares all 76 outputs with a behavioural model of the selects' steady-state function
-(FS one-hot at D[3:0] XOR {4{D[4]}} (the folded fine code of design review D6), CS one-hot at D[7:4], the complements, ENN = RNG & EN,
-ENW = ~RNG & EN, ENA = EN, FSTA = FAST & EN, everything off with EN low). Every one of the
-2048 vectors of D, EN, FAST and RNG is applied twice, in counting order and in the order
-v * 1237 mod 2048, so that each vector is also reached from other predecessors; each is
-read 50 ns after it is applied (the cell models carry no delay, so a delayed select of
-the RTL would also settle in that time).
+written to the work folder: Icarus cannot read their edge paths with ifnone; a latch's
+model takes its inputs through `delayed_<PIN>` nets that only those blocks drive, so the
+copy assigns each from its pin, `functional_models` in run.py). The bench compares all 76
+outputs with a behavioural model of the code latch (cleared while EN is 0, following D
+while EN and STB are 1, holding while STB is 0) and of the selects' steady-state function
+of the latched code q (FS one-hot at q[3:0] XOR {4{q[4]}} (the folded fine code of design
+review D6), CS one-hot at q[7:4], the complements, ENN = RNG & EN, ENW = ~RNG & EN, ENA =
+EN, FSTA = FAST & EN, everything off with EN low). Every one of the 4096 vectors of D, EN,
+FAST, RNG and STB is applied twice, in counting order and in the order v * 1237 mod 4096,
+so that each vector is also reached from other predecessors (with STB at 0 the expected
+code is the one that the history left in the model's latch); each is read 50 ns after it
+is applied (the cell models carry no delay, so a delayed select of the RTL would also
+settle in that time).
 
-**Reset test.** Five cases, each read after 50 ns; every output must be known (else it
-counts in `x_outputs`) and at its power-down level (else it counts in `failures`):
+**Reset test.** Six cases, each read after 50 ns; every output must be known (else it
+counts in `x_outputs`) and at its expected level (else it counts in `failures`):
 
-1. power-up: EN undriven, D, FAST and RNG undriven (z);
-2. power-up: EN undriven, D, FAST and RNG unknown (x);
-3. EN driven low, D, FAST and RNG unknown;
-4. EN driven low after an enabled state, D, FAST and RNG unknown;
-5. EN undriven after an enabled state, D, FAST and RNG undriven.
+1. power-up: EN undriven, D, FAST, RNG and STB undriven (z): power-down level;
+2. power-up: EN undriven, D, FAST, RNG and STB unknown (x): power-down level;
+3. EN driven low, D, FAST, RNG and STB unknown: power-down level;
+4. EN driven low after an enabled state, D, FAST, RNG and STB unknown: power-down level;
+5. wake with STB low and D unknown: the selects of code 0 (the latch was cleared);
+6. EN undriven after an enabled state, D, FAST, RNG and STB undriven: power-down level.
 
 The EN pin's weak pull-down (stil_enpd) lies outside stil_sel; the bench models it as a
 Verilog `pulldown` on the EN net, which the bench's EN driver leaves to it when it drives z.
@@ -45,14 +84,22 @@ undriven EN.
 The script prints `failures` and `x_outputs` summed over both designs, and a line per
 design. It exits non-zero and prints no figure when iverilog or vvp is missing, PDK_ROOT
 or a file is missing, a compile or run fails, or a printout lacks a count, repeats one,
-holds a non-integer, does not reach "end of bench", or reports other than 4096 vectors
-and 5 reset cases (tests/test_logic_bench.py).
+holds a non-integer, does not reach "end of bench", or reports other than 8192 vectors
+and 6 reset cases (tests/test_logic_bench.py).
 
 | run | design | vectors | reset cases | failures | x_outputs |
 |---|---|---|---|---|---|
 | `signoff sim signoff/stil.toml logic --corner tt`, 2026-12-25 09:59 UTC, commit 154a542 | RTL | 4096 | 5 | 0 | 0 |
 | same | gate netlist | 4096 | 5 | 0 | 0 |
 | same, figures | both | | | **0** | **0** |
+| `python3 benches/logic/run.py` (`make logic`), 2026-12-25 15:12:50 UTC, with the code latch | RTL | 8192 | 6 | 0 | 0 |
+| same | gate netlist | 8192 | 6 | 0 | 0 |
+| same, figures | both | | | **0** | **0** |
+
+The first run of the latch version read 8192 failures and 154 unknown outputs on the gate
+netlist: the cell models' latch took its inputs through `delayed_<PIN>` nets that the
+stripped specify blocks had driven (no run of the RTL alone could see it, as the RTL
+instances the same cells). Assigning those nets from their pins gave the figures above.
 
 ## The flow (flow/run.py, flow/config.mk, flow/stil_sel.sdc)
 
@@ -61,8 +108,11 @@ with `DESIGN_CONFIG=flow/config.mk`, `WORK_HOME=$SIGNOFF_DIR/flow` (else build/f
 emptied first) and `NUM_CORES=1`, through to 6_final (its GDS stays in the work folder,
 never committed; the flow's own `make lvs` is not used). Then flow/sta.tcl, in OpenROAD
 on 6_final.odb, loads both corners, the project's SDC and the flow's extracted wires
-(6_final.spef), checks that every endpoint is constrained, and prints each corner's worst
-setup and hold slack. The script prints the worst of each over both corners, and the
+(6_final.spef), propagates the strobe's clock through its kept gates, checks that every
+endpoint is timed (a finite setup slack) but the eight latches' RESET_B pins, which the
+constraints leave asynchronous (EN changes at wake and power-down, asynchronous to STB,
+and either order is safe: with EN low the latches are cleared and closed), and prints each
+corner's worst setup and hold slack. The script prints the worst of each over both corners, and the
 detailed router's last violation count (DRT-0199 in 5_2_route.log).
 
 Settings (flow/config.mk):
@@ -77,9 +127,14 @@ Settings (flow/config.mk):
 | PRE_FLOORPLAN_TCL | flow/keep.tcl | every instance and net set dont_touch (below) |
 | MAKE_TRACKS, FASTROUTE_TCL | flow/make_tracks.tcl, flow/fastroute.tcl | tracks at 0.48 um x, 0.42 um y on Metal1-5; layer adjustment 0.3 |
 | FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | no decap cells |
+| CTS_ARGS | -clk_nets STB | the strobe reaches the latches through kept gates; the clock-tree step would buffer the GATE net, which keep.tcl forbids (its first run stopped on it, ODB-0370); given the STB pin's net (one sink) it builds no tree |
 
-Constraints (flow/stil_sel.sdc): a virtual clock `vclk` of 20 ns for the clock of the
-code register (outside the IP) that drives D. Codes are updated no faster than the DAC
+Constraints (flow/stil_sel.sdc): STB is a clock of 20 ns, high for 5 ns, and D is
+launched by its falling edge, at the earliest t_h = 1 ns after it and at the latest t_su =
+1 ns before the next rising edge: the setup slack at the latches is t_su's margin against
+the D path and the strobe's gates, the hold slack t_h's. A virtual clock `vclk` of 20 ns
+stands for the clock of the receiver's logic that drives EN, FAST and RNG, and times the
+outputs, from STB's rising edge through the latches as well. Codes are updated no faster than the DAC
 settles (150 ns for a full-scale step in fast mode, from the code edge, logic included);
 the logic is given 20 ns of that window, under 15 %. Input delay 4 ns max (the register's
 clock-to-Q and the wire), 0.2 ns min; output delay 2 ns max (the switches' gate slope),
@@ -121,6 +176,16 @@ capacitance 0 and max fanout 0 (run flow1 below).
 | `signoff sim signoff/stil.toml flow --corner tt --out build/runs/flow1`, 2026-12-25 10:49 UTC, with the folded fine code, the break-before-make coarse selects and the EN tree | slow | 9.685 ns | 0.365 ns | | |
 | same | fast | 12.316 ns | 0.267 ns | | |
 | same, figures | worst | **9.685 ns** | **0.267 ns** | | **0** |
+| `python3 flow/run.py` (`make flow`), 2026-12-25 15:10-15:11 UTC, with the code latch and STB as a clock | slow | 1.032 ns | 0.371 ns | D[3] to its latch, 1 ns before STB rises (t_su's margin) | |
+| same | fast | 1.014 ns | 0.270 ns | | |
+| same, figures | worst | **1.014 ns** | **0.270 ns** | | **0** |
+
+With the latch the worst setup slack is no longer the 20 ns budget's but t_su's margin:
+D's last change 1 ns before STB rises against 0.21 ns of D path (slow corner). The
+longest path to an output is from STB's rising edge through latch 4's Q_N, a predecode
+NAND3, the four break-before-make stages and CS[12]'s nor4 and inverter: 4.15 ns at the
+slow corner, 13.85 ns of slack in the 18 ns left by the output delay. Max slew, max
+capacitance and max fanout: 0 each.
 
 The figures of the CI run are in docs/datasheet.md. For the first run:
 The code path D[3] to FSB[15] arrives at 6.45 ns at the slow corner (2.45 ns of logic,
@@ -151,6 +216,9 @@ Checked on a patched copy (a `git archive` of commit ad50d2c in /tmp, `make
 build/stil_sel.spice`, then `signoff sim signoff/stil.toml logic --corner tt`,
 2026-12-25 about 09:58 UTC): clean, failures 0 and x_outputs 0; patched, **failures 3840**
 (1920 of the 4096 vectors on each design, RTL and gate netlist, both from the patched
-file), x_outputs 0, row logic_bench missed. `signoff run ... --only faults`
+file), x_outputs 0, row logic_bench missed. With the code latch (the patch rebased onto
+it; a `git archive` of the latch commit in /tmp, `make build/stil_sel.spice`, `python3
+benches/logic/run.py`, 2026-12-25 15:12 UTC): **failures 4242** (2121 on each design),
+x_outputs 0. `signoff run ... --only faults`
 was not used for this: it first reruns the whole clean spec, lin's mismatch samples
 included (a run started for it was stopped).
