@@ -651,3 +651,86 @@ changed for the next run:
 - A fine NMOS of 6 um (one finger) instead of 3 um (two) was tried for lin's time: 212 s
   against 210 s for lin at tt (`signoff sim ... lin --corner tt --samples 0`, 11:40 UTC), no
   gain; not kept.
+
+## E2: code steps with skewed bits (stil_sel: the code latch and STB; benches boundary, boundary_lp)
+
+What failed (design review E2): the D6 fix holds only if every code bit switches at once.
+With D[3:0] 1 ns ahead of D4, the step 15 -> 16 passes through code 0 for that
+nanosecond; the folded fine select swings to tap 0 and back, SEL swings 27 LSB and OUT
+2.1 LSB the wrong way. Runs below: a scratch deck of the whole DAC (extracted ladder, the
+rest schematic) with twelve one-LSB steps, each up and down with one bit group 1 ns behind
+the other: 15/16 (D4 against D[3:0]), 7/8 (D3 against D[2:0]) and 127/128 (D7 against
+D[6:0]); narrow range, tt, `signoff sim` on a scratch configuration, 2026-12-25 between
+14:55 and 15:05 UTC. Glitch is OUT's excursion outside the two codes' band (as
+benches/post/boundary.py measures it), the worst step named.
+
+| design | run | fast worst (step) | low power worst | SEL in the worst step |
+|---|---|---|---|---|
+| as it was (no latch; the same as STB held at 1 now) | skew0 | 2.10 LSB (15 -> 16, D[3:0] ahead) | 1.65 LSB | 27.2 LSB |
+| attempt 1: each fine select through 0.5 um x 85 um rppd (about 44 kohm) into its 16 NMOS gates, a 4 ns low-pass | skew_rc85 | 1.19 LSB (7 -> 8, either order; 15 -> 16 1.17) | 0.91 LSB | 5.1 LSB |
+| attempt 1 with 0.5 um x 40 um (about 21 kohm) | skew_rc40 | 1.59 LSB (15 -> 16, D[3:0] ahead) | 1.23 LSB | 24.3 LSB |
+| attempt 2, kept: the code latch, strobed (STB low 5 ns before the first bit, high 2 ns after the last) | skew_l1 | 0.53 LSB (127 -> 128; every step equal in both orders) | 0.42 LSB | 16.6 LSB |
+
+In the failing design the in-group carry 7 -> 8 gave 0.81 LSB (D3 behind) and 127 -> 128
+0.51 LSB at tt: under the row, but only because the coarse select's four-stage make delay
+(about 1 ns at ff_hot) happened to swallow the false coarse code.
+
+- **Attempt 1, slowed fine selects (not kept).** A select that a short-lived code would
+  close should never close. An RC on each fine select (in the decoder, FS to the NMOS
+  gates) keeps a 1 ns false select under the NMOS threshold and a 1 ns false drop above
+  it. It helped the coarse-boundary step (2.10 -> 1.17 LSB) but made every in-group step
+  worse: with 4 ns edges both fine TGs of a carry are half on, half off for several ns,
+  and SEL drifts by 4-5 LSB for 40 ns (settling 41 ns), 1.2 LSB at OUT. The false coarse
+  codes (127 -> 128 through 0 or 255) were not touched by it at all, since the coarse
+  selects drive one TG each and would need hundreds of kohm. A break-before-make chain on
+  the fine selects as the coarse ones have (the other means the plan names) would need a
+  delay longer than the skew on both edges of each of the 16 fine selects, with margin at
+  ff_hot: about 12 tied nor4/nand4 stages a select (0.26 ns a stage there), some 400 gates,
+  about as many transistors as the whole logic again in every whole-DAC simulation, and a
+  break-before-make gap in which all 16 buses float at every fine step; it was not drawn.
+- **Attempt 2, a code latch on a strobe (kept).** D enters eight kit latches (dlhr_1),
+  transparent while STB is 1, holding while STB is 0, cleared in power-down (RTL header,
+  docs/blocks/logic.md). While STB is low, D may change in any order with any skew; when
+  STB rises the eight latches open on one net and every bit reaches the decode at once, so
+  the step is the one the D6 fix already handles. With STB held at 1 the DAC is as
+  before (transparent), which the steps with every bit at once keep covering.
+- **The boundary benches** now take fourteen steps a mode: the six of D6 with every bit at
+  once and STB at 1, and eight with 1 ns of skew in both orders at the coarse boundary
+  15/16 and the carry 7/8, strobed at the datasheet's limits (STB low 1 ns before the
+  first bit, high 1 ns after the last; tools/gen_boundary.py). The post script finds the
+  steps and the leading bits from the bit traces, refuses a skewed step that was not
+  strobed or a step with every bit at once while STB is low, and times settling from the
+  step's first edge (STB's fall on a strobed step). Runs (`signoff sim signoff/stil.toml
+  boundary boundary_lp --corner C`, extracted ladder, the rest schematic, 2026-12-25;
+  tt 15:08-15:11 UTC, run bnd_tt; ss_cold and ff_hot 15:14-15:22 UTC, run e2_corners):
+
+| mode | figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| fast | glitch, worst of 14 (LSB) | 0.525 | 0.433 | 0.633 |
+| fast | skewed steps' worst (LSB) | 0.525 | 0.433 | 0.633 |
+| fast | settling, worst (ns) | 18.7 | 18.0 | 18.6 |
+| low power | glitch, worst of 14 (LSB) | 0.415 | 0.343 | 0.505 |
+| low power | settling, worst (ns) | 25.2 | 27.6 | 25.6 |
+
+  The skewed steps settle last only because their settling counts from STB's fall, 3 ns
+  before the code takes effect (t_h, the skew and t_su); their glitch equals the same
+  step's with every bit at once within 0.003 LSB (run bnd_tt's per-step lines).
+- **What the latch costs.** Area 1572.9 um2 of logic against 1291.7 (+22 %, synthesis
+  statistics). Delay: STB's rise to the last select 4.15 ns at the slow corner (the
+  flow's timing run; 0.83 ns of it the strobe's gates and the latch); the code then
+  settles as before. Power-down current: ipd 0.610 uA and ipd_midrail 0.607 uA (STB at
+  mid-rail as well) at ff_hot (run e2_corners, extracted ladder), against 0.443 uA
+  before: one dlhr_1 in its cleared state leaks 19.4 nA at ff_hot (a scratch run of one
+  cell, 15:23 UTC; dlhrq_1 14.3 nA but without Q_N, which the fold takes from the same cell
+  as Q so that both leave the latch together), eight of them 0.155 uA. Still within the
+  row's 1 uA and the plan's 0.8 uA.
+- **Bench cost.** 179 and 187 s a run at tt for boundary and boundary_lp (run bnd_tt, two
+  side by side while other simulations ran on the machine) against 69-96 s a run in the
+  CI run of 1a95149: 17 code changes and 16 strobe edges a deck instead of 8 code changes.
+- **The logic bench and the flow with the latch**: docs/blocks/logic.md (8192 vectors and
+  six reset cases, 0 failures, 0 unknown outputs; setup slack 1.014 ns, hold 0.270 ns, no
+  route violation; the planted predecode swap caught with 4242 failures). The cell
+  models' latch needed its `delayed_<PIN>` nets driven once the specify blocks are gone:
+  the first run read 8192 failures on the gate netlist. The stock flow's clock-tree step
+  stopped on the kept GATE net (ODB-0370); it is given the STB pin's net alone, and the
+  sign-off timing propagates the strobe's clock through the kept gates.
