@@ -15,12 +15,16 @@ mode drives the 200 fF slicer input. Two ranges: wide 0.1-0.45 V (LSB 1.37 mV) a
    RB ─ 2/7 R_L ─ RBW ─ 5/7 R_L ─ VSS          RBW ─[N sw, wide]─ VSS
  T[16s+f] ─[fine TG f]─ bus s ─[coarse TG s]─ SEL ─► follower INP ─► OUT (200 fF slicer)
    (on an odd bus fine TG f takes T[16s+15-f]: the folded fine code, f = D[3:0] XOR D4)
- D[7:0] EN FAST RNG ─► stil_sel (sg13g2 cells) ─► fine and coarse selects, switch gates, modes
+ D[7:0] ─[code latch, STB]─┐
+ EN FAST RNG ───────────────┴► stil_sel (sg13g2 cells) ─► fine and coarse selects, switch gates, modes
  IBIAS (5 uA sink) ─► stil_bias (mirror, PD clamp) ─► follower bias (fast / low power)
 ```
 
-Top cell `stil` (cells/stil.spice): `VDD VSS VREF IBIAS EN FAST RNG D7..D0 OUT`. EN=0 is
-power-down, FAST=1 fast mode, RNG=1 narrow range.
+Top cell `stil` (cells/stil.spice): `VDD VSS VREF IBIAS EN FAST RNG STB D7..D0 OUT`. EN=0 is
+power-down, FAST=1 fast mode, RNG=1 narrow range. The code passes eight latches: STB=1
+passes D, STB=0 holds the code, and power-down clears it. D may change in any order and
+with any skew while STB is 0, settled 1 ns before STB rises and held 1 ns after it falls;
+with STB held at 1 its bits must switch together.
 
 ## Results
 
