@@ -58,10 +58,12 @@ DECKS = {
     # of the two follower modes by lin's figures (docs/blocks/model.md)
     "model": [(3, 1, 1, 80e-9)],
 }
-# A code at a coarse boundary (a multiple of 16) switches the coarse gates as well: OUT
-# first moves about 3 narrow LSB past its value and comes back with a time constant of
-# about 30 ns (tt, fast).
-T_COARSE = 400e-9
+# A code at a coarse boundary (a multiple of 16) takes the same hold as any other: since the
+# folded fine code (design review D6) only the coarse gates switch there, and the step
+# settles within 19 ns in fast mode and 28 ns in low power at every corner (the boundary
+# benches). Its 400 ns hold of before the fold cost lin 8 % of its time points and moved
+# INL by less than 0.0001 LSB and DNL by 0.0008 LSB at tt (docs/design-notes.md, "CI time
+# after E2 and E5").
 # The first code of a range follows a range change (a jump of up to full scale, slewing at
 # about 3 V/us in low power) or the start.
 T_FIRST = 1.5e-6
@@ -78,7 +80,7 @@ def schedule(states):
     for mode, rng, fast, hold in states:
         for code in range(256):
             segs.append((t, mode, fast, rng, code))
-            t += T_FIRST if code == 0 else T_COARSE if code % 16 == 0 else hold
+            t += T_FIRST if code == 0 else hold
     return segs, t
 
 
@@ -131,8 +133,8 @@ def deck(states, title, covers, model=False):
     lines += [f"* {c}" for c in covers]
     holds = sorted({h for _, _, _, h in states})
     lines += [
-        f"* Holds: {', '.join(f'{h * 1e9:.0f} ns' for h in holds)} a code, {T_COARSE * 1e9:.0f} ns at a coarse"
-        f" boundary, {T_FIRST * 1e6:.1f} us at code 0;",
+        f"* Holds: {', '.join(f'{h * 1e9:.0f} ns' for h in holds)} a code, coarse boundaries"
+        f" included, {T_FIRST * 1e6:.1f} us at code 0;",
         f"* Gear, ngspice's default reltol (1e-3), trtol {TRTOL}: checked against tight operating",
         "* points by benches/block/lin_op.sp (docs/design-notes.md, lin's tolerances).",
         "* On transistors: reference switches, ladder (subcircuit stil_ladder), decoder, bias",

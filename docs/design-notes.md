@@ -734,3 +734,20 @@ In the failing design the in-group carry 7 -> 8 gave 0.81 LSB (D3 behind) and 12
   the first run read 8192 failures on the gate netlist. The stock flow's clock-tree step
   stopped on the kept GATE net (ODB-0370); it is given the STB pin's net alone, and the
   sign-off timing propagates the strobe's clock through the kept gates.
+
+## CI time after E2 and E5
+
+The skewed, strobed steps roughly double the boundary benches (179-187 s a run against
+69-96 s, design notes E2) and wake_lp adds three runs like wake's; the CI run of c18138b
+had left about a minute of the 30. What each run repeats was cut, not rows, corners or
+samples:
+- **lin's coarse-boundary holds.** lin held each coarse-boundary code 400 ns against 80 ns
+  for the others, for a slow return of OUT after the coarse gates switched that the folded
+  fine code (D6) has removed: the boundary benches settle a one-LSB coarse step within
+  19 ns in fast mode and 28 ns in low power at every corner. The same hold at every code
+  (`signoff sim signoff/stil.toml lin --corner tt --samples 0`, 2026-12-25 15:21-15:24 UTC,
+  extracted ladder, two runs side by side: run lin_c400 as it was, lin_c80 with the change):
+  10,494 time points against 11,454 (-8.4 %), 145 s against 154 s; INL wide 0.01216 LSB in
+  both, narrow 0.00772 against 0.00775, DNL wide 0.00449 against 0.00534, narrow 0.00673
+  in both; drift 0.0185 LSB in both. Kept (tools/gen_lin.py); the low-power decks' coarse
+  holds go from 400 to their 300 ns, and the model's narrow staircase gets the same cut.
