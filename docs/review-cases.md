@@ -24,5 +24,5 @@ Run: `tests/cases/ipd_midrail.sp` at ff_hot (schematic, signoff sim on the case,
 0.402 uA, against 0.408 uA with the same inputs at the rails (ipd bench, ff_hot); the
 limit is 1 uA. The case is kept as the row `ipd_midrail` of `signoff/stil.toml`,
 run in CI. With the code latch, STB at VDD/2 as well: 0.607 uA against ipd's 0.610 uA at
-ff_hot (`signoff sim signoff/stil.toml ipd ipd_midrail --corner ff_hot`, run e2_corners,
+ff_hot (`signoff sim signoff/stil.toml boundary boundary_lp ipd ipd_midrail --corner ss_cold,ff_hot`, run e2_corners,
 2026-12-25 15:14-15:22 UTC, extracted ladder, the rest schematic).
