@@ -66,6 +66,19 @@ the runs that made them are named in the entry or in the block's notes (docs/blo
   (39-58 dB) and its mirror's unequal drain voltages. Fix: the second-cut follower (folded cascode,
   matched mirror drains; see its section): wake met at every corner, t_wake 114.8-169.9 ns.
 
+- **`make` stopped on a fresh machine (design review E1).** What failed: a clean clone with
+  an empty HOME and a Python without gdstk ended the README's first command with
+  ModuleNotFoundError in the ladder's drawing script: only .ci/run installed the project's
+  Python packages. Fix: they are listed once, pinned, in requirements.txt (numpy, gdstk,
+  klayout, pytest, matplotlib), and the Makefile's step `pydeps` (a stamp in build/, remade
+  when the list changes) installs them into the Python that runs the project and imports
+  each; `build`, `unit` and `datasheet` depend on it, and .ci/run calls the same step. Run:
+  a clean clone of commit 22c5acf in /tmp, a fresh virtual environment (`python3 -m venv`,
+  gdstk not importable before), an empty HOME, `make` with only PATH, PDK_ROOT, FLOW_HOME
+  and PYTHON_EXE set (2026-12-25 15:26:53-15:30:34 UTC): the packages installed, the logic
+  synthesised, the generated files and the ladder's drawing made, func at tt err_lsb
+  0.0083 LSB; exit 0 in 3 min 40 s.
+
 ## lin: run time and tolerances (benches/lin.sp, lin_other.sp, block/lin_op.sp)
 
 What each run covers now: benches/lin.sp steps all 256 codes of the wide and then the narrow
