@@ -766,6 +766,6 @@ samples:
   holds go from 400 to their 300 ns, and the model's narrow staircase gets the same cut.
   lin's tolerance check with it (`make lin-spot`: 21 codes of both ranges and both modes
   against tight operating points, coarse boundaries among them, extracted ladder,
-  2026-12-25 16:03-16:15 UTC): at most 0.0026 LSB at ss_cold and 0.0066 LSB at ff_hot
+  2026-12-25 16:05-16:15 UTC): at most 0.0026 LSB at ss_cold and 0.0066 LSB at ff_hot
   (fast mode, narrow range; low power at most 0.0002 LSB), against 0.0033 and 0.0031 LSB
   with the 400 ns holds (design review D4) and the 0.02 LSB that the check allows.
