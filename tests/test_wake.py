@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -7,7 +11,9 @@ from common import TraceError
 T_EDGE = 100e-9
 
 
-def write_code(write_dat, code, tau, tap_offset=0.0, flat=False):
+def write_code(write_dat, code, tau, tap_offset=0.0, flat=False, fast=1.2):
+    """OUT rises from 0 at the EN edge to the code's target with time constant tau; `fast` is
+    the FAST drive: a level held through the run, or an array."""
     t = np.arange(0, 700e-9, 0.2e-9)
     target = 0.2 + code * 0.2 / 256
     en = np.where(t < T_EDGE, 0.0, 1.2)
@@ -15,7 +21,8 @@ def write_code(write_dat, code, tau, tap_offset=0.0, flat=False):
         v = np.full(len(t), target)
     else:
         v = np.where(t < T_EDGE, 0.0, target * (1 - np.exp(-(t - T_EDGE) / tau)))
-    write_dat(f"wake_{code}.dat", {"time": t, "v(out)": v, "v(en_s)": en,
+    fast = fast(t) if callable(fast) else np.full(len(t), fast)
+    write_dat(f"wake_{code}.dat", {"time": t, "v(out)": v, "v(en_s)": en, "v(fast_s)": fast,
                                    f"v(xdut.t{code})": np.full(len(t), target + tap_offset)})
 
 
@@ -68,6 +75,7 @@ def write_bump(write_dat, code, bump, pre_spike=0.0):
     v = v + bump * np.exp(-((t - 110e-9) / 3e-9) ** 2)
     v = v + pre_spike * np.exp(-((t - 50e-9) / 2e-9) ** 2)
     write_dat(f"wake_{code}.dat", {"time": t, "v(out)": v, "v(en_s)": en,
+                                   "v(fast_s)": np.full(len(t), 1.2),
                                    f"v(xdut.t{code})": np.full(len(t), target)})
 
 
@@ -109,3 +117,76 @@ def test_garbled_input_fails(write_dat, rundir):
         fh.write("1.0e-6 0.3 nan\n")
     with pytest.raises(TraceError):
         wake.compute()
+
+
+def test_low_power_known_answer(write_dat):
+    # the same traces with FAST low, read in low-power mode: the same figures
+    taus = (10e-9, 30e-9, 20e-9)
+    for code, tau in zip(wake.CODES, taus):
+        write_code(write_dat, code, tau, fast=0.0)
+    f = dict(wake.compute("lp"))
+    target = 0.2 + 128 * 0.2 / 256
+    expect = 30e-9 * np.log(target / (0.5 * wake.LSB)) * 1e9
+    assert f["t_wake_ns"] == pytest.approx(expect, rel=0.01)
+    assert f["t_wake_128_ns"] == pytest.approx(expect, rel=0.01)
+
+
+@pytest.mark.parametrize("mode, level", [("lp", 1.2), ("fast", 0.0)])
+def test_trace_of_the_other_mode_fails(write_dat, mode, level):
+    for code in wake.CODES:
+        write_code(write_dat, code, 10e-9, fast=level)
+    with pytest.raises(TraceError, match="FAST"):
+        wake.compute(mode)
+
+
+@pytest.mark.parametrize("mode", ["fast", "lp"])
+def test_mode_that_changes_during_the_run_fails(write_dat, mode):
+    # FAST steps at 300 ns: a fast trace that ends in low power, or the reverse, is neither
+    def step(t):
+        first, second = (1.2, 0.0) if mode == "fast" else (0.0, 1.2)
+        return np.where(t < 300e-9, first, second)
+    for code in wake.CODES:
+        write_code(write_dat, code, 10e-9, fast=step if code == 255 else (1.2 if mode == "fast" else 0.0))
+    with pytest.raises(TraceError, match="code 255"):
+        wake.compute(mode)
+
+
+def test_default_mode_is_fast(write_dat):
+    for code in wake.CODES:
+        write_code(write_dat, code, 10e-9, fast=0.0)
+    with pytest.raises(TraceError):
+        wake.compute()
+    for code in wake.CODES:
+        write_code(write_dat, code, 10e-9, fast=1.2)
+    assert dict(wake.compute())["t_wake_ns"] > 0
+
+
+def test_unknown_mode_fails(write_dat):
+    for code in wake.CODES:
+        write_code(write_dat, code, 10e-9)
+    with pytest.raises(TraceError, match="mode"):
+        wake.compute("slow")
+
+
+def test_missing_fast_column_fails(write_dat):
+    for code in wake.CODES:
+        write_code(write_dat, code, 10e-9)
+    t = np.arange(0, 700e-9, 0.2e-9)
+    target = 0.2 + 128 * 0.2 / 256
+    write_dat("wake_128.dat", {"time": t, "v(out)": np.where(t < T_EDGE, 0.0, target),
+                               "v(en_s)": np.where(t < T_EDGE, 0.0, 1.2),
+                               "v(xdut.t128)": np.full(len(t), target)})
+    with pytest.raises(TraceError, match="fast_s"):
+        wake.compute()
+
+
+def test_command_line(write_dat, rundir):
+    script = os.path.join(os.path.dirname(__file__), "..", "benches", "post", "wake.py")
+    for code in wake.CODES:
+        write_code(write_dat, code, 10e-9, fast=0.0)
+    env = dict(os.environ, SIGNOFF_DIR=str(rundir))
+    ok = subprocess.run([sys.executable, script, "lp"], env=env, capture_output=True, text=True)
+    assert ok.returncode == 0 and "t_wake_ns = " in ok.stdout
+    for args in (["fast"], [], ["lp", "fast"], ["slow"]):
+        bad = subprocess.run([sys.executable, script] + args, env=env, capture_output=True, text=True)
+        assert bad.returncode != 0 and "t_wake_ns" not in bad.stdout

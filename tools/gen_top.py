@@ -2,8 +2,8 @@
 """Write cells/stil.spice, the top level of STIL, from the block port lists.
 
 The top level is wiring only: it ties the select logic, the EN pull-down, the
-reference switches, the ladder, the transmission-gate array, the bias and the
-follower together. It is included by the benches and never listed as a cell.
+wake boost, the reference switches, the ladder, the transmission-gate array, the
+bias and the follower together. It is included by the benches and never listed as a cell.
 Usage: python3 tools/gen_top.py > cells/stil.spice
 """
 
@@ -22,6 +22,14 @@ def selects():
     stil_sel's port order."""
     return (bus("FS", N_GROUPS) + bus("FSB", N_GROUPS) + bus("CS", N_GROUPS) + bus("CSB", N_GROUPS)
             + ["ENN", "ENNB", "ENW", "ENWB", "ENA", "ENAB", "FSTA", "FSTAB"])
+
+
+def logic_selects():
+    """selects() as the select logic drives them in the top level: its FAST pair is FSTL/FSTLB,
+    which the wake boost (stil_boost) turns into FSTA/FSTAB, the mode that the bias and the
+    follower get. The boost hangs on EN's rising edge only, which lin holds, so lin drives
+    FSTA/FSTAB itself (tools/gen_lin.py), as it drives the selects."""
+    return [{"FSTA": "FSTL", "FSTAB": "FSTLB"}.get(n, n) for n in selects()]
 
 
 def analog_instances():
@@ -53,8 +61,10 @@ def main():
     print("* OUT = bottom + code x LSB; the follower's INN is tied to OUT here (unity follower).")
     print(fold([".subckt stil"] + ports))
     print("* select logic (synthesised sg13g2 cells) and the weak pull-down that makes an undriven EN a power-down")
-    print(fold(["Xsel"] + data + ["EN", "FAST", "RNG"] + selects() + ["VDD", "VSS", "stil_sel"]))
+    print(fold(["Xsel"] + data + ["EN", "FAST", "RNG"] + logic_selects() + ["VDD", "VSS", "stil_sel"]))
     print("Xenpd EN VSS VDD stil_enpd")
+    print("* wake boost: fast mode for a fixed time after EN rises, then the logic's FAST (FSTL) again")
+    print("Xboost ENA ENAB FSTL FSTLB VBP FSTA FSTAB VDD VSS stil_boost")
     for line in analog_instances():
         print(line)
     print(".ends stil")
