@@ -326,7 +326,7 @@ Runs of 2026-12-25 (docs/blocks/logic.md has the figures and commands).
   its mismatch samples); the run was stopped. The fault was checked on a patched copy with
   `signoff sim ... logic` instead.
 
-## Follower and bias (stil_follower, stil_bias)
+## Follower and bias (stil_follower, stil_bias, stil_boost)
 
 - **Wide single-finger devices (first cut).** What failed: the output stage carried 2.3 uA instead of
   about 13 uA in low power, and the loop's margin sat at 50 deg. Cause: the kit's lv models give
@@ -466,6 +466,77 @@ Runs of 2026-12-25 (docs/blocks/logic.md has the figures and commands).
   rewritten against the new file, the same slip (Cc's width 3.46u for 34.6u); with it the pm deck
   gives pm_fast 0.6 / 0.4 / 0.1 deg at tt / ss_cold / ff_hot (scratch pm deck, 2026-12-25), far
   under the row's 55.
+
+- **Low-power wake 471 / 562 / 393 ns (design review E5).** What failed: the new bench wake_lp
+  (narrow, codes 0, 128, 255, FAST low, from the power-down operating point) on commit 444d668 gave
+  470.9 / 561.6 / 393.0 ns at tt / ss_cold / ff_hot against the 400 ns of wake (`signoff sim
+  signoff/stil.toml wake_lp --corner C`, 2026-12-25 14:53-14:57 UTC, schematic cells with the
+  extracted ladder; the design review read 472.5 / 597 / 392). Cause: X2, held at VDD while asleep,
+  came down and back up to about 0.85 V on low-power currents and OUT stayed at 0 V for about 80 ns,
+  then slewed at about 2 V/us (the folding sink's 5.1 uA into Cc). Fix: stil_boost, a leaf cell
+  between the select logic's FAST and both blocks, gives fast mode (currents and nulling resistor)
+  for 24 / 39 / 64 ns after each EN rise at ff_hot / tt / ss_cold: 263.8 / 312.7 / 349.3 ns (commit
+  ab5d8da, 16:17-16:19 UTC; docs/blocks/follower.md, with every other row it touches). Fast-mode
+  wake 153.4 / 167.9 / 176.9 ns against 153.1 / 168.0 / 183.4 without it; ipd 0.464 uA against
+  0.443 uA at ff_hot.
+- **A boost held until the fast wake had settled threw OUT up by 18-28 mV (tried, not kept).** The
+  first cut kept stil_bias's diode at 1 unit for a fixed time (a PMOS in series with the low-power
+  units' switch, gated by a timer in stil_bias). With the boost ending 180-390 ns after EN, OUT rose
+  23-26 mV over its final value when the currents dropped and t_wake at tt, code 255, was 482 /
+  552 ns and more (scratch ngspice reruns of the wake_lp netlist, 14:56 UTC). Slowing the drop did
+  not help: with the switch's gate ramped over 200 or 500 ns (an ideal source in a scratch copy of
+  the cell, a diagnostic only) OUT still rose 15-18 mV (t_wake 471-628 ns), since the switch brings
+  the three units in over a narrow range of its gate. Cause: the output stage's current falls to
+  0.27 of it and X2 must rise by about 0.13 V, which the low-power first stage slews at 2.8 V/us
+  while OUT runs up; the low-power loop then settles through its slow doublet. Fix: end the boost
+  early, while OUT has barely moved, so that the drop falls inside the low-power slew. With the
+  kept cell held to 220 / 294 ns at tt / ss_cold (CT 20u x 20u): 18-28 mV, t_wake 539 / 614 ns
+  (16:07 UTC). The boost's length is a compromise: longer lets code 0 overshoot, shorter leaves code
+  255 to slew (CT 6.5u / 7u / 7.5u: worst code at ss_cold 354 / 349 / 358 ns).
+- **The timer measured VBP's dip, not time.** What failed: a first timer with the mirror's gate on
+  VBP itself (CT 11u x 11u) ended its boost 16 / 29 / 55 ns after EN at ff_hot / tt / ss_cold, and
+  CT stood at 0.22-0.40 V of its 0.48 V trip 10 ns after EN (scratch reruns, 15:06 UTC). Cause: the
+  IBIAS line's charge pulls VBP to 0.35-0.48 V for 2-3 ns at wake (D2), and the mirror ran at many
+  times its current then. Fix: the mirror's gate behind a 6 ns filter (0.5u x 250u rppd into a
+  5u x 5u cmim) held at VDD in power-down.
+- **The power-down operating point failed at ss_cold with some forms of the timer.** What failed:
+  wake_lp at ss_cold stopped before its transient ("Transient op failed, timestep too small" after
+  dynamic and true gmin stepping and source stepping failed; tt and ff_hot passed) with (1) the
+  series PMOS above, which left the low-power units' source node floating in power-down, (2) the
+  same switch gated through a NAND of FAST and the boost, with the same floating node, and (3) a
+  timer filter whose rppd hung straight on VBP with a capacitor or a hold on its far end (sixteen
+  variants; scratch ngspice reruns, 14:59-15:22 UTC). itl1 = 1000, gminsteps / srcsteps = 50 and
+  nodesets on the bias nets did not help. Variants without that capacitor or hold passed, and
+  variants that differ only in a capacitor, which has no part in a DC solution, passed or failed:
+  the whole DAC's power-down operating point at ss_cold is marginal (on commit 444d668 it already
+  needs dynamic gmin stepping), and these changes tipped it. Cause not isolated further. Fix: the
+  boost gated with EN, so that in power-down the mode nets are FAST as before, and a PMOS switch that
+  opens the filter from VBP in power-down; with the kept cells every operating point converged:
+  wake, wake_lp, step_lp, func and pm at tt, ss_cold, ff_hot, ipd at ff_hot, idd at tt.
+- **Fast currents with the low-power nulling resistor: 19-24 deg of phase margin (tried, not
+  kept).** What failed: the first cut boosted stil_bias's currents alone, so a low-power wake ran
+  fast currents with Rf + Rl for its boost; benches/block/pm_boost.sp (pm's deck with its fast
+  copies in that state; `signoff sim benches/block/follower.toml pm_boost --corner
+  tt,ss_cold,ff_hot -j 3`, 16:29 UTC) gives 19.3 / 24.4 / 19.0 deg with the crossover at 73.8 / 60.5
+  / 77.5 MHz. Cause: Rf + Rl (23 kohm) put the zero near 4 MHz, far under the fast crossover, and
+  above it the loop gain stays near gm1 Rz, so the crossover moves up among the higher poles. Fix:
+  stil_boost switches the mode nets of both blocks (FSTA/FSTAB in cells/stil.spice), so the boost
+  is fast mode, which pm_fast covers; stil_bias's and stil_follower's ports, used by the pm, idd,
+  fdc, noise and model benches, are unchanged.
+- **Comments that the figures contradicted (design review E6).** What failed: the follower's and
+  the bias's comments gave the unit currents (tail 20, sinks 15, output about 40 uA, low power a
+  quarter), X1 = X2 at equal densities, slew 11 / 2.8 V/us and C_VBP about 0.13 pF; the review read
+  48 / 17 uA for the output stage from the idd row less the units. Cause: every mirror on VBP runs
+  at a larger Vsd than the diode and carries more than its unit. The operating point (new block
+  bench benches/block/fop.sp, `signoff sim benches/block/follower.toml fop --corner
+  tt,ss_cold,ff_hot -j 3`, 16:29 UTC, commit ab5d8da): output stage 35.5 / 9.5 uA at tt (0.27x),
+  legs 0.29-0.36x, X2 27 mV above X1, X2's slew 9.7 / 2.8 V/us, VBP 0.20-0.22 pF of its own (plus
+  0.07 pF of stil_boost's filter at 1 MHz). Fix: the comments and docs/blocks/follower.md rewritten
+  from those figures.
+- **The planted Miller fault stopped applying (again).** What failed: `git apply --check
+  tests/faults/miller_cap_tenth.patch` after the Cc comment was corrected (its context lines).
+  Fix: the patch rewritten against the new file, the same slip; with it pm_fast is 0.84 deg at tt
+  (`signoff sim signoff/stil.toml pm --corner tt`, 16:15 UTC).
 
 ## Model (model/, command bench model)
 
