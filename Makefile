@@ -111,7 +111,7 @@ test: build check-generated unit kit-rules
 # power-down case with the logic inputs at VDD/2. Results go to build/crossings/
 # and their figures are copied into docs/crossings.md.
 crossings: build
-	@echo "crossings: refsw_r, step_fast, step_lp, wake and func on the ladder's schematic and on its"
+	@echo "crossings: refsw_r, step_fast, step_lp, wake, wake_lp and func on the ladder's schematic and on its"
 	@echo "  extracted layout; decode_dc, pm and idd; boundary and boundary_lp on the extracted layout; at ss_hot,"
 	@echo "  ff_cold, ff_hot_lowv, ss_cold_pbcs, ff_hot_pwcs, sf_cold and fs_hot; ipd_midrail and ipd at ff_hot. Not run here: lin, and"
 	@echo "  mismatch samples at the crossings."

@@ -8,8 +8,8 @@ transistors (ss_cold_pbcs, ff_hot_pwcs) and the skewed MOS corners (sf_cold, fs_
 Each block's shortest bench runs with `signoff sim` at each crossing, in its own folder
 build/crossings/runs/BENCH.CORNER.VIEW: the reference switches with the ladder (refsw_r),
 the decoder's leakage (decode_dc), the follower and bias (pm, idd), and the whole DAC
-(step_fast, step_lp, wake, func), and the one-LSB steps across coarse boundaries (boundary,
-boundary_lp, on the extracted ladder only, as in CI). Every other bench that holds the ladder
+(step_fast, step_lp, wake, wake_lp, func), and the one-LSB steps across coarse boundaries
+and carries (boundary, boundary_lp, on the extracted ladder only, as in CI). Every other bench that holds the ladder
 runs twice: on the ladder's schematic (VIEW sch, `--schematic`) and on its extracted layout
 (VIEW ext); an
 ext run whose output names stil_ladder among the schematics it simulated is a failure.
@@ -48,15 +48,16 @@ FIGURES = {
     "step_fast": ["t_settle_ns", "swing_mv"],
     "step_lp": ["t_settle_ns", "swing_mv"],
     "wake": ["t_wake_ns"],
+    "wake_lp": ["t_wake_ns", "v_peak_mv"],
     "func": ["err_lsb"],
-    "boundary": ["glitch_lsb", "t_settle_ns"],
-    "boundary_lp": ["glitch_lsb", "t_settle_ns"],
+    "boundary": ["glitch_lsb", "t_settle_ns", "skew_glitch_lsb"],
+    "boundary_lp": ["glitch_lsb", "t_settle_ns", "skew_glitch_lsb"],
     "decode_dc": ["i_seloff_max_na", "i_enpd_ua", "v_enfloat_mv"],
     "ipd_midrail": ["i_pd_ua", "i_active_ua"],
     "ipd": ["i_pd_ua", "i_active_ua"],
 }
 # benches that hold the ladder run on its schematic and on its extracted layout
-LADDER_BENCHES = ("refsw_r", "step_fast", "step_lp", "wake", "func")
+LADDER_BENCHES = ("refsw_r", "step_fast", "step_lp", "wake", "wake_lp", "func")
 OTHER_BENCHES = ("decode_dc", "pm", "idd")
 # benches of the project's own rows that hold the ladder: on its extracted layout only, as CI
 EXT_BENCHES = ("boundary", "boundary_lp")
