@@ -19,8 +19,12 @@
 * (benches/block/pm_boost.sp).
 * The boost follows every EN rise, in fast mode too (where it changes nothing); a change of FAST alone
 * does not start it. In power-down CT is held at VSS, the mirror's gate at VDD and FX equals FAST:
-* leakage only (ipd 0.464 uA at ff_hot with it, 0.443 uA without).
-* Junction areas: as = ad = w*0.34u, ps = pd = 2*(w+0.34u).
+* leakage only (ipd 0.464 uA at ff_hot with it, 0.443 uA without, both before the code latch).
+* The wire loads below came after the sizing runs: with them wake_lp is 316 / 351 / 261 ns at
+* tt / ss_cold / ff_hot (2026-12-25 16:51 UTC, run boostw, extracted ladder), against 313 / 349 / 263.
+* Junction areas: as = ad = w*0.34u, ps = pd = 2*(w+0.34u). Wire loads (cparasitic, estimates):
+* FX and FXB run to the bias and the follower, about 40 um each, 8 fF; CT and TG are short
+* local nets, 1 fF.
 .subckt stil_boost EN ENB FAST FASTB VBP FX FXB VDD VSS
 
 * ---- timer current: a VBP mirror through a filter ----
@@ -35,6 +39,7 @@ XMrbt VBP ENB TGA VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * adds little to VBP (0.07 pF at 1 MHz, 0.02 pF at 100 MHz: benches/block/fop.sp)
 XRbt TGA TG VSS rppd w=0.5u l=250u b=0
 XCbt TG VDD cap_cmim w=5u l=5u
+XWtg TG VSS cparasitic c=1f
 * TG held at VDD in power-down (gate EN): the mirror is off and CT gets no current while asleep
 XMtgh TG EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * mirror, 1u/0.5u: a fifth of stil_bias's diode unit at the same L, 1 uA by the W ratio while the
@@ -47,6 +52,7 @@ XMbt CT TG VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 * ss_cold: 6.5u 277 / 309 / 354 ns, 7u 264 / 313 / 349 ns, 7.5u 278 / 325 / 358 ns; a longer boost
 * makes code 0 (the smallest travel) overshoot, a shorter one leaves code 255 to slew in low power
 XCt CT VSS cap_cmim w=7u l=7u
+XWct CT VSS cparasitic c=1f
 * CT's discharge while EN=0; 1u/0.13u so that it overrides the regeneration device below when EN falls
 XMbt_rst CT ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * sense inverter, CT to BST (high while the boost runs): long channel (0.5u/1u) so that CT's ramp
@@ -74,4 +80,6 @@ XMfx_nb FXN BSTB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 * FXB = not FX, into the nulling resistor's PMOS (8u) and the bias's FASTB port (unused there)
 XMfxb_p FXB FX VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMfxb_n FXB FX VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XWfx FX VSS cparasitic c=8f
+XWfxb FXB VSS cparasitic c=8f
 .ends stil_boost
