@@ -21,7 +21,7 @@
 * does not start it. In power-down CT is held at VSS, the mirror's gate at VDD and FX equals FAST:
 * leakage only (ipd 0.464 uA at ff_hot with it, 0.443 uA without, both before the code latch).
 * The wire loads below came after the sizing runs: with them wake_lp is 316 / 351 / 261 ns at
-* tt / ss_cold / ff_hot (2026-12-25 16:51 UTC, run boostw, extracted ladder), against 313 / 349 / 263.
+* tt / ss_cold / ff_hot (2026-12-25 16:45-16:47 UTC, run boostw, extracted ladder), against 313 / 349 / 263.
 * Junction areas: as = ad = w*0.34u, ps = pd = 2*(w+0.34u). Wire loads (cparasitic, estimates):
 * FX and FXB run to the bias and the follower, about 40 um each, 8 fF; CT and TG are short
 * local nets, 1 fF.
