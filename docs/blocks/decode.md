@@ -137,6 +137,13 @@ Run time of each bench: 72-84 s at tt and ss_cold, 140-153 s at ff_hot, the latt
 three simulations side by side on three cores; one corner of `boundary` alone took 79 s at
 ss_cold.
 
+**Skew between the code's bits (design review E2).** The fold holds only if D4 and D[3:0]
+switch together: with D[3:0] 1 ns ahead, 15 -> 16 passes through code 0 and the fine select
+swings to tap 0 for that time (OUT 2.10 LSB at tt, fast). The code now passes a latch opened
+by STB (docs/blocks/logic.md): strobed, every bit reaches the decode at once, and the boundary
+benches add eight skewed, strobed steps a mode at 15/16 and 7/8. Their figures, the attempt
+with slowed fine selects that was not kept, and the latch's cost: docs/design-notes.md, "E2".
+
 ## Not done
 
 - The block benches decode and decode_dc were not rerun at tt, ss_cold and ff_hot with the D6
