@@ -764,3 +764,40 @@ samples:
   both, narrow 0.00772 against 0.00775, DNL wide 0.00449 against 0.00534, narrow 0.00673
   in both; drift 0.0185 LSB in both. Kept (tools/gen_lin.py); the low-power decks' coarse
   holds go from 400 to their 300 ns, and the model's narrow staircase gets the same cut.
+- **lin's edges without their second breakpoint (not kept).** Each select-line edge is a PWL
+  with two corners, each a breakpoint; after the one at the edge's end ngspice restarts the
+  step at a tenth of the step before it (about 50 ps) and at order 1, and takes four points
+  to grow back to the 0.5 ns that the truncation error allows there. Tried on the full lin
+  deck (512 codes; runs: ngspice-45 on the deck that `signoff sim signoff/stil.toml lin
+  --corner C --samples 0` writes, extracted ladder, the rest schematic, with tools/gen_lin.py
+  changed as below, two or three runs side by side, 2026-12-25 16:05-16:47 UTC; times are
+  ngspice's transient analysis time; "trial": codes 0-47 as above):
+  - Select lines, `code` and `mode` from B-sources `{vdd}*pwl(time, ...)` (the same 1 ns
+    edges and levels, through the same 1 kohm; a B-source sets no breakpoint), and a
+    bookkeeping PWL with one corner at each code change (the read point and edge start), tt:
+    8,473 points against 10,493 but 1,279 rejected steps (the first step after the corner, a
+    tenth of the 10 ns before it, spans the edge), 27,613 iterations against 29,378, 144 s
+    against 156 s; INL narrow 0.0107 against 0.0077 LSB. A raised-cosine edge cost more
+    (trial: 3,363 iterations against 2,987). With the corner also at each edge's end the
+    B-sources give the PWL deck's points and figures exactly: they cost nothing themselves.
+  - Edges 1-5 ns after that corner (trial): a single 2 ns step spanned a whole edge (trtol
+    20 does not catch it); not resolved, discarded.
+  - The read point and edge start marked by an XSPICE `square` source on no DAC node, whose
+    temporary breakpoints force a point at each edge start and 100 ps later without
+    restarting the step (`set xtrtol=20`, code-0 holds 1.52 us so that every edge is on its
+    80 ns grid): edges resolved (points 0, 0.1, 0.3, 0.7, 1.14 ns into each at tt), 14 rows a
+    hold against 17, but one rejected step a code (two at ss_cold) where a step crosses the
+    edge's end corner. Iterations tt -10.0 % (26,458 against 29,386; 116 s against 131 s,
+    136 s against 150 s), ff_hot -9.6 % (117 s against 133 s), ss_cold +1.9 % (136 s against
+    135 s); lin_lp_narrow tt -5.9 % (110 s against 114 s). INL narrow +0.0014 / +0.0002 /
+    +0.0015 LSB (tt / ss_cold / ff_hot), DNL narrow up to +0.0017, range ends within 0.9 uV,
+    drift 0.0092 against 0.0086 LSB at ss_cold; against tight operating points
+    (`signoff sim benches/block/lin_op.toml lin_op --corner tt`, 16:40-16:43 UTC, and
+    benches/post/lin_spot.py) 0.0083 LSB narrow against the PWL deck's 0.0067: about 1 uV of
+    noise a code. Not kept: about 6 % of lin over its corners, none at ss_cold, for less
+    accuracy and more drift there.
+  - ngspice settings: `.options minbreak` does not reach the transient analysis in ngspice-45
+    (CKTnewTask does not copy it; no effect even at 50 ns); `maxord` above 2 changes nothing
+    (the order is only ever raised from 1 to 2); `newtrunc` needs a build with the
+    predictor; OSDI devices have no bypass; trapezoidal integration moved OUT by up to 7 uV
+    (trial). lin's decks and tools/gen_lin.py stay as they were.
