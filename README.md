@@ -71,8 +71,8 @@ tt's samples.
 <!-- end of results -->
 
 The datasheet, docs/datasheet.md, has the same rows with their limits, corners and views, what
-is not met, and the main curves, all from the same run. Output noise is not a row: 0.217 /
-0.227 narrow LSB rms fast / low power at tt against the plan's 0.15 / 0.1, **unmet** (design
+is not met, and the main curves, all from the same run. Output noise is not a row: 0.218 /
+0.228 narrow LSB rms fast / low power at tt against the plan's 0.15 / 0.1, **unmet** (design
 review D3; docs/blocks/noise.md, schematic), and the model's noise figures beside it are in the
 datasheet. What is not met or not built yet stands in `signoff/pending`, which CI prints.
 

@@ -86,11 +86,15 @@ resistor's fast part 5.4 kohm and its shorting gate 8u; the 0.5 pF IBIAS line in
 | v3 | ss_cold | 142.9 | 0.183 | 0.039 | 0.174 | 0.040 | 133.6 | 0.171 | 0.029 | 0.166 | 0.026 |
 | v3 | ff_hot | 201.5 | 0.258 | 0.044 | 0.245 | 0.067 | 196.3 | 0.251 | 0.031 | 0.245 | 0.047 |
 | v3, Rl 0.5u x 34u | tt | 169.4 | **0.217** | 0.042 | 0.206 | 0.051 | 177.5 | **0.227** | 0.034 | 0.223 | 0.030 |
+| the same with the code latch and the wake boost | tt | 170.4 | **0.218** | 0.048 | 0.207 | 0.049 | 178.1 | **0.228** | 0.038 | 0.223 | 0.029 |
 
 The last row (2026-12-25 08:06 UTC, same command at tt) is the follower as it stands: the low-power
 part of the nulling resistor grew from 0.5u x 19u to 0.5u x 34u for phase margin at the crossing
 ss_cold_pbcs (docs/crossings.md), and its own noise raised low power's figure from 0.207 to 0.227 LSB;
-ss_cold and ff_hot were not rerun with it.
+ss_cold and ff_hot were not rerun with it. The row below it is the same command at tt on the DAC
+with the code latch and the wake boost (design reviews E2, E5; 2026-12-25 16:53-16:55 UTC, run
+noise_tt): neither adds a noise source of its own in steady state; ss_cold and ff_hot were
+not rerun.
 
 v3 at tt by band (uV rms): fast 35 (1 Hz-1 kHz), 41 (1 kHz-1 MHz), 76 (1-10 MHz), 131 (10-100 MHz),
 51 (100 MHz-1 GHz); low power 40, 52, 101, 104, 31. The largest shares at tt, fast: output sink 64
