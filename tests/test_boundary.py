@@ -155,24 +155,6 @@ def test_skewed_worst_in_both_orders(write_dat, first, second):
     assert f["skew_glitch_lsb"] == pytest.approx(3.0, rel=0.01)
 
 
-def test_skewed_steps_without_strobe_fail(write_dat):
-    trace(write_dat, stb_high=True)
-    with pytest.raises(TraceError, match="strobed"):
-        boundary.compute("fast")
-
-
-def test_steps_with_strobe_low_fail(write_dat):
-    trace(write_dat, stb_low=True)
-    with pytest.raises(TraceError):
-        boundary.compute("fast")
-
-
-def test_missing_skewed_step_fails(write_dat):
-    trace(write_dat, drop={("fast", 15, 16, D4)})
-    with pytest.raises(TraceError, match="missing"):
-        boundary.compute("fast")
-
-
 def test_code_edges_lead():
     t = np.arange(0, 20e-9, 0.1e-9)
     bits = [np.zeros(len(t)) for _ in range(8)]
@@ -214,22 +196,22 @@ def test_unknown_mode_fails(write_dat):
         boundary.compute("")
 
 
-def test_wrong_sign_fails(write_dat):
-    trace(write_dat, "lp", sign_swap={("lp", 127, 128, None)})
-    with pytest.raises(TraceError, match="LSB"):
-        boundary.compute("lp")
+# traces that must give no figure: (mode, trace() arguments, what the error says)
+BAD_TRACES = [
+    ("fast", {"stb_high": True}, "strobed"),             # skewed steps without the strobe
+    ("fast", {"stb_low": True}, "STB"),                  # every-bit steps with STB low
+    ("fast", {"drop": {("fast", 15, 16, D4)}}, "missing"),
+    ("lp", {"drop": {("lp", 15, 16, None)}}, "missing"),
+    ("lp", {"sign_swap": {("lp", 127, 128, None)}}, "LSB"),
+    ("fast", {"bits_inverted": True}, None),
+]
 
 
-def test_inverted_bits_fail(write_dat):
-    trace(write_dat, bits_inverted=True)
-    with pytest.raises(TraceError):
-        boundary.compute("fast")
-
-
-def test_missing_step_fails(write_dat):
-    trace(write_dat, "lp", drop={("lp", 15, 16, None)})
-    with pytest.raises(TraceError, match="missing"):
-        boundary.compute("lp")
+@pytest.mark.parametrize("mode,kwargs,match", BAD_TRACES)
+def test_bad_trace_fails(write_dat, mode, kwargs, match):
+    trace(write_dat, mode, **kwargs)
+    with pytest.raises(TraceError, match=match):
+        boundary.compute(mode)
 
 
 def test_unsettled_fails(write_dat):

@@ -404,18 +404,14 @@ def test_pin_table_refuses_a_pin_without_role_or_a_stale_role(tmp_path):
     p.write_text(".subckt stil VDD VSS VREF IBIAS EN FAST RNG STB D7 D6 D5 D4\n"
                  "+ D3 D2 D1 D0 OUT\n.ends\n")
     assert "| OUT |" in g.pin_table(str(p))               # continuation line read
-    p.write_text(".subckt stil VDD VSS VREF IBIAS EN FAST RNG STB LD D7 D6 D5 D4 D3 D2 D1 D0 OUT\n.ends\n")
-    with pytest.raises(g.DatasheetError, match="LD"):
-        g.pin_table(str(p))
-    p.write_text(".subckt stil VDD VSS VREF IBIAS EN RNG D7 D6 D5 D4 D3 D2 D1 D0 OUT\n.ends\n")
-    with pytest.raises(g.DatasheetError, match="FAST"):
-        g.pin_table(str(p))
-    p.write_text(".subckt stil VDD VSS VREF IBIAS EN FAST RNG D0 D1 D2 D3 D4 D5 D6 D7 OUT\n.ends\n")
-    with pytest.raises(g.DatasheetError, match="code pins"):
-        g.pin_table(str(p))
-    p.write_text(".subckt stil VDD VSS VREF IBIAS EN FAST RNG D6 D5 D4 D3 D2 D1 D0 OUT\n.ends\n")
-    with pytest.raises(g.DatasheetError, match="code pins"):
-        g.pin_table(str(p))
+    # a pin without a role, a role without its pin, the code bus reversed or short
+    for ports, match in [("VDD VSS VREF IBIAS EN FAST RNG STB LD D7 D6 D5 D4 D3 D2 D1 D0 OUT", "LD"),
+                         ("VDD VSS VREF IBIAS EN RNG STB D7 D6 D5 D4 D3 D2 D1 D0 OUT", "FAST"),
+                         ("VDD VSS VREF IBIAS EN FAST RNG STB D0 D1 D2 D3 D4 D5 D6 D7 OUT", "code pins"),
+                         ("VDD VSS VREF IBIAS EN FAST RNG STB D6 D5 D4 D3 D2 D1 D0 OUT", "code pins")]:
+        p.write_text(f".subckt stil {ports}\n.ends\n")
+        with pytest.raises(g.DatasheetError, match=match):
+            g.pin_table(str(p))
 
 
 def test_inl_and_dnl_rows_say_endpoint_corrected():
