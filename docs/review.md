@@ -34,3 +34,19 @@ Runs of 2026-12-25; each row says whether its figures come from the schematic or
 | D5 unequal tie and strap resistance | the drawing script's printout (`make build`): 255 tap straps of 12.827 Metal1 squares (1.411 ohm), 17 coarse ties of 3.05 Metal2 squares and 16 + 8 via1 (1.96 ohm), every Rc with the same 0.184 pad squares; the ties case tests/cases/stil_ladder_ties.spice through benches/block/ladder_ties.toml, schematic, no mismatch and 10 samples at tt, ss_cold, ff_hot | done: no spread along the coarse row; with the drawn resistances the narrow INL without mismatch is 0.0068-0.0091 LSB (0.0001-0.0055 without them), and the worst of 10 samples rises by 0.0014-0.0016 LSB (0.1779 against 0.1764 at tt). Placement: the 16 coarse resistors are not interleaved or common-centroid: each stands beside its own 16 fine resistors and the segments are stacked in order, as the ladder's header argues (a linear gradient along the stack bows INL by about 34 x its relative size in LSB, 0.034 LSB for 0.1 % over the 216 um stack, while reordering the segments would put unequal links in series with whole segments, about 0.04 LSB an ohm); a common-centroid order was not drawn or simulated |
 | D6 one-LSB step across a coarse boundary throws OUT 2-4 LSB | benches boundary and boundary_lp (tools/gen_boundary.py, benches/post/boundary.py with tests/test_boundary.py): one-LSB steps up and down across 15/16, 127/128, 239/240, narrow, whole DAC with its logic, three corners; the project's rows boundary_glitch_fast/_lp (<= 1 LSB) and boundary_settle_fast/_lp (150 / 1000 ns), run in CI | met with the third attempt (docs/design-notes.md, D6): break before make on the coarse selects (delayed make through four kept nor4/nand4 stages), a balanced decoder (6 um coarse PMOS, 3 um two-finger fine NMOS), and a folded fine code (f = D[3:0] XOR D4 in the logic, odd buses wired down), so that the fine select holds across every coarse boundary. Glitch fast 0.52 / 0.44 / 0.60 LSB, low power 0.42 / 0.35 / 0.50 LSB, settling 15.9 / 14.5 / 15.6 and 19.4 / 21.9 / 18.8 ns (tt / ss_cold / ff_hot; `signoff sim`, runs f3 and f3lp, 2026-12-25 10:45-10:48 UTC, extracted ladder, the rest schematic), from 3.54 / 3.81 / 3.41 and 2.74 / 2.80 / 2.42 LSB before; in the CI runs of 1a95149 and c18138b (equal figures; docs/datasheet.md): glitch fast 0.437-0.606 LSB, low power 0.346-0.500 LSB, settling 14.4-16.0 and 18.7-22.1 ns over the three corners |
 | D7 two kit rules measured by the project | tools/kit_rules.py with tests/test_kit_rules.py (one case each side of LU.b and of each spacing tier, worst of two in both orders, missing, garbled and cut files); `make kit-rules` on the drawn ladder, run by `make test` | done: no N+ area outside an n-well (LU.b: no such shape); smallest space beside a wide Metal1 line 0.385 um (rule 0.22); no wide-line neighbour within 2 um on Metal2; no Metal3-5 or TopMetal2; 0 violations. The kit's DRC in `signoff run signoff/stil_ladder.toml`: 0 errors |
+
+## Findings of the review of the whole specification built (E1-E7)
+
+Runs of 2026-12-25; each row says what it simulated (extracted ladder, the other blocks as
+schematics, unless said). The CI run named in each row is the clean-clone run recorded in
+docs/runtime.md.
+
+| finding | test or run | result now |
+|---|---|---|
+| E1 `make` stops on a fresh machine | requirements.txt (the project's Python packages, pinned) and the Makefile's step `pydeps`, which `make` and .ci/run both use; a clean clone in a fresh virtual environment with an empty HOME, `make` (docs/design-notes.md, "Whole DAC and benches") | done: commit 22c5acf, 2026-12-25 15:26:53-15:30:34 UTC: packages installed, logic synthesised, ladder drawn, func at tt 0.0083 LSB, exit 0 |
+| E2 code steps with skewed bits | the code latch on the new pin STB (rtl/stil_sel.sv, docs/blocks/logic.md); boundary and boundary_lp with eight skewed (1 ns, both orders), strobed steps at 15/16 and 7/8 beside the six of D6 (tools/gen_boundary.py, benches/post/boundary.py, tests/test_boundary.py); logic bench with the latch model; stock flow with STB as a clock | CIFIG_E2 |
+| E3 model_gap compares the transistors with themselves | model bench: inl_gap_lsb = the sample's transistor max \|INL\| minus the mean max \|INL\| of the model's own Monte Carlo on the block runs' sigmas, follower, decoder and systematic terms; the same-draw difference kept as inl_gap_draw_lsb (model/, tests/test_model_expect.py, docs/blocks/model.md) | CIFIG_E3 |
+| E4 the datasheet hides the range ends | tools/gen_datasheet.py: V(code 0) and V(code 255) per range, corner and follower mode against nominal, in mV and LSB, from lin, lin_lp_wide, lin_lp_narrow; INL and DNL marked endpoint-corrected; the pin table's D line (tests/test_datasheet.py) | CIFIG_E4 |
+| E5 low-power wake takes 472 ns | cells/stil_boost.spice: fast mode for 24-64 ns after EN rises (a VBP-mirror timer on a kit MIM); bench wake_lp with the project's row wake_lp (400 ns, three corners), OUT's peak printed; pm_boost block bench (why the follower's nulling resistor switches too) | CIFIG_E5 |
+| E6 comments that the figures contradict | benches/block/fop.sp (leg currents, gm, X1/X2, VBP's capacitance), the follower's and bias's comments and docs/blocks/follower.md from it; the datasheet's D line | done: output stage 35.5 uA fast and 9.5 uA low power at tt (0.27 x; the review's 48 / 17 uA assumed nominal leg currents); VBP 0.20-0.22 pF at 1 MHz, up to 10 % over the plan's 0.2 pF, release 0.22 pF x 0.55 V / 5 uA = 24 ns against R3's 30 ns (docs/design-notes.md, follower section); the pin table says D may change while EN is 1 (through the latch, STB low) |
+| E7 the ladder's area split is not the equation's | comes with the drawn precision core (the ladder re-sized by the intermeshed-ladder equation and redrawn, with the decoder and switches drawn) | open: not in this work; the ladder is as the CI run of c18138b had it |
