@@ -491,7 +491,11 @@ Runs of 2026-12-25 (docs/blocks/logic.md has the figures and commands).
   for 24 / 39 / 64 ns after each EN rise at ff_hot / tt / ss_cold: 263.8 / 312.7 / 349.3 ns (commit
   ab5d8da, 16:17-16:19 UTC; docs/blocks/follower.md, with every other row it touches). Fast-mode
   wake 153.4 / 167.9 / 176.9 ns against 153.1 / 168.0 / 183.4 without it; ipd 0.464 uA against
-  0.443 uA at ff_hot.
+  0.443 uA at ff_hot. Merged with the code latch (E2) and with estimated wire loads added to
+  stil_boost: wake_lp 316.1 / 351.2 / 261.1 ns at tt / ss_cold / ff_hot (run boostw,
+  2026-12-25 16:45-16:47 UTC), wake 177.0 / 153.4 ns at ss_cold / ff_hot, func 0.0059 /
+  0.0242 LSB (run merge1, 16:35-16:39 UTC), ipd 0.630 uA and ipd_midrail 0.627 uA at ff_hot
+  (run merge1b, 16:39-16:41 UTC). The wake figures of merge1 came before the wire loads.
 - **A boost held until the fast wake had settled threw OUT up by 18-28 mV (tried, not kept).** The
   first cut kept stil_bias's diode at 1 unit for a fixed time (a PMOS in series with the low-power
   units' switch, gated by a timer in stil_bias). With the boost ending 180-390 ns after EN, OUT rose
