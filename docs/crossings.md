@@ -29,8 +29,9 @@ benches/block/crossings.toml:
 Each block's shortest bench runs at each: benches/block/refsw_r.sp (reference and range
 switches with the ladder), benches/block/decode_dc.sp (the decoder's leakage into SEL and the
 EN pull-down), benches/pm.sp and benches/idd.sp (follower and bias), and the whole DAC's
-step_fast, step_lp, wake and func. The benches that hold the ladder (refsw_r and the four
-whole-DAC benches) run on its schematic and again on its extracted layout. The script prints
+step_fast, step_lp, wake, wake_lp and func. The benches that hold the ladder (refsw_r and the
+five whole-DAC benches) run on its schematic and again on its extracted layout; the boundary
+benches run on the extracted layout only, as in CI. The script prints
 one line per run, writes build/crossings/summary.txt and exits 1 if any run failed; tests of
 its parsing and tables: tests/test_crossings.py. Not run at the crossings: lin, and mismatch
 samples.
@@ -60,9 +61,41 @@ After D6 (break before make, the balanced and folded decoder), the EN buffer tre
 time step and the boundary benches added to the crossings. `python3 tools/crossings.py -j 8`,
 eight runs side by side, 12:21-12:52 UTC (31 minutes wall). Every run gave its figures and met
 the rows of the included limits (the boundary benches' rows are the project's own, in
-signoff/stil.toml, and are read here against their 1 LSB and 150 / 1000 ns). The tables below
-were printed by `python3 tools/crossings.py --tables build/crossings/summary.txt` from that
-run's summary (generated; do not edit by hand).
+signoff/stil.toml, and are read here against their 1 LSB and 150 / 1000 ns). Its tables were
+replaced by those of the run below.
+
+### What that run showed
+
+- Worst at the crossings, against the rows: settle_fast 107.4 ns at ss_hot (row 150 ns),
+  settle_lp 360.3 ns at ff_hot_pwcs (row 1000 ns), wake 213.2 ns at ss_hot (row 400 ns), pm_fast
+  67.5 deg and pm_lp 74.5 deg at ss_cold_pbcs (row 55 deg), func at most 0.026 LSB
+  (ff_hot_lowv; row 0.5), idd at most 136 / 44 uA fast / low power (ff_hot_pwcs; the rows hold
+  at tt), ipd 0.443 uA and ipd_midrail 0.440 uA at ff_hot (row 1 uA). The slowest crossing
+  for fast settling and wake is slow and hot (ss_hot), which the locked ss_cold does not cover.
+- One-LSB steps across coarse boundaries (extracted ladder): glitch at most **0.70 LSB** fast
+  and 0.57 LSB low power, both at ff_cold (the project's target 1 LSB); settling at most 19.3 /
+  25.1 ns (ss_hot).
+- Schematic against extracted ladder: the whole-DAC figures move by at most 0.7 ns (settling,
+  wake) and 0.00004 LSB (func) between the two views at the same corner; the extraction adds
+  capacitance only.
+- The narrow top switch is largest with slow MOS against fast passives (ss_cold_pbcs,
+  140.6 ohm, 0.89 % of the string; plan <= 1 %); the wide bottom switch slow and hot (ss_hot,
+  15.4 ohm, 0.14 %; plan <= 0.2 %).
+- The decoder's leakage into SEL with every select off (decode_dc, schematic, now the D6
+  decoder) is at most 2.71 nA (ff_hot_pwcs), under the plan's 6 nA. An undriven EN rests at
+  most 58.7 mV (ff_hot_pwcs), a logic low.
+
+## Run of 2026-12-25 16:47 UTC (commit 368976d): 121 of 121 runs, wake_lp missed at ss_hot (listed)
+
+After the code latch and its skewed, strobed boundary steps (design review E2), lin's equal
+holds, and the wake boost with its bench wake_lp (E5), which runs here on both views of the
+ladder. `python3 tools/crossings.py -j 5`, five runs side by side, 16:47-17:32 UTC (45 minutes
+wall; three cores were busy with other work). Every run gave its figures and met the rows of
+the included limits. Read against the project's own rows (signoff/stil.toml, which the
+crossings' configuration does not include): the boundary benches meet theirs, **wake_lp
+misses its 400 ns at ss_hot**. The tables below were printed by `python3 tools/crossings.py
+--tables build/crossings/summary.txt` from that run's summary (generated; do not edit by
+hand).
 
 #### refsw_r, schematic
 
@@ -108,79 +141,107 @@ run's summary (generated; do not edit by hand).
 
 | figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| t_settle_ns | 107.06 | 65.279 | 78.071 | 85.438 | 86.624 | 96.266 | 76.206 |
-| t_settle_up_ns | 75.789 | 60.48 | 71.407 | 72.898 | 77.323 | 73.264 | 75.09 |
-| t_settle_down_ns | 107.06 | 65.279 | 78.071 | 85.438 | 86.624 | 96.266 | 76.206 |
+| t_settle_ns | 107.4 | 65.479 | 78.299 | 85.75 | 86.982 | 96.564 | 76.442 |
+| t_settle_up_ns | 75.845 | 60.685 | 71.727 | 73.049 | 77.309 | 73.296 | 75.275 |
+| t_settle_down_ns | 107.4 | 65.479 | 78.299 | 85.75 | 86.982 | 96.564 | 76.442 |
 | swing_mv | 197.82 | 198.52 | 198.49 | 197.45 | 198.44 | 198.32 | 198.05 |
 
 #### step_fast, extracted ladder
 
 | figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| t_settle_ns | 107.36 | 65.646 | 78.461 | 85.609 | 87.195 | 96.69 | 76.556 |
-| t_settle_up_ns | 75.876 | 61.035 | 71.948 | 73.343 | 77.37 | 73.246 | 75.489 |
-| t_settle_down_ns | 107.36 | 65.646 | 78.461 | 85.609 | 87.195 | 96.69 | 76.556 |
+| t_settle_ns | 107.74 | 65.867 | 78.655 | 85.95 | 87.54 | 96.986 | 76.724 |
+| t_settle_up_ns | 75.945 | 61.233 | 72.254 | 73.465 | 77.36 | 73.279 | 75.672 |
+| t_settle_down_ns | 107.74 | 65.867 | 78.655 | 85.95 | 87.54 | 96.986 | 76.724 |
 | swing_mv | 197.82 | 198.52 | 198.49 | 197.45 | 198.44 | 198.32 | 198.05 |
 
 #### step_lp, schematic
 
 | figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| t_settle_ns | 356.95 | 219.01 | 261.57 | 319.24 | 360.29 | 326.97 | 255.94 |
-| t_settle_up_ns | 356.95 | 219.01 | 261.57 | 214.9 | 360.29 | 306.95 | 255.94 |
-| t_settle_down_ns | 271.12 | 162.99 | 231.43 | 319.24 | 334.09 | 326.97 | 217.35 |
+| t_settle_ns | 357.06 | 219.06 | 261.66 | 319.57 | 360.36 | 327.24 | 256.02 |
+| t_settle_up_ns | 357.06 | 219.06 | 261.66 | 215.01 | 360.36 | 307.02 | 256.02 |
+| t_settle_down_ns | 271.46 | 163.16 | 231.66 | 319.57 | 334.29 | 327.24 | 217.56 |
 | swing_mv | 197.86 | 198.55 | 198.54 | 197.47 | 198.48 | 198.35 | 198.09 |
 
 #### step_lp, extracted ladder
 
 | figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| t_settle_ns | 356.94 | 218.99 | 261.55 | 319.2 | 360.28 | 326.95 | 255.92 |
-| t_settle_up_ns | 356.94 | 218.99 | 261.55 | 214.87 | 360.28 | 306.93 | 255.92 |
-| t_settle_down_ns | 271.08 | 162.92 | 231.41 | 319.2 | 334.08 | 326.95 | 217.32 |
+| t_settle_ns | 357.05 | 219.03 | 261.64 | 319.53 | 360.36 | 327.22 | 256 |
+| t_settle_up_ns | 357.05 | 219.03 | 261.64 | 214.98 | 360.36 | 307 | 256 |
+| t_settle_down_ns | 271.42 | 163.08 | 231.64 | 319.53 | 334.29 | 327.22 | 217.54 |
 | swing_mv | 197.86 | 198.55 | 198.54 | 197.47 | 198.48 | 198.35 | 198.09 |
 
 #### wake, schematic
 
 | figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| t_wake_ns | 212.86 | 130.16 | 155.43 | 147.68 | 194.75 | 180.58 | 157.38 |
-| t_wake_0_ns | 204.27 | 122.59 | 150.2 | 133.18 | 190.79 | 171.55 | 150.43 |
-| t_wake_128_ns | 208.29 | 126.39 | 152.72 | 139.8 | 193.1 | 176.34 | 153.61 |
-| t_wake_255_ns | 212.86 | 130.16 | 155.43 | 147.68 | 194.75 | 180.58 | 157.38 |
-| v_peak_mv | 398.34 | 399.5 | 399.54 | 397.8 | 399.13 | 398.72 | 399.57 |
-| v_over_mv | 2.1583 | 3.152 | 2.2812 | 2.8432 | 1.4774 | 2.2856 | 3.5081 |
-| v_peak_0_mv | 201.31 | 202.3 | 201.5 | 200.97 | 200.91 | 201.61 | 202.41 |
-| v_peak_128_mv | 300.26 | 301.41 | 301.07 | 299.93 | 300.42 | 300.47 | 301.62 |
-| v_peak_255_mv | 398.34 | 399.5 | 399.54 | 397.8 | 399.13 | 398.72 | 399.57 |
+| t_wake_ns | 212.06 | 130.32 | 155.86 | 150.53 | 194.31 | 180.11 | 157.48 |
+| t_wake_0_ns | 202.79 | 122.17 | 150.34 | 133.51 | 190.33 | 170.81 | 150.04 |
+| t_wake_128_ns | 207.1 | 126.24 | 152.93 | 141.28 | 192.63 | 175.85 | 153.42 |
+| t_wake_255_ns | 212.06 | 130.32 | 155.86 | 150.53 | 194.31 | 180.11 | 157.48 |
+| v_peak_mv | 398.16 | 399.33 | 399.43 | 397.69 | 399.03 | 398.52 | 399.39 |
+| v_over_mv | 1.899 | 2.9577 | 2.1573 | 2.5972 | 1.3674 | 1.8897 | 3.3113 |
+| v_peak_0_mv | 201.05 | 202.11 | 201.38 | 200.72 | 200.79 | 201.21 | 202.21 |
+| v_peak_128_mv | 300.04 | 301.25 | 300.95 | 299.78 | 300.32 | 300.18 | 301.45 |
+| v_peak_255_mv | 398.16 | 399.33 | 399.43 | 397.69 | 399.03 | 398.52 | 399.39 |
 
 #### wake, extracted ladder
 
 | figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| t_wake_ns | 213.15 | 130.59 | 155.79 | 148.39 | 195.07 | 180.86 | 157.69 |
-| t_wake_0_ns | 204.75 | 122.98 | 150.8 | 133.79 | 191.24 | 171.69 | 150.88 |
-| t_wake_128_ns | 208.73 | 126.94 | 153.38 | 140.84 | 193.6 | 176.63 | 154.13 |
-| t_wake_255_ns | 213.15 | 130.59 | 155.79 | 148.39 | 195.07 | 180.86 | 157.69 |
-| v_peak_mv | 398.35 | 399.51 | 399.55 | 397.83 | 399.11 | 398.71 | 399.58 |
-| v_over_mv | 2.1036 | 3.0206 | 2.243 | 2.8234 | 1.4304 | 2.2493 | 3.4445 |
-| v_peak_0_mv | 201.25 | 202.17 | 201.47 | 200.95 | 200.86 | 201.57 | 202.35 |
-| v_peak_128_mv | 300.24 | 301.32 | 301.05 | 299.94 | 300.39 | 300.45 | 301.57 |
-| v_peak_255_mv | 398.35 | 399.51 | 399.55 | 397.83 | 399.11 | 398.71 | 399.58 |
+| t_wake_ns | 212.39 | 130.78 | 156.23 | 151.19 | 194.64 | 180.46 | 157.82 |
+| t_wake_0_ns | 203.34 | 122.62 | 150.96 | 134.24 | 190.79 | 171.02 | 150.53 |
+| t_wake_128_ns | 207.59 | 126.84 | 153.61 | 142.34 | 193.16 | 175.98 | 153.95 |
+| t_wake_255_ns | 212.39 | 130.78 | 156.23 | 151.19 | 194.64 | 180.46 | 157.82 |
+| v_peak_mv | 398.17 | 399.35 | 399.43 | 397.71 | 399.01 | 398.52 | 399.41 |
+| v_over_mv | 1.8575 | 2.8377 | 2.1212 | 2.5771 | 1.3269 | 1.864 | 3.256 |
+| v_peak_0_mv | 201 | 201.99 | 201.34 | 200.7 | 200.75 | 201.19 | 202.16 |
+| v_peak_128_mv | 300.03 | 301.17 | 300.94 | 299.77 | 300.3 | 300.22 | 301.4 |
+| v_peak_255_mv | 398.17 | 399.35 | 399.43 | 397.71 | 399.01 | 398.52 | 399.41 |
+
+#### wake_lp, schematic
+
+| figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|
+| t_wake_ns | 411.14 | 244.03 | 302.46 | 270.29 | 343.85 | 337.98 | 292.04 |
+| t_wake_0_ns | 411.14 | 244.03 | 241.53 | 270.29 | 281.39 | 337.98 | 292.04 |
+| t_wake_128_ns | 286.83 | 175.94 | 271.23 | 267.5 | 320.36 | 309.5 | 244.23 |
+| t_wake_255_ns | 361.78 | 217.37 | 302.46 | 249.33 | 343.85 | 279.63 | 285.28 |
+| v_peak_mv | 397.02 | 397.75 | 397.78 | 395.65 | 397.93 | 397.7 | 397.02 |
+| v_over_mv | 1.0666 | 0.8471 | 0.16456 | 2.1929 | 0.1714 | 1.7083 | 0.46731 |
+| v_peak_0_mv | 200.2 | 199.98 | 199.38 | 200.27 | 199.62 | 201 | 199.35 |
+| v_peak_128_mv | 298.8 | 299.07 | 298.95 | 297.82 | 299.12 | 299.35 | 298.49 |
+| v_peak_255_mv | 397.02 | 397.75 | 397.78 | 395.65 | 397.93 | 397.7 | 397.02 |
+
+#### wake_lp, extracted ladder
+
+| figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|
+| t_wake_ns | 407.82 | 240.98 | 305.16 | 270.28 | 351.71 | 336.56 | 288.2 |
+| t_wake_0_ns | 407.82 | 240.98 | 249.31 | 270.28 | 292.3 | 336.56 | 272.38 |
+| t_wake_128_ns | 293.98 | 181.17 | 277.31 | 266.4 | 331.63 | 297.42 | 249.07 |
+| t_wake_255_ns | 364.3 | 219.54 | 305.16 | 249.62 | 351.71 | 284.49 | 288.2 |
+| v_peak_mv | 397.01 | 397.75 | 397.78 | 395.64 | 397.92 | 397.69 | 397.02 |
+| v_over_mv | 0.92162 | 0.71515 | 0.13202 | 2.0929 | 0.12584 | 1.553 | 0.39124 |
+| v_peak_0_mv | 200.05 | 199.85 | 199.35 | 200.17 | 199.57 | 200.85 | 199.27 |
+| v_peak_128_mv | 298.75 | 299.02 | 298.94 | 297.78 | 299.1 | 299.28 | 298.47 |
+| v_peak_255_mv | 397.01 | 397.75 | 397.78 | 395.64 | 397.92 | 397.69 | 397.02 |
 
 #### func, schematic
 
 | figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| err_lsb | 0.018666 | 0.003824 | 0.025535 | 0.0063782 | 0.024459 | 0.0060603 | 0.015254 |
-| v_pd_end_mv | 0.00078905 | -0.00044457 | -0.0038367 | -0.00018242 | -0.0029072 | 3.9318e-05 | -0.0030175 |
+| err_lsb | 0.018661 | 0.0036605 | 0.025484 | 0.0063215 | 0.024406 | 0.0061682 | 0.015218 |
+| v_pd_end_mv | 0.00082339 | -0.00044089 | -0.003863 | -0.00018285 | -0.002888 | 4.0846e-05 | -0.003008 |
 
 #### func, extracted ladder
 
 | figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| err_lsb | 0.018662 | 0.0038237 | 0.025538 | 0.0063794 | 0.024419 | 0.006064 | 0.015258 |
-| v_pd_end_mv | 0.00087143 | -0.00044504 | -0.003847 | -0.00017991 | -0.0029191 | 4.1877e-05 | -0.0030136 |
+| err_lsb | 0.018622 | 0.0036614 | 0.025493 | 0.006338 | 0.024418 | 0.0061779 | 0.015224 |
+| v_pd_end_mv | 0.0008049 | -0.00044139 | -0.0038652 | -0.00018215 | -0.0028997 | 4.5587e-05 | -0.0030017 |
 
 #### decode_dc, schematic
 
@@ -224,58 +285,69 @@ run's summary (generated; do not edit by hand).
 
 | figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| glitch_lsb | 0.39603 | 0.7001 | 0.52568 | 0.52623 | 0.50398 | 0.44166 | 0.61779 |
-| t_settle_ns | 19.276 | 13.31 | 15.885 | 14.317 | 15.589 | 13.809 | 17.94 |
-| sel_glitch_lsb | 14.421 | 18.574 | 15.543 | 14.85 | 17.798 | 14.304 | 18.378 |
+| glitch_lsb | 0.39256 | 0.70158 | 0.5416 | 0.52215 | 0.52688 | 0.43921 | 0.61665 |
+| t_settle_ns | 22.121 | 16.042 | 18.835 | 16.757 | 18.633 | 16.434 | 20.77 |
+| skew_glitch_lsb | 0.39256 | 0.70158 | 0.5416 | 0.52087 | 0.52688 | 0.43921 | 0.61615 |
+| skew_settle_ns | 22.121 | 16.042 | 18.835 | 16.757 | 18.633 | 16.434 | 20.77 |
+| sel_glitch_lsb | 14.25 | 18.449 | 15.524 | 14.725 | 17.935 | 14.15 | 18.365 |
 
 #### boundary_lp, extracted ladder
 
 | figure | ss_hot | ff_cold | ff_hot_lowv | ss_cold_pbcs | ff_hot_pwcs | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| glitch_lsb | 0.31432 | 0.56598 | 0.43316 | 0.41781 | 0.41479 | 0.35272 | 0.49343 |
-| t_settle_ns | 25.072 | 15.751 | 19.523 | 23.369 | 19.401 | 18.202 | 21.42 |
-| sel_glitch_lsb | 15.359 | 19.915 | 16.603 | 15.882 | 18.99 | 15.355 | 19.549 |
+| glitch_lsb | 0.314 | 0.56129 | 0.43359 | 0.41397 | 0.42051 | 0.349 | 0.49157 |
+| t_settle_ns | 31.616 | 18.644 | 26.362 | 27.879 | 20.366 | 21.355 | 28.739 |
+| skew_glitch_lsb | 0.314 | 0.56129 | 0.43359 | 0.41349 | 0.42051 | 0.349 | 0.49157 |
+| skew_settle_ns | 31.616 | 18.644 | 26.362 | 27.879 | 20.366 | 21.355 | 28.739 |
+| sel_glitch_lsb | 15.201 | 19.788 | 16.609 | 15.746 | 19.134 | 15.187 | 19.61 |
 
 #### ipd_midrail, extracted ladder
 
 | figure | ff_hot |
 |---|---|
-| i_pd_ua | 0.4402 |
-| i_active_ua | 435.35 |
+| i_pd_ua | 0.62715 |
+| i_active_ua | 461.9 |
 
 #### ipd, extracted ladder
 
 | figure | ff_hot |
 |---|---|
-| i_pd_ua | 0.443 |
-| i_active_ua | 157.43 |
-
+| i_pd_ua | 0.63022 |
+| i_active_ua | 157.62 |
 
 ### What the run shows
 
-- Worst at the crossings, against the rows: settle_fast 107.4 ns at ss_hot (row 150 ns),
-  settle_lp 360.3 ns at ff_hot_pwcs (row 1000 ns), wake 213.2 ns at ss_hot (row 400 ns), pm_fast
-  67.5 deg and pm_lp 74.5 deg at ss_cold_pbcs (row 55 deg), func at most 0.026 LSB
+- **wake_lp at ss_hot (ss, 1.14 V, 85 C): 411.1 ns on the ladder's schematic, 407.8 ns
+  extracted, against the row's 400 ns; listed in signoff/pending as wake_lp_ss_hot, not
+  mended.** The worst code is 0: the boost ends when OUT has barely left 0 V, OUT then slews in
+  low power, reaches its final value at about 350 ns, overshoots by 1.2 LSB and comes back with
+  a time constant of about 150 ns (the low-power loop's slow doublet; a probe of the run's
+  wake_0.dat). Code 255 takes 362-364 ns there, so a shorter boost would not help it; the same
+  form of wake in fast mode takes 212 ns. Every other crossing meets it: at most 351.7 ns
+  (ff_hot_pwcs, extracted). step_lp, the same low-power slew without the wake, settles in 357 ns
+  at ss_hot.
+- Worst at the crossings against the other rows: settle_fast 107.7 ns at ss_hot (row 150 ns),
+  settle_lp 360.4 ns at ff_hot_pwcs (row 1000 ns), wake 212.4 ns at ss_hot (row 400 ns), pm_fast
+  67.5 deg and pm_lp 74.5 deg at ss_cold_pbcs (row 55 deg), func at most 0.025 LSB
   (ff_hot_lowv; row 0.5), idd at most 136 / 44 uA fast / low power (ff_hot_pwcs; the rows hold
-  at tt), ipd 0.443 uA and ipd_midrail 0.440 uA at ff_hot (row 1 uA). The slowest crossing
-  for fast settling and wake is slow and hot (ss_hot), which the locked ss_cold does not cover.
-- One-LSB steps across coarse boundaries (extracted ladder): glitch at most **0.70 LSB** fast
-  and 0.57 LSB low power, both at ff_cold (the project's target 1 LSB); settling at most 19.3 /
-  25.1 ns (ss_hot).
-- Schematic against extracted ladder: the whole-DAC figures move by at most 0.7 ns (settling,
-  wake) and 0.00004 LSB (func) between the two views at the same corner; the extraction adds
-  capacitance only.
-- The narrow top switch is largest with slow MOS against fast passives (ss_cold_pbcs,
-  140.6 ohm, 0.89 % of the string; plan <= 1 %); the wide bottom switch slow and hot (ss_hot,
-  15.4 ohm, 0.14 %; plan <= 0.2 %).
-- The decoder's leakage into SEL with every select off (decode_dc, schematic, now the D6
-  decoder) is at most 2.71 nA (ff_hot_pwcs), under the plan's 6 nA. An undriven EN rests at
-  most 58.7 mV (ff_hot_pwcs), a logic low.
+  at tt), ipd 0.630 uA and ipd_midrail 0.627 uA at ff_hot (row 1 uA; 0.443 / 0.440 before the
+  code latch and the boost).
+- One-LSB steps (extracted ladder), fourteen a mode, eight of them with 1 ns of skew, strobed:
+  glitch at most **0.70 LSB** fast and 0.56 LSB low power, both at ff_cold (the project's
+  target 1 LSB); each skewed step's glitch within 0.002 LSB of the same step with every bit at
+  once at ff_cold (the run's per-step lines); settling at most 22.1 / 31.6 ns (ss_hot), counted
+  from the step's first edge.
+- wake_lp's highest OUT after the edge is at most 397.9 mV (code 255's final about 397-398 mV):
+  no overshoot beyond its final value to speak of at any crossing.
+- Schematic against extracted ladder: the whole-DAC figures move by at most 8 ns (wake_lp at
+  ff_hot_pwcs, 343.9 / 351.7 ns) and 0.0001 LSB (func) between the two views at the same corner.
+- The narrow top switch is largest at ss_cold_pbcs (140.6 ohm), the decoder's leakage into SEL
+  at most 2.71 nA (ff_hot_pwcs), an undriven EN at most 58.7 mV: as in the run before.
 
 ## R8: logic inputs at mid-rail in power-down
 
-tests/cases/ipd_midrail.sp is the stimulus of benches/ipd.sp with D7..D0, FAST and RNG at
-VDD/2 through the front end's 1 kohm while EN goes low at 300 ns; the figure is the mean
+tests/cases/ipd_midrail.sp is the stimulus of benches/ipd.sp with D7..D0, FAST and RNG (and
+STB, since the code latch) at VDD/2 through the front end's 1 kohm while EN goes low at 300 ns; the figure is the mean
 VDD plus VREF current over the last 200 ns of 2 us (benches/post/ipd.py). Config
 benches/block/cases.toml, corner ff_hot (ff, 1.26 V, 85 C), run by tools/crossings.py with
 benches/ipd.sp beside it:
@@ -288,6 +360,8 @@ benches/ipd.sp beside it:
 | third cut, extracted ladder (run of 2026-12-25 08:19) | ipd (inputs at logic levels) | 0.385 | 157.3 |
 | with D6 and the EN tree, extracted ladder (run of 2026-12-25 12:21) | ipd_midrail | **0.440** | 435.4 |
 | with D6 and the EN tree, extracted ladder (run of 2026-12-25 12:21) | ipd (inputs at logic levels) | 0.443 | 157.4 |
+| with the code latch (STB at mid-rail too) and the wake boost, extracted ladder (run of 2026-12-25 16:47) | ipd_midrail | **0.627** | 461.9 |
+| with the code latch and the wake boost, extracted ladder (run of 2026-12-25 16:47) | ipd (inputs at logic levels) | 0.630 | 157.6 |
 
 With the inputs at mid-rail the power-down current is the same as with them at logic
 levels (within 2 %), and within the row's 1 uA: the EN gating on each input's first gate
