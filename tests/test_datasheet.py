@@ -458,3 +458,32 @@ def test_main_reads_the_ends_and_wake_at_the_rows_corners(tmp_path, capsys):
     shutil.rmtree(build / "stil" / "spec" / "lin_lp_narrow" / "ss_cold")
     assert g.main(args) == 1
     assert "lin_lp_narrow" in capsys.readouterr().err
+
+
+def test_model_table_shows_the_expected_inl_and_its_mean():
+    def figs(sim, exp, rank):
+        f = {k: 0.1 for k, _ in g.MODEL_COLUMNS}
+        f.update({"inl_narrow_sim_lsb": sim, g.MODEL_DRAW: 0.001, "inl_narrow_mc_mean_lsb": exp,
+                  "inl_narrow_mc_sigma_lsb": 0.02, "inl_narrow_sim_rank_pct": rank})
+        return f
+    # unequal samples in both orders give the same means
+    for runs in ([(1, figs(0.10, 0.08, 80.0)), (2, figs(0.06, 0.07, 20.0))],
+                 [(1, figs(0.06, 0.07, 20.0)), (2, figs(0.10, 0.08, 80.0))]):
+        text = g.model_table(runs)
+        assert "model expected max \\|INL\\| (LSB)" in text.splitlines()[0]
+        assert "transistors' max |INL| 0.0800 LSB on average, the model's expected 0.0750 LSB" in text
+        assert "rank among the model's draws 50.00 % on average" in text
+    # without the expected figures: neither the columns nor the line
+    plain = [(1, {k: 0.1 for k, _ in g.MODEL_COLUMNS})]
+    assert "expected max" not in g.model_table(plain)
+
+
+def test_model_expected_figures_all_or_none(tmp_path):
+    top = tmp_path / "b" / "stil" / "spec" / "model"
+    for k, extra in ((1, "inl_narrow_mc_mean_lsb = 0.08\n"), (2, "")):
+        d = top / f"tt_sample_{k}"
+        d.mkdir(parents=True)
+        d.joinpath("command.log").write_text(
+            "".join(f"{key} = 0.1\n" for key, _ in g.MODEL_COLUMNS) + extra)
+    with pytest.raises(g.DatasheetError, match="inl_narrow_mc_mean_lsb"):
+        g.model_samples(str(tmp_path / "b"))

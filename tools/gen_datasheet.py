@@ -324,6 +324,11 @@ MODEL_COLUMNS = [("inl_narrow_sim_lsb", "transistors max \\|INL\\| (LSB)"),
 # not print it gets neither the column nor a word about it.
 MODEL_DRAW = "inl_gap_draw_lsb"
 MODEL_GAP_LABELS = {"inl_gap_lsb": "gap to expected (LSB)", MODEL_DRAW: "same-draw gap (LSB)"}
+# The model's expected max |INL| (its Monte Carlo's mean), its spread and the transistors'
+# rank among its draws, shown after the same-draw model where every run prints them
+MODEL_EXPECT = [("inl_narrow_mc_mean_lsb", "model expected max \\|INL\\| (LSB)"),
+                ("inl_narrow_mc_sigma_lsb", "its sigma over the draws (LSB)"),
+                ("inl_narrow_sim_rank_pct", "transistors' rank among the draws (%)")]
 MODEL_GAP_TEXT = [
     "- gap to expected (inl_gap_lsb, the row model_gap's figure): the sample's transistor max "
     "|INL| minus the model's expected max |INL| from its own Monte Carlo on the block runs' "
@@ -366,11 +371,12 @@ def model_samples(build):
             runs.append((int(m.group(1)), figs))
     if not runs:
         raise DatasheetError("model: no sample at tt")
-    draw = [k for k, figs in runs if MODEL_DRAW in figs]
-    if draw and len(draw) != len(runs):
-        lack = sorted(k for k, figs in runs if MODEL_DRAW not in figs)
-        raise DatasheetError(f"model: {MODEL_DRAW} in some samples, not in sample(s) "
-                             f"{', '.join(map(str, lack))}")
+    for key in [MODEL_DRAW] + [k for k, _ in MODEL_EXPECT]:
+        have = [k for k, figs in runs if key in figs]
+        if have and len(have) != len(runs):
+            lack = sorted(k for k, figs in runs if key not in figs)
+            raise DatasheetError(f"model: {key} in some samples, not in sample(s) "
+                                 f"{', '.join(map(str, lack))}")
     return sorted(runs)
 
 
@@ -383,6 +389,9 @@ def model_columns(runs):
     for key, label in MODEL_COLUMNS:
         if key == "inl_gap_lsb":
             out += [(key, MODEL_GAP_LABELS[key]), (MODEL_DRAW, MODEL_GAP_LABELS[MODEL_DRAW])]
+        elif key == "inl_narrow_model_lsb":
+            out.append((key, "model max \\|INL\\|, same draw (LSB)"))
+            out += [(k, lb) for k, lb in MODEL_EXPECT if k in runs[0][1]]
         else:
             out.append((key, label))
     return out
@@ -396,6 +405,14 @@ def model_table(runs):
         lines.append(f"| {k} | " + " | ".join(fmt(figs[key]) for key, _ in cols) + " |")
     if runs and MODEL_DRAW in runs[0][1]:
         lines += [""] + MODEL_GAP_TEXT
+    if runs and all(k in runs[0][1] for k, _ in MODEL_EXPECT):
+        sim = [figs["inl_narrow_sim_lsb"] for _, figs in runs]
+        exp = [figs["inl_narrow_mc_mean_lsb"] for _, figs in runs]
+        rank = [figs["inl_narrow_sim_rank_pct"] for _, figs in runs]
+        lines.append(f"- over the {len(runs)} samples: transistors' max |INL| {fmt(sum(sim) / len(sim))} "
+                     f"LSB on average, the model's expected {fmt(sum(exp) / len(exp))} LSB; the "
+                     f"transistors' rank among the model's draws {fmt(sum(rank) / len(rank))} % on "
+                     "average (50 % if the two distributions agree).")
     return "\n".join(lines)
 
 
@@ -717,15 +734,18 @@ def plot_steps(plt, build, out, run):
         path = os.path.join(run_folder(build, bench, "tt"), "boundary.dat")
         d = load(path, ["time", "v(out)"])
         t, v = d["time"], d["v(out)"]
-        for k, st in enumerate(bpost.steps(path, mode)):
+        found = bpost.steps(path, mode)
+        for k, st in enumerate(found):
             w = (t >= st["t_edge"] - 10e-9) & (t <= st["t_edge"] + 80e-9)
             sign = 1.0 if st["to"] > st["from"] else -1.0
-            label = ("fast" if mode == "fast" else "low power") + ", six steps" if k == 0 else None
+            label = (("fast" if mode == "fast" else "low power") + f", {len(found)} steps"
+                     if k == 0 else None)
             axes[1].plot((t[w] - st["t_edge"]) * 1e9, sign * (v[w] - st["v_before"]) / bpost.LSB,
                          color=color, lw=0.7, label=label)
-    axes[1].set_xlabel("time from the code edge (ns)")
+    axes[1].set_xlabel("ns from the step's first edge")
     axes[1].set_ylabel("OUT from the old code, step up (LSB)")
-    axes[1].set_title("one-LSB steps at 15/16, 127/128, 239/240", fontsize=9)
+    axes[1].set_title("one-LSB steps, 15/16 127/128 239/240 7/8\n(8 of 14 skewed 1 ns, strobed)",
+                      fontsize=8)
     axes[1].legend(fontsize=6)
     axes[1].grid(alpha=0.3)
     fig.suptitle(f"steps at tt (step_fast, step_lp, boundary, boundary_lp)\n{run}", fontsize=8)
@@ -942,8 +962,10 @@ def document(rows, pending, run, verdicts, plots, model_runs, ends, wakes, docs=
         "fine ones, tied at every sixteenth tap), fed from VREF through switches that open it in",
         "power-down; a two-level transmission-gate decoder; a two-stage Miller follower with a",
         "fast and a low-power mode driving the 200 fF slicer input; a bias mirror with a",
-        "power-down clamp; and the select logic in kit standard cells, whose coarse selects break",
-        "before make. All devices sg13_lv; VDD 1.14-1.26 V; -20 to 85 C.",
+        "power-down clamp, and a wake boost that runs both at fast-mode currents for a few tens",
+        "of ns after EN rises; and the select logic in kit standard cells, with a code latch on",
+        "the strobe STB and coarse selects that break before make. All devices sg13_lv; VDD",
+        "1.14-1.26 V; -20 to 85 C.",
         "",
         "| mode | EN | FAST | RNG | output |",
         "|---|---|---|---|---|",

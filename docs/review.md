@@ -1,4 +1,4 @@
-# Review table: the plan's findings R1-R12 and the first working DAC's D1-D7
+# Review table: the plan's findings R1-R12, the first working DAC's D1-D7 and the whole specification built's E1-E7
 
 One row per finding of the plan's design review, with the test or run that shows it and
 its result now. Each row names the run that made its figures; the whole-DAC figures of the CI
@@ -27,7 +27,7 @@ Runs of 2026-12-25; each row says whether its figures come from the schematic or
 
 | finding | test or run | result now |
 |---|---|---|
-| D1 CI at 87 of its 120 minutes | docs/runtime.md from the clean-clone CI run; lin's levers recorded in docs/design-notes.md ("lin: run time and tolerances"; "CI time after the model, the flow and the boundary benches"; "func: time step") | met: `make test` 1448 s in the CI run of 1a95149 (2026-12-25 11:51-12:15 UTC) and 1716 s in that of c18138b (12:52-13:21 UTC, the machine slower: lin 234-289 s a run), with the model's bench, the logic's bench and flow and the boundary benches added; about 10,500 core-seconds of simulation, lin 30 runs of 176-207 s with eight side by side; 1179 s in the CI run of 77ead7f before those benches, 5197 s before the levers. Every code of both ranges, both follower modes at every corner (lin fast with 10 samples, lin_lp_wide and lin_lp_narrow low power without) and the drift check stay; the select logic is left out of lin only (func covers it at every corner) |
+| D1 CI at 87 of its 120 minutes | docs/runtime.md from the clean-clone CI run; lin's levers recorded in docs/design-notes.md ("lin: run time and tolerances"; "CI time after the model, the flow and the boundary benches"; "func: time step") | met: `make test` 1448 s in the CI run of 1a95149 (2026-12-25 11:51-12:15 UTC) and 1716 s in that of c18138b (12:52-13:21 UTC, the machine slower: lin 234-289 s a run), 1238 s in that of 1c98cbf (17:37-17:58 UTC) with the skewed boundary steps and wake_lp added (docs/runtime.md), with the model's bench, the logic's bench and flow and the boundary benches added; about 10,500 core-seconds of simulation, lin 30 runs of 176-207 s with eight side by side; 1179 s in the CI run of 77ead7f before those benches, 5197 s before the levers. Every code of both ranges, both follower modes at every corner (lin fast with 10 samples, lin_lp_wide and lin_lp_narrow low power without) and the drift check stay; the select logic is left out of lin only (func covers it at every corner) |
 | D2 bias nets and X2 at the rails in power-down; OUT thrown up at wake | wake prints OUT's peak after the EN edge (v_peak_mv, v_over_mv) beside t_wake (benches/post/wake.py, tests/test_wake.py: known peak, worst code in both orders, a dip that is not a peak, a spike before the edge, garbled and missing input); the front end loads the IBIAS pin with the chip's 0.5 pF line (also pm, idd, noise); ipd and ipd_midrail at ff_hot | met: v_peak_mv 398.7 / 396.6 / 399.9 (tt / ss_cold / ff_hot), 1.9 / 0.6 / 2.3 mV above code 255's own final, against 551.9 / 396.2 / 577.7 before (overshoot 343.5 / 15.7 / 368.9 mV); t_wake 170.0 / 192.2 / 154.6 ns (126.0 / 155.4 / 110.9 before); ipd 0.385 uA and ipd_midrail 0.385 uA at ff_hot (0.408 / 0.402 before). `signoff sim signoff/stil.toml BENCH --corner C`, 2026-12-25, schematic. VBP is not held (its wake is set by the IBIAS line's charge; docs/design-notes.md) |
 | D3 output noise three times the plan's target | benches/block/noise.sp (`signoff sim benches/block/noise.toml noise --corner C`), rppd checked in every run | **unmet**, reduced: 0.217 / 0.227 LSB rms fast / low power at tt after the low-power nulling resistor grew for the crossing ss_cold_pbcs (2026-12-25 08:06 UTC, schematic); 0.216 / 0.207 before that change, 0.183 / 0.171 at ss_cold and 0.258 / 0.251 at ff_hot (0.478 / 0.409 at tt before the repair). Ten attempts with their figures in docs/design-notes.md; both stages now sit near their kT/C floors. Listed in signoff/pending as noise_d3 |
 | D4 lin's numerical floor unproven | `make lin-spot`: benches/block/lin_op.sp, `op` at reltol 1e-6 and vntol 1e-9 at 21 codes (0, 1, 2, 15, 16, 17, 31, 32, 63, 64, 100, 127, 128, 129, 191, 192, 239, 240, 241, 254, 255) of both ranges in both follower modes, against lin and lin_other after endpoint correction (benches/post/lin_spot.py, tests/test_lin_spot.py), at ss_cold and ff_hot, extracted ladder | met: at most 0.0033 LSB (fast) and 0.0007 LSB (low power, 300 ns holds) at ss_cold, 0.0031 / 0.0004 at ff_hot (2026-12-25 08:34-08:50 UTC); with 150 ns low-power holds the low-power figure was 0.0202 LSB at ss_cold, so the holds were doubled. lin stays at reltol 1e-3 |
@@ -44,9 +44,9 @@ docs/runtime.md.
 | finding | test or run | result now |
 |---|---|---|
 | E1 `make` stops on a fresh machine | requirements.txt (the project's Python packages, pinned) and the Makefile's step `pydeps`, which `make` and .ci/run both use; a clean clone in a fresh virtual environment with an empty HOME, `make` (docs/design-notes.md, "Whole DAC and benches") | done: commit 22c5acf, 2026-12-25 15:26:53-15:30:34 UTC: packages installed, logic synthesised, ladder drawn, func at tt 0.0083 LSB, exit 0 |
-| E2 code steps with skewed bits | the code latch on the new pin STB (rtl/stil_sel.sv, docs/blocks/logic.md); boundary and boundary_lp with eight skewed (1 ns, both orders), strobed steps at 15/16 and 7/8 beside the six of D6 (tools/gen_boundary.py, benches/post/boundary.py, tests/test_boundary.py); logic bench with the latch model; stock flow with STB as a clock | CIFIG_E2 |
-| E3 model_gap compares the transistors with themselves | model bench: inl_gap_lsb = the sample's transistor max \|INL\| minus the mean max \|INL\| of the model's own Monte Carlo on the block runs' sigmas, follower, decoder and systematic terms; the same-draw difference kept as inl_gap_draw_lsb (model/, tests/test_model_expect.py, docs/blocks/model.md) | CIFIG_E3 |
-| E4 the datasheet hides the range ends | tools/gen_datasheet.py: V(code 0) and V(code 255) per range, corner and follower mode against nominal, in mV and LSB, from lin, lin_lp_wide, lin_lp_narrow; INL and DNL marked endpoint-corrected; the pin table's D line (tests/test_datasheet.py) | CIFIG_E4 |
-| E5 low-power wake takes 472 ns | cells/stil_boost.spice: fast mode for 24-64 ns after EN rises (a VBP-mirror timer on a kit MIM); bench wake_lp with the project's row wake_lp (400 ns, three corners), OUT's peak printed; pm_boost block bench (why the follower's nulling resistor switches too) | CIFIG_E5 |
+| E2 code steps with skewed bits | the code latch on the new pin STB (rtl/stil_sel.sv, docs/blocks/logic.md); boundary and boundary_lp with eight skewed (1 ns, both orders), strobed steps at 15/16 and 7/8 beside the six of D6 (tools/gen_boundary.py, benches/post/boundary.py, tests/test_boundary.py); logic bench with the latch model; stock flow with STB as a clock | met: in the CI run of 1c98cbf (2026-12-25 17:37-17:58 UTC) boundary_glitch_fast 0.524 / 0.433 / 0.632 LSB and boundary_glitch_lp 0.415 / 0.343 / 0.505 LSB at tt / ss_cold / ff_hot, worst of fourteen steps (each skewed step within 0.003 LSB of the same step with every bit at once), settling at most 18.7 ns fast and 27.6 ns low power; logic bench 8192 vectors and 6 reset cases, 0 failures, 0 unknown outputs; flow setup slack 1.014 ns (t_su's margin), hold 0.270 ns, 0 route violations; the planted logic fault caught. At the crossings (docs/crossings.md, 16:47 UTC) glitch at most 0.70 / 0.56 LSB. Before: 2.10 LSB at tt for 15 -> 16 with D[3:0] 1 ns ahead (design notes, E2, run skew0). Cost: 281 um2 of logic (+22 %), ipd 0.630 uA at ff_hot (0.443 before the latch and the boost), 0.83 ns from STB to the decode |
+| E3 model_gap compares the transistors with themselves | model bench: inl_gap_lsb = the sample's transistor max \|INL\| minus the mean max \|INL\| of the model's own Monte Carlo on the block runs' sigmas, follower, decoder and systematic terms; the same-draw difference kept as inl_gap_draw_lsb (model/, tests/test_model_expect.py, docs/blocks/model.md) | met: in the CI run of 1c98cbf model_gap +0.0052 LSB, the mean over 10 samples at tt (samples -0.0235 to +0.0290): the transistors' max |INL| 0.0840 LSB on average against the model's expected 0.0788, the transistors' rank among the model's draws 59.6 % on average; the same-draw gap -0.0100 to +0.0057 LSB (docs/datasheet.md) |
+| E4 the datasheet hides the range ends | tools/gen_datasheet.py: V(code 0) and V(code 255) per range, corner and follower mode against nominal, in mV and LSB, from lin, lin_lp_wide, lin_lp_narrow; INL and DNL marked endpoint-corrected; the pin table's D line (tests/test_datasheet.py) | done: docs/datasheet.md, 'Range ends', generated from the CI run of 1c98cbf: with mismatch (fast mode, 10 samples a corner) furthest from nominal -5.18 LSB wide and -8.64 LSB narrow (V(code 255), ss_cold, sample 3); low power without mismatch within -3.97 LSB (narrow, V(code 255), ss_cold) |
+| E5 low-power wake takes 472 ns | cells/stil_boost.spice: fast mode for 24-64 ns after EN rises (a VBP-mirror timer on a kit MIM); bench wake_lp with the project's row wake_lp (400 ns, three corners), OUT's peak printed; pm_boost block bench (why the follower's nulling resistor switches too) | met at every CI corner: wake_lp 316.1 / 351.2 / 261.1 ns at tt / ss_cold / ff_hot in the CI run of 1c98cbf (471 / 562 / 393 ns before), OUT's highest after EN 397.4 / 396.2 / 397.8 mV (code 255's own level); wake_fast 167.8 / 176.8 / 153.4 ns; ipd 0.630 uA at ff_hot. **Unmet at the crossing ss_hot** (outside CI, docs/crossings.md): 411.1 / 407.8 ns on the ladder's schematic / extracted, listed in signoff/pending as wake_lp_ss_hot |
 | E6 comments that the figures contradict | benches/block/fop.sp (leg currents, gm, X1/X2, VBP's capacitance), the follower's and bias's comments and docs/blocks/follower.md from it; the datasheet's D line | done: output stage 35.5 uA fast and 9.5 uA low power at tt (0.27 x; the review's 48 / 17 uA assumed nominal leg currents); VBP 0.20-0.22 pF at 1 MHz, up to 10 % over the plan's 0.2 pF, release 0.22 pF x 0.55 V / 5 uA = 24 ns against R3's 30 ns (docs/design-notes.md, follower section); the pin table says D may change while EN is 1 (through the latch, STB low) |
 | E7 the ladder's area split is not the equation's | comes with the drawn precision core (the ladder re-sized by the intermeshed-ladder equation and redrawn, with the decoder and switches drawn) | open: not in this work; the ladder is as the CI run of c18138b had it |

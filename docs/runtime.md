@@ -1,7 +1,59 @@
 # Run time of CI (design review R11, D1)
 
 The specification aims at 30 minutes for CI on 8 cores. Table of runs x time per run from the
-CI run of commit 1a95149: a clean clone in /tmp, `HOME` empty, `CI=true bash .ci/run`,
+CI run of commit 1c98cbf: a clean clone in /tmp, `HOME` empty, `CI=true bash .ci/run`,
+2026-12-25 17:37:42-17:58:24 UTC on this machine (8 cores), which ended **SIGNOFF PASS** for
+both signoff/stil.toml and signoff/stil_ladder.toml. Each run's time is from its run folder
+(first file written to last, the files directly in the folder), so it includes the time that
+runs side by side took from each other; signoff ran up to eight at a time, and `make test` ran
+the two configurations side by side. Start and end are seconds from the first run of
+stil.toml (17:38:13 UTC).
+
+| configuration | bench or check | corners | runs | time per run (s) | core-seconds | start - end (s) |
+|---|---|---|---|---|---|---|
+| stil.toml | lin (fast mode, locked rows) | tt, ss_cold, ff_hot, 10 mismatch samples each | 30 | 129-147 | 4,201 | 0 - 565 |
+| stil.toml | wake | tt, ss_cold, ff_hot | 3 | 82-143 | 313 | 430 - 600 |
+| stil.toml | step_fast | tt, ss_cold, ff_hot | 3 | 28-36 | 95 | 549 - 589 |
+| stil.toml | step_lp | tt, ss_cold, ff_hot | 3 | 56-61 | 174 | 559 - 621 |
+| stil.toml | pm | tt, ss_cold, ff_hot | 3 | 2 | 6 | 576 - 582 |
+| stil.toml | idd | tt | 1 | 2 | 2 | 580 - 583 |
+| stil.toml | ipd | ff_hot | 1 | 58 | 58 | 582 - 640 |
+| stil.toml | func | tt, ss_cold, ff_hot | 3 | 203-238 | 647 | 582 - 820 |
+| stil.toml | model (command bench: block runs and the narrow staircase) | tt, 10 mismatch samples | 10 | 72-88 | 810 | 600 - 807 |
+| stil.toml | logic (command bench, Icarus) | no corners | 1 | 1 | 1 | 768 - 769 |
+| stil.toml | flow (command bench, stock OpenROAD flow) | no corners | 1 | 56 | 56 | 769 - 824 |
+| stil.toml | boundary (the project's rows; 14 steps, 8 skewed and strobed) | tt, ss_cold, ff_hot | 3 | 174-191 | 543 | 775 - 967 |
+| stil.toml | boundary_lp (the project's rows) | tt, ss_cold, ff_hot | 3 | 171-191 | 548 | 789 - 983 |
+| stil.toml | lin_lp_wide (low power, the project's rows) | tt, ss_cold, ff_hot | 3 | 121-135 | 385 | 820 - 1071 |
+| stil.toml | lin_lp_narrow (low power, the project's rows) | tt, ss_cold, ff_hot | 3 | 129-145 | 406 | 953 - 1102 |
+| stil.toml | ipd_midrail (the project's row) | ff_hot | 1 | 67 | 67 | 967 - 1034 |
+| stil.toml | wake_lp (the project's row) | tt, ss_cold, ff_hot | 3 | 91-146 | 330 | 974 - 1124 |
+| stil.toml | faults: miller_cap_tenth (pm_fast), logic_predecode_swap (logic_bench), coarse_area_tenth (model_spread, 2 samples) | | | | | 86 s for the check |
+| stil_ladder.toml | drc, lvs, pex | | | | | 11, 1, 1 s |
+| stil_ladder.toml | ladder (ladder_inl_narrow) | tt, ss_cold, ff_hot, 10 samples each | 30 | 3-10 | 159 | 0 - 22 |
+| stil_ladder.toml | fault ladder_strap_on_neighbour (lvs) | | | | | 3 s for the check |
+
+Whole `make test`: **1238 s (20 min 38 s)** wall, printed by .ci/run; the whole .ci/run 20 min
+42 s, package installs included. Of it, signoff's spec check on stil.toml took 1126 s and its
+faults 86 s; the ladder's configuration ran beside it. About 8,800 core-seconds of simulation
+in all (the faults' reruns not counted), of which lin 4,200.
+
+Against the CI runs before (below): the boundary benches doubled (fourteen steps a mode,
+eight of them skewed and strobed: design notes, E2), wake_lp is new (E5), and lin's equal holds
+at every code took 8 % of its time points (design notes, "CI time after E2 and E5"). lin ran
+129-147 s a run here against 176-207 s (1a95149) and 234-289 s (c18138b), more than those 8 %
+explain, while func took about the same in all three (203-238, 213-253, 204-236 s) and the
+model bench less (72-88 s against 116-140 and 102-129): the cause of lin's spread between
+runs was not separated (eight lin runs side by side share the machine's memory; no run here
+measured that). The project's rows now come in the order of their benches' length
+(signoff/stil.toml), so that the two boundary benches start before the low-power staircases.
+Room left under the 30 minutes in this run: about 9 minutes; with lin as slow as in the run
+of c18138b (about 1.8 times this run's), `make test` would take roughly 1238 + 565 x 0.8 =
+1690 s, still under it.
+
+## The CI runs before
+
+Table of runs x time per run from the CI run of commit 1a95149: a clean clone in /tmp, `HOME` empty, `CI=true bash .ci/run`,
 2026-12-25 11:51:18-12:15:29 UTC on this machine (8 cores), which ended **SIGNOFF PASS** for
 both signoff/stil.toml and signoff/stil_ladder.toml. Each run's time is from its run folder
 (first file written to last), so it includes the time that runs side by side took from each
