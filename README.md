@@ -80,14 +80,17 @@ datasheet. What is not met or not built yet stands in `signoff/pending`, which C
 
 ## Set-up
 
-    make          # synthesise the select logic, regenerate the generated files, run func at tt
+    make          # install the Python packages, synthesise the select logic, regenerate the
+                  # generated files, draw the ladder, run func at tt
     make test     # the scripts' tests, then signoff run on every configuration in signoff/
 
 The project needs `signoff`, the project's sign-off command, installed on the machine with
 ngspice, Yosys, Icarus Verilog, OpenROAD with the kit's stock flow under `$FLOW_HOME`, KLayout
-and the IHP SG13G2 kit under `$PDK_ROOT`; `.ci/run` installs the Python packages and the few
-system packages that the flow's scripts use. Its last line is
-the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is
+and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages that the project imports are
+listed once, pinned, in requirements.txt; `make` installs them into the `python3` that runs
+it (its step `pydeps`; in a virtual environment, into that), and `.ci/run` calls the same
+step after installing the few system packages that the flow's scripts use. signoff's last
+line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is
 on the pending list. `make crossings` runs block benches at the crossings of the
 specification's ranges, outside CI (docs/crossings.md); `make lin-spot` checks lin's
 tolerances against tight operating points at ss_cold and ff_hot, outside CI
