@@ -30,17 +30,21 @@ sample's figure among the draws compares their shapes (uniform from 0 to 100 % w
 agree). The draws are seeded (MC_SEED) and their count is bounded by MC_MAX_DRAWS.
 """
 import math
+import os
+import sys
 
 import numpy as np
 
 from model.ladder import Ladder, endpoint_inl, N_TAPS, M_COARSE, K_FINE, solve_nodes, source_resistance
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+# the end strings in units of R_L / 7, as the ladder's generator draws them
+from gen_ladder import UNITS_BOT as END_UNITS_BOT, UNITS_TOP as END_UNITS_TOP  # noqa: E402
+
 MC_DRAWS = 4000          # the bench's Monte Carlo
 MC_MAX_DRAWS = 20000     # the count limit: more draws are refused (run time and memory)
 MC_MIN_DRAWS = 100       # fewer give no mean worth comparing
 MC_SEED = 20261225       # fixed: the same draws in every run
-END_UNITS_TOP = (4, 3)   # RTN-RTW, RTW-RT in units of R_L / 7 (tools/gen_ladder.py UNITS_TOP)
-END_UNITS_BOT = (2, 5)   # T0-RBW, RBW-VSS (UNITS_BOT)
 R_SWITCH_IDEAL = 1e-3    # ohm: the range switches in the source-resistance solve (the draws
                          # are solved with none; a switch moves the range ends, not INL)
 RANGES = ("narrow", "wide")
