@@ -22,11 +22,11 @@ XMr nr nr 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMs ib nr 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * the chip's IBIAS line, 0.5 pF (kit wire estimate)
 Xibl ib 0 cparasitic c=0.5p
-Xb ib vbp vbn en enb fs fsb vdut 0 stil_bias
+Xb ib vbp vbn en enb fs vdut 0 stil_bias
 vin src 0 0.3
 XRs src inp 0 rppd w=1u l=19u b=0
 Xwi inp 0 cparasitic c=100f
-Xf inp out out vbp vbn en enb fs fsb vdut 0 stil_follower
+Xf inp out out vbp vbn en enb vdut 0 stil_follower
 XCl out 0 cap_cmim w=11.55u l=11.55u
 Xwo out 0 cparasitic c=20f
 .option method=gear reltol=1e-4

@@ -26,11 +26,11 @@ ireff01 vdd nrf01 5u
 XMrf01 nrf01 nrf01 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMsf01 ibf01 nrf01 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 Xiblf01 ibf01 0 cparasitic c=0.5p
-Xbf01 ibf01 vbpf01 vbnf01 enf01 enbf01 fsf01 fsbf01 vdd 0 stil_bias
+Xbf01 ibf01 vbpf01 vbnf01 enf01 enbf01 fsf01 vdd 0 stil_bias
 vinf01 srcf01 0 0.1
 XRsf01 srcf01 inpf01 0 rppd w=1u l=19u b=0
 Xwif01 inpf01 0 cparasitic c=100f
-Xff01 inpf01 innf01 outf01 vbpf01 vbnf01 enf01 enbf01 fsf01 fsbf01 vdd 0 stil_follower
+Xff01 inpf01 innf01 outf01 vbpf01 vbnf01 enf01 enbf01 vdd 0 stil_follower
 XClf01 outf01 0 cap_cmim w=11.55u l=11.55u
 Xwof01 outf01 0 cparasitic c=20f
 VTf01 innf01 outf01 dc 0 ac 1
@@ -44,11 +44,11 @@ ireff45 vdd nrf45 5u
 XMrf45 nrf45 nrf45 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMsf45 ibf45 nrf45 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 Xiblf45 ibf45 0 cparasitic c=0.5p
-Xbf45 ibf45 vbpf45 vbnf45 enf45 enbf45 fsf45 fsbf45 vdd 0 stil_bias
+Xbf45 ibf45 vbpf45 vbnf45 enf45 enbf45 fsf45 vdd 0 stil_bias
 vinf45 srcf45 0 0.45
 XRsf45 srcf45 inpf45 0 rppd w=1u l=19u b=0
 Xwif45 inpf45 0 cparasitic c=100f
-Xff45 inpf45 innf45 outf45 vbpf45 vbnf45 enf45 enbf45 fsf45 fsbf45 vdd 0 stil_follower
+Xff45 inpf45 innf45 outf45 vbpf45 vbnf45 enf45 enbf45 vdd 0 stil_follower
 XClf45 outf45 0 cap_cmim w=11.55u l=11.55u
 Xwof45 outf45 0 cparasitic c=20f
 VTf45 innf45 outf45 dc 0 ac 1
@@ -62,11 +62,11 @@ irefl01 vdd nrl01 5u
 XMrl01 nrl01 nrl01 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMsl01 ibl01 nrl01 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 Xibll01 ibl01 0 cparasitic c=0.5p
-Xbl01 ibl01 vbpl01 vbnl01 enl01 enbl01 fsl01 fsbl01 vdd 0 stil_bias
+Xbl01 ibl01 vbpl01 vbnl01 enl01 enbl01 fsl01 vdd 0 stil_bias
 vinl01 srcl01 0 0.1
 XRsl01 srcl01 inpl01 0 rppd w=1u l=19u b=0
 Xwil01 inpl01 0 cparasitic c=100f
-Xfl01 inpl01 innl01 outl01 vbpl01 vbnl01 enl01 enbl01 fsl01 fsbl01 vdd 0 stil_follower
+Xfl01 inpl01 innl01 outl01 vbpl01 vbnl01 enl01 enbl01 vdd 0 stil_follower
 XCll01 outl01 0 cap_cmim w=11.55u l=11.55u
 Xwol01 outl01 0 cparasitic c=20f
 VTl01 innl01 outl01 dc 0 ac 1
@@ -80,11 +80,11 @@ irefl45 vdd nrl45 5u
 XMrl45 nrl45 nrl45 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMsl45 ibl45 nrl45 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 Xibll45 ibl45 0 cparasitic c=0.5p
-Xbl45 ibl45 vbpl45 vbnl45 enl45 enbl45 fsl45 fsbl45 vdd 0 stil_bias
+Xbl45 ibl45 vbpl45 vbnl45 enl45 enbl45 fsl45 vdd 0 stil_bias
 vinl45 srcl45 0 0.45
 XRsl45 srcl45 inpl45 0 rppd w=1u l=19u b=0
 Xwil45 inpl45 0 cparasitic c=100f
-Xfl45 inpl45 innl45 outl45 vbpl45 vbnl45 enl45 enbl45 fsl45 fsbl45 vdd 0 stil_follower
+Xfl45 inpl45 innl45 outl45 vbpl45 vbnl45 enl45 enbl45 vdd 0 stil_follower
 XCll45 outl45 0 cap_cmim w=11.55u l=11.55u
 Xwol45 outl45 0 cparasitic c=20f
 VTl45 innl45 outl45 dc 0 ac 1

@@ -30,8 +30,8 @@ def test_range_enable_and_mode_lines(fast, rng):
     lv = gen_lin.levels(fast=fast, rng=rng, code=100)
     assert (lv["ENN"], lv["ENNB"], lv["ENW"], lv["ENWB"]) == (rng, 1 - rng, 1 - rng, rng)
     assert (lv["ENA"], lv["ENAB"]) == (1, 0)
-    assert (lv["FSTA"], lv["FSTAB"]) == (fast, 1 - fast)
-    assert set(lv) == set(gen_top.selects())
+    assert lv["FSTA"] == fast
+    assert set(lv) == set(gen_top.analog_selects())
 
 
 def test_each_deck_steps_every_code_once_in_order_in_one_follower_mode():
@@ -68,14 +68,14 @@ def test_spot_deck_sets_every_select_before_each_op():
     assert {0, 16, 128, 240, 255} <= set(gen_lin.SPOT_CODES)
     # replay the alters: at each op the select sources must hold levels() of that point
     state = {}
-    for name in gen_top.selects():
+    for name in gen_top.analog_selects():
         m = re.search(rf"^V{name.lower()}_s {name.lower()}_s 0 (\S+)$", text, re.M)
         state[name] = 1 if m.group(1) == "{vdd}" else 0
     points = iter([(fast, rng, code) for _, rng, fast in gen_lin.SPOT_STATES for code in gen_lin.SPOT_CODES])
     for line in text.split(".control", 1)[1].splitlines():
         m = re.match(r"alter v(\w+)_s dc = (\S+)", line)
         if m:
-            name = next(s for s in gen_top.selects() if s.lower() == m.group(1))
+            name = next(s for s in gen_top.analog_selects() if s.lower() == m.group(1))
             state[name] = 1 if m.group(2) == "vh" else 0
         elif line == "op":
             fast, rng, code = next(points)

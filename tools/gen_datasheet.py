@@ -56,6 +56,7 @@ VIEW = {
     "ipd_midrail": "transistors, extracted ladder",
     "boundary": "transistors, extracted ladder",
     "boundary_lp": "transistors, extracted ladder",
+    "mode": "transistors, extracted ladder",
     "pm": "schematic (follower and bias)",
     "idd": "schematic (follower and bias)",
     "model": "model against transistors, extracted ladder",

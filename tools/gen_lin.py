@@ -37,7 +37,7 @@ import sys
 
 from gen_func import logic_level as logic, pwl
 from gen_ladder import fold
-from gen_top import N_GROUPS, analog_instances, selects
+from gen_top import N_GROUPS, analog_instances, analog_selects as selects
 import gen_tgarray as tg
 
 # Select-line edges: a logic gate's output into its load. The bookkeeping sources code
@@ -93,7 +93,7 @@ def levels(fast, rng, code):
         lv[f"CS{k}"] = int(code // 16 == k)
         lv[f"CSB{k}"] = 1 - lv[f"CS{k}"]
     lv.update(ENN=rng, ENNB=1 - rng, ENW=1 - rng, ENWB=rng, ENA=1, ENAB=0,
-              FSTA=fast, FSTAB=1 - fast)
+              FSTA=fast)
     return lv
 
 

@@ -24,6 +24,11 @@ def selects():
             + ["ENN", "ENNB", "ENW", "ENWB", "ENA", "ENAB", "FSTA", "FSTAB"])
 
 
+def analog_selects():
+    """selects() that the analog part takes: FSTAB drives only the wake boost."""
+    return [n for n in selects() if n != "FSTAB"]
+
+
 def logic_selects():
     """selects() as the select logic drives them in the top level: its FAST pair is FSTL/FSTLB,
     which the wake boost (stil_boost) turns into FSTA/FSTAB, the mode that the bias and the
@@ -47,8 +52,8 @@ def analog_instances():
         "* two-level transmission-gate decoder: fine select on every tap, coarse select of one of 16 buses",
         fold(["Xtg"] + taps + fs + fsb + cs + csb + ["SEL", "VDD", "VSS", "stil_tgarray"]),
         "* bias mirror and the two-stage Miller follower",
-        "Xbias IBIAS VBP VBN ENA ENAB FSTA FSTAB VDD VSS stil_bias",
-        "Xfol SEL OUT OUT VBP VBN ENA ENAB FSTA FSTAB VDD VSS stil_follower",
+        "Xbias IBIAS VBP VBN ENA ENAB FSTA VDD VSS stil_bias",
+        "Xfol SEL OUT OUT VBP VBN ENA ENAB VDD VSS stil_follower",
     ]
 
 
@@ -65,7 +70,7 @@ def main():
     print(fold(["Xsel"] + data + ["EN", "FAST", "RNG", "STB"] + logic_selects() + ["VDD", "VSS", "stil_sel"]))
     print("Xenpd EN VSS VDD stil_enpd")
     print("* wake boost: fast mode for a fixed time after EN rises, then the logic's FAST (FSTL) again")
-    print("Xboost ENA ENAB FSTL FSTLB VBP FSTA FSTAB VDD VSS stil_boost")
+    print("Xboost ENA ENAB FSTL FSTLB VBP FSTA VDD VSS stil_boost")
     for line in analog_instances():
         print(line)
     print(".ends stil")

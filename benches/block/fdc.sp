@@ -22,10 +22,10 @@ Rfsbf fastb_s fsbf 1k
 ireff vdd nrf 5u
 XMrf nrf nrf 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMsf ibf nrf 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-Xbf ibf vbpf vbnf enf enbf fsf fsbf vdd 0 stil_bias
+Xbf ibf vbpf vbnf enf enbf fsf vdd 0 stil_bias
 XRsf src inpf 0 rppd w=1u l=19u b=0
 Xwif inpf 0 cparasitic c=100f
-Xff inpf outf outf vbpf vbnf enf enbf fsf fsbf vdd 0 stil_follower
+Xff inpf outf outf vbpf vbnf enf enbf vdd 0 stil_follower
 XClf outf 0 cap_cmim w=11.55u l=11.55u
 Xwof outf 0 cparasitic c=20f
 * ---- copy l: low power ----
@@ -36,10 +36,10 @@ Rfsbl lpb_s fsbl 1k
 irefl vdd nrl 5u
 XMrl nrl nrl 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMsl ibl nrl 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-Xbl ibl vbpl vbnl enl enbl fsl fsbl vdd 0 stil_bias
+Xbl ibl vbpl vbnl enl enbl fsl vdd 0 stil_bias
 XRsl src inpl 0 rppd w=1u l=19u b=0
 Xwil inpl 0 cparasitic c=100f
-Xfl inpl outl outl vbpl vbnl enl enbl fsl fsbl vdd 0 stil_follower
+Xfl inpl outl outl vbpl vbnl enl enbl vdd 0 stil_follower
 XCll outl 0 cap_cmim w=11.55u l=11.55u
 Xwol outl 0 cparasitic c=20f
 

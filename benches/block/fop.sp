@@ -27,14 +27,14 @@ Renf en_s enf 1k
 Renbf enb_s enbf 1k
 Rfsf fast_s flf 1k
 Rfsbf fastb_s flbf 1k
-Xwf enf enbf flf flbf vbpf fsf fsbf vddf 0 stil_boost
+Xwf enf enbf flf flbf vbpf fsf vddf 0 stil_boost
 ireff vb nrf 5u
 XMrf nrf nrf 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMsf ibf nrf 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-Xbf ibf vbpf vbnf enf enbf fsf fsbf vddf 0 stil_bias
+Xbf ibf vbpf vbnf enf enbf fsf vddf 0 stil_bias
 XRsf src inpf 0 rppd w=1u l=19u b=0
 Xwif inpf 0 cparasitic c=100f
-Xff inpf outf outf vbpf vbnf enf enbf fsf fsbf vddf 0 stil_follower
+Xff inpf outf outf vbpf vbnf enf enbf vddf 0 stil_follower
 XClf outf 0 cap_cmim w=11.55u l=11.55u
 Xwof outf 0 cparasitic c=20f
 Iacf 0 vbpf dc 0 ac 1
@@ -43,14 +43,14 @@ Renl en_s enl 1k
 Renbl enb_s enbl 1k
 Rfsl lp_s fll 1k
 Rfsbl lpb_s flbl 1k
-Xwl enl enbl fll flbl vbpl fsl fsbl vddl 0 stil_boost
+Xwl enl enbl fll flbl vbpl fsl vddl 0 stil_boost
 irefl vb nrl 5u
 XMrl nrl nrl 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMsl ibl nrl 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-Xbl ibl vbpl vbnl enl enbl fsl fsbl vddl 0 stil_bias
+Xbl ibl vbpl vbnl enl enbl fsl vddl 0 stil_bias
 XRsl src inpl 0 rppd w=1u l=19u b=0
 Xwil inpl 0 cparasitic c=100f
-Xfl inpl outl outl vbpl vbnl enl enbl fsl fsbl vddl 0 stil_follower
+Xfl inpl outl outl vbpl vbnl enl enbl vddl 0 stil_follower
 XCll outl 0 cap_cmim w=11.55u l=11.55u
 Xwol outl 0 cparasitic c=20f
 Iacl 0 vbpl dc 0 ac 1
@@ -80,8 +80,10 @@ let x = abs(@n.xff.xmn12.nsg13_lv_nmos[ids]) * 1e6
 echo fop_f_i_n12_ua = $&x
 let x = abs(@n.xff.xmpl.nsg13_lv_pmos[ids]) * 1e6
 echo fop_f_i_pl_ua = $&x
-let x = abs(@n.xff.xmpc.nsg13_lv_pmos[ids]) * 1e6
+let x = abs(@n.xff.xmpcb.nsg13_lv_pmos[ids]) * 1e6
 echo fop_f_i_pc_ua = $&x
+let x = abs(@n.xff.xmn3f.nsg13_lv_nmos[ids]) * 1e6
+echo fop_f_i_n3f_ua = $&x
 let x = abs(@n.xff.xmnc.nsg13_lv_nmos[ids]) * 1e6
 echo fop_f_i_nc_ua = $&x
 let x = @n.xff.xmp2.nsg13_lv_pmos[gm] * 1e6
@@ -124,8 +126,10 @@ let x = abs(@n.xfl.xmn12.nsg13_lv_nmos[ids]) * 1e6
 echo fop_l_i_n12_ua = $&x
 let x = abs(@n.xfl.xmpl.nsg13_lv_pmos[ids]) * 1e6
 echo fop_l_i_pl_ua = $&x
-let x = abs(@n.xfl.xmpc.nsg13_lv_pmos[ids]) * 1e6
+let x = abs(@n.xfl.xmpcb.nsg13_lv_pmos[ids]) * 1e6
 echo fop_l_i_pc_ua = $&x
+let x = abs(@n.xfl.xmn3f.nsg13_lv_nmos[ids]) * 1e6
+echo fop_l_i_n3f_ua = $&x
 let x = abs(@n.xfl.xmnc.nsg13_lv_nmos[ids]) * 1e6
 echo fop_l_i_nc_ua = $&x
 let x = @n.xfl.xmp2.nsg13_lv_pmos[gm] * 1e6

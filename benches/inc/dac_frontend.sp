@@ -6,7 +6,7 @@
 * DAC uses.
 * rshunt: 1 Tohm from every node to ground, so the buses, SEL and the stacks that sit
 * behind switches leaking only fA still have a DC path (at most 0.45 pA); KLU for speed.
-.options rshunt=1e12 klu
+.options rshunt=1e11 klu
 Vsup vdd 0 {vdd}
 Vref vref_s 0 {vref}
 Rref vref_s vref 10
