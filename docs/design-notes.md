@@ -1,9 +1,10 @@
-# Design notes: failures met, their causes and fixes
+# Design notes
 
-Each entry: what failed, its cause, its fix. Figures are from the schematic unless said;
-the runs that made them are named in the entry or in the block's notes (docs/blocks/).
+Each entry names a failure met in the design, its cause and its fix. Figures come from the
+schematic unless the entry says otherwise, and the entry or its block's notes (docs/blocks/)
+name the run that made them.
 
-## Whole DAC and benches
+## 1. Whole DAC and benches
 
 - **Whole-DAC transients far too slow.** What failed: step_fast (700 ns) took 2 min 17 s at tt,
   func (21.5 us) 4 min 20 s. Cause: the transient's print step 0.2 ns also capped the internal step
@@ -67,19 +68,13 @@ the runs that made them are named in the entry or in the block's notes (docs/blo
   matched mirror drains; see its section): wake met at every corner, t_wake 114.8-169.9 ns.
 
 - **`make` stopped on a fresh machine (design review E1).** What failed: a clean clone with
-  an empty HOME and a Python without gdstk ended the README's first command with
-  ModuleNotFoundError in the ladder's drawing script: only .ci/run installed the project's
-  Python packages. Fix: they are listed once, pinned, in requirements.txt (numpy, gdstk,
-  klayout, pytest, matplotlib), and the Makefile's step `pydeps` (a stamp in build/, remade
-  when the list changes) installs them into the Python that runs the project and imports
-  each; `build`, `unit` and `datasheet` depend on it, and .ci/run calls the same step. Run:
-  a clean clone of commit 22c5acf in /tmp, a fresh virtual environment (`python3 -m venv`,
-  gdstk not importable before), an empty HOME, `make` with only PATH, PDK_ROOT, FLOW_HOME
-  and PYTHON_EXE set (2026-12-25 15:26:53-15:30:34 UTC): the packages installed, the logic
-  synthesised, the generated files and the ladder's drawing made, func at tt err_lsb
-  0.0083 LSB; exit 0 in 3 min 40 s.
+  an empty HOME ended the README's first command with ModuleNotFoundError for gdstk. Cause:
+  only .ci/run installed the project's Python packages. Fix: requirements.txt lists them,
+  pinned, and the Makefile's step `pydeps` installs them for `make` and .ci/run alike. Run:
+  a clean clone of commit 22c5acf in a fresh virtual environment with an empty HOME, `make`
+  (2026-12-25 15:26:53-15:30:34 UTC): exit 0, func at tt 0.0083 LSB.
 
-## lin: run time and tolerances (benches/lin.sp, lin_other.sp, block/lin_op.sp)
+## 2. lin: run time and tolerances (benches/lin.sp, lin_other.sp, block/lin_op.sp)
 
 What each run covers now: benches/lin.sp steps all 256 codes of the wide and then the narrow
 range in fast mode, benches/lin_other.sp the same in low power, both on the transistors of the
@@ -207,7 +202,7 @@ wide/fast and `rusage all` added (kept in build/, not committed), run with `sign
   within 0.0033 / 0.0031. lin_other's drift fell to 0.0014-0.0021 LSB (tt, ss_cold, ff_hot) and
   one run takes about 280 s with five others side by side. lin stays at reltol 1e-3.
 
-## Ladder and reference switches (stil_ladder, stil_refsw)
+## 3. Ladder and reference switches (stil_ladder, stil_refsw)
 
 - First refsw_r deck printed no figure ("no such variable"): the figures were computed
   after each `op` but echoed at the end, and each analysis makes a new plot, so the
@@ -270,7 +265,7 @@ wide/fast and `rusage all` added (kept in build/, not committed), run with `sign
   steps with a 256-gon. Fix: 1 nm steps, a 1024-gon (within 0.1 nm of a circle at 20 um), and
   the figure judged at the 1 nm it is found to.
 
-## Decoder, select logic and EN pull-down (stil_tgarray, stil_sel, stil_enpd)
+## 4. Decoder, select logic and EN pull-down (stil_tgarray, stil_sel, stil_enpd)
 
 - **ngspice parameter named `ln`**: a sizing deck's `.param ln=...` failed with
   "Undefined parameter [l]" inside the kit's MOS model. Cause: `ln` is
@@ -290,6 +285,16 @@ wide/fast and `rusage all` added (kept in build/, not committed), run with `sign
   gate's off network is a series stack (NOR with both inputs high for outputs
   low, NAND with inputs low for outputs high), FS from nor2_2, the others at
   size 1: 0.18 uA at ff_hot.
+- **Synthesis could drop the input gating (R8).** What failed: written as plain RTL, EN on
+  each input's first gate is redundant wherever a select is already ANDed with EN, so the
+  mapper may feed a raw input to an inverter or NOR and apply EN later. That gate conducts
+  from VDD to VSS with its input near VDD/2, and neither the logic's bench nor ipd (inputs at
+  the rails) would see it. Fix: rtl/stil_sel.sv places a kept sg13g2_nand2_1 as each input's
+  first gate, with the buffered EN on its series NMOS (pin B). syn/stil_sel.tcl fails unless
+  these gates and the EN buffer survive, and tools/check_gating.py checks every connection in
+  the synthesised netlist. Run: ipd_midrail (D, FAST, RNG and STB at VDD/2 through 1 kohm)
+  0.627 uA against ipd's 0.630 uA at ff_hot (`make crossings`, run of 2026-12-25 16:47 UTC,
+  extracted ladder, the rest schematic; docs/crossings.md).
 - **Operating point fails at ss_cold** ("timestep too small" after gmin and
   source stepping): the buses and SEL float in power-down behind TGs that
   leak fA at -20 C, and the PSP devices add no gmin. Fix: `.option
@@ -305,7 +310,7 @@ wide/fast and `rusage all` added (kept in build/, not committed), run with `sign
   copy without the specify blocks in build/logic/ (the kit file untouched)
   and adds the kit's sg13g2_udp.v.
 
-## Logic bench and stock flow (benches/logic/run.py, flow/)
+## 5. Logic bench and stock flow (benches/logic/run.py, flow/)
 
 Runs of 2026-12-25 (docs/blocks/logic.md has the figures and commands).
 
@@ -339,7 +344,7 @@ Runs of 2026-12-25 (docs/blocks/logic.md has the figures and commands).
   its mismatch samples); the run was stopped. The fault was checked on a patched copy with
   `signoff sim ... logic` instead.
 
-## Follower and bias (stil_follower, stil_bias, stil_boost)
+## 6. Follower and bias (stil_follower, stil_bias, stil_boost)
 
 - **Wide single-finger devices (first cut).** What failed: the output stage carried 2.3 uA instead of
   about 13 uA in low power, and the loop's margin sat at 50 deg. Cause: the kit's lv models give
@@ -555,7 +560,7 @@ Runs of 2026-12-25 (docs/blocks/logic.md has the figures and commands).
   Fix: the patch rewritten against the new file, the same slip; with it pm_fast is 0.84 deg at tt
   (`signoff sim signoff/stil.toml pm --corner tt`, 16:15 UTC).
 
-## Model (model/, command bench model)
+## 7. Model (model/, command bench model)
 
 Figures are from `signoff sim signoff/stil.toml model --corner tt` runs of 2026-12-25 on the
 extracted ladder (docs/blocks/model.md).
@@ -621,7 +626,7 @@ extracted ladder (docs/blocks/model.md).
   OPENBLAS_NUM_THREADS, OMP_NUM_THREADS and MKL_NUM_THREADS to 1 before numpy loads, as
   ngspice runs on one thread; the Monte Carlo then takes 0.16-0.23 s a run.
 
-## D6: coarse-boundary steps (stil_sel, stil_tgarray; benches boundary, boundary_lp)
+## 8. D6: coarse-boundary steps (stil_sel, stil_tgarray; benches boundary, boundary_lp)
 
 Bench: `benches/boundary.sp` (fast mode) and `benches/boundary_lp.sp` (low power), both
 written by `tools/gen_boundary.py`, post `benches/post/boundary.py`: one-LSB steps up and
@@ -701,7 +706,7 @@ the bench, one deck with both modes (figures per mode from the same post script)
   1 LSB is met in both modes; SEL itself still moves by 15-19 LSB for a few ns in the
   break-before-make gap (sel_glitch_lsb), which the follower does not pass.
 
-## func: time step
+## 9. func: time step
 
 The CI run of 2026-12-25 11:05 UTC (commit b845119, with the folded decode) took 385-433 s for
 each func run (195 s in the CI run of 77ead7f): the select logic grew by about 380
@@ -722,7 +727,7 @@ Kept: trtol 20 and a longest step of 20 ns (tools/gen_func.py); the figure moves
 0.0004 LSB, against the row's 0.5. The boundary benches keep the default step, since their
 glitch is a fast excursion.
 
-## CI time after the model, the flow and the boundary benches
+## 10. CI time after the model, the flow and the boundary benches
 
 The first clean-clone CI run with all of them (commit b845119, 2026-12-25 11:05-11:37 UTC)
 took about 32 minutes and failed on two items (the model bench voided a sample on a
@@ -740,7 +745,7 @@ changed for the next run:
   against 210 s for lin at tt (`signoff sim ... lin --corner tt --samples 0`, 11:40 UTC), no
   gain; not kept.
 
-## E2: code steps with skewed bits (stil_sel: the code latch and STB; benches boundary, boundary_lp)
+## 11. E2: code steps with skewed bits (stil_sel: the code latch and STB; benches boundary, boundary_lp)
 
 What failed (design review E2): the D6 fix holds only if every code bit switches at once.
 With D[3:0] 1 ns ahead of D4, the step 15 -> 16 passes through code 0 for that
@@ -823,7 +828,7 @@ In the failing design the in-group carry 7 -> 8 gave 0.81 LSB (D3 behind) and 12
   stopped on the kept GATE net (ODB-0370); it is given the STB pin's net alone, and the
   sign-off timing propagates the strobe's clock through the kept gates.
 
-## CI time after E2 and E5
+## 12. CI time after E2 and E5
 
 The skewed, strobed steps roughly double the boundary benches (179-187 s a run against
 69-96 s, design notes E2) and wake_lp adds three runs like wake's; the CI run of c18138b
