@@ -30,9 +30,9 @@ XCnl    VNLO VSS  cap_cmim w=37u l=37u
 * composite copy of the VBPC leg, 4x: a fixed current, so VBNC is the same in both modes
 XMpca   PCA  VBPC VDD  VDD  sg13_lv_pmos w=0.5u  l=0.5u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 XMpcb   VBNC VBPC PCA  VDD  sg13_lv_pmos w=10u   l=0.5u  ng=2  as=2.65p  ad=2.65p  ps=16.06u pd=16.06u
-* self-cascode replica: VBNC = Vgs(cascode) + the triode drop, folding nodes at 0.22-0.30 V
+* self-cascode replica: VBNC = Vgs(cascode) + the triode drop, folding nodes at 0.19-0.24 V
 XMbc    VBNC VBNC SB   VSS  sg13_lv_nmos w=20u   l=1u    ng=4  as=4.55p  ad=4.55p  ps=26.82u pd=26.82u
-XMbs    SB   VBNC VSS  VSS  sg13_lv_nmos w=0.5u  l=1u    ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XMbs    SB   VBNC VSS  VSS  sg13_lv_nmos w=0.5u  l=0.5u   ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 * power-down: VBNC at VSS, cascodes off, so X1/X2 can sit at VDD without current
 XMbcl   VBNC ENB  VSS  VSS  sg13_lv_nmos w=0.5u  l=0.5u  ng=1  as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 * EN's rising edge lifts VBNC to about its working value, which the leg alone takes
