@@ -4,8 +4,9 @@
 * mirror with the chip's 0.5 pF line, and the DAC's load: the 200 fF slicer input (kit MIM)
 * plus 20 fF of estimated wiring, on the nets vdd vref ibias out that the including deck's
 * DAC uses.
-* rshunt: 1 Tohm from every node to ground, so the buses, SEL and the stacks that sit
-* behind switches leaking only fA still have a DC path (at most 0.45 pA); KLU for speed.
+* rshunt: 100 Gohm from every node to ground, so the buses, SEL and the stacks that sit
+* behind switches leaking only fA still have a DC path; at 1 Tohm the power-down operating
+* point failed at ss_cold. At most 13 pA a node; KLU for speed.
 .options rshunt=1e11 klu
 Vsup vdd 0 {vdd}
 Vref vref_s 0 {vref}

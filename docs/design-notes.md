@@ -560,6 +560,45 @@ Runs of 2026-12-25 (docs/blocks/logic.md has the figures and commands).
   Fix: the patch rewritten against the new file, the same slip; with it pm_fast is 0.84 deg at tt
   (`signoff sim signoff/stil.toml pm --corner tt`, 16:15 UTC).
 
+- **A change of FAST while awake threw OUT by 20-44 LSB (design review F2).** What failed: block
+  bench benches/block/mode_blk.sp (follower, bias and boost at INP = 0.3 V, FAST 1 to 0 and back;
+  `signoff sim benches/block/follower.toml mode_blk`) on the design before it gave 32.9 / 32.2 LSB at
+  tt, 23.4 / 20.7 at ss_cold and 44.3 / 42.0 at ff_hot. Cause: the bias's diode switch stepped every
+  mirror, the output stage from 35.5 to 9.5 uA, and X2 had to move on the low-power first stage.
+  Fix, in five attempts, each at tt (FAST 1 to 0 / 0 to 1):
+  1. output sink on a fixed net, one nulling resistor: 4.29 / 3.83 LSB, mode shift 0.34 mV. The
+     first stage's currents still stepped within a few ns and the cascode branches' current with
+     them, so the mirror's diode node X1 lagged X2;
+  2. plus 31 ns of RC on the diode switch's gate: 3.59 / 2.78 LSB, the switch turns within about
+     100 mV of its gate;
+  3. 280 ns of RC there: 0.92 / 0.46 LSB, 0.44 LSB of it the mode shift;
+  4. folding sinks split into a scaled part (half the tail) and a fixed part (the branch): 0.56 /
+     0.34 LSB, shift 0.05 LSB;
+  5. the ramp as 1 Mohm of rhigh into 1.1 pF in stil_boost, with a PMOS that pulls it up while the
+     boost runs: 0.14 / 0.10 LSB. A weak switch (1u/1u) in place of the ramp gave 0.12 / 0.09 LSB
+     but left low power's tail at 17 uA (idd_lp 116 uA): not kept.
+- **The first cut of the split sinks drew 104.5 uA in low power.** What failed: idd_lp at tt
+  (fop). Cause: the new VBN diode's ratio gave the output stage 43.8 uA, and the cascode legs
+  carried 6.8 uA each. Fix: VBN's diode 14u (output stage 37.2 uA), cascode legs halved: 81.3 uA.
+- **Cascode branches of 0.6 uA at ss_cold.** What failed: fop's branch current in fast mode with
+  5u fixed sinks: 1.6 / 0.6 / 3.1 uA at tt / ss_cold / ff_hot. Cause: the scaled sinks fall short
+  of half the tail by 0.5-1.7 uA (their Vds is 60 mV below their diode's). A replica of the input
+  device in VNL's leg moved it by 3 % and was not kept. Fix: fixed sinks 7.5u: 2.8 / 1.5 / 4.5 uA.
+- **Wake slowed by the fixed cascode legs.** What failed: mode_blk's wake to 0.3 V took 237 / 336
+  / 176 ns at tt / ss_cold / ff_hot against 155 / 144 / 141 ns before. Cause: VBNC, held at VSS in
+  power-down, rose on a 1.5 uA leg in 45-70 ns, and the folding nodes fell out of saturation while
+  X2 slewed. Fix: the VBNC leg at 4x (6 uA) and 0.15 pF from EN to VBNC, which lifts it at EN's
+  rise: 189 / 234 / 155 ns; whole DAC, wake 204 / 250 / 170 ns (fast) at tt / ss_cold / ff_hot.
+- **VBNC at 4x raised the folding nodes to 0.30 V at ff_hot.** What failed: fdc's low-power DC
+  error spread 0.49 mV at ff_hot (0.20 mV before). Cause: the input pair near triode at INP = 0.1
+  V. Fix: VBNC's triode device 0.5u/0.5u: nodes at 0.21-0.26 V, spread 0.24 mV.
+- **The whole DAC's power-down operating point failed at ss_cold.** What failed: wake and wake_lp at
+  ss_cold, gmin and source stepping both failed, with VBN held in power-down. With VBN at 0 it
+  converged; itl1, gminsteps and srcsteps made it worse. Cause: the operating point's
+  marginality noted above; not isolated further. Fix: the front end's rshunt 100 Gohm in place of
+  1 Tohm (benches/inc/dac_frontend.sp); it adds at most 13 pA a node, ipd at ff_hot 0.725 uA
+  against 0.713 uA with 1 Tohm (`signoff sim signoff/stil.toml ipd --corner ff_hot`).
+
 ## 7. Model (model/, command bench model)
 
 Figures are from `signoff sim signoff/stil.toml model --corner tt` runs of 2026-12-25 on the
