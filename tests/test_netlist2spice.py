@@ -1,4 +1,6 @@
-"""Tests of tools/netlist2spice.py and tools/check_gating.py on tiny netlists."""
+# ============================================================================
+# test_netlist2spice.py: SPICE writer and gating check on tiny netlists
+# ============================================================================
 import json
 import os
 import sys
@@ -145,14 +147,19 @@ def test_gating_garbled_json_fails(tmp_path):
 
 
 def _cell(kind, out, inp):
-    return {"type": kind, "port_directions": {"X": "output", "A": "input"} if "buf" in kind
-            else {"Y": "output", "A": "input"},
-            "connections": {("X" if "buf" in kind else "Y"): [out], "A": [inp]}}
+    pin = "Y" if "inv" in kind else "X"
+    return {"type": kind, "port_directions": {pin: "output", "A": "input"},
+            "connections": {pin: [out], "A": [inp]}}
 
 
 def test_gating_through_a_buffer_tree_passes():
     # u1's B from a second-level buffer fed by the root buffer u_en
     mod = gated(b_bit=13, a_load=_cell("sg13g2_buf_1", 13, 9))
+    assert check_gating.check(mod, ["D"], "EN") == (2, "u_en")
+
+
+def test_gating_through_a_delay_cell_passes():
+    mod = gated(b_bit=13, a_load=_cell("sg13g2_dlygate4sd3_1", 13, 9))
     assert check_gating.check(mod, ["D"], "EN") == (2, "u_en")
 
 

@@ -1,21 +1,15 @@
 #!/usr/bin/env python3
-"""Checks the power-down input gating of stil_sel in its Yosys JSON netlist (R8).
-
-Each gated input bit (D[7:0], FAST, RNG, STB) must reach exactly one pin: the A
-input of a kit NAND2 (sg13g2_nand2_1), whose B input (the series NMOS next to
-VSS) is driven by the buffered EN: the one kit buffer that EN reaches, or a kit
-buffer fed from it through kit buffers alone (a buffer tree that keeps each
-net within the library's fanout). EN must reach nothing but that buffer.
-Prints one line and exits 0, or says what is wrong and exits 1.
-
-Usage: check_gating.py NETLIST.json [--top stil_sel] [--inputs "D FAST RNG STB"] [--enable EN]
-"""
+# ============================================================================
+# check_gating.py: power-down gating of the select logic's inputs
+# ============================================================================
 import argparse
 import json
 import sys
 
 NAND = "sg13g2_nand2_1"
-BUFFERS = ("sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4", "sg13g2_buf_8", "sg13g2_buf_16")
+# buffers and delay cells pass EN on unchanged
+BUFFERS = ("sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4", "sg13g2_buf_8", "sg13g2_buf_16",
+           "sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1")
 
 
 class GatingError(Exception):
@@ -23,7 +17,10 @@ class GatingError(Exception):
 
 
 def check(mod, inputs, enable):
-    """Number of gated input bits; raises GatingError otherwise."""
+    """(gated input bits, EN's buffer). Each input bit must reach one pin, the A pin of a
+    kit NAND2 whose B is the buffered EN: the output of the one kit buffer that EN reaches,
+    or of a buffer or delay cell fed from it through such cells alone. Raises GatingError
+    otherwise."""
     ports, cells = mod["ports"], mod["cells"]
     loads = {}       # bit -> [(cell name, pin)] of input pins
     driver = {}      # bit -> (cell name, pin)
@@ -74,7 +71,8 @@ def check(mod, inputs, enable):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="Checks the power-down input gating of stil_sel "
+                                             "in its Yosys JSON netlist.")
     ap.add_argument("netlist")
     ap.add_argument("--top", default="stil_sel")
     ap.add_argument("--inputs", default="D FAST RNG STB")

@@ -1,18 +1,7 @@
 #!/usr/bin/env python3
-"""The `logic` command bench: the self-checking Icarus bench tests/logic/tb_stil_sel.sv on
-the RTL (rtl/stil_sel.sv) and on the synthesised gate netlist (build/stil_sel.v, from
-`make -C syn`), each with the kit's Verilog cell models.
-
-Prints `failures = N` (failed checks, both designs together) and `x_outputs = N` (unknown
-outputs in the reset test, both designs together). Exits non-zero, printing no figure,
-when a tool, the kit or the netlist is missing, a compile or a simulation fails, or a
-simulation's printout is garbled or incomplete.
-
-Work files go to $SIGNOFF_DIR/logic, else build/logic: the compiled benches, and a copy of
-the kit's cell models without their specify blocks (Icarus cannot read their edge paths
-with ifnone; the kit's file itself is untouched), the latches' delayed_<PIN> nets assigned
-from their pins (functional_models).
-"""
+# ============================================================================
+# run.py: the logic bench, Icarus on the RTL and gate netlist
+# ============================================================================
 import os
 import re
 import shutil
@@ -23,10 +12,13 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 TB = os.path.join(ROOT, "tests", "logic", "tb_stil_sel.sv")
 DESIGNS = (("rtl", os.path.join(ROOT, "rtl", "stil_sel.sv")),
            ("gates", os.path.join(ROOT, "build", "stil_sel.v")))
-# the bench applies every one of the 4096 input vectors twice, and six reset cases
 VECTORS = 8192
-RESETS = 6
-FIGURES = ("vectors", "resets", "failures", "x_outputs")
+RESETS = 7
+CASES = 9
+FIGURES = ("vectors", "resets", "cases", "failures", "x_outputs")
+# every kit cell's output switches this long after its inputs (ns)
+CELL_DELAY = 0.1
+PRIMITIVE = re.compile(r"^(\s*)(\w+)(\s*)\(\s*(\w+)\s*,")
 
 
 class BenchError(Exception):
@@ -36,9 +28,9 @@ class BenchError(Exception):
 def parse(text, name="simulation"):
     """The figures of one simulation's printout, as a dict of ints.
 
-    Each of vectors, resets, failures and x_outputs must appear exactly once as
-    `NAME = INTEGER`, the counts of vectors and reset cases must be the bench's, and the
-    printout must end with `end of bench`."""
+    Each figure must appear exactly once as `NAME = INTEGER`, the counts of vectors, reset
+    cases and directed cases must be the bench's, and the printout must end with
+    `end of bench`."""
     found = {}
     for line in text.splitlines():
         m = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
@@ -59,6 +51,8 @@ def parse(text, name="simulation"):
         raise BenchError(f"{name}: {found['vectors']} vectors applied, {VECTORS} expected")
     if found["resets"] != RESETS:
         raise BenchError(f"{name}: {found['resets']} reset cases, {RESETS} expected")
+    if found["cases"] != CASES:
+        raise BenchError(f"{name}: {found['cases']} directed cases, {CASES} expected")
     return found
 
 
@@ -71,16 +65,28 @@ def combine(results):
 
 
 def functional_models(text):
-    """The kit's cell models without their specify blocks. A sequential cell's model takes
-    its inputs through `delayed_<PIN>` nets that only the timing checks of its specify block
-    drive ($setuphold, $recrem); with the block gone each is assigned from its pin, so the
-    cell works with no delay (as the combinational cells do)."""
+    """The kit's cell models without their specify blocks, and with a delay on each cell.
+
+    A sequential cell's model takes its inputs through `delayed_<PIN>` nets that only the
+    timing checks of its specify block drive ($setuphold, $recrem); with the block gone each
+    is assigned from its pin. Every primitive that drives a cell's output gets CELL_DELAY,
+    so that two paths racing to a latch resolve by their number of cells, never by the
+    simulator's order of events."""
     out = []
     inside = False
+    outputs = set()
     for line in text.splitlines(keepends=True):
+        if re.match(r"\s*module\b", line):
+            outputs = set()
         if re.match(r"\s*specify\b", line):
             inside = True
         if not inside:
+            m = re.match(r"\s*output\s+([^;]+);", line)
+            if m:
+                outputs |= {name.strip() for name in m.group(1).split(",")}
+            m = PRIMITIVE.match(line)
+            if m and m.group(4) in outputs and m.group(2) not in ("module", "output", "input"):
+                line = f"{m.group(1)}{m.group(2)} #({CELL_DELAY}) {line[m.end(3):]}"
             out.append(line)
             m = re.match(r"\s*wire\s+(delayed_\w+(?:\s*,\s*delayed_\w+)*)\s*;", line)
             if m:
@@ -130,8 +136,8 @@ def main():
                 print(f"{name}: {line}")
         results[name] = parse(out, name)
         r = results[name]
-        print(f"{name}: {r['vectors']} vectors, {r['resets']} reset cases, "
-              f"{r['failures']} failed, {r['x_outputs']} unknown outputs")
+        print(f"{name}: {r['vectors']} vectors, {r['resets']} reset cases, {r['cases']} "
+              f"directed cases, {r['failures']} failed, {r['x_outputs']} unknown outputs")
     figures = combine(results)
     print(f"failures = {figures['failures']}")
     print(f"x_outputs = {figures['x_outputs']}")

@@ -1,29 +1,11 @@
-// Self-checking bench of stil_sel (the `logic` bench, run by benches/logic/run.py).
-//
-// The design under test is the RTL (rtl/stil_sel.sv) or the synthesised gate netlist
-// (build/stil_sel.v), each with the kit's Verilog cell models, against a behavioural model
-// of the selects' steady-state function and of the code latch (cleared while EN is 0,
-// passing D while EN and STB are 1, holding its code while STB is 0). Every input vector
-// (D[7:0], EN, FAST, RNG, STB: 4096) is applied twice, in counting order and in a
-// scrambled order (so each vector is also reached from other predecessors, and with STB
-// at 0 the held code is the one that history left), each after SETTLE ns.
-//
-// Reset test: every output must be known and at its power-down level
-//   - at power-up, with EN undriven and D, FAST, RNG, STB undriven (z), then unknown (x);
-//   - with EN driven low and D, FAST, RNG, STB unknown (x);
-//   - the same two after the exhaustive run, from an enabled state;
-// and once more at wake: EN high with STB low and D unknown, the outputs must be known and
-// select code 0 (the latch was cleared in power-down).
-// The EN pin's weak pull-down (stil_enpd) lies outside this block; here it is a pulldown
-// on the EN net, which an undriven EN driver (z) leaves to it.
-//
-// Prints "vectors = N", "resets = N", "failures = N" (vectors and reset cases whose known
-// outputs differ from the model), "x_outputs = N" (unknown outputs summed over the reset
-// cases), then "end of bench". Failing vectors are listed without '='.
+// ============================================================================
+// tb_stil_sel.sv: self-checking bench of the select logic
+// ============================================================================
 `timescale 1ns/10ps
 
 module tb_stil_sel;
-  parameter int SETTLE = 50;  // ns after each change; the kit's cell models carry no delay
+  parameter int SETTLE = 50;  // ns after each change, against a few ns of cell delays
+  parameter int LONG = 1000;  // ns of a long power-down
 
   logic [7:0]  D;
   logic        FAST, RNG, STB;
@@ -35,27 +17,29 @@ module tb_stil_sel;
   assign EN = en_drv;
   pulldown (EN);              // stands for stil_enpd, the pin's weak pull-down
 
-  stil_sel dut (.D(D), .EN(EN), .FAST(FAST), .RNG(RNG), .STB(STB), .FS(FS), .FSB(FSB), .CS(CS), .CSB(CSB),
-                .ENN(ENN), .ENNB(ENNB), .ENW(ENW), .ENWB(ENWB), .ENA(ENA), .ENAB(ENAB),
-                .FSTA(FSTA), .FSTAB(FSTAB));
+  stil_sel dut (.D(D), .EN(EN), .FAST(FAST), .RNG(RNG), .STB(STB), .FS(FS), .FSB(FSB), .CS(CS),
+                .CSB(CSB), .ENN(ENN), .ENNB(ENNB), .ENW(ENW), .ENWB(ENWB), .ENA(ENA),
+                .ENAB(ENAB), .FSTA(FSTA), .FSTAB(FSTAB));
 
-  // the behavioural model of the code latch: q follows D while EN and STB are 1, holds
-  // while STB is 0, and is 0 while EN is 0; update after every input change
-  logic [7:0] q_model = 8'h00;
+  // ---- behavioural model ----
+  // The latches load D and RNG while EN and STB are 1 and hold them otherwise, through
+  // power-down too; unknown from power-up until the first load.
+  logic [7:0] code_model  = 8'bx;
+  logic       range_model = 1'bx;
   task automatic latch_model();
-    if (en_drv !== 1'b1) q_model = 8'h00;
-    else if (STB === 1'b1) q_model = D;
+    if (en_drv === 1'b1 && STB === 1'b1) begin
+      code_model  = D;
+      range_model = RNG;
+    end
   endtask
 
-  // the behavioural model: all outputs as one vector, in the order of `got`, from the
-  // latched code d
-  function automatic logic [75:0] model(input logic [7:0] d, input logic en, fast, rng);
+  function automatic logic [75:0] model(input logic [7:0] code, input logic en, fast, range_held);
     logic [15:0] fs, cs;
     logic enn, enw, fsta;
-    fs   = en ? (16'b1 << (d[3:0] ^ {4{d[4]}})) : 16'b0;   // folded fine code
-    cs   = en ? (16'b1 << d[7:4]) : 16'b0;
-    enn  = en & rng;
-    enw  = en & ~rng;
+    fs   = en ? (16'b1 << (code[3:0] ^ {4{code[4]}})) : 16'b0;
+    cs   = en ? (16'b1 << code[7:4]) : 16'b0;
+    enn  = en & range_held;
+    enw  = en & ~range_held;
     fsta = en & fast;
     return {fs, ~fs, cs, ~cs, enn, ~enn, enw, ~enw, en, ~en, fsta, ~fsta};
   endfunction
@@ -64,23 +48,84 @@ module tb_stil_sel;
   localparam logic [75:0] POWER_DOWN = {16'h0000, 16'hffff, 16'h0000, 16'hffff,
                                         1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b1};
 
-  integer failures = 0, x_outputs = 0, vectors = 0, resets = 0;
+  integer failures = 0, x_outputs = 0, vectors = 0, resets = 0, cases = 0;
 
+  // ---- exhaustive vectors ----
+  // Data first, then STB, then EN, so that no step changes a latch's data with its gate.
   task automatic apply(input int v);
     logic [75:0] want;
-    {en_drv, FAST, RNG, STB, D} = v[11:0];
-    #SETTLE;
-    latch_model();
-    want = model(q_model, en_drv, FAST, RNG);
+    {FAST, RNG, D} = {v[10:9], v[7:0]};
+    #SETTLE latch_model();
+    STB = v[8];
+    #SETTLE latch_model();
+    en_drv = v[11];
+    #SETTLE latch_model();
+    want = model(code_model, en_drv, FAST, range_model);
     vectors++;
     if (got !== want) begin
       failures++;
       if (failures <= 10)
-        $display("FAIL vector D %h EN %b FAST %b RNG %b STB %b (code %h): got %h want %h", D, EN,
-                 FAST, RNG, STB, q_model, got, want);
+        $display("FAIL vector D %h EN %b FAST %b RNG %b STB %b (code %h range %b): got %h want %h",
+                 D, EN, FAST, RNG, STB, code_model, range_model, got, want);
     end
   endtask
 
+  // ---- directed checks ----
+  task automatic expect_outputs(input string what, input logic [75:0] want);
+    if (got !== want) begin
+      failures++;
+      $display("FAIL case (%s): got %h want %h", what, got, want);
+    end
+  endtask
+
+  task automatic load(input logic [7:0] code, input logic range_in);
+    en_drv = 1'b1; D = code; RNG = range_in; STB = 1'b0;
+    #SETTLE STB = 1'b1;
+    #SETTLE STB = 1'b0;
+    #SETTLE;
+  endtask
+
+  task automatic pulse_strobe_low(input string what, input real width);
+    cases++;
+    FAST = 1'b1;
+    load(8'h3c, 1'b0);
+    D = 8'hc3; RNG = 1'b1;
+    #SETTLE en_drv = 1'b0;
+    #(width / 2) D = 8'h5a;
+    #(width / 2);
+    if (width > SETTLE) expect_outputs({what, ", in power-down"}, POWER_DOWN);
+    en_drv = 1'b1;
+    #SETTLE expect_outputs({what, ", after"}, model(8'h3c, 1'b1, 1'b1, 1'b0));
+  endtask
+
+  // STB is high while EN falls, then falls before EN rises.
+  task automatic pulse_strobe_high(input string what, input real width);
+    cases++;
+    FAST = 1'b0; en_drv = 1'b1; STB = 1'b1; D = 8'h96; RNG = 1'b1;
+    #SETTLE en_drv = 1'b0;
+    #(width / 2) STB = 1'b0; D = 8'h69; RNG = 1'b0;
+    #(width / 2);
+    if (width > SETTLE) expect_outputs({what, ", in power-down"}, POWER_DOWN);
+    en_drv = 1'b1;
+    #SETTLE expect_outputs({what, ", after"}, model(8'h96, 1'b1, 1'b0, 1'b1));
+  endtask
+
+  task automatic power_down_levels(input logic [7:0] code, input logic range_in);
+    cases++;
+    FAST = 1'b1;
+    load(code, range_in);
+    en_drv = 1'b0;
+    #SETTLE expect_outputs($sformatf("power-down holding %h range %b", code, range_in), POWER_DOWN);
+    D = 8'bx; RNG = 1'bx; FAST = 1'bx; STB = 1'bx;
+    #SETTLE expect_outputs($sformatf("power-down holding %h range %b, inputs unknown", code,
+                                     range_in), POWER_DOWN);
+    STB = 1'b0; FAST = 1'b1;
+    #SETTLE en_drv = 1'b1;
+    #SETTLE expect_outputs($sformatf("wake holding %h range %b", code, range_in),
+                           model(code, 1'b1, 1'b1, range_in));
+  endtask
+
+  // ---- reset cases ----
   task automatic reset_case(input string what, input logic [75:0] level = POWER_DOWN);
     int unknown = 0;
     #SETTLE;
@@ -90,7 +135,6 @@ module tb_stil_sel;
     x_outputs += unknown;
     if (unknown > 0)
       $display("FAIL reset (%s): %0d unknown outputs, got %h", what, unknown, got);
-    // known outputs must sit at their level (power-down, unless the case says)
     for (int i = 0; i < 76; i++)
       if ((got[i] === 1'b0 || got[i] === 1'b1) && got[i] !== level[i]) begin
         failures++;
@@ -101,7 +145,7 @@ module tb_stil_sel;
   endtask
 
   initial begin
-    // power-up: nothing drives the pins
+    // ---- power-up ----
     en_drv = 1'bz; D = 8'bz; FAST = 1'bz; RNG = 1'bz; STB = 1'bz;
     reset_case("power-up, EN undriven, D FAST RNG STB undriven");
     D = 8'bx; FAST = 1'bx; RNG = 1'bx; STB = 1'bx;
@@ -109,27 +153,61 @@ module tb_stil_sel;
     en_drv = 1'b0;
     reset_case("EN low, D FAST RNG STB unknown");
 
-    // exhaustive, in counting order, then in the order v * 1237 mod 4096 (odd: a permutation)
+    // the datasheet's start: EN high, then one STB pulse; the outputs are unknown between
+    D = 8'ha5; FAST = 1'b0; RNG = 1'b1; STB = 1'b0;
+    #SETTLE en_drv = 1'b1;
+    #SETTLE STB = 1'b1;
+    #SETTLE STB = 1'b0;
+    code_model = 8'ha5; range_model = 1'b1;
+    reset_case("EN high, one STB pulse", model(8'ha5, 1'b1, 1'b0, 1'b1));
+
+    // ---- directed cases ----
+    pulse_strobe_low("long EN-low pulse, STB low", LONG);
+    pulse_strobe_low("1 ns EN-low pulse, STB low", 1.0);
+    pulse_strobe_high("long EN-low pulse, STB high at EN's fall", LONG);
+    pulse_strobe_high("1 ns EN-low pulse, STB high at EN's fall", 1.0);
+
+    cases++;
+    FAST = 1'b1; en_drv = 1'b1; STB = 1'b1; D = 8'h81; RNG = 1'b0;
+    #SETTLE en_drv = 1'b0;
+    #SETTLE D = 8'h18; RNG = 1'b1;
+    #LONG en_drv = 1'b1;
+    #SETTLE expect_outputs("long EN-low pulse, STB high throughout: the new code loads",
+                           model(8'h18, 1'b1, 1'b1, 1'b1));
+
+    cases++;
+    load(8'h42, 1'b0);
+    RNG = 1'b1;
+    #SETTLE expect_outputs("RNG changed, STB low", model(8'h42, 1'b1, 1'b1, 1'b0));
+    STB = 1'b1;
+    #SETTLE STB = 1'b0;
+    #SETTLE expect_outputs("RNG changed, then STB", model(8'h42, 1'b1, 1'b1, 1'b1));
+
+    power_down_levels(8'h00, 1'b0);
+    power_down_levels(8'hff, 1'b1);
+    power_down_levels(8'h7e, 1'b0);
+
+    // ---- exhaustive, in counting order, then in the order v * 1237 mod 4096 ----
+    code_model = 8'h7e; range_model = 1'b0;
     for (int v = 0; v < 4096; v++) apply(v);
     for (int v = 0; v < 4096; v++) apply((v * 1237) % 4096);
 
-    // power-down again from an enabled state
+    // ---- power-down and wake after the run ----
     en_drv = 1'b1; D = 8'hb7; FAST = 1'b1; RNG = 1'b1; STB = 1'b1;
-    #SETTLE;
-    en_drv = 1'b0; D = 8'bx; FAST = 1'bx; RNG = 1'bx; STB = 1'bx;
+    #SETTLE STB = 1'b0;
+    #SETTLE en_drv = 1'b0;
+    #SETTLE D = 8'bx; FAST = 1'bx; RNG = 1'bx; STB = 1'bx;
     reset_case("EN low after enabled, D FAST RNG STB unknown");
-    // wake with the latch closed: the code is the cleared one, whatever D is
-    FAST = 1'b1; RNG = 1'b1; STB = 1'b0;
-    #SETTLE;
-    en_drv = 1'b1;
-    reset_case("wake with STB low, D unknown: code 0", model(8'h00, 1'b1, 1'b1, 1'b1));
+    FAST = 1'b1; RNG = 1'b0; STB = 1'b0;
+    #SETTLE en_drv = 1'b1;
+    reset_case("wake with STB low, D unknown: the held code", model(8'hb7, 1'b1, 1'b1, 1'b1));
     en_drv = 1'b1; D = 8'h4c; FAST = 1'b0; RNG = 1'b0; STB = 1'b1;
-    #SETTLE;
-    en_drv = 1'bz; D = 8'bz; FAST = 1'bz; RNG = 1'bz; STB = 1'bz;
+    #SETTLE en_drv = 1'bz; D = 8'bz; FAST = 1'bz; RNG = 1'bz; STB = 1'bz;
     reset_case("EN undriven after enabled, D FAST RNG STB undriven");
 
     $display("vectors = %0d", vectors);
     $display("resets = %0d", resets);
+    $display("cases = %0d", cases);
     $display("failures = %0d", failures);
     $display("x_outputs = %0d", x_outputs);
     $display("end of bench");
