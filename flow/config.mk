@@ -1,5 +1,6 @@
-# The stock OpenROAD flow ($FLOW_HOME, ORFS) on the select logic stil_sel; run by flow/run.py,
-# which sets STIL_ROOT (the project's root) and WORK_HOME (the work folder).
+# ============================================================================
+# config.mk: the stock OpenROAD flow's settings for stil_sel
+# ============================================================================
 export DESIGN_NAME = stil_sel
 export PLATFORM    = ihp-sg13g2
 
@@ -16,7 +17,7 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # does not undo it
 export HOLD_SLACK_MARGIN = 0.1
 
-# About 110 cells, 780 um2. The platform's power grid (TopMetal1 and 2 straps at 75.6 um, 13.6 um in)
+# About 185 cells, 1750 um2. The platform's power grid (TopMetal1 and 2 straps at 75.6 um, 13.6 um in)
 # needs a core of about 60 um or more: 20 % utilisation gives it, and room for the 83 pins.
 export CORE_UTILIZATION = 20
 export PLACE_DENSITY    = 0.60
@@ -36,8 +37,8 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 # The project's cells and nets are kept as they are (flow/keep.tcl says why).
 export PRE_FLOORPLAN_TCL = $(STIL_ROOT)/flow/keep.tcl
 
-# Clock tree: the strobe STB reaches the eight code latches through the kept gate pair
-# u_stb_nand / u_stb_g (an inv_1 into eight GATE pins, about 15 fF); the flow's clock-tree
+# Clock tree: the strobe STB reaches the nine latches through the kept gate pair
+# u_stb_nand / u_stb_g (an inv_1 into nine GATE pins, about 25 fF); the flow's clock-tree
 # step would buffer that net, which keep.tcl forbids. It is given only the STB pin's net,
 # which has one sink (the NAND), so it builds no tree; the sign-off timing propagates the
 # clock through the kept cells with the routed wires.

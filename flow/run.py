@@ -1,18 +1,7 @@
 #!/usr/bin/env python3
-"""The `flow` command bench: the kit's stock OpenROAD flow ($FLOW_HOME, ORFS) on stil_sel,
-with flow/config.mk and flow/stil_sel.sdc, then sign-off timing of its final database at
-both corners (flow/sta.tcl).
-
-Prints `setup_slack_ns` and `hold_slack_ns` (worst over the slow and the fast corner, with
-the wires as the flow extracted them and a 5 % derate) and `route_violations` (the detailed
-router's last count). Exits non-zero, printing no figure, when a tool or the netlist is
-missing, the flow or the timing run fails, a report is missing or garbled, an output is
-left untimed, or the flow's netlist is not the project's (build/stil_sel.v, which the DAC
-simulates): flow/keep.tcl forbids the flow to change it.
-
-The work folder is $SIGNOFF_DIR/flow, else build/flow; it is emptied first. Its GDS is
-never committed.
-"""
+# ============================================================================
+# run.py: the stock OpenROAD flow and sign-off timing of stil_sel
+# ============================================================================
 import os
 import re
 import shutil
@@ -44,16 +33,10 @@ def route_violations(log_text):
     return int(counts[-1])
 
 
-# The only endpoints left untimed: the code latches' asynchronous clear, driven from EN, which
-# changes at wake and power-down asynchronous to the strobe (flow/stil_sel.sdc says why)
-ASYNC_ENDPOINTS = {f"g_lat[{i}].u_lat/RESET_B" for i in range(8)}
-
-
 def sta_slacks(text):
     """Worst setup and hold slack (ns) over both corners, from flow/sta.tcl's printout.
 
-    Each corner's line must appear exactly once, and every endpoint must be timed but the
-    code latches' clear pins (ASYNC_ENDPOINTS), which must be the untimed ones, all of them."""
+    Each corner's line must appear exactly once, and every endpoint must be timed."""
     ends = re.findall(r"^sta: endpoints (\d+) untimed (\d+)\s*$", text, re.M)
     if len(ends) != 1:
         raise FlowError("no single endpoint count in the timing run's printout")
@@ -63,12 +46,8 @@ def sta_slacks(text):
     untimed = re.findall(r"^sta: untimed (\S+)\s*$", text, re.M)
     if len(untimed) != n_untimed or len(set(untimed)) != len(untimed):
         raise FlowError(f"{n_untimed} untimed endpoints counted, {len(untimed)} listed")
-    other = sorted(set(untimed) - ASYNC_ENDPOINTS)
-    if other:
-        raise FlowError(f"{len(other)} of {total} endpoints are not timed: {', '.join(other[:5])}")
-    if set(untimed) != ASYNC_ENDPOINTS:
-        raise FlowError("the code latches' clear pins are not the untimed endpoints: "
-                        f"{sorted(ASYNC_ENDPOINTS - set(untimed))[:3]} timed or missing")
+    if untimed:
+        raise FlowError(f"{len(untimed)} of {total} endpoints are not timed: {', '.join(untimed[:5])}")
     slacks = {}
     for corner in CORNERS:
         lines = re.findall(rf"^sta: {corner} setup ({NUMBER}) hold ({NUMBER})\s*$", text, re.M)

@@ -1,39 +1,21 @@
-# Timing constraints of stil_sel for the stock OpenROAD flow (flow/run.py).
-#
-# The code D[7:0] enters through eight latches opened by STB (design review E2): they pass D
-# while STB is 1 and hold it while STB is 0. STB is a clock here: a strobe of at most one
-# code update per 20 ns (the DAC settles a full-scale step in 150 ns, fast mode, from the
-# code edge, logic included, so codes are updated at intervals of at least that), high
-# for 5 ns. The datasheet's protocol: D changes while STB is 0, from T_H after STB falls to
-# T_SU before it rises (1 ns each). So D is launched by STB's falling edge, at the earliest
-# T_H after it (the hold check at the latches' closing edge) and at the latest T_SU before
-# the next rising edge (a later arrival would make the latches borrow time, and the
-# outputs' paths carry it).
-#
-# The rest as before: a virtual clock stands for the clock of the receiver's logic that
-# drives EN, FAST and RNG; the select logic is given 20 ns of a code update, under 15 % of
-# the settling: of the 20 ns, 4 ns (20 %) are the register's clock-to-Q and the wire from
-# the digital core (input delay), 2 ns (10 %) the switches' own gate slope past the
-# threshold (output delay). The outputs are held to it from STB's rising edge too (the
-# latches' Q through the decode). EN, FAST and RNG change only at wake (400 ns allowed
-# from the EN edge) or on a mode change, but their paths are held to the same 20 ns, with
-# no exception: they meet it. EN's paths to the latches' reset and to the strobe's gate
-# (u_stb_nand, which passes STB only while EN is 1) are not timed against STB: EN changes
-# at wake and power-down, asynchronous to the strobe, and either order is safe (with EN
-# low the latches are cleared and closed; when EN rises they open, if STB is 1, on a D that
-# the protocol holds).
+# ============================================================================
+# stil_sel.sdc: timing constraints of the select logic
+# ============================================================================
 current_design stil_sel
 
-set period 20.0
-set in_max  4.0
-set in_min  0.2
-set out_max 2.0
-set out_min 0.0
+# ---- budget ----
+set period   20.0  ;# ns of a code update, under 15 % of the 150 ns settling
+set in_max    4.0  ;# the receiver's clock-to-Q and wire
+set in_min    0.2
+set out_max   2.0  ;# the switches' gate slope past threshold
+set out_min   0.0
 
-set stb_high 5.0
-set t_su 1.0
-set t_h  1.0
+set stb_high  5.0
+set t_su      1.0  ;# the datasheet's setup and hold of D and RNG at STB
+set t_h       1.0
 
+# ---- clocks ----
+# vclk stands for the receiver's clock of EN and FAST; STB's falling edge launches D and RNG
 create_clock -name vclk -period $period
 create_clock -name stb -period $period -waveform [list 0 $stb_high] [get_ports STB]
 
@@ -42,17 +24,22 @@ set_timing_derate -early 0.95
 
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 
-set ctrl [get_ports {EN FAST RNG}]
+# ---- inputs and outputs ----
+set ctrl [get_ports {EN FAST}]
+set code [get_ports {D[*] RNG}]
 set_input_delay  -clock vclk -max $in_max $ctrl
 set_input_delay  -clock vclk -min $in_min $ctrl
-set_input_delay  -clock stb -clock_fall -max [expr {$period - $stb_high - $t_su}] [get_ports {D[*]}]
-set_input_delay  -clock stb -clock_fall -min $t_h [get_ports {D[*]}]
+set_input_delay  -clock stb -clock_fall -max [expr {$period - $stb_high - $t_su}] $code
+set_input_delay  -clock stb -clock_fall -min $t_h $code
 set_output_delay -clock vclk -max $out_max [all_outputs]
 set_output_delay -clock vclk -min $out_min [all_outputs]
 
-# EN against the strobe: asynchronous (see above)
+# EN changes at wake and power-down, asynchronous to the strobe; its race with the latches'
+# data at its fall is set by the cells, not by these constraints
 set_false_path -from [get_ports EN] -to [get_clocks stb]
 
+# ---- loads ----
+# gate charges of the driven devices plus wire (docs/blocks/logic.md)
 set_load 0.200 [get_ports {FS[*]}]
 set_load 0.025 [get_ports {FSB[*]}]
 set_load 0.010 [get_ports {CS[*] CSB[*]}]

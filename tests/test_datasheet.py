@@ -1,4 +1,6 @@
-"""Tests of tools/gen_datasheet.py's reading and summary (the plots are drawn from run folders)."""
+# ============================================================================
+# test_datasheet.py: the datasheet generator's reading and summary
+# ============================================================================
 import json
 import os
 import sys
@@ -387,7 +389,10 @@ def test_pin_table_from_the_netlist(monkeypatch):
     assert "benched: 1 ns, either bit group first" in d_line[0]
     assert "settled 1 ns before STB rises, held 1 ns after it falls" in d_line[0]
     stb_line = [line for line in table.splitlines() if line.startswith("| STB |")]
-    assert len(stb_line) == 1 and "cleared in power-down" in stb_line[0]
+    assert len(stb_line) == 1 and "through power-down" in stb_line[0]
+    assert "one STB pulse loads the first code" in stb_line[0]
+    rng_line = [line for line in table.splitlines() if line.startswith("| RNG |")]
+    assert len(rng_line) == 1 and "latched with the code" in rng_line[0]
     # pins in the netlist's order, D7..D0 where D7 stands
     pins = [line.split("|")[1].strip() for line in table.splitlines()[2:]]
     assert pins == ["VDD", "VSS", "VREF", "IBIAS", "EN", "FAST", "RNG", "STB", "D7..D0", "OUT"]

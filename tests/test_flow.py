@@ -1,5 +1,6 @@
-"""Tests of flow/run.py's readers: the detailed router's count, the timing run's slacks,
-the flow's design-rule counts and the netlist comparison."""
+# ============================================================================
+# test_flow.py: the flow bench's readers of reports and netlists
+# ============================================================================
 import importlib.util
 import os
 import subprocess
@@ -35,10 +36,7 @@ def test_route_violations_missing_fails(text):
         flow_run.route_violations(text)
 
 
-CLEARS = "".join(f"sta: untimed g_lat[{i}].u_lat/RESET_B\n" for i in range(8))
-
-
-def sta(slow=(11.5, 0.36), fast=(13.0, 0.26), ends="88 untimed 8", untimed=CLEARS):
+def sta(slow=(11.5, 0.36), fast=(13.0, 0.26), ends="88 untimed 0", untimed=""):
     return (f"OpenROAD\nsta: endpoints {ends}\n{untimed}Startpoint: D[3]\n"
             f"sta: slow setup {slow[0]} hold {slow[1]}\n"
             f"sta: fast setup {fast[0]} hold {fast[1]}\n")
@@ -61,15 +59,14 @@ def test_slacks_worst_in_either_order(slow, fast):
     sta().replace("sta: fast setup 13.0 hold 0.26\n", ""),
     sta().replace("13.0", "INF"),
     sta() + "sta: slow setup 1.0 hold 1.0\n",
-    # an output left untimed, beside the clears
-    sta(ends="88 untimed 9", untimed=CLEARS + "sta: untimed FS[3]\n"),
-    # a clear pin timed or missing: the untimed set is not the clears'
-    sta(ends="88 untimed 7", untimed=CLEARS.replace("sta: untimed g_lat[5].u_lat/RESET_B\n", "")),
+    # an output or a latch pin left untimed
+    sta(ends="88 untimed 1", untimed="sta: untimed FS[3]\n"),
+    sta(ends="88 untimed 1", untimed="sta: untimed g_lat[5].u_lat/D\n"),
     # count and list disagree, or a pin listed twice
-    sta(ends="88 untimed 9"),
-    sta(ends="88 untimed 9", untimed=CLEARS + "sta: untimed g_lat[0].u_lat/RESET_B\n"),
+    sta(ends="88 untimed 1"),
+    sta(ends="88 untimed 2", untimed="sta: untimed FS[3]\nsta: untimed FS[3]\n"),
     sta(ends="0 untimed 0", untimed=""),
-    sta().replace("sta: endpoints 88 untimed 8\n", ""),
+    sta().replace("sta: endpoints 88 untimed 0\n", ""),
 ])
 def test_slacks_missing_garbled_or_untimed_fails(text):
     with pytest.raises(FlowError):

@@ -1,32 +1,7 @@
 #!/usr/bin/env python3
-"""Write docs/datasheet.md, its curves (docs/datasheet/*.png) and the README's results table.
-
-    python3 tools/gen_datasheet.py --run "TEXT" [--build build/signoff] [--no-plots]
-                                   [--docs docs] [--readme README.md]
-
-Everything comes from one run of `signoff run` on every configuration in signoff/, read from
-its folders under --build (default build/signoff): for each configuration NAME, NAME/spec/
-values.csv (every figure that a row judges, with where it was taken), NAME/report.json (each
-row's status) and the run folders NAME/spec/BENCH/CORNER[_sample_K]/ that the benches wrote.
-The rows themselves (about, limit, unit, corners) are read from the configurations and the
-limits files that they include; what is not met or not built is read from signoff/pending.
---run names that run in every table and plot (for instance "CI run of commit 77ead7f,
-2026-12-25"). Nothing is typed in: a row with no value says so, and a configuration, report,
-value file or run folder that is missing stops the script (exit 1) rather than leave a gap.
-
-Figures that no row judges are read from the run folders' post.log ("name = number", as the
-post scripts print them): the range ends V(code 0) and V(code 255) that lin, lin_lp_wide and
-lin_lp_narrow print (v0_<range>_mv, v255_<range>_mv), at every corner that their rows name,
-and the wake times of wake and, where the run has it, wake_lp. A low-power wake that the run
-does not have is said to be not run; any other missing run, log or figure stops the script.
-
-Which view a figure comes from follows from its bench (VIEW below): the whole-DAC benches
-simulate the extracted ladder with every other block as its schematic and the select logic
-as its synthesised kit cells; pm and idd simulate the follower and bias alone (schematic);
-`model` prints the Python model's figures beside the transistors'; `logic` is Icarus; `flow`
-is the kit's stock OpenROAD flow; the ladder configuration judges the extracted ladder alone.
-A bench that is not in VIEW stops the script, so a new bench gets its view named here first.
-"""
+# ============================================================================
+# gen_datasheet.py: datasheet, its curves and the README's results
+# ============================================================================
 import argparse
 import csv
 import json
@@ -60,6 +35,7 @@ VIEW = {
     "idd": "schematic (follower and bias)",
     "model": "model against transistors, extracted ladder",
     "logic": "Icarus (RTL and gate netlist)",
+    "sel_enfall": "transistors, select logic alone",
     "flow": "stock OpenROAD flow",
     "ladder": "extracted layout (ladder alone)",
 }
@@ -898,9 +874,11 @@ PIN_ROLE = {
     "IBIAS": "bias current input, 5 uA sunk by the chip's mirror (0.5 pF line in the benches)",
     "EN": "enable; 0 is power-down (weak pull-down inside)",
     "FAST": "follower mode: 1 fast, 0 low power",
-    "RNG": "range: 1 narrow 0.2-0.4 V, 0 wide 0.1-0.45 V",
-    "STB": "code strobe: 1 the code latch passes D7..D0, 0 it holds the code; cleared in "
-           "power-down, so the DAC wakes at code 0 until STB is 1",
+    "RNG": "range: 1 narrow 0.2-0.4 V, 0 wide 0.1-0.45 V; latched with the code, with D's "
+           "timing against STB",
+    "STB": "code strobe: 1 the code latch passes D7..D0 and RNG, 0 it holds them, through "
+           "power-down as well. After power-up the latch is unknown until EN is 1 and one "
+           "STB pulse loads the first code",
     "OUT": "threshold output, drives the slicer input (200 fF)",
 }
 CODE_BITS = 8
@@ -1051,7 +1029,36 @@ def replace_block(text, block):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    """Write docs/datasheet.md, its curves (docs/datasheet/*.png) and the README's results table.
+
+    python3 tools/gen_datasheet.py --run "TEXT" [--build build/signoff] [--no-plots]
+                                   [--docs docs] [--readme README.md]
+
+    Everything comes from one run of `signoff run` on every configuration in signoff/, read from
+    its folders under --build (default build/signoff): for each configuration NAME, NAME/spec/
+    values.csv (every figure that a row judges, with where it was taken), NAME/report.json (each
+    row's status) and the run folders NAME/spec/BENCH/CORNER[_sample_K]/ that the benches wrote.
+    The rows themselves (about, limit, unit, corners) are read from the configurations and the
+    limits files that they include; what is not met or not built is read from signoff/pending.
+    --run names that run in every table and plot (for instance "CI run of commit 77ead7f,
+    2026-12-25"). Nothing is typed in: a row with no value says so, and a configuration, report,
+    value file or run folder that is missing stops the script (exit 1) rather than leave a gap.
+
+    Figures that no row judges are read from the run folders' post.log ("name = number", as the
+    post scripts print them): the range ends V(code 0) and V(code 255) that lin, lin_lp_wide and
+    lin_lp_narrow print (v0_<range>_mv, v255_<range>_mv), at every corner that their rows name,
+    and the wake times of wake and, where the run has it, wake_lp. A low-power wake that the run
+    does not have is said to be not run; any other missing run, log or figure stops the script.
+
+    Which view a figure comes from follows from its bench (VIEW): the whole-DAC benches
+    simulate the extracted ladder with every other block as its schematic and the select logic
+    as its synthesised kit cells; pm and idd simulate the follower and bias alone (schematic);
+    `model` prints the Python model's figures beside the transistors'; `logic` is Icarus; `flow`
+    is the kit's stock OpenROAD flow; the ladder configuration judges the extracted ladder alone.
+    A bench that is not in VIEW stops the script, so a new bench gets its view named here first.
+    """
+    ap = argparse.ArgumentParser(description="Write docs/datasheet.md, its curves "
+                                             "(docs/datasheet/*.png) and the README's results table.")
     ap.add_argument("--run", required=True, help="the run's name, printed in every table and plot")
     ap.add_argument("--build", default=os.path.join(ROOT, "build", "signoff"))
     ap.add_argument("--no-plots", action="store_true", help="the README's table alone")

@@ -1,14 +1,14 @@
-* STIL wake bench core: narrow range, EN rising at 100 ns with a 100 ps edge from the DC
-* operating point of power-down (the state after an arbitrarily long sleep); params fast
-* (1 fast, 0 low power, held through the run, from the including deck). Three runs, codes 0,
-* 128 and 255, each from that operating point; each writes wake_<code>.dat for
-* benches/post/wake.py (OUT, the EN and FAST drives, the selected tap).
+* ============================================================================
+* wake_core.sp: wake from power-down's operating point, three codes
+* ============================================================================
+* EN rises at 100 ns with a 100 ps edge from the DC operating point of power-down, the
+* state after an arbitrarily long sleep; fast (1 fast, 0 low power) from the including deck.
 .include $ROOT/benches/inc/dac_top.sp
 .param code=0
 Ven_s en_s 0 PWL(0 0 100n 0 100.1n {vdd})
 Vfast_s fast_s 0 {vdd * fast}
 Vrng_s rng_s 0 {vdd}
-* STB at 1: the code latch, cleared in power-down, passes the code as soon as EN rises
+* STB at 1: the code latch passes the code as soon as EN rises
 Vstb_s stb_s 0 {vdd}
 Vd0_s d0_s 0 {vdd * (floor(code + 1e-6) - 2 * floor(code / 2 + 1e-6))}
 Vd1_s d1_s 0 {vdd * (floor(code / 2 + 1e-6) - 2 * floor(code / 4 + 1e-6))}
