@@ -881,3 +881,30 @@ samples:
     (the order is only ever raised from 1 to 2); `newtrunc` needs a build with the
     predictor; OSDI devices have no bypass; trapezoidal integration moved OUT by up to 7 uV
     (trial). lin's decks and tools/gen_lin.py stay as they were.
+
+## F3, F4: code and range held through power-down (stil_sel; benches logic, sel_enfall, ipd)
+
+Runs of 2026-12-25; docs/blocks/logic.md has the figures and commands.
+
+- **Power-down lost the code** (design reviews F3, F4). What failed: the code latches were
+  cleared through RESET_B from EN, so a receiver that sleeps between bursts woke the DAC at
+  code 0 until its next strobe, and RNG was not latched at all, so the range could change
+  apart from the code. Fix: nine kit latches without reset (sg13g2_dlhq_1), RNG the ninth,
+  closed while EN is 0, their outputs gated by EN after them so that every decode gate keeps
+  its power-down level and off stack.
+- **EN's fall against the latches' data.** The latches' data is D & EN and their gate STB &
+  EN; with the gate on an EN branch as late as the data's, a fall of EN with STB high would
+  store code 0. Fix: the strobe's gate from the first EN buffer and the data path behind a
+  delay cell. On the transistors (bench sel_enfall) the gate leads by 0.32-0.43 ns over the
+  corners; with the gate moved onto the data's branch it trails by 0.21 ns at tt and every
+  latch stores 0.
+- **The logic bench decided races by event order.** With the kit's cell models at zero
+  delay, EN and STB changing together left the held code to the simulator's order of
+  events: the first run of the new bench read 68 unknown outputs a design at wake, from STB
+  set unknown in the same step as EN's fall. Fix: a delay of 0.1 ns on every cell's output
+  in the bench's copy of the models, the vectors applied as data, then STB, then EN, and the
+  inputs made unknown only after EN has fallen. A gate placed behind the data is then caught
+  (386 failures a design).
+- **Power-down current now depends on the held code.** Code 255 with RNG 1 draws 0.655 uA
+  and code 0 with RNG 0 0.639 uA at ff_hot (whole DAC, extracted ladder), so ipd and
+  ipd_midrail load code 255 and RNG 1 before EN falls; both stay under the 1 uA limit.

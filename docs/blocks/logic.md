@@ -1,224 +1,319 @@
-# Select logic: self-checking bench, reset test and stock flow (stil_sel)
+# Select logic (stil_sel)
 
-The select logic is `rtl/stil_sel.sv` (kept kit gates; its header gives the power-down
-rules), synthesised by `make -C syn` to `build/stil_sel.v` and `build/stil_sel.spice`
-(the netlist that the DAC simulates). Two command benches of signoff/stil.toml judge it,
-both with `no_corners` and their rows at tt only (the locked rows logic_bench,
-logic_reset, flow_setup, flow_hold, flow_route):
+## 1. Design
 
-| bench | command | figures |
+The select logic is `rtl/stil_sel.sv`, written as kept kit cells and synthesised by `make -C
+syn` to `build/stil_sel.v` and `build/stil_sel.spice`, the netlist that the DAC simulates. It
+takes the code D[7:0], the range RNG and the fast mode FAST, holds the code and the range in
+nine latches on the strobe STB, and drives the decoder's selects and the analog blocks'
+switches. Every cell is kept, so that synthesis cannot rebuild the logic into another
+power-down state. The cells in use are listed in `build/stil_sel.stat.txt`: 185 cells and
+1747.1 um2 after the change to held latches, against 1572.9 um2 with the cleared ones.
+
+### 1.1 Ports
+
+The outputs with EN at 1 and with EN at 0 are these; q is the held code and r the held range.
+
+| port | with EN at 1 | with EN at 0 |
 |---|---|---|
-| logic | `python3 benches/logic/run.py` | `failures`, `x_outputs` |
-| flow | `python3 flow/run.py` | `setup_slack_ns`, `hold_slack_ns`, `route_violations` |
+| FS[15:0] | one-hot at q[3:0] XOR {4{q[4]}}, the folded fine code (design review D6) | 0 |
+| FSB[15:0] | complement of FS | 1 |
+| CS[15:0] | one-hot at q[7:4], the coarse code | 0 |
+| CSB[15:0] | complement of CS | 1 |
+| ENN, ENNB | r, ~r: the narrow range's reference switch | 0, 1 |
+| ENW, ENWB | ~r, r: the wide range's reference switch | 0, 1 |
+| ENA, ENAB | 1, 0: the analog blocks' enable | 0, 1 |
+| FSTA, FSTAB | FAST, ~FAST: the analog blocks' fast mode | 0, 1 |
 
-Outside signoff: `make logic` (or `make -C syn logic`) and `make flow`, with their work
-folders in build/logic and build/flow.
+### 1.2 Code latch
 
-## The code latch and STB (design review E2)
+D[7:0] and RNG enter nine kit latches (sg13g2_dlhq_1, no reset) on one GATE net, stb_g = STB
+& EN. With EN and STB at 1 they pass D and RNG; with STB at 0 they hold them, and with EN at
+0 they are closed and hold them through power-down, however long it lasts.
 
-The code D[7:0] reaches the decode through eight kit latches (sg13g2_dlhr_1, Q and Q_N),
-opened by the new pin STB: with EN and STB at 1 they pass D, with STB at 0 they hold the
-code, and in power-down (EN at 0) they are cleared through RESET_B, so the code is 0 at
-wake until STB is 1. STB's first gate is a NAND2 with the buffered EN (design review R8:
-a mid-rail STB draws nothing in power-down; tools/check_gating.py and the synthesis
-script count eleven such gates now), its output inverted onto the eight GATE pins.
+The latch exists because the bits of D may reach the DAC at different times (design review
+E2). While they disagree the decode sees codes that are neither the old nor the new one: 15
+-> 16 with D[3:0] 1 ns ahead of D4 passes through code 0, and the folded fine select swings
+to another tap for that nanosecond, 2.1 LSB at OUT (narrow, fast, tt). A decoder cannot tell
+a short-lived code from a new one without holding every select for longer than the skew.
+With the latch, D may change in any order and with any skew while STB is 0, and when STB
+rises every bit leaves its latch at once. With STB held at 1 the latch is transparent and the
+bits of D must switch together.
 
-Why: the bits of D may reach the DAC at different times. While they disagree the decode
-sees codes that are neither the old nor the new one: 15 -> 16 with D[3:0] 1 ns ahead of
-D4 passes through code 0, and the folded fine select (design review D6) swings to
-another tap for that nanosecond. At OUT that was 2.10 LSB (narrow, fast, tt; 1.65 LSB in
-low power), against 0.52 LSB with every bit at once (docs/design-notes.md, "E2"). A
-decoder alone cannot tell a short-lived code from a new one without holding every select
-for longer than the skew; the latch takes the question away: D may change in any order
-and with any skew while STB is 0, and when STB rises every bit leaves its latch at once
-(one GATE net). With STB held at 1 the latch is transparent and the DAC behaves as
-before, its bits switching together.
+The code and the range are held through power-down (design reviews F3, F4). A receiver
+sleeps between bursts and strobes its code when it likes, so power-down must not lose the
+code, and RNG is latched with the code so that the range and the code change on the same
+strobe. The latches were cleared in power-down before (sg13g2_dlhr_1 with RESET_B on the
+buffered EN), which woke the DAC at code 0 until the next strobe.
 
-The timing that the datasheet states, and the boundary benches exercise at its limit at
-every corner: D settled 1 ns before STB rises (t_su), held 1 ns after STB falls (t_h),
-its bits up to 1 ns apart in either order (tools/gen_boundary.py: SKEW, T_SETUP, T_HOLD;
-the datasheet's pin table reads them from there). The flow's timing run checks both
-against the routed netlist (below): the D pin to latch path is at most 0.21 ns at the
-slow corner, so t_su keeps 1.03 ns of margin with the strobe's own path, and t_h 0.94 ns.
+The nine GATE pins sit on one net so that every bit and the range leave their latches at the
+same time. That is one pin over the library's fanout limit of 8, which the flow reports (max
+fanout 1, section 6) and does not judge. The inverter u_stb_g drives about 25 fF there.
 
-What it costs (synthesis statistics and the flow's timing, 2026-12-25): area 1572.9 um2
-against 1291.7 before (+281 um2, +22 %: the eight latches 261 um2); delay from STB's
-rising edge to the last select 4.15 ns at the slow corner (1.66 ns fast), of which the
-strobe's gates and the latch are 0.83 ns, against the code pin's nand2 and nor2 (0.19 ns)
-before; power-down current in the ipd row (docs/design-notes.md, "E2").
+### 1.3 Power-down gating
 
-## The logic bench (benches/logic/run.py, tests/logic/tb_stil_sel.sv)
+The first gate of every D, FAST, RNG and STB input is a kit NAND2 with a buffered EN on its B
+input (design review R8). B drives the series NMOS next to VSS and one of the parallel PMOS.
+With EN at 0 that NMOS is off and the PMOS holds the output high, so a mid-rail input draws
+no crowbar current. `syn/stil_sel.tcl` counts these eleven gates and the EN buffer, and
+`tools/check_gating.py` checks in the synthesised netlist that each input bit reaches only
+the A pin of its NAND2 and that B is EN through buffers and delay cells alone.
 
-Icarus (`iverilog -g2012`) runs the bench twice: on the RTL and on the synthesised gate
-netlist, each with the kit's Verilog cell models (a copy without their specify blocks,
-written to the work folder: Icarus cannot read their edge paths with ifnone; a latch's
-model takes its inputs through `delayed_<PIN>` nets that only those blocks drive, so the
-copy assigns each from its pin, `functional_models` in run.py). The bench compares all 76
-outputs with a behavioural model of the code latch (cleared while EN is 0, following D
-while EN and STB are 1, holding while STB is 0) and of the selects' steady-state function
-of the latched code q (FS one-hot at q[3:0] XOR {4{q[4]}} (the folded fine code of design
-review D6), CS one-hot at q[7:4], the complements, ENN = RNG & EN, ENW = ~RNG & EN, ENA =
-EN, FSTA = FAST & EN, everything off with EN low). Every one of the 4096 vectors of D, EN,
-FAST, RNG and STB is applied twice, in counting order and in the order v * 1237 mod 4096,
-so that each vector is also reached from other predecessors (with STB at 0 the expected
-code is the one that the history left in the model's latch); each is read 50 ns after it
-is applied (the cell models carry no delay, so a delayed select of the RTL would also
-settle in that time).
+The latches' outputs reach the decode through a gate pair each, so that every decode gate
+keeps the power-down level and the off stack that it had with cleared latches:
 
-**Reset test.** Six cases, each read after 50 ns; every output must be known (else it
-counts in `x_outputs`) and at its expected level (else it counts in `failures`):
+- qn = NAND(held, EN) is 1 in power-down, its NMOS stack off at the EN device;
+- ql = NOR(qn, ~EN) is 0 in power-down, both PMOS of its stack off;
+- ENN = NOR(NAND(range_held, EN), ~EN) likewise for the range.
 
-1. power-up: EN undriven, D, FAST, RNG and STB undriven (z): power-down level;
-2. power-up: EN undriven, D, FAST, RNG and STB unknown (x): power-down level;
-3. EN driven low, D, FAST, RNG and STB unknown: power-down level;
-4. EN driven low after an enabled state, D, FAST, RNG and STB unknown: power-down level;
-5. wake with STB low and D unknown: the selects of code 0 (the latch was cleared);
-6. EN undriven after an enabled state, D, FAST, RNG and STB undriven: power-down level.
+In power-down every gate whose output is 0 is a NOR with its inputs at 1, and every gate
+whose output is 1 is a NAND with an input at 0 or an inverter whose NMOS is off. Only the
+latches themselves and the first device of each qn stack follow the held code, so the
+power-down current depends a little on it (section 3).
+
+The logic's share of the power-down budget is 0.3 uA at ff_hot (1.26 V, 85 C), where a
+minimum kit inverter leaks 1.4 nA with its NMOS off and 4.5 nA with its PMOS off, a buf_4
+20 nA and a NAND2 with both inputs low 0.5 nA (schematic runs). A first version decoded by
+synthesis with buf_4 and inv_4 drivers drew 0.88 uA; with drivers of size 1, 0.41 uA; the
+kept gates with series off stacks brought it to 0.18 uA (docs/design-notes.md).
+
+### 1.4 EN tree and EN's fall
+
+EN enters through one kept buffer, u_en_buf, and a tree that keeps every net within the
+library's fanout of 8. The nets and their loads are these.
+
+| net | cell | loads |
+|---|---|---|
+| en_b | u_en_buf, buf_1 from EN | the strobe's first gate, the delay cell, three inverters, two buffers |
+| en_late | u_en_delay, dlygate4sd3_1 from en_b (about 0.4 ns) | RNG's first gate, u_en_data, u_en_data_n, u_en_range_n |
+| en_data | u_en_data, buf_1 | the first gates of D[7:0] |
+| en_data_n | u_en_data_n, inv_1 | the data NORs of D[7:0] |
+| en_range_n | u_en_range_n, inv_1 | the data NOR of RNG |
+| en_ba | u_en_ba, buf_1 | the eight qn NANDs |
+| en_bb | u_en_bb, buf_1 | FAST's first gate, the four predecode NAND3s, the range's NAND, ENAB's two pins |
+| en_na | u_en_na, inv_1 | the eight ql NORs |
+| en_nb | u_en_nb, inv_1 | the four fold NORs, ENN, ENW, FSTA |
+| en_nc | u_en_nc, inv_1 | ENA's two pins |
+
+EN's fall races the latches' data against their gate. Each latch's data is D & EN (the first
+NAND2 and a NOR with ~EN), and its gate is STB & EN. With STB at 1 while EN falls, both fall;
+if the data fell first, the latch would pass a 0 before closing, and power-down would store
+code 0. So the strobe's first gate takes en_b, the earliest buffered EN, and the whole data
+path takes en_late, behind the delay cell. Within the kit latch the gate reaches its storage
+node through two inverters and the data through one, which the delay more than covers. At
+EN's rise the order is the same: with STB at 1 the latches open about 0.4 ns before their
+data returns, so they pass code 0 for that time and then the code on D; with STB at 0 they
+stay closed and the held code returns.
+
+### 1.5 Decode
+
+The held code q (ql = q & EN and its complement qn) goes through the folded fine code, a
+two-bit predecode and the selects.
+
+- Fold (design review D6): f = q[3:0] XOR {4{q[4]}}, so that on an odd coarse group the fine
+  code runs down, and the decoder's odd buses are wired alike (tools/gen_tgarray.py). Across
+  every coarse boundary the fine select then stays put and only the coarse select changes.
+  fn = ~(f & EN) is an a22oi of ql and qn, 1 in power-down with an off device in each NMOS
+  branch; fg = f & EN is a NOR of fn and ~EN. When a new code loads, qn changes one NOR delay
+  ahead of ql, so fn may pulse for some tens of ps; FS's nor2_2 into 0.1 pF does not pass so
+  short a pulse.
+- Predecode, active low: pn[g][j] = ~((f[2g+1:2g] == j) & EN), 1 in power-down; groups 0 and 1
+  from f, groups 2 and 3 from q[7:4]. j = 0 would see fn = 11 in power-down, so EN enters its
+  NAND3.
+- Break before make on the coarse select (design review D6): each coarse predecode line also
+  runs through four tied stages, nor4 and nand4 in turn. A falling line (a select being made)
+  passes only through their stacks of four, about 0.47 ns a stage at ss_cold and 0.26 ns at
+  ff_hot; a rising one (a select being broken) about 0.03 ns a stage. CS[s] is a nor4 of its
+  two lines and their delayed copies, so it falls as soon as either line rises and rises only
+  when both delayed copies have fallen, after FS has settled. In power-down the nor4 stages'
+  inputs are all 1 and the nand4 stages' all 0, each off network a stack of four.
+
+The drivers are sized for their loads and for the power-down leakage.
+
+| output | load | driver |
+|---|---|---|
+| FS | 16 fine TG NMOS gates, about 0.1 pF with the wire (0.2 pF at the first 6 um) | nor2_2, about 3 ns into 0.2 pF |
+| FSB | 16 x 0.5 um PMOS gates, about 25 fF | inv_1 from FS |
+| CS, CSB | one coarse TG each (4 um NMOS, 6 um PMOS) | nor4_1 (the break-before-make gate), inv_1 |
+| ENN, ENNB, ENW, ENWB | the reference switches | nor2_1, inv_1 |
+| ENA | the analog blocks' enable, 0.21 pF | nor2_2: nor2_1 slewed 2.69 ns at the slow corner against the library's 2.51 ns |
+| ENAB, FSTA, FSTAB | the analog blocks' switches | nand2_1, nor2_1, inv_1 |
+
+The reference switches and the analog blocks' pairs change only at wake or on a mode change,
+where tens of ns are allowed.
+
+## 2. Operation and timing
+
+In normal operation D and RNG change while STB is 0, settled 1 ns before STB rises (t_su)
+and held 1 ns after it falls (t_h), their bits up to 1 ns apart in either order; the boundary
+benches exercise these limits (tools/gen_boundary.py: SKEW, T_SETUP, T_HOLD). FAST is not
+latched. With STB held at 1 the latches are transparent and D's bits must switch together.
+
+In power-down (EN at 0) every output sits at its power-down level whatever the latches hold
+and whatever D, FAST, RNG and STB are, mid-rail included. The latches are closed.
+
+At wake with STB at 0 the held code and range come back. With STB at 1 the latches load D and
+RNG as EN rises, after about 0.4 ns in which they pass code 0 (section 1.4). An EN low pulse
+of 1 ns while awake leaves the held code, with STB at 0 and with STB at 1 through EN's fall.
+
+After power-up the latches hold an unknown code until their first load. The datasheet states
+the sequence: power up with EN at 0 (every output known, at its power-down level), then set
+EN to 1 and give one STB pulse, which loads the first code; from then on every output is known.
+
+## 3. Power-down current
+
+The latches' DC state in power-down is bistable, so the power-down benches load the state
+that leaks the most before EN falls: code 255 with RNG 1. The other end was tried on a copy
+of the ipd run's deck with D and RNG at 0 (plain ngspice on signoff's netlist of the run
+below, ff_hot). The figures are whole-DAC transients with the ladder extracted and every
+other block as its schematic, the logic as its synthesised kit cells.
+
+| deck | latches hold | ff_hot | run |
+|---|---|---|---|
+| benches/ipd.sp | code 255, RNG 1 | 0.655 uA | `signoff sim signoff/stil.toml ipd --corner ff_hot --out build/signoff/logic/ipd`, 2026-12-25 21:14 UTC |
+| benches/ipd.sp as before | code 128, RNG 1 | 0.646 uA | an earlier run of the same command, before the deck was changed |
+| copy of the ipd deck | code 0, RNG 0 | 0.639 uA | ngspice on that earlier run's netlist, D and RNG sources at 0, 21:00 UTC |
+| tests/cases/ipd_midrail.sp | code 255, RNG 1, then every input at VDD/2 | 0.650 uA | `signoff sim signoff/stil.toml ipd_midrail --corner ff_hot --out build/signoff/logic/ipd_midrail`, 21:14 UTC |
+
+Both rows' limit is 1 uA. With the cleared latches the CI run of 1c98cbf gave 0.630 uA (ipd)
+and 0.627 uA (ipd_midrail). The difference between the held states is 0.016 uA.
+
+## 4. The logic bench
+
+`benches/logic/run.py` runs the self-checking bench `tests/logic/tb_stil_sel.sv` in Icarus
+(`iverilog -g2012`) twice: on the RTL and on the synthesised gate netlist, each with the
+kit's Verilog cell models. It uses a copy of the models written to its work folder
+($SIGNOFF_DIR/logic, else build/logic). The copy drops their specify blocks, which Icarus
+cannot read (edge paths with ifnone), and assigns each latch's `delayed_<PIN>` nets from its
+pins, as only those blocks drove them. It also gives every primitive that drives a cell's
+output a delay of 0.1 ns. With no delay, two paths racing to a latch would be decided by the
+simulator's order of events; with a delay per cell they are decided by their number of cells.
+
+The bench compares all 76 outputs with a behavioural model. The model's latches load D and
+RNG while EN and STB are 1 and hold them otherwise, through power-down too, and are unknown
+from power-up until their first load; the outputs are the function of section 1.1.
+
+- Vectors: every one of the 4096 combinations of D, EN, FAST, RNG and STB, in counting order
+  and in the order v * 1237 mod 4096, so that each is reached from other predecessors. Each
+  vector sets D, FAST and RNG, then STB, then EN, 50 ns apart, so that no step changes a
+  latch's data together with its gate; the outputs are read at the end.
+- Directed cases (nine): the held code through a long (1 us) and a 1 ns EN low pulse with STB
+  at 0, and with STB at 1 while EN falls; a long power-down with STB at 1 throughout, after
+  which the new code loads; RNG changed with STB at 0 (no effect) and then strobed; the
+  power-down levels while the latches hold 00, ff and 7e, with the inputs unknown, and the
+  held code at wake.
+- Reset cases (seven): every output known and at its level at power-up with EN undriven and
+  the inputs undriven or unknown, with EN driven low, after EN at 1 and one STB pulse (the
+  datasheet's sequence), in power-down after an enabled state with the inputs unknown, at wake
+  with STB at 0 and D unknown (the held code), and with EN undriven after an enabled state.
 
 The EN pin's weak pull-down (stil_enpd) lies outside stil_sel; the bench models it as a
-Verilog `pulldown` on the EN net, which the bench's EN driver leaves to it when it drives z.
-Without that pull-down, cases 1, 2 and 5 leave 72 outputs unknown each (216 in all: a run
-of the bench with the pulldown line removed, 2026-12-25), so the test does see an
-undriven EN.
+Verilog `pulldown` on the EN net. An unknown output in a reset case counts in `x_outputs`, a
+known one at the wrong level in `failures`. The script prints both summed over the two
+designs and a line per design. It exits non-zero and prints no figure when a tool, the kit
+or a file is missing, a compile or run fails, or a printout lacks a count, repeats one, holds
+a non-integer, does not reach "end of bench", or reports other than 8192 vectors, 7 reset
+cases and 9 directed cases (tests/test_logic_bench.py).
 
-The script prints `failures` and `x_outputs` summed over both designs, and a line per
-design. It exits non-zero and prints no figure when iverilog or vvp is missing, PDK_ROOT
-or a file is missing, a compile or run fails, or a printout lacks a count, repeats one,
-holds a non-integer, does not reach "end of bench", or reports other than 8192 vectors
-and 6 reset cases (tests/test_logic_bench.py).
+The bench was run on the design and on copies with a planted error. The copies are in
+tests/test_logic_bench.py, which runs them with pytest.
 
-| run | design | vectors | reset cases | failures | x_outputs |
-|---|---|---|---|---|---|
-| `signoff sim signoff/stil.toml logic --corner tt`, 2026-12-25 09:59 UTC, commit 154a542 | RTL | 4096 | 5 | 0 | 0 |
-| same | gate netlist | 4096 | 5 | 0 | 0 |
-| same, figures | both | | | **0** | **0** |
-| `python3 benches/logic/run.py` (`make logic`), 2026-12-25 15:12:50 UTC, with the code latch | RTL | 8192 | 6 | 0 | 0 |
-| same | gate netlist | 8192 | 6 | 0 | 0 |
-| same, figures | both | | | **0** | **0** |
+| design | run | failures | x_outputs |
+|---|---|---|---|
+| rtl/stil_sel.sv and build/stil_sel.v | `signoff sim signoff/stil.toml logic --corner tt --out build/signoff/logic/logic`, 2026-12-25 22:02 UTC | **0** | **0** |
+| gate netlist copy with two fine selects swapped | pytest, test_swapped_fine_selects_are_caught | 4108 | 0 |
+| copy with the strobe's gate on en_data, behind the data | pytest, test_strobe_gate_behind_the_data_is_caught | 386 (one design) | 0 |
+| copy with the range latch loading an unknown | pytest, test_planted_unknown_is_caught | 4106 | 8 |
 
-The first run of the latch version read 8192 failures and 154 unknown outputs on the gate
-netlist: the cell models' latch took its inputs through `delayed_<PIN>` nets that the
-stripped specify blocks had driven (no run of the RTL alone could see it, as the RTL
-instances the same cells). Assigning those nets from their pins gave the figures above.
+## 5. EN's fall on the transistors (sel_enfall)
 
-## The flow (flow/run.py, flow/config.mk, flow/stil_sel.sdc)
+The Icarus bench orders the race by cell count; `benches/sel_enfall.sp` times it on the
+transistors. It simulates stil_sel's synthesised kit cells alone, the inputs through 1 kohm
+with 100 ps edges, holding code 255 and RNG 1 so that every latch holds a 1. EN falls with
+STB at 1 in a long power-down (STB falls 20 ns later, EN rises 20 ns after that), and again
+in a 1 ns pulse during which STB falls. The figures are margin_ns, from the latches' gate
+falling through VDD/2 to the first of their data inputs doing so (the worse of the two falls),
+and held_min, the lowest latch output after each EN low pulse as a share of VDD. The project's
+rows sel_enfall_held (at least 0.9) and sel_enfall_margin (at least 0.1 ns) judge them at
+every corner.
 
-The kit's stock OpenROAD flow at `$FLOW_HOME` (ORFS, platform ihp-sg13g2) runs `make`
-with `DESIGN_CONFIG=flow/config.mk`, `WORK_HOME=$SIGNOFF_DIR/flow` (else build/flow,
-emptied first) and `NUM_CORES=1`, through to 6_final (its GDS stays in the work folder,
-never committed; the flow's own `make lvs` is not used). Then flow/sta.tcl, in OpenROAD
-on 6_final.odb, loads both corners, the project's SDC and the flow's extracted wires
-(6_final.spef), propagates the strobe's clock through its kept gates, checks that every
-endpoint is timed (a finite setup slack) but the eight latches' RESET_B pins, which the
-constraints leave asynchronous (EN changes at wake and power-down, asynchronous to STB,
-and either order is safe: with EN low the latches are cleared and closed), and prints each
-corner's worst setup and hold slack. The script prints the worst of each over both corners, and the
-detailed router's last violation count (DRT-0199 in 5_2_route.log).
+| corner | margin_ns | held_min | run |
+|---|---|---|---|
+| tt | 0.358 | 1.00 | `signoff sim signoff/stil.toml sel_enfall --corner tt --out build/signoff/logic/enfall`, 2026-12-25 21:59 UTC |
+| ss_cold | 0.426 | 1.00 | same with `--corner ss_cold --out build/signoff/logic/enfall_ss`, 22:00 UTC |
+| ff_hot | 0.321 | 1.00 | same with `--corner ff_hot --out build/signoff/logic/enfall_ff`, 22:00 UTC |
+| tt, strobe's gate on en_data | -0.207 | 0.00 | a `git archive` of e160466 in /tmp with that change, `make build/stil_sel.spice`, the same command, 22:02 UTC |
 
-Settings (flow/config.mk):
+## 6. The flow
+
+The kit's stock OpenROAD flow at `$FLOW_HOME` (ORFS, platform ihp-sg13g2) runs `make` with
+`DESIGN_CONFIG=flow/config.mk`, `WORK_HOME=$SIGNOFF_DIR/flow` (else build/flow, emptied
+first) and `NUM_CORES=1`, through to 6_final; its GDS stays in the work folder. Then
+flow/sta.tcl, in OpenROAD on 6_final.odb, loads both corners, the project's SDC and the
+flow's extracted wires (6_final.spef), propagates the strobe's clock through its kept gates,
+checks that every endpoint is timed (a finite setup slack), and prints each corner's worst
+setup and hold slack. flow/run.py prints the worst of each over both corners and the detailed
+router's last violation count (DRT-0199 in 5_2_route.log), and fails if any endpoint is
+untimed or the final netlist (6_final.v) differs from build/stil_sel.v in any instance or cell.
+
+The settings in flow/config.mk are these.
 
 | setting | value | why |
 |---|---|---|
 | SYNTH_NETLIST_FILES | build/stil_sel.v | the project's own synthesis, the netlist the DAC simulates |
 | CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast; sg13g2_stdcell_slow_1p08V_125C, sg13g2_stdcell_fast_1p32V_m40C | the stock flow repairs one corner unless given both |
 | HOLD_SLACK_MARGIN | 0.1 ns | hold repair aims past zero |
-| CORE_UTILIZATION, PLACE_DENSITY | 20 %, 0.60 | the platform's power grid needs a core of about 60 um (see design notes); die 97.6 um square |
-| DONT_BUFFER_PORTS | 1 | a buffer ahead of an input's first NAND2 would undo the power-down gating (design review R8) |
-| PRE_FLOORPLAN_TCL | flow/keep.tcl | every instance and net set dont_touch (below) |
+| CORE_UTILIZATION, PLACE_DENSITY | 20 %, 0.60 | the platform's power grid needs a core of about 60 um |
+| DONT_BUFFER_PORTS | 1 | a buffer ahead of an input's first NAND2 would undo the power-down gating |
+| PRE_FLOORPLAN_TCL | flow/keep.tcl | every instance and net set dont_touch |
 | MAKE_TRACKS, FASTROUTE_TCL | flow/make_tracks.tcl, flow/fastroute.tcl | tracks at 0.48 um x, 0.42 um y on Metal1-5; layer adjustment 0.3 |
 | FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | no decap cells |
-| CTS_ARGS | -clk_nets STB | the strobe reaches the latches through kept gates; the clock-tree step would buffer the GATE net, which keep.tcl forbids (its first run stopped on it, ODB-0370); given the STB pin's net (one sink) it builds no tree |
+| CTS_ARGS | -clk_nets STB | the strobe reaches the latches through kept gates, which the clock-tree step would buffer |
 
-Constraints (flow/stil_sel.sdc): STB is a clock of 20 ns, high for 5 ns, and D is
-launched by its falling edge, at the earliest t_h = 1 ns after it and at the latest t_su =
-1 ns before the next rising edge: the setup slack at the latches is t_su's margin against
-the D path and the strobe's gates, the hold slack t_h's. A virtual clock `vclk` of 20 ns
-stands for the clock of the receiver's logic that drives EN, FAST and RNG, and times the
-outputs, from STB's rising edge through the latches as well. Codes are updated no faster than the DAC
-settles (150 ns for a full-scale step in fast mode, from the code edge, logic included);
-the logic is given 20 ns of that window, under 15 %. Input delay 4 ns max (the register's
-clock-to-Q and the wire), 0.2 ns min; output delay 2 ns max (the switches' gate slope),
-0 min. EN, FAST and RNG are held to the same period with no exception (they change only
-at wake or on a mode change, but meet it). Derate 5 % late and early. Inputs driven by a
-kit buf_1. Output loads from what each select drives in the DAC: FS 0.2 pF, FSB 25 fF,
-CS and CSB 10 fF, ENNB 0.17 pF, ENWB 0.275 pF, ENW 0.08 pF (these three from simulated
-gate charges of the reference switches' devices at tt, plus wire), ENN 5 fF, ENA 0.21 pF,
-ENAB 75 fF, FSTA 35 fF, FSTAB 30 fF (from the gate areas in stil_bias and stil_follower at
-about 10 fF/um2, plus 20 fF of wire each). The sources of these numbers are in the SDC's
-header.
+The constraints (flow/stil_sel.sdc) make STB a clock of 20 ns, high for 5 ns. D and RNG are
+launched by its falling edge, at the earliest t_h = 1 ns after it and at the latest t_su = 1
+ns before the next rising edge, so the setup slack at the latches is t_su's margin and the
+hold slack t_h's. A virtual clock of 20 ns stands for the receiver's clock of EN and FAST and
+times the outputs, from STB's rising edge through the latches as well. Codes are updated no
+faster than the DAC settles (150 ns for a full-scale step in fast mode), and the logic is
+given 20 ns of that: 4 ns of input delay (the receiver's clock-to-Q and the wire), 0.2 ns
+minimum, and 2 ns of output delay (the switches' gate slope), with a 5 % derate either way.
+EN is a false path to the strobe's clock, as it changes at wake and power-down, asynchronous
+to STB; its race at the latches is the cells' (section 1.4). Inputs are driven by a kit
+buf_1. The output loads come from what each select drives: FS 0.2 pF, FSB 25 fF, CS and CSB
+10 fF, ENNB 0.17 pF, ENWB 0.275 pF, ENW 0.08 pF (simulated gate charges of the reference
+switches at tt, plus wire), ENN 5 fF, ENA 0.21 pF, ENAB 75 fF, FSTA 35 fF, FSTAB 30 fF (gate
+areas in stil_bias and stil_follower at about 10 fF/um2, plus 20 fF of wire each).
 
-**What the stock flow does to the kept cells.** Run without flow/keep.tcl (same
-constraints, `make ... PRE_FLOORPLAN_TCL=`, 2026-12-25 10:01 UTC), the flow: removes the
-kept EN buffer u_en_buf (timing-driven global placement removes buffers), buffers EN
-with two buf_1 (fanout3, fanout4) and en_n with one (place6) for the Liberty's fanout
-limit of 8, and upsizes u_ena from nor2_1 to nor2_2 for its slew into 0.21 pF. With the
-first, overestimated loads (ENNB 0.35 pF, ENWB 0.6 pF) it also put buf_8 drivers on
-ENNB and ENWB and made u_enwb an inv_2. The result is logically the same and still
-enters EN through a buffer, but it is not the netlist the DAC simulates, and its extra
-and larger cells leak in power-down, which the power-down budget (0.3 uA for the logic at
-ff_hot) counts on the project's netlist. So flow/keep.tcl keeps every instance and net,
-and flow/run.py fails if the final netlist (6_final.v) differs from build/stil_sel.v in
-any instance or cell; the slacks are then those of the netlist the DAC simulates.
+Without flow/keep.tcl the stock flow removes the kept EN buffer, buffers EN's fanout and
+resizes the heaviest drivers. The result is logically the same but is not the netlist the
+DAC simulates, and its extra cells leak in power-down, so every instance and net is kept.
 
-The first netlist left pins past the Liberty's design limits (printed by the script, not
-judged by a locked row): u_ena/Y slew 2.69 ns at the slow corner against 2.51 ns (nor2_1
-into the 0.21 pF of ENA), and fanout 17 on u_en_buf/X and 13 on u_en_inv/Y against 8. The
-RTL now enters EN through a tree of kept buffers and inverters with every net within 8
-pins (rtl/stil_sel.sv; tools/check_gating.py accepts first gates on any buffer of a tree
-rooted at EN's one buffer), and u_ena is a nor2_2. The flow then reports max slew 0, max
-capacitance 0 and max fanout 0 (run flow1 below).
+The runs with the latches are these. The first two rows are with the cleared latches.
 
-| run | corner | setup slack | hold slack | worst setup path | route violations |
-|---|---|---|---|---|---|
-| `signoff sim signoff/stil.toml flow --corner tt`, 2026-12-25 09:59 UTC, commit 154a542 (before the folded fine code and the EN tree), layout routed by the stock flow, wires from its extraction | slow (1.08 V, 125 C) | 10.241 ns | 0.359 ns | EN to ENWB (7.76 ns arrival with the 4 ns input delay) | |
-| same | fast (1.32 V, -40 C) | 12.521 ns | 0.265 ns | | |
-| same, figures | worst | **10.241 ns** | **0.265 ns** | | **0** |
-| `signoff sim signoff/stil.toml flow --corner tt --out build/runs/flow1`, 2026-12-25 10:49 UTC, with the folded fine code, the break-before-make coarse selects and the EN tree | slow | 9.685 ns | 0.365 ns | | |
-| same | fast | 12.316 ns | 0.267 ns | | |
-| same, figures | worst | **9.685 ns** | **0.267 ns** | | **0** |
-| `python3 flow/run.py` (`make flow`), 2026-12-25 15:10-15:11 UTC, with the code latch and STB as a clock | slow | 1.032 ns | 0.371 ns | D[3] to its latch, 1 ns before STB rises (t_su's margin) | |
-| same | fast | 1.014 ns | 0.270 ns | | |
-| same, figures | worst | **1.014 ns** | **0.270 ns** | | **0** |
+| run | corner | setup slack | hold slack | route violations |
+|---|---|---|---|---|
+| `python3 flow/run.py`, 2026-12-25 15:10 UTC, cleared latches | slow | 1.032 ns | 0.371 ns | |
+| same | fast | 1.014 ns | 0.270 ns | 0 |
+| `signoff sim signoff/stil.toml flow --corner tt --out build/signoff/logic/flow`, 2026-12-25 22:02 UTC, held latches | slow | 1.043 ns | 0.461 ns | |
+| same | fast | 1.020 ns | 0.289 ns | 0 |
 
-With the latch the worst setup slack is no longer the 20 ns budget's but t_su's margin:
-D's last change 1 ns before STB rises against 0.21 ns of D path (slow corner). The
-longest path to an output is from STB's rising edge through latch 4's Q_N, a predecode
-NAND3, the four break-before-make stages and CS[12]'s nor4 and inverter: 4.15 ns at the
-slow corner, 13.85 ns of slack in the 18 ns left by the output delay. Max slew, max
-capacitance and max fanout: 0 each.
+In the last run the worst setup path is D[6] to its latch (t_su's margin), the worst hold
+path u_range_lat to ENN at the fast corner, and 81 endpoints are timed, none untimed. Max slew
+and max capacitance are 0; max fanout is 1, the GATE net's nine pins (section 1.2).
 
-The figures of the CI run are in docs/datasheet.md. For the first run:
-The code path D[3] to FSB[15] arrives at 6.45 ns at the slow corner (2.45 ns of logic,
-the nor2_2 into 0.2 pF 1.14 ns of it). The worst hold path is RNG to ENN (0.36 ns slow,
-0.26 ns fast, from the 0.2 ns minimum input delay). The flow's own final report gave the
-same worst setup slack. Two runs of the flow gave equal figures.
+## 7. The planted logic fault
 
-## Run times
+`tests/faults/logic_predecode_swap.patch` (a [[fault]] in signoff/stil.toml, build `make
+build/stil_sel.spice`, fails `spec:logic_bench`) types the outputs of the predecode gates
+u_p1 and u_p2 the other way round, so each two-bit group decodes 01 as 10 and back. The
+gating check and synthesis pass it; the logic bench does not. On a `git archive` of e160466
+in /tmp with the patch applied, `make build/stil_sel.spice` and `signoff sim
+signoff/stil.toml logic --corner tt` (2026-12-25 22:02 UTC) gave failures 6304 (3152 on each
+design) and x_outputs 0, row logic_bench missed.
 
-| bench | run | wall time | side by side |
-|---|---|---|---|
-| logic | `signoff sim signoff/stil.toml logic --corner tt`, 2026-12-25 09:59 UTC | 1.5 s | with the flow run below (2 runs, 2 cores) |
-| flow | `signoff sim signoff/stil.toml flow --corner tt`, same time | 58.4 s | with the logic run above |
-| flow | `python3 flow/run.py`, 2026-12-25, alone in this worktree | 49.5-53.6 s | 1 (other worktrees' simulations ran on the machine) |
+## 8. Run times
 
-The flow's steps take 17 s of tool time by its own log; the rest is make, each step's
-start-up and the GDS merge in KLayout. It uses one core (`NUM_CORES=1`).
-
-## The planted logic fault
-
-`tests/faults/logic_predecode_swap.patch` (a [[fault]] in signoff/stil.toml, build
-`make build/stil_sel.spice`, fails `spec:logic_bench`): the outputs of the predecode gates
-u_p1 and u_p2 typed the other way round, so each two-bit group decodes 01 as 10 and back
-(code 1 turns on fine select 2, code 4 fine select 8, and the coarse selects alike). The
-gating check and synthesis pass it; the logic bench does not.
-
-Checked on a patched copy (a `git archive` of commit ad50d2c in /tmp, `make
-build/stil_sel.spice`, then `signoff sim signoff/stil.toml logic --corner tt`,
-2026-12-25 about 09:58 UTC): clean, failures 0 and x_outputs 0; patched, **failures 3840**
-(1920 of the 4096 vectors on each design, RTL and gate netlist, both from the patched
-file), x_outputs 0, row logic_bench missed. With the code latch (the patch rebased onto
-it; a `git archive` of the latch commit in /tmp, `make build/stil_sel.spice`, `python3
-benches/logic/run.py`, 2026-12-25 15:12 UTC): **failures 4242** (2121 on each design),
-x_outputs 0. `signoff run ... --only faults`
-was not used for this: it first reruns the whole clean spec, lin's mismatch samples
-included (a run started for it was stopped).
+The logic bench takes about 2 s a run and the flow about a minute on one core (17 s of it
+tool time by its own log; the rest is make, each step's start-up and the GDS merge). The
+sel_enfall bench takes about 50 s a corner (`signoff sim`, tt, 2026-12-25 21:59 UTC).
