@@ -35,7 +35,7 @@ module stil_sel (
   (* keep *) sg13g2_inv_1         u_en_data_n  (.Y(en_data_n),  .A(en_late));  // D data gates: 8
   (* keep *) sg13g2_inv_1         u_en_range_n (.Y(en_range_n), .A(en_late));  // RNG data gate
   (* keep *) sg13g2_buf_1         u_en_ba      (.X(en_ba),      .A(en_b));     // code output gates: 8
-  (* keep *) sg13g2_buf_1         u_en_bb      (.X(en_bb),      .A(en_b));     // RNG, FAST, predecode, ENAB: 8
+  (* keep *) sg13g2_buf_1         u_en_bb      (.X(en_bb),      .A(en_b));     // range, FAST, predecode, ENAB: 8
   (* keep *) sg13g2_inv_1         u_en_na      (.Y(en_na),      .A(en_b));     // code output gates: 8
   (* keep *) sg13g2_inv_1         u_en_nb      (.Y(en_nb),      .A(en_b));     // fold, ENN, ENW, FSTA: 7
   (* keep *) sg13g2_inv_1         u_en_nc      (.Y(en_nc),      .A(en_b));     // ENA: 2
