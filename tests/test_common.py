@@ -1,3 +1,6 @@
+# ============================================================================
+# test_common.py: trace reading and figure printing
+# ============================================================================
 import pytest
 
 from common import TraceError, load, main
@@ -44,3 +47,16 @@ def test_main_prints_nothing_on_a_bad_figure(capsys):
     assert capsys.readouterr().out == ""
     assert main(lambda: [("a", 1.5)]) == 0
     assert capsys.readouterr().out.strip() == "a = 1.5"
+
+
+@pytest.mark.parametrize("times", [[0, 1, 1, 2], [0, 2, 1, 3]])
+def test_time_that_does_not_increase_fails(rundir, times):
+    rows = "".join(f"{t} 0.3\n" for t in times)
+    (rundir / "t.dat").write_text("time v(out)\n" + rows)
+    with pytest.raises(TraceError, match="time does not increase at line 4"):
+        load("t.dat", ["v(out)"])
+
+
+def test_other_scale_may_repeat(rundir):
+    (rundir / "f.dat").write_text("frequency v(out)\n1 0.3\n1 0.2\n2 0.1\n")
+    assert list(load("f.dat", ["v(out)"])["v(out)"]) == [0.3, 0.2, 0.1]

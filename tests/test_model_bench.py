@@ -1,6 +1,6 @@
-"""Tests of model/bench.py and model/spice.py: what the command bench reads from its runs.
-A missing, short or garbled output, or a failed simulation, must fail; known inputs give
-known figures."""
+# ============================================================================
+# test_model_bench.py: the model bench's reading of its runs
+# ============================================================================
 import os
 
 import numpy as np
@@ -88,13 +88,13 @@ def staircase(vout, hold=80e-9, skip=None):
     for k, v in enumerate(vout):
         if k == skip:
             continue
-        for frac in (0.0, 0.8, 1.0):
+        for frac in (0.0, 0.8, 0.98):
             t.append(now + frac * hold)
             code.append(k)
             mode.append(3)
             out.append(v)
         now += hold
-        t.append(now + 0.5e-9)
+        t.append(now - 0.01 * hold)
         code.append(k + 0.5)
         mode.append(3)
         out.append(v)

@@ -1,11 +1,6 @@
-"""Shared reading and reporting for the benches' post scripts.
-
-Each deck writes its traces with ngspice's `wrdata` (wr_singlescale and
-wr_vecnames set), one file per analysis, into its run folder ($SIGNOFF_DIR).
-A post script reads them here, checks that the trace is what it must be, and
-prints figures as `name = value`. Anything missing, empty, garbled or not
-finite is an error: the script prints no figure and exits non-zero.
-"""
+# ============================================================================
+# common.py: post scripts' trace reading and figure printing
+# ============================================================================
 import math
 import os
 import sys
@@ -27,7 +22,7 @@ def load(name, columns):
 
     Returns a dict from each requested column name to a float array. The file
     must exist, hold a header naming every requested column, and at least two
-    rows of finite numbers of the header's width.
+    rows of finite numbers of the header's width; a time column must increase.
     """
     path = name if os.path.isabs(name) else os.path.join(run_dir(), name)
     if not os.path.isfile(path):
@@ -48,6 +43,12 @@ def load(name, columns):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise TraceError(f"{name}: a value is not finite")
+
+    # too few digits print neighbouring time points alike, and a figure between them is lost
+    if "time" in header:
+        back = np.flatnonzero(np.diff(data[:, header.index("time")]) <= 0)
+        if len(back):
+            raise TraceError(f"{name}: time does not increase at line {back[0] + 3}")
     out = {}
     for col in columns:
         key = col.lower()
