@@ -1,12 +1,10 @@
 * idd: supply current of follower and bias in fast and low-power mode, from a transient
-* The follower and its bias run from their own supply VDUT; everything on the bench side (the
-* IBIAS reference, the logic drivers, the input source) runs from VBENCH, so I(VDUT) is the block's
-* current with the 5 uA of IBIAS included (it flows from VDUT through the bias diode into the sink).
-* IBIAS comes from a kit-NMOS mirror sink; EN and FAST are driven through 1 kohm with 100 ps edges;
-* INP is 0.3 V through 5 kohm of rppd; OUT is tied to INN (unity follower) into 200 fF of cmim.
-* Power-down until EN rises at 100 ns (so each mode is reached by the transient, not taken from an
-* operating point), fast mode to 3 us, FAST falls at 3 us, low power to 6 us. benches/post/idd.py takes the mean
-* of each mode over the last half of its interval, picking the mode from the FAST drive it reads.
+* ============================================================================
+* idd.sp: follower and bias supply current, both modes
+* ============================================================================
+* The bench side runs from VBENCH, so I(VDUT) is the blocks' current with IBIAS's 5 uA,
+* which flows from VDUT through the bias diode into the sink. Each mode is reached by the
+* transient from power-down, not taken from an operating point.
 vdut vdut 0 {vdd}
 vbench vb 0 {vdd}
 ven en_s 0 pwl(0 0 100n 0 100.1n {vdd})
@@ -39,7 +37,7 @@ let vfast = v(fast_s)
 let vout = v(out)
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 wrdata idd.dat idd vfast vout
 .endc
 .end

@@ -1,8 +1,9 @@
 STIL ipd: power-down current of the whole DAC, VDD plus VREF
-* The DAC runs at code 128, narrow, fast, until EN falls at 300 ns; the current is the
-* mean over the last 200 ns of a 2 us transient (a failed operating point would leave
-* latches undefined, so no .op figure is used). The active current before the EN edge
-* is written too, so the post script can refuse a DAC that never ran.
+* ============================================================================
+* ipd.sp: whole-DAC power-down current, VDD plus VREF
+* ============================================================================
+* The current is a transient's mean after EN falls, not an operating point's: a failed
+* operating point would leave the latches undefined.
 .include $ROOT/benches/inc/dac_top.sp
 Ven_s en_s 0 PWL(0 {vdd} 300n {vdd} 300.1n 0)
 Vfast_s fast_s 0 {vdd}
@@ -21,7 +22,7 @@ Vd0_s d0_s 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 save i(vsup) i(vref) v(en_s)
 tran 1n 2u
 wrdata ipd.dat i(vsup) i(vref) v(en_s)

@@ -1,15 +1,10 @@
 * pm: loop gain and phase margin of the follower and its bias, Tian probe at OUT -> INN
-* Four copies of stil_follower + stil_bias in one netlist: fast (f) and low-power (l) mode, each at
-* INP = 0.1 V and 0.45 V. The loop is opened between OUT (driver side) and INN (input side) by a
-* 0-V source VT (INN - OUT = VT) and a current injection IT into OUT; run 1 injects 1 V on VT, run 2
-* 1 A on IT; benches/post/pm.py combines them into the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2)
-* (Middlebrook's double injection as Tian's probe uses it), Tv = -V(OUT)/V(INN) from run 1 and
-* Ti = (1 - iy)/iy with iy = -I(VT) from run 2. DC flows through VT, so each copy is biased closed-loop.
-* Each copy: IBIAS from a kit-NMOS mirror sink (bench 5 uA reference into a diode, mirrored) with
-* the chip's 0.5 pF IBIAS line (kit wire estimate),
-* EN and FAST from bench sources through 1 kohm, INP from a DC source through 5 kohm of rppd (the tap
-* and two transmission gates) with 100 fF on the selected bus, OUT into 200 fF of cmim plus 20 fF
-* of wiring (the plan's 220 fF).
+* ============================================================================
+* pm.sp: follower loop gain, both modes, two inputs
+* ============================================================================
+* The loop is opened between OUT and INN by a 0 V source VT and a current injection IT
+* into OUT, both closed at DC; benches/post/pm.py combines the voltage run and the current
+* run into the loop gain (Middlebrook's double injection, as Tian's probe uses it).
 vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
 venb enb_s 0 0
@@ -141,7 +136,7 @@ let ix2l45_re = real(ix2l45)
 let ix2l45_im = imag(ix2l45)
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 wrdata pm.dat vx1f01_re vx1f01_im vy1f01_re vy1f01_im ix2f01_re ix2f01_im vx1f45_re vx1f45_im vy1f45_re vy1f45_im ix2f45_re ix2f45_im vx1l01_re vx1l01_im vy1l01_re vy1l01_im ix2l01_re ix2l01_im vx1l45_re vx1l45_im vy1l45_re vy1l45_im ix2l45_re ix2l45_im
 
 .endc

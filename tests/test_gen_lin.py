@@ -1,5 +1,6 @@
-"""Tests of tools/gen_lin.py: the select levels it drives in place of stil_sel, its schedule,
-and that its DUT is the analog part of cells/stil.spice."""
+# ============================================================================
+# test_gen_lin.py: lin decks' select levels, schedule and DUT
+# ============================================================================
 import os
 import re
 import sys
@@ -55,7 +56,7 @@ def test_dut_is_the_analog_part_of_the_top_level():
         top = fh.read()
     for line in gen_top.analog_instances():
         assert line in top
-    deck = gen_lin.deck(gen_lin.DECKS["lin"], "title", [])
+    deck = gen_lin.deck(gen_lin.DECKS["lin"], "title", "lin.sp", "about")
     assert "stil_sel" not in deck and "stil_enpd" not in deck
     assert re.search(r"^Xlad .*", deck, re.M)
 
@@ -86,7 +87,7 @@ def test_model_deck_is_the_narrow_range_in_fast_mode_with_its_readout_place():
     segs, _ = gen_lin.schedule(gen_lin.DECKS["model"])
     assert {(s[2], s[3]) for s in segs} == {(1, 1)}
     assert [s[4] for s in segs] == list(range(256))
-    text = gen_lin.deck(gen_lin.DECKS["model"], "t", [], model=True)
+    text = gen_lin.deck(gen_lin.DECKS["model"], "t", "narrow.sp", "about", model=True)
     assert text.count(gen_lin.MODEL_MARK) == 1
     assert "wrdata ends.dat v(vref) v(xdut.rtn)" in text
     # the spot check keeps its four states

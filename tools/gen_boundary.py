@@ -98,7 +98,9 @@ def main(argv):
     signals.update(waves)
     mode = "fast mode" if fast else "low power"
     print_head(f"STIL boundary: one-LSB steps across coarse boundaries and carries, skewed and"
-               f" strobed, narrow range, {mode}", "tools/gen_boundary.py", signals, [0.0])
+               f" strobed, narrow range, {mode}", "boundary.sp" if fast else "boundary_lp.sp",
+               f"one-LSB steps across coarse boundaries, {mode}", "tools/gen_boundary.py",
+               signals, [0.0])
     sig = " ".join(f"v({n})" for n in ["fast_s", "stb_s"] + [f"d{b}_s" for b in range(8)])
     print(f"save v(out) v(xdut.sel) {sig}")
     print(f"tran 5n {t_end * 1e9:.1f}n")

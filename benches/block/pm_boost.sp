@@ -1,14 +1,11 @@
 * pm_boost: loop gain and phase margin of the follower with fast-mode currents and the low-power
-* nulling resistor, outside CI: the state of a wake boost that switches the bias alone
-* A first cut of the wake boost (design review E5) held stil_bias's diode at 1 unit for a fixed time
-* after EN rose while the follower's nulling resistor followed FAST, so a low-power wake ran fast
-* currents with Rf + Rl, a state that the pm bench does not cover. This deck measured it: it is
-* benches/pm.sp with the copies f01 and f45 in that state (their stil_bias has FAST = 1, their
-* stil_follower FAST = 0); l01 and l45 are pm's low-power copies unchanged (a check against pm's
-* pm_lp_deg). Post: benches/post/pm.py, whose pm_fast_deg, fc_fast_mhz and a0_fast_* figures are
-* then those of that state. Its 19-24 deg is why stil_boost gives both blocks fast mode (FSTA/FSTAB)
-* instead, a state that pm_fast covers (docs/design-notes.md). Probe, sources and loads as in
-* benches/pm.sp (its header).
+* ============================================================================
+* pm_boost.sp: loop gain, fast currents with low-power nulling
+* ============================================================================
+* Outside CI. Copies f01 and f45 run their bias in fast mode and their follower in low
+* power, the state of a first wake boost that switched the bias alone; l01 and l45 are
+* pm's low-power copies, a check against pm_lp_deg. Its 19-24 deg is why stil_boost
+* switches both blocks. Probe and post script as in benches/pm.sp.
 vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
 venb enb_s 0 0
@@ -144,7 +141,7 @@ let ix2l45_re = real(ix2l45)
 let ix2l45_im = imag(ix2l45)
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 wrdata pm.dat vx1f01_re vx1f01_im vy1f01_re vy1f01_im ix2f01_re ix2f01_im vx1f45_re vx1f45_im vy1f45_re vy1f45_im ix2f45_re ix2f45_im vx1l01_re vx1l01_im vy1l01_re vy1l01_im ix2l01_re ix2l01_im vx1l45_re vx1l45_im vy1l45_re vy1l45_im ix2l45_re ix2l45_im
 
 .endc

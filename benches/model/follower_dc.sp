@@ -1,13 +1,9 @@
 model follower_dc: static error of the follower with its bias in unity feedback, both modes
-* A block run of the model's command bench (model/bench.py), which puts signoff's header and
-* netlist before this deck. Two copies of stil_follower + stil_bias, fast (f) and low power
-* (l), each as the top level wires it (OUT tied to INN), INP fed from one DC source VIN
-* through 5 kohm of kit rppd (the tap and two transmission gates) with 100 fF of bus
-* wiring, OUT into the 200 fF slicer (kit MIM) plus 20 fF of wiring, IBIAS from a kit-NMOS
-* mirror sink (bench 5 uA reference), EN and FAST through 1 kohm (as benches/block/fdc.sp).
-* VIN is swept from 0.09 to 0.46 V in 10 mV steps (both ranges with a step to spare);
-* fol_dc.dat holds V(VIN) and both OUTs; the error is OUT - VIN (the 5 kohm carries only
-* the input's leakage).
+* ============================================================================
+* follower_dc.sp: follower static error in unity feedback
+* ============================================================================
+* model/bench.py puts signoff's header and netlist before this deck. The 5 kohm input
+* carries only the input's leakage, so the error is OUT - VIN.
 vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
 venb enb_s 0 0
@@ -50,7 +46,7 @@ Xwol outl 0 cparasitic c=20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=12
 save src outf outl
 dc vin 0.09 0.46 0.01
 wrdata fol_dc.dat v(src) v(outf) v(outl)

@@ -1,16 +1,9 @@
 model noise: noise densities and transfer of the follower with its bias, both modes
-* A block run of the model's command bench (model/bench.py), which puts signoff's header and
-* netlist before this deck. The circuit of benches/model/follower_dc.sp (fast copy f, low-power
-* copy l, each fed from VIN through a 5 kohm kit rppd R_s) with VIN at 0.3 V, the middle of
-* the narrow range. No KLU (it breaks .noise); no save list (with one, .noise stores nothing).
-* Writes:
-*   noise_h.dat       |H|^2 = |V(OUT)/V(VIN)|^2 of each copy, 1 Hz-1 GHz, 10 points a decade
-*   noise_fast.raw    .noise at OUT of copy f (binary rawfile): the total and every
-*   noise_lp.raw      device's share, V/sqrt(Hz), same points (copy l)
-*   noise_op.txt      OUT of each copy at the operating point
-*   noise_rppd.txt    a lone rppd's noise density at 10 kHz against sqrt(4kTR) (must be 1)
-* The model (model/noise.py) takes R_s's share out of each total to leave the follower's own
-* density, and adds the ladder's and the gates' 4kTR through |H|^2.
+* ============================================================================
+* noise.sp: follower and bias noise and transfer, both modes
+* ============================================================================
+* model/bench.py puts signoff's header and netlist before this deck. No KLU (it breaks
+* .noise) and no save list (with one, .noise stores nothing).
 vdd vdd 0 {vdd}
 ven en_s 0 {vdd}
 venb enb_s 0 0
@@ -58,7 +51,7 @@ Rtk tk 0 1meg
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=12
 set filetype=binary
 op
 let r_rn = v(rn) / 1u
