@@ -1,3 +1,6 @@
+# ============================================================================
+# test_boundary.py: boundary post script against known traces
+# ============================================================================
 import os
 import sys
 
@@ -20,8 +23,12 @@ LOW4, D4 = 0x0F, 0x10
 STROBE_DELAY = gen_boundary.T_HOLD + gen_boundary.SKEW + gen_boundary.T_SETUP
 
 
-def level(code):
-    return 0.2 + code * LSB
+WIDE = gen_boundary.WIDE
+RANGE_UP, RANGE_BACK = ("fast", WIDE | 146, 128, WIDE), ("fast", 128, WIDE | 146, 0x12)
+
+
+def level(state):
+    return boundary.nominal(state)
 
 
 def sample(levels_times, t):
@@ -62,7 +69,7 @@ def trace(write_dat, mode="fast", glitch=None, sign_swap=(), bits_inverted=False
             v_new = level(code_prev) - (level(c) - level(code_prev))
         dt = t[w] - t_resp
         g = glitch.get(key, 0.0)
-        direction = 1 if c >= code_prev else -1
+        direction = 1 if level(c) >= level(code_prev) else -1
         if g > 0:
             start = v_prev - direction * g * LSB
         elif g < 0:
@@ -84,23 +91,24 @@ def trace(write_dat, mode="fast", glitch=None, sign_swap=(), bits_inverted=False
     if stb_low:
         stb = np.zeros(len(t))
     cols["v(stb_s)"] = VDD * stb
-    for b in range(8):
-        bit = sample(waves[f"d{b}_s"], t)
-        for t0, t1 in dropped:     # the dropped step's bits stay where they were
+    for name in [f"d{b}_s" for b in range(8)] + ["rng_s"]:
+        bit = sample(waves[name], t)
+        for t0, t1 in dropped:     # the dropped step's inputs stay where they were
             w = (t >= t0 - 2e-9) & (t < t1)
             bit[w] = bit[np.flatnonzero(t < t0 - 2e-9)[-1]]
-        if bits_inverted:
+        if bits_inverted and name != "rng_s":
             bit = 1 - bit
-        cols[f"v(d{b}_s)"] = VDD * bit
+        cols[f"v({name})"] = VDD * bit
     write_dat("boundary.dat", cols)
 
 
-def settle(g, tk=TAU, strobed=False):
-    """Known settling time (ns) of a step with a glitch of g LSB (g > 0, away side)."""
+def settle(g, tk=TAU, strobed=False, size=1.0):
+    """Known settling time (ns) of a step of `size` LSB with a glitch of g LSB (g > 0, away
+    side)."""
     extra = STROBE_DELAY * 1e9 if strobed else 0.0
     if not g:
-        return tk * np.log(2) * 1e9 + extra
-    return (T_P + tk * np.log(2 * (1 + g))) * 1e9 + extra
+        return tk * np.log(2 * size) * 1e9 + extra
+    return (T_P + tk * np.log(2 * (size + g))) * 1e9 + extra
 
 
 @pytest.mark.parametrize("mode", ["fast", "lp"])
@@ -132,7 +140,7 @@ def test_overshoot_past_the_new_code(write_dat):
 
 @pytest.mark.parametrize("first,second", [(2.0, 4.0), (4.0, 2.0)])
 def test_worst_picked_in_both_orders(write_dat, first, second):
-    trace(write_dat, glitch={("fast", 15, 16, None): first, ("fast", 240, 239, None): second})
+    trace(write_dat, glitch={("fast", 127, 128, None): first, ("fast", 240, 239, None): second})
     f = dict(boundary.compute("fast"))
     assert f["glitch_lsb"] == pytest.approx(4.0, rel=0.01)
     assert f["t_settle_ns"] == pytest.approx(settle(4.0), rel=0.02)
@@ -153,6 +161,48 @@ def test_skewed_worst_in_both_orders(write_dat, first, second):
     trace(write_dat, glitch={("fast", 15, 16, LOW4): first, ("fast", 8, 7, 0x08): second})
     f = dict(boundary.compute("fast"))
     assert f["skew_glitch_lsb"] == pytest.approx(3.0, rel=0.01)
+
+
+@pytest.mark.parametrize("mode", ["fast", "lp"])
+def test_range_glitch_known_answer(write_dat, mode):
+    key = (mode, WIDE | 146, 128, WIDE)
+    size = (level(128) - level(WIDE | 146)) / LSB
+    trace(write_dat, mode, glitch={key: 2.0})
+    f = dict(boundary.compute(mode))
+    assert f["range_glitch_lsb"] == pytest.approx(2.0, rel=0.01)
+    assert f["glitch_lsb"] == pytest.approx(2.0, rel=0.01)
+    assert f["skew_glitch_lsb"] == pytest.approx(2.0, rel=0.01)
+    expect = settle(2.0, strobed=True, size=size)
+    assert f["range_settle_ns"] == pytest.approx(expect, rel=0.02)
+    assert f["t_settle_ns"] == pytest.approx(expect, rel=0.02)
+
+
+def test_clean_range_step_settles_at_once(write_dat):
+    # 0.5 LSB apart by design: OUT never leaves the band, and that is no failure
+    trace(write_dat)
+    assert dict(boundary.compute("fast"))["range_settle_ns"] == 0.0
+
+
+@pytest.mark.parametrize("first,second", [(1.5, 3.5), (3.5, 1.5)])
+def test_range_and_boundary_worst_in_both_orders(write_dat, first, second):
+    trace(write_dat, glitch={RANGE_BACK: first, ("fast", 127, 128, None): second})
+    f = dict(boundary.compute("fast"))
+    assert f["glitch_lsb"] == pytest.approx(3.5, rel=0.01)
+    assert f["range_glitch_lsb"] == pytest.approx(first, rel=0.01)
+
+
+def test_range_step_to_another_level_fails(write_dat):
+    # OUT ends 0.5 LSB below wide 146 instead of 0.5 LSB above it: the narrow 128 level
+    # no longer matches the one-LSB steps' 128
+    trace(write_dat, sign_swap={RANGE_UP})
+    with pytest.raises(TraceError, match="LSB"):
+        boundary.compute("fast")
+
+
+def test_missing_step_back_to_wide_fails(write_dat):
+    trace(write_dat, drop={RANGE_BACK})
+    with pytest.raises(TraceError, match="missing"):
+        boundary.compute("fast")
 
 
 def test_code_edges_lead():
@@ -177,7 +227,7 @@ def test_code_edges_lead():
     assert (a, b, lead) == (15, 16, None)
 
 
-@pytest.mark.parametrize("slow", [("fast", 16, 15, None), ("fast", 239, 240, None)])
+@pytest.mark.parametrize("slow", [("fast", 128, 127, None), ("fast", 239, 240, None)])
 def test_slowest_settling_picked(write_dat, slow):
     trace(write_dat, tau={slow: 20e-9})
     f = dict(boundary.compute("fast"))
@@ -201,7 +251,8 @@ BAD_TRACES = [
     ("fast", {"stb_high": True}, "strobed"),             # skewed steps without the strobe
     ("fast", {"stb_low": True}, "STB"),                  # every-bit steps with STB low
     ("fast", {"drop": {("fast", 15, 16, D4)}}, "missing"),
-    ("lp", {"drop": {("lp", 15, 16, None)}}, "missing"),
+    ("lp", {"drop": {("lp", 127, 128, None)}}, "missing"),
+    ("lp", {"drop": {("lp", WIDE | 146, 128, WIDE)}}, "missing"),
     ("lp", {"sign_swap": {("lp", 127, 128, None)}}, "LSB"),
     ("fast", {"bits_inverted": True}, None),
 ]
