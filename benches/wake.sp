@@ -1,7 +1,12 @@
-STIL wake: EN edge to within 0.5 LSB of final, narrow range, fast mode
-* Codes 0, 128 and 255, each from the DC operating point of power-down (the state after an
-* arbitrarily long sleep); EN rises at 100 ns with a 100 ps edge. The bench and its runs are
-* benches/inc/wake_core.sp, shared with wake_lp (low power).
-.param fast=1
+STIL wake: EN edge to within 0.5 LSB of the held code, narrow range, fast mode
+* ============================================================================
+* wake.sp: wake from the DC start and three sleeps, fast mode
+* ============================================================================
+* wake_end is r3 + awake in benches/inc/wake_core.sp: 10 ns + 4 awake + 542 ns.
+.param fast  = 1
+.param awake = 260n
+.control
+set wake_end = 1592n
+.endc
 .include $ROOT/benches/inc/wake_core.sp
 .end

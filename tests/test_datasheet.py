@@ -1,4 +1,6 @@
-"""Tests of tools/gen_datasheet.py's reading and summary (the plots are drawn from run folders)."""
+# ============================================================================
+# test_datasheet.py: datasheet generator's reading and summary
+# ============================================================================
 import json
 import os
 import sys
@@ -305,32 +307,33 @@ def test_bench_corners_from_rows():
     assert g.bench_corners(rows, "nothing") == list(g.CORNERS)
 
 
-def wake_figs(worst, per_code):
+def wake_figs(worst, per_case):
     figs = {"t_wake_ns": worst, "v_peak_mv": 398.7, "v_over_mv": 0.5}
-    figs.update({f"t_wake_{c}_ns": t for c, t in zip((0, 128, 255), per_code)})
+    figs.update({f"t_wake_{k}_ns": t for k, t in zip(("dc", "sleep1", "sleep20", "sleep500"),
+                                                       per_case)})
     return figs
 
 
 def test_wake_without_low_power_says_not_run(tmp_path):
     spec = tmp_path / "stil" / "spec"
     for c, t in (("tt", 170.0), ("ss_cold", 232.0), ("ff_hot", 150.0)):
-        post_log(spec / "wake" / c, wake_figs(t, (t - 20, t - 10, t)))
+        post_log(spec / "wake" / c, wake_figs(t, (t - 20, t - 30, t - 10, t)))
     wakes = g.wake_runs(str(tmp_path), lambda bench: list(g.CORNERS))
     assert wakes[1] == ("wake_lp", "low power", None)
     text = g.wake_text(wakes)
     assert "The low-power wake was not run" in text and "no wake_lp run folder" in text
-    assert "| fast | wake | ss_cold | 232.0 | 212.0 | 222.0 | 232.0 | 398.7 |" in text
+    assert "| fast | wake | ss_cold | 232.0 | 212.0 | 202.0 | 222.0 | 232.0 | 398.7 |" in text
     assert "| low power |" not in text
 
 
 def test_wake_in_both_modes(tmp_path):
     spec = tmp_path / "stil" / "spec"
     for c in g.CORNERS:
-        post_log(spec / "wake" / c, wake_figs(170.0, (150.0, 160.0, 170.0)))
-        post_log(spec / "wake_lp" / c, wake_figs(472.5, (300.0, 400.0, 472.5)))
+        post_log(spec / "wake" / c, wake_figs(170.0, (150.0, 140.0, 160.0, 170.0)))
+        post_log(spec / "wake_lp" / c, wake_figs(472.5, (300.0, 350.0, 400.0, 472.5)))
     text = g.wake_text(g.wake_runs(str(tmp_path), lambda bench: list(g.CORNERS)))
     assert "not run" not in text
-    assert "| low power | wake_lp | tt | 472.5 | 300.0 | 400.0 | 472.5 | 398.7 |" in text
+    assert "| low power | wake_lp | tt | 472.5 | 300.0 | 350.0 | 400.0 | 472.5 | 398.7 |" in text
     assert "| fast | wake | ff_hot | 170.0 |" in text
     # a low-power wake that lacks a corner, or a figure, stops the script
     import shutil
@@ -338,7 +341,7 @@ def test_wake_in_both_modes(tmp_path):
     with pytest.raises(g.DatasheetError, match="ff_hot"):
         g.wake_runs(str(tmp_path), lambda bench: list(g.CORNERS))
     post_log(spec / "wake_lp" / "ff_hot", {"t_wake_ns": 400.0})
-    with pytest.raises(g.DatasheetError, match="t_wake_0_ns"):
+    with pytest.raises(g.DatasheetError, match="t_wake_dc_ns"):
         g.wake_runs(str(tmp_path), lambda bench: list(g.CORNERS))
     # the fast-mode wake must be there
     shutil.rmtree(spec / "wake")
@@ -383,11 +386,11 @@ def test_pin_table_from_the_netlist(monkeypatch):
     assert ports[-1] == "OUT" and ports[8:16] == [f"D{k}" for k in range(7, -1, -1)]
     d_line = [line for line in table.splitlines() if line.startswith("| D7..D0 |")]
     assert len(d_line) == 1
-    assert "may change at any time while EN is 1 and STB is 0" in d_line[0]
+    assert "may change at any time while STB is 0" in d_line[0]
     assert "benched: 1 ns, either bit group first" in d_line[0]
     assert "settled 1 ns before STB rises, held 1 ns after it falls" in d_line[0]
     stb_line = [line for line in table.splitlines() if line.startswith("| STB |")]
-    assert len(stb_line) == 1 and "cleared in power-down" in stb_line[0]
+    assert len(stb_line) == 1 and "through power-down too" in stb_line[0]
     # pins in the netlist's order, D7..D0 where D7 stands
     pins = [line.split("|")[1].strip() for line in table.splitlines()[2:]]
     assert pins == ["VDD", "VSS", "VREF", "IBIAS", "EN", "FAST", "RNG", "STB", "D7..D0", "OUT"]
@@ -427,7 +430,7 @@ def test_inl_and_dnl_rows_say_endpoint_corrected():
 def test_document_holds_the_new_sections(tmp_path):
     build = small_run(tmp_path)
     cells = g.range_ends(build, lambda bench: ["tt"])
-    post_log(tmp_path / "stil" / "spec" / "wake" / "tt", wake_figs(170.0, (150.0, 160.0, 170.0)))
+    post_log(tmp_path / "stil" / "spec" / "wake" / "tt", wake_figs(170.0, (150.0, 140.0, 160.0, 170.0)))
     wakes = g.wake_runs(build, lambda bench: ["tt"])
     text = g.document([], [], "test run", {}, [], [], cells, wakes)
     assert "## Range ends" in text and "## Wake from power-down" in text
@@ -442,7 +445,7 @@ def test_main_reads_the_ends_and_wake_at_the_rows_corners(tmp_path, capsys):
     build = tmp_path / "signoff"
     small_run(build, corners=g.CORNERS)
     for c in g.CORNERS:
-        post_log(build / "stil" / "spec" / "wake" / c, wake_figs(170.0, (150.0, 160.0, 170.0)))
+        post_log(build / "stil" / "spec" / "wake" / c, wake_figs(170.0, (150.0, 140.0, 160.0, 170.0)))
     model_run(build / "stil" / "spec" / "model", 1)
     for conf in ("stil", "stil_ladder"):
         (build / conf / "spec").mkdir(parents=True, exist_ok=True)

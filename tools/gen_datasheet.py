@@ -1,32 +1,7 @@
 #!/usr/bin/env python3
-"""Write docs/datasheet.md, its curves (docs/datasheet/*.png) and the README's results table.
-
-    python3 tools/gen_datasheet.py --run "TEXT" [--build build/signoff] [--no-plots]
-                                   [--docs docs] [--readme README.md]
-
-Everything comes from one run of `signoff run` on every configuration in signoff/, read from
-its folders under --build (default build/signoff): for each configuration NAME, NAME/spec/
-values.csv (every figure that a row judges, with where it was taken), NAME/report.json (each
-row's status) and the run folders NAME/spec/BENCH/CORNER[_sample_K]/ that the benches wrote.
-The rows themselves (about, limit, unit, corners) are read from the configurations and the
-limits files that they include; what is not met or not built is read from signoff/pending.
---run names that run in every table and plot (for instance "CI run of commit 77ead7f,
-2026-12-25"). Nothing is typed in: a row with no value says so, and a configuration, report,
-value file or run folder that is missing stops the script (exit 1) rather than leave a gap.
-
-Figures that no row judges are read from the run folders' post.log ("name = number", as the
-post scripts print them): the range ends V(code 0) and V(code 255) that lin, lin_lp_wide and
-lin_lp_narrow print (v0_<range>_mv, v255_<range>_mv), at every corner that their rows name,
-and the wake times of wake and, where the run has it, wake_lp. A low-power wake that the run
-does not have is said to be not run; any other missing run, log or figure stops the script.
-
-Which view a figure comes from follows from its bench (VIEW below): the whole-DAC benches
-simulate the extracted ladder with every other block as its schematic and the select logic
-as its synthesised kit cells; pm and idd simulate the follower and bias alone (schematic);
-`model` prints the Python model's figures beside the transistors'; `logic` is Icarus; `flow`
-is the kit's stock OpenROAD flow; the ladder configuration judges the extracted ladder alone.
-A bench that is not in VIEW stops the script, so a new bench gets its view named here first.
-"""
+# ============================================================================
+# gen_datasheet.py: datasheet, its curves and the README's results
+# ============================================================================
 import argparse
 import csv
 import json
@@ -42,7 +17,8 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
-# bench -> the view its figures come from
+# The view each bench's figures come from. A bench missing here stops the script, so a new
+# bench gets its view named first.
 VIEW = {
     "lin": "transistors, extracted ladder",
     "lin_lp_wide": "transistors, extracted ladder",
@@ -609,10 +585,12 @@ def ends_text(cells):
 
 # ---------------------------------------------------------------- wake in both modes
 
-# Wake from power-down, narrow range, codes 0, 128 and 255, both benches through
-# benches/post/wake.py: fast mode (wake, the locked row wake_fast) and low power (wake_lp),
-# which a run may not have; without its run folder the datasheet says that it was not run.
+# Wake from power-down, narrow range, from the DC start and after sleeps, both benches
+# through benches/post/wake.py: fast mode (wake, the locked row wake_fast) and low power
+# (wake_lp), which a run may not have; without its run folder the datasheet says so.
 WAKE_BENCHES = (("wake", "fast"), ("wake_lp", "low power"))
+WAKE_CASES = {"dc": "DC start", "sleep1": "after 1 ns", "sleep20": "after 20 ns",
+              "sleep500": "after 500 ns"}
 
 
 def wake_codes():
@@ -620,8 +598,13 @@ def wake_codes():
     return wpost.CODES
 
 
+def wake_cases():
+    import wake as wpost
+    return wpost.CASES
+
+
 def wake_names():
-    return ["t_wake_ns"] + [f"t_wake_{c}_ns" for c in wake_codes()] + ["v_peak_mv"]
+    return ["t_wake_ns"] + [f"t_wake_{k}_ns" for k in wake_cases()] + ["v_peak_mv"]
 
 
 def has_bench(build, bench, config="stil"):
@@ -644,12 +627,14 @@ def wake_runs(build, corners_of):
 
 
 def wake_text(wakes):
-    codes = wake_codes()
-    head = ("| mode | bench | run | worst code (ns) | " +
-            " | ".join(f"code {c} (ns)" for c in codes) + " | OUT's highest after EN (mV) |")
-    lines = ["Wake from power-down: the EN edge to OUT within 0.5 narrow LSB of its final value,",
-             "narrow range, codes " + ", ".join(map(str, codes)) + " (benches/post/wake.py), on",
-             "transistors with the extracted ladder; the locked row wake_fast judges fast mode.",
+    codes, cases = wake_codes(), wake_cases()
+    head = ("| mode | bench | run | worst (ns) | " +
+            " | ".join(f"{WAKE_CASES[k]} (ns)" for k in cases) + " | OUT's highest after EN (mV) |")
+    lines = ["Wake: the EN edge to OUT within 0.5 narrow LSB of the held code, narrow range,",
+             "codes " + " and ".join(map(str, codes)) + " strobed before each sleep, from the DC",
+             "start in power-down and after sleeps of 1, 20 and 500 ns (benches/post/wake.py),",
+             "the worst code of each; transistors with the extracted ladder. The locked row",
+             "wake_fast judges fast mode.",
              "", head, "|" + "---|" * (head.count("|") - 1)]
     absent = []
     for bench, mode, runs in wakes:
@@ -658,7 +643,7 @@ def wake_text(wakes):
             continue
         for corner, where, figs in runs:
             lines.append(f"| {mode} | {bench} | {where} | {fmt(figs['t_wake_ns'])} | " +
-                         " | ".join(fmt(figs[f't_wake_{c}_ns']) for c in codes) +
+                         " | ".join(fmt(figs[f't_wake_{k}_ns']) for k in cases) +
                          f" | {fmt(figs['v_peak_mv'])} |")
     for bench, mode in absent:
         adj = mode.replace(" ", "-")
@@ -737,15 +722,15 @@ def plot_steps(plt, build, out, run):
         found = bpost.steps(path, mode)
         for k, st in enumerate(found):
             w = (t >= st["t_edge"] - 10e-9) & (t <= st["t_edge"] + 80e-9)
-            sign = 1.0 if st["to"] > st["from"] else -1.0
+            sign = 1.0 if st["v_after"] >= st["v_before"] else -1.0
             label = (("fast" if mode == "fast" else "low power") + f", {len(found)} steps"
                      if k == 0 else None)
             axes[1].plot((t[w] - st["t_edge"]) * 1e9, sign * (v[w] - st["v_before"]) / bpost.LSB,
                          color=color, lw=0.7, label=label)
     axes[1].set_xlabel("ns from the step's first edge")
-    axes[1].set_ylabel("OUT from the old code, step up (LSB)")
-    axes[1].set_title("one-LSB steps, 15/16 127/128 239/240 7/8\n(8 of 14 skewed 1 ns, strobed)",
-                      fontsize=8)
+    axes[1].set_ylabel("OUT from the old level, step up (LSB)")
+    axes[1].set_title("one-LSB steps 15/16 127/128 239/240 7/8, range wide 146 / narrow 128"
+                      "\n(10 of 14 skewed 1 ns, strobed)", fontsize=8)
     axes[1].legend(fontsize=6)
     axes[1].grid(alpha=0.3)
     fig.suptitle(f"steps at tt (step_fast, step_lp, boundary, boundary_lp)\n{run}", fontsize=8)
@@ -753,8 +738,8 @@ def plot_steps(plt, build, out, run):
 
 
 def plot_wake(plt, build, out, run):
-    """Wake from power-down at codes 0, 128, 255, narrow range (tt): fast mode (wake) and, where
-    the run has it, low power (wake_lp)."""
+    """Wake from the DC start and the three sleeps at each code, narrow range (tt): fast mode
+    (wake) and, where the run has it, low power (wake_lp)."""
     from common import load
     benches = [(b, m) for b, m in WAKE_BENCHES if b == "wake" or has_bench(build, b)]
     fig, axes = plt.subplots(1, len(benches), figsize=(6 * len(benches), 3), squeeze=False)
@@ -898,9 +883,9 @@ PIN_ROLE = {
     "IBIAS": "bias current input, 5 uA sunk by the chip's mirror (0.5 pF line in the benches)",
     "EN": "enable; 0 is power-down (weak pull-down inside)",
     "FAST": "follower mode: 1 fast, 0 low power",
-    "RNG": "range: 1 narrow 0.2-0.4 V, 0 wide 0.1-0.45 V",
-    "STB": "code strobe: 1 the code latch passes D7..D0, 0 it holds the code; cleared in "
-           "power-down, so the DAC wakes at code 0 until STB is 1",
+    "RNG": "range: 1 narrow 0.2-0.4 V, 0 wide 0.1-0.45 V, through the code latch with D7..D0",
+    "STB": "code strobe: 1 the code latch passes D7..D0 and RNG, 0 it holds them, through "
+           "power-down too, so the DAC wakes at the code and range last strobed",
     "OUT": "threshold output, drives the slicer input (200 fF)",
 }
 CODE_BITS = 8
@@ -936,7 +921,7 @@ def pin_table(spice):
         if p == codes[0]:
             skew, setup, hold = d_timing()
             lines.append(f"| {codes[0]}..{codes[-1]} | code, {codes[0]} the MSB, through the code "
-                         "latch: it may change at any time while EN is 1 and STB is 0, its bits in "
+                         "latch: it may change at any time while STB is 0, its bits in "
                          f"any order and with any skew (benched: {skew:g} ns, either bit group "
                          f"first); settled {setup:g} ns before STB rises, held {hold:g} ns after it "
                          "falls. With STB held at 1 the latch is transparent and D's bits must "
@@ -1051,9 +1036,12 @@ def replace_block(text, block):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="Write docs/datasheet.md, its curves and the README's"
+                                 " results table from one signoff run; nothing is typed in, and"
+                                 " a missing input stops the script.")
     ap.add_argument("--run", required=True, help="the run's name, printed in every table and plot")
-    ap.add_argument("--build", default=os.path.join(ROOT, "build", "signoff"))
+    ap.add_argument("--build", default=os.path.join(ROOT, "build", "signoff"),
+                    help="the run's folders, one a configuration (default build/signoff)")
     ap.add_argument("--no-plots", action="store_true", help="the README's table alone")
     ap.add_argument("--docs", default=os.path.join(ROOT, "docs"),
                     help="folder for datasheet.md and datasheet/*.png (default docs/)")
