@@ -158,6 +158,7 @@ BAD_TRACES = [
     ({"tap_offset": 3 * LSB}, "tap"),
     ({"flat": True}, "did not move"),                      # the DC start never moved
     ({"taus": {"sleep1": 200e-9}}, "settled"),             # still moving at the strobe
+    ({"taus": {"sleep500": 42e-9}}, "apart"),              # a tail that drags its final
 ]
 
 

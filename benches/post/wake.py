@@ -11,6 +11,7 @@ from settle import final_value, settle_time
 
 LSB = 0.2 / 256
 TAP_LIMIT = 2 * LSB
+QUIET = LSB / 4
 MODES = ("fast", "lp")
 
 # Codes 0 and 255. In power-down OUT rests at 0 V and SEL near 0 V, the first stage's
@@ -104,6 +105,12 @@ def wake_code(code, mode="fast"):
     missing = [c for c in CASES if c not in cases]
     if missing:
         raise TraceError(f"code {code}: no wake for " + ", ".join(missing))
+
+    # a slow tail drags the final value with it: every case must end at the same level
+    finals = [cases[k][2] for k in CASES]
+    if max(finals) - min(finals) > QUIET:
+        raise TraceError(f"code {code}: finals {(max(finals) - min(finals)) / LSB:.2f} LSB apart"
+                         " across the cases: a wake has not settled by its window's end")
     return cases
 
 

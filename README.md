@@ -118,7 +118,8 @@ tolerances against tight operating points at ss_cold and ff_hot, outside CI
   staircase on transistors (docs/blocks/model.md).
 - `benches/`: plain ngspice decks, one per bench of the locked rows and of the project's own
   (boundary, boundary_lp: one-LSB steps across coarse boundaries and carries, some with the
-  code's bits skewed and strobed; wake_lp: wake in low power), with their post scripts in
+  code's bits skewed and strobed, and a strobed range change; wake_lp: wake in low power from
+  the DC start and after sleeps, as wake in fast mode), with their post scripts in
   `benches/post/`; `benches/block/`: block benches used while designing.
 - `signoff/`: the configurations (stil.toml, kind models, the whole DAC; stil_ladder.toml, kind
   analog, the drawn ladder), the locked limits' copies and the pending list.

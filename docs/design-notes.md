@@ -881,3 +881,69 @@ samples:
     (the order is only ever raised from 1 to 2); `newtrunc` needs a build with the
     predictor; OSDI devices have no bypass; trapezoidal integration moved OUT by up to 7 uV
     (trial). lin's decks and tools/gen_lin.py stay as they were.
+
+## F4: range change in the boundary benches (benches boundary, boundary_lp)
+
+What failed (design review F4): RNG reached the reference switches directly while the code
+waited for STB, so a range change with a code change moved OUT to the new range at the old
+code until the strobe. The benches now step wide 146 to narrow 128 and back (0.5 LSB apart),
+RNG and D 1 ns apart, strobed. Runs: `signoff sim signoff/stil.toml boundary --corner tt`
+and the same for boundary_lp, extracted ladder, the rest schematic, 2026-12-25; before the
+latch on RNG, runs bench_boundary_tt_after2 and bench_boundary_lp_tt_after2; with it (the
+nine latches of the select logic), runs bench_boundary_tt_merged and
+bench_boundary_lp_tt_merged (folders under build/signoff/).
+
+| step | RNG direct, fast | RNG direct, low power | RNG latched, fast | RNG latched, low power |
+|---|---|---|---|---|
+| wide 146 -> narrow 128, RNG first | 2.51 LSB, 29.0 ns | 2.16 LSB, 25.1 ns | 0.51 LSB, 14.5 ns | 0.40 LSB, 15.2 ns |
+| narrow 128 -> wide 146, D first | 5.16 LSB, 37.3 ns | 4.07 LSB, 34.9 ns | 5.23 LSB, 39.1 ns | 4.14 LSB, 36.2 ns |
+
+The latch fixes the step into the narrow range. The step into the wide range still fails the
+rows boundary_glitch_fast and boundary_glitch_lp (1 LSB): with RNG latched it is no longer
+the order of RNG and D. SEL drops 14.6 LSB for about 4 ns after the strobe, while the
+reference switches hand the ladder from RTN to RTW and RBW, and OUT follows it down to
+-5.4 LSB at 16 ns and returns with about 10 ns. Its fix lies in the reference switches or
+the ladder's ends, not in the benches; no attempt yet.
+
+## F5: digits in the decks' traces
+
+What failed (design review F5): with `option numdgt=7` a trace prints time to seven digits,
+so two time points less than 1 ps apart late in a run print alike, and a post script that
+needs time to increase refuses the trace (boundary at ss, 1.26 V, 85 C gave no figure).
+Every deck that writes a trace, and every generator that writes a deck, now sets
+`option numdgt=12`, and benches/post/common.py refuses a time column that does not increase
+in every post script, not only in boundary's.
+
+## F1, F3: wake after sleeps (benches wake, wake_lp)
+
+What failed (design reviews F1, F3): the wake benches woke only from the DC operating point
+of power-down with STB at 1, and power-down cleared the code. The select logic now keeps
+the code and the range through power-down, and each wake deck runs one transient a code
+(0 and 255): the DC start in power-down with the held code set on the latches' storage
+nodes, then sleeps of 1, 20 and 500 ns, the code strobed before each sleep and D and RNG at
+its complement and the wide range while asleep, STB low through every wake. Every wake
+ended on the held code's tap. Runs: `signoff sim signoff/stil.toml wake --corner C` and the
+same for wake_lp, extracted ladder, the rest schematic, 2026-12-25, with the select logic
+that keeps its code; folders under build/signoff/. Worst code of each case, in ns:
+
+| bench, corner (run) | DC start | after 1 ns | after 20 ns | after 500 ns | worst | row |
+|---|---|---|---|---|---|---|
+| wake, tt (bench_wake_tt_s2) | 166.1 | 126.5 | 116.3 | 165.6 | 166.1 | 400, met |
+| wake, ss_cold (bench_wake_ss_cold_after) | 169.1 | 131.7 | 110.7 | 175.9 | 175.9 | 400, met |
+| wake_lp, tt (bench_wake_lp_tt_final) | 310.8 | 357.7 | 350.1 | 355.8 | 357.7 | 400, met |
+| wake_lp, ss_cold (bench_wake_lp_ss_cold_after) | 345.0 | 374.4 | 371.0 | 417.8 | 417.8 | 400, missed |
+
+Low power still depends on the sleep: after 1 and 20 ns OUT overshoots by 11-25 mV (14-32
+LSB) before it settles, and after 500 ns at ss_cold code 255 was still 0.28 LSB below its
+level at the end of its 480 ns window. The post script now refuses such a trace (every case
+of a code must end within a quarter LSB of the others), so wake_lp gives no figure at
+ss_cold; the 417.8 ns above is the figure of the same run before that check. The fix
+belongs to the follower and bias (F2), not to the benches.
+
+Cost: the four cases take about 2,000 time points a code against about 520 for the one
+wake before, and their points are the costly ones (the wakes and the strobes, about 25
+points at each breakpoint). Edges that coincide were merged into shared breakpoints (D and
+RNG return as EN falls). A longest time step of 5 ns in place of 2 ns (a copy of the tt deck
+run by ngspice-45) cut the points by 20 % but the time by 3 % and moved a wake by 1.5 ns,
+and ngspice's default reltol (1e-3 for 1e-4) took 74 s against 267 s but left a 1 ns wake
+unsettled at the end of its window: neither was kept.
