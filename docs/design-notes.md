@@ -933,8 +933,8 @@ that keeps its code; folders under build/signoff/. Worst code of each case, in n
 | wake_lp, tt (bench_wake_lp_tt_final) | 310.8 | 357.7 | 350.1 | 355.8 | 357.7 | 400, met |
 | wake_lp, ss_cold (bench_wake_lp_ss_cold_after) | 345.0 | 374.4 | 371.0 | 417.8 | 417.8 | 400, missed |
 
-Low power still depends on the sleep: after 1 and 20 ns OUT overshoots by 11-25 mV (14-32
-LSB) before it settles, and after 500 ns at ss_cold code 255 was still 0.28 LSB below its
+Low power still depends on the sleep: after 1 and 20 ns OUT overshoots by 12-27 mV (15-34
+LSB) at tt and ss_cold before it settles (fast mode by up to 14 mV after the 1 ns sleep), and after 500 ns at ss_cold code 255 was still 0.28 LSB below its
 level at the end of its 480 ns window. The post script now refuses such a trace (every case
 of a code must end within a quarter LSB of the others), so wake_lp gives no figure at
 ss_cold; the 417.8 ns above is the figure of the same run before that check. The fix
