@@ -947,3 +947,26 @@ RNG return as EN falls). A longest time step of 5 ns in place of 2 ns (a copy of
 run by ngspice-45) cut the points by 20 % but the time by 3 % and moved a wake by 1.5 ns,
 and ngspice's default reltol (1e-3 for 1e-4) took 74 s against 267 s but left a 1 ns wake
 unsettled at the end of its window: neither was kept.
+
+## F6: the cost of the changed benches
+
+Each pair below ran side by side, before and after, as ngspice-45 on the deck and netlist
+that `signoff sim signoff/stil.toml BENCH --corner C` had written (extracted ladder, the rest
+schematic), one thread each, 2026-12-25 21:55-22:35 UTC; "before" is the deck of commit
+44c43f2 with its select logic, "after" this branch's deck with the select logic that keeps
+its code. wake_lp at tt was timed on `signoff sim` runs alone (bench_wake_lp_tt_before and
+bench_wake_lp_tt_final, each beside one other simulation).
+
+| bench | corner | before (s) | after (s) | time points a code or run, before / after |
+|---|---|---|---|---|
+| boundary | tt | 189 | 219 | 3,037 / 3,368 |
+| boundary_lp | tt | 184 | 208 | |
+| wake | tt | 114 | 261 | about 520 / 2,000 a code, three codes / two |
+| wake | ss_cold | 153 | 269 | |
+| wake_lp | tt | 91 | 287 | |
+| wake_lp | ss_cold | 158 | 316 | |
+
+The boundary benches lost the unskewed 15/16 pair and gained the two range steps with no
+jump between them; they cost about 12 % more, the range steps' reference switches and the
+select logic's nine latches included. The wake benches cost about twice as much: four
+wakes and three strobes a code in place of one wake, in fewer codes.
