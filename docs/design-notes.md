@@ -912,7 +912,11 @@ so two time points less than 1 ps apart late in a run print alike, and a post sc
 needs time to increase refuses the trace (boundary at ss, 1.26 V, 85 C gave no figure).
 Every deck that writes a trace, and every generator that writes a deck, now sets
 `option numdgt=12`, and benches/post/common.py refuses a time column that does not increase
-in every post script, not only in boundary's.
+in every post script, not only in boundary's. At that crossing (`signoff sim
+signoff/stil.toml boundary --corner ss_cold --at vdd=1.26 --at temp=85`, ss with the
+passives' worst case, extracted ladder, run bench_boundary_f5, 2026-12-25) boundary now
+gives its figures: glitch 5.09 LSB from the step into the wide range (F4 above), the
+one-LSB steps at most 0.67 LSB, settling at most 47.7 ns.
 
 ## F1, F3: wake after sleeps (benches wake, wake_lp)
 
