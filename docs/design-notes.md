@@ -915,8 +915,8 @@ Every deck that writes a trace, and every generator that writes a deck, now sets
 in every post script, not only in boundary's. At that crossing (`signoff sim
 signoff/stil.toml boundary --corner ss_cold --at vdd=1.26 --at temp=85`, ss with the
 passives' worst case, extracted ladder, run bench_boundary_f5, 2026-12-25) boundary now
-gives its figures: glitch 5.09 LSB from the step into the wide range (F4 above), the
-one-LSB steps at most 0.67 LSB, settling at most 47.7 ns.
+gives its figures: glitch 5.09 LSB from the step into the wide range (F4 above), 0.67 LSB
+from the step back, the one-LSB steps at most 0.63 LSB, settling at most 47.7 ns.
 
 ## F1, F3: wake after sleeps (benches wake, wake_lp)
 
