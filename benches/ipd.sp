@@ -27,7 +27,7 @@ Vd0_s   d0_s   0 {vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 save i(vsup) i(vref) v(en_s)
 tran 1n 2u
 wrdata ipd.dat i(vsup) i(vref) v(en_s)

@@ -26,7 +26,7 @@ Vd0_s   d0_s   0 PWL(0 {vdd} 400n {vdd} 400.1n {vdd/2})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 save i(vsup) i(vref) v(en_s)
 tran 1n 2u
 wrdata ipd.dat i(vsup) i(vref) v(en_s)
