@@ -92,7 +92,7 @@ def sigma_deck(size):
             lines.append(f"XR{pre}{i} {pre}{i} {b} 0 rppd w={w * 1e6:.4f}u l={l * 1e6:.4f}u b=0")
         paths[kind] = [f"n.xr{pre}{i}.nr1" for i in range(N_SIGMA)]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=9", "op"]
+              "option numdgt=12", "op"]
     lines += readout(paths["C"], "rc_r", "sigma_c.dat")
     lines += readout(paths["F"], "rf_r", "sigma_f.dat")
     lines += [".endc", ".end"]
