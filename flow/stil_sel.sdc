@@ -38,6 +38,10 @@ set_output_delay -clock vclk -min $out_min [all_outputs]
 # data at its fall is set by the cells, not by these constraints
 set_false_path -from [get_ports EN] -to [get_clocks stb]
 
+# the coarse selects' blanking after a range change is slow on purpose (tens of ns through
+# its stage chain); its length is judged by the boundary benches, not by this budget
+set_false_path -through [get_nets blank_n]
+
 # ---- loads ----
 # gate charges of the driven devices plus wire (docs/blocks/logic.md)
 set_load 0.200 [get_ports {FS[*]}]

@@ -38,7 +38,7 @@ module stil_sel (
   (* keep *) sg13g2_buf_1         u_en_bb      (.X(en_bb),      .A(en_b));     // range, FAST, predecode, ENAB: 8
   (* keep *) sg13g2_inv_1         u_en_na      (.Y(en_na),      .A(en_b));     // code output gates: 8
   (* keep *) sg13g2_inv_1         u_en_nb      (.Y(en_nb),      .A(en_b));     // fold, ENN, ENW, FSTA: 7
-  (* keep *) sg13g2_inv_1         u_en_nc      (.Y(en_nc),      .A(en_b));     // ENA: 2
+  (* keep *) sg13g2_inv_1         u_en_nc      (.Y(en_nc),      .A(en_b));     // ENA, wide: 3
 
   // ---- first gates ----
   logic [7:0] d_n;
@@ -98,6 +98,33 @@ module stil_sel (
     (* keep *) sg13g2_nand2_1 u_p3 (.Y(pn[g][3]), .A(fg[2*g+1]),  .B(fg[2*g]));
   end
 
+  // ---- blanking after a narrow to wide change ----
+  // The wide range's top string (10 kohm) recharges the ladder's taps in about 20 ns at tt,
+  // and a coarse select made sooner showed SEL a tap 11 mV low. The narrow flag (1 in
+  // power-down too) passes BLANK_STAGES tied nor4 / nand4 stages, slow through their stacks
+  // of four on its fall (0.26-0.47 ns a stage) and, with a 1 at a nor4's input, each off
+  // through a stack in power-down. While the slow copy still says narrow after a change to
+  // wide, every coarse select is held open.
+  localparam int BLANK_STAGES = 64;
+  logic range_n, range_g, narrow, wide;
+  logic [BLANK_STAGES:0] narrow_slow;
+  logic blank_n;
+  (* keep *) sg13g2_nand2_1 u_range_n    (.Y(range_n),    .A(range_held), .B(en_bb));
+  (* keep *) sg13g2_inv_1   u_range_g    (.Y(range_g),    .A(range_n));
+  (* keep *) sg13g2_nor2_1  u_wide       (.Y(wide),       .A(range_held), .B(en_nc));
+  (* keep *) sg13g2_inv_1   u_narrow     (.Y(narrow),     .A(wide));
+  assign narrow_slow[0] = narrow;
+  for (genvar i = 0; i < BLANK_STAGES; i++) begin : g_blank
+    if (i % 2 == 0) begin : g_nor
+      (* keep *) sg13g2_nor4_1 u_d (.Y(narrow_slow[i+1]), .A(narrow_slow[i]), .B(narrow_slow[i]),
+                                    .C(narrow_slow[i]), .D(narrow_slow[i]));
+    end else begin : g_nand
+      (* keep *) sg13g2_nand4_1 u_d (.Y(narrow_slow[i+1]), .A(narrow_slow[i]), .B(narrow_slow[i]),
+                                     .C(narrow_slow[i]), .D(narrow_slow[i]));
+    end
+  end
+  (* keep *) sg13g2_nand2_1 u_blank_n (.Y(blank_n), .A(wide), .B(narrow_slow[BLANK_STAGES]));
+
   // ---- coarse make delay ----
   // tied nor4 / nand4 stages: slow through their stacks of four, fast through the rest
   localparam int CS_STAGES = 4;
@@ -109,6 +136,9 @@ module stil_sel (
         if (i % 2 == 0) begin : g_nor
           (* keep *) sg13g2_nor4_1 u_d (.Y(pc[g][i+1][j]), .A(pc[g][i][j]), .B(pc[g][i][j]),
                                         .C(pc[g][i][j]), .D(pc[g][i][j]));
+        end else if (i == CS_STAGES - 1) begin : g_last
+          (* keep *) sg13g2_nand4_1 u_d (.Y(pc[g][i+1][j]), .A(pc[g][i][j]), .B(pc[g][i][j]),
+                                         .C(pc[g][i][j]), .D(blank_n));
         end else begin : g_nand
           (* keep *) sg13g2_nand4_1 u_d (.Y(pc[g][i+1][j]), .A(pc[g][i][j]), .B(pc[g][i][j]),
                                          .C(pc[g][i][j]), .D(pc[g][i][j]));
@@ -128,12 +158,16 @@ module stil_sel (
   end
 
   // ---- range switches ----
-  logic range_n;
-  (* keep *) sg13g2_nand2_1 u_range_n (.Y(range_n), .A(range_held), .B(en_bb));
-  (* keep *) sg13g2_nor2_1  u_enn     (.Y(ENN),     .A(range_n),    .B(en_nb));
-  (* keep *) sg13g2_inv_1   u_ennb    (.Y(ENNB),    .A(ENN));
-  (* keep *) sg13g2_nor2_1  u_enw     (.Y(ENW),     .A(ENN),        .B(en_nb));
-  (* keep *) sg13g2_inv_1   u_enwb    (.Y(ENWB),    .A(ENW));
+  // Make before break: each switch turns on with the held RNG and off only after its
+  // delayed copy. With ENW following ENN's fall, a narrow to wide change left the ladder
+  // without a top for a gate delay and SEL fell 17 LSB.
+  logic range_late, range_late_n;
+  (* keep *) sg13g2_dlygate4sd3_1 u_range_late (.X(range_late),   .A(range_g));
+  (* keep *) sg13g2_inv_1         u_range_ln   (.Y(range_late_n), .A(range_late));
+  (* keep *) sg13g2_a21oi_1 u_enn  (.Y(ENN),  .A1(range_n), .A2(range_late_n), .B1(en_nb));
+  (* keep *) sg13g2_inv_1   u_ennb (.Y(ENNB), .A(ENN));
+  (* keep *) sg13g2_a21oi_1 u_enw  (.Y(ENW),  .A1(range_g), .A2(range_late),   .B1(en_nb));
+  (* keep *) sg13g2_inv_1   u_enwb (.Y(ENWB), .A(ENW));
 
   // ---- enable and fast-mode pairs ----
   (* keep *) sg13g2_nor2_2  u_ena   (.Y(ENA),   .A(en_nc),  .B(en_nc));  // nor2_1 slews 2.69 ns at ss

@@ -170,11 +170,12 @@ def test_range_glitch_known_answer(write_dat, mode):
     trace(write_dat, mode, glitch={key: 2.0})
     f = dict(boundary.compute(mode))
     assert f["range_glitch_lsb"] == pytest.approx(2.0, rel=0.01)
-    assert f["glitch_lsb"] == pytest.approx(2.0, rel=0.01)
-    assert f["skew_glitch_lsb"] == pytest.approx(2.0, rel=0.01)
+    # the code steps' figures leave the range change to its own rows
+    assert f["glitch_lsb"] == pytest.approx(0.0, abs=0.01)
+    assert f["skew_glitch_lsb"] == pytest.approx(0.0, abs=0.01)
     expect = settle(2.0, strobed=True, size=size)
     assert f["range_settle_ns"] == pytest.approx(expect, rel=0.02)
-    assert f["t_settle_ns"] == pytest.approx(expect, rel=0.02)
+    assert f["t_settle_ns"] < expect
 
 
 def test_clean_range_step_settles_at_once(write_dat):
@@ -184,10 +185,10 @@ def test_clean_range_step_settles_at_once(write_dat):
 
 
 @pytest.mark.parametrize("first,second", [(1.5, 3.5), (3.5, 1.5)])
-def test_range_and_boundary_worst_in_both_orders(write_dat, first, second):
+def test_range_and_code_steps_apart_in_both_orders(write_dat, first, second):
     trace(write_dat, glitch={RANGE_BACK: first, ("fast", 127, 128, None): second})
     f = dict(boundary.compute("fast"))
-    assert f["glitch_lsb"] == pytest.approx(3.5, rel=0.01)
+    assert f["glitch_lsb"] == pytest.approx(second, rel=0.01)
     assert f["range_glitch_lsb"] == pytest.approx(first, rel=0.01)
 
 

@@ -148,9 +148,10 @@ def test_strobe_gate_behind_the_data_is_caught(tmp_path):
 
 
 def test_planted_unknown_is_caught(tmp_path):
-    # the range latch loads an unknown: its four outputs after each of two reset cases
+    # the range latch loads an unknown: its four outputs, and the selected coarse pair that
+    # the range's blanking gates, after each of two reset cases
     fails, xs = bench_on_copy(tmp_path, ".D(range_data), .GATE(stb_g)", ".D(1'bx), .GATE(stb_g)")
-    assert xs == ["x_outputs = 8"]
+    assert xs == ["x_outputs = 12"]
     assert fails != ["failures = 0"]
 
 

@@ -883,8 +883,10 @@ PIN_ROLE = {
     "VSS": "ground",
     "VREF": "ladder reference, 0.6 V (the bench feeds it through 10 ohm)",
     "IBIAS": "bias current input, 5 uA sunk by the chip's mirror (0.5 pF line in the benches)",
-    "EN": "enable; 0 is power-down (weak pull-down inside)",
-    "FAST": "follower mode: 1 fast, 0 low power",
+    "EN": "enable; 0 is power-down (weak pull-down inside). Every wake starts in fast mode "
+          "and, with FAST at 0, moves to low power about 0.5-1.5 us later",
+    "FAST": "follower mode: 1 fast, 0 low power. A change ramps the first stage's currents "
+            "over 1-2.5 us while OUT holds its level (rows mode_glitch, mode_settle)",
     "RNG": "range: 1 narrow 0.2-0.4 V, 0 wide 0.1-0.45 V; latched with the code, with D's "
            "timing against STB",
     "STB": "code strobe: 1 the code latch passes D7..D0 and RNG, 0 it holds them, through "

@@ -39,7 +39,7 @@ SIZES = {
     "fine_n": (3.0, L_MIN),
     "fine_p": (0.5, L_MIN),
     "coarse_n": (4.0, L_MIN),
-    "coarse_p": (6.0, L_MIN),
+    "coarse_p": (7.0, L_MIN),
 }
 # Layout of each device for its junction estimate: (fingers, the terminal on the
 # middle diffusion). With two fingers the middle diffusion has half the area of a
@@ -85,8 +85,10 @@ REASONS = {
         "for about 2.5 ns at ss_cold between the old coarse select falling and the new",
         "one rising, and the falling NMOS's channel and overlap charge alone kicked",
         "SEL by -25 LSB (0.5 um PMOS); the rising CSB on a 4 um / 6 um PMOS returns",
-        "most of it (OUT dip 1.1 / 0.5 LSB, D6 notes). Its n-well junction leaks about",
-        "60 pA at ff_hot.",
+        "most of it (OUT dip 1.1 / 0.5 LSB, D6 notes). After a change to the wide range",
+        "SEL floats for about 25 ns (the logic's blanking), and at 6 um the kick left SEL",
+        "2.5 mV low there: 7 um balances it at 0.3 V (6.5 / 9 um: 1.3 / 6.5 LSB at OUT).",
+        "Its n-well junction leaks about 70 pA at ff_hot.",
     ],
 }
 

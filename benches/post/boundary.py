@@ -222,10 +222,12 @@ def compute(mode, path="boundary.dat"):
         print(f"# {s['mode']:4s} {label(s['from']):>4s} -> {label(s['to']):>4s} {how:14s} at"
               f" {s['t_edge'] * 1e9:7.1f} ns: glitch {s['glitch']:.3f} LSB,"
               f" SEL {s['sel_glitch']:.3f} LSB, settled in {s['t_settle'] * 1e9:.1f} ns")
-    skewed = [s for s in found if s["lead"] is not None]
+    # code steps and range changes are judged by rows of their own
     ranged = [s for s in found if (s["from"] ^ s["to"]) & WIDE]
-    return [("glitch_lsb", max(s["glitch"] for s in found)),
-            ("t_settle_ns", max(s["t_settle"] for s in found) * 1e9),
+    code = [s for s in found if s not in ranged]
+    skewed = [s for s in code if s["lead"] is not None]
+    return [("glitch_lsb", max(s["glitch"] for s in code)),
+            ("t_settle_ns", max(s["t_settle"] for s in code) * 1e9),
             ("skew_glitch_lsb", max(s["glitch"] for s in skewed)),
             ("skew_settle_ns", max(s["t_settle"] for s in skewed) * 1e9),
             ("range_glitch_lsb", max(s["glitch"] for s in ranged)),

@@ -592,6 +592,11 @@ Runs of 2026-12-25 (docs/blocks/logic.md has the figures and commands).
 - **VBNC at 4x raised the folding nodes to 0.30 V at ff_hot.** What failed: fdc's low-power DC
   error spread 0.49 mV at ff_hot (0.20 mV before). Cause: the input pair near triode at INP = 0.1
   V. Fix: VBNC's triode device 0.5u/0.5u: nodes at 0.21-0.26 V, spread 0.24 mV.
+- **wake_lp at the crossing ss_hot (ss, 1.14 V, 85 C).** What failed: 411.1 ns against the
+  400 ns row (`make crossings`, 16:47 UTC). Cause: low power's slew after a short boost. Fix:
+  the mode ramp, which keeps every wake in fast mode until OUT has settled: 265.4 ns (`signoff
+  sim signoff/stil.toml wake_lp --corner ss_cold --at temp=85`, every case of the new bench,
+  extracted ladder, 2026-12-25).
 - **The whole DAC's power-down operating point failed at ss_cold.** What failed: wake and wake_lp at
   ss_cold, gmin and source stepping both failed, with VBN held in power-down. With VBN at 0 it
   converged; itl1, gminsteps and srcsteps made it worse. Cause: the operating point's
@@ -974,7 +979,20 @@ rows boundary_glitch_fast and boundary_glitch_lp (1 LSB): with RNG latched it is
 the order of RNG and D. SEL drops 14.6 LSB for about 4 ns after the strobe, while the
 reference switches hand the ladder from RTN to RTW and RBW, and OUT follows it down to
 -5.4 LSB at 16 ns and returns with about 10 ns. Its fix lies in the reference switches or
-the ladder's ends, not in the benches; no attempt yet.
+the ladder's ends, not in the benches.
+
+Attempts on the step into the wide range, boundary at tt (fast / low power, OUT's glitch),
+`signoff sim signoff/stil.toml boundary boundary_lp --corner tt`, 2026-12-25, after the
+follower at one output current:
+1. make before break on the range switches (ENW no longer waits for ENN's fall): 4.43 /
+   2.28 LSB. The dip's cause was mostly elsewhere: the bottom switch moves T0 by 100 mV at
+   once while the wide top string (10 kohm) recharges the taps in about 20 ns, and a coarse
+   select made at 3.6 ns showed SEL tap 146 at 287 mV against its 298.4 mV.
+2. plus 64 slow stages that hold every coarse select open for about 25 ns after a change to
+   wide: 3.08 / 1.87 LSB. SEL then floated at 296 mV, 2.5 mV below its level, kicked by the
+   old coarse TG's opening, and OUT followed it in the 25 ns.
+3. the coarse TG's PMOS wider for charge balance, fast mode: 9 um 6.53 LSB, 12 um 13.7 LSB
+   (over-compensated), 6.5 um 1.31 LSB, 7 um 0.68 LSB. 7 um is kept.
 
 ## F5: digits in the decks' traces
 

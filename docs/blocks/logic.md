@@ -64,7 +64,7 @@ keeps the power-down level and the off stack that it had with cleared latches:
 
 - qn = NAND(held, EN) is 1 in power-down, its NMOS stack off at the EN device;
 - ql = NOR(qn, ~EN) is 0 in power-down, both PMOS of its stack off;
-- ENN = NOR(NAND(range_held, EN), ~EN) likewise for the range.
+- ENN and ENW are a21oi gates with ~EN on B1, 0 in power-down with the B1 PMOS off.
 
 In power-down every gate whose output is 0 is a NOR with its inputs at 1, and every gate
 whose output is 1 is a NAND with an input at 0 or an inverter whose NMOS is off. Only the
@@ -93,7 +93,7 @@ library's fanout of 8. The nets and their loads are these.
 | en_bb | u_en_bb, buf_1 | FAST's first gate, the four predecode NAND3s, the range's NAND, ENAB's two pins |
 | en_na | u_en_na, inv_1 | the eight ql NORs |
 | en_nb | u_en_nb, inv_1 | the four fold NORs, ENN, ENW, FSTA |
-| en_nc | u_en_nc, inv_1 | ENA's two pins |
+| en_nc | u_en_nc, inv_1 | ENA's two pins, the wide flag's NOR |
 
 EN's fall races the latches' data against their gate. Each latch's data is D & EN (the first
 NAND2 and a NOR with ~EN), and its gate is STB & EN. With STB at 1 while EN falls, both fall;
@@ -128,14 +128,26 @@ two-bit predecode and the selects.
   when both delayed copies have fallen, after FS has settled. In power-down the nor4 stages'
   inputs are all 1 and the nand4 stages' all 0, each off network a stack of four.
 
+- Range switches, make before break: ENN = EN & (r | r_late) and ENW = EN & (~r | ~r_late),
+  with r_late the held range behind a dlygate4sd3_1 (about 0.4 ns). Each switch turns on with
+  the new range and the other turns off a delay later. With ENW following ENN's fall, a
+  narrow to wide change left the ladder without a top for a gate delay.
+- Blanking after a narrow to wide change: the wide range's top string recharges the ladder's
+  taps in about 20 ns at tt. A narrow flag (1 in power-down) passes 64 tied nor4 / nand4
+  stages, slow on its fall (0.26-0.47 ns a stage), and while the slow copy still says
+  narrow after a change to wide, blank_n holds every coarse select open through the last
+  stage of its make delay. A change to narrow passes the stages fast and is not blanked. The
+  flow treats the path through blank_n as false: its length is judged by the boundary
+  benches.
+
 The drivers are sized for their loads and for the power-down leakage.
 
 | output | load | driver |
 |---|---|---|
 | FS | 16 fine TG NMOS gates, about 0.1 pF with the wire (0.2 pF at the first 6 um) | nor2_2, about 3 ns into 0.2 pF |
 | FSB | 16 x 0.5 um PMOS gates, about 25 fF | inv_1 from FS |
-| CS, CSB | one coarse TG each (4 um NMOS, 6 um PMOS) | nor4_1 (the break-before-make gate), inv_1 |
-| ENN, ENNB, ENW, ENWB | the reference switches | nor2_1, inv_1 |
+| CS, CSB | one coarse TG each (4 um NMOS, 7 um PMOS) | nor4_1 (the break-before-make gate), inv_1 |
+| ENN, ENNB, ENW, ENWB | the reference switches | a21oi_1, inv_1 |
 | ENA | the analog blocks' enable, 0.21 pF | nor2_2: nor2_1 slewed 2.69 ns at the slow corner against the library's 2.51 ns |
 | ENAB, FSTA, FSTAB | the analog blocks' switches | nand2_1, nor2_1, inv_1 |
 
