@@ -32,7 +32,9 @@ Rd1    vdd   d1   1k
 Rd0    vdd   d0   1k
 
 * ---- run ----
-.options method=gear reltol=1e-4
+* rshunt as in the DAC's front end: without it the operating point failed at ss_cold once
+* the range's blanking stages were in
+.options method=gear reltol=1e-4 rshunt=1e11
 .control
 set num_threads=1
 tran 0.1n 160n

@@ -9,7 +9,7 @@ XMpl_sw PL1  ENB  VDD  VDD  sg13_lv_pmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36
 XMpl    VNL  VBP  PL1  VDD  sg13_lv_pmos w=10u   l=0.5u  ng=2  as=2.65p  ad=2.65p  ps=16.06u pd=16.06u
 * drain switch inside the diode loop: opens the diode in power-down, sets nothing enabled
 XMnl_sw VNL  EN   NLD  VSS  sg13_lv_nmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-* 20u/1u, the scaled sinks' size: 1:1 mirror
+* 20u/1u: the sinks mirror it 1.5x
 XMnl    NLD  VNL  VSS  VSS  sg13_lv_nmos w=20u   l=1u    ng=4  as=4.55p  ad=4.55p  ps=26.82u pd=26.82u
 * power-down hold: 62-80 nA trickle into a 1/330 replica, so VNL rests at its fast-mode value,
 * the mode every wake starts in
@@ -59,13 +59,11 @@ XWcs    CS   VSS  cparasitic c=5f
 * input pair, n-well at CS: weak inversion, gm1 sets the crossover with Cc
 XMp1    F1   INN  CS   CS   sg13_lv_pmos w=40u   l=0.5u  ng=8  as=8.35p  ad=8.35p  ps=48.34u pd=48.34u
 XMp2    F2   INP  CS   CS   sg13_lv_pmos w=40u   l=0.5u  ng=8  as=8.35p  ad=8.35p  ps=48.34u pd=48.34u
-* scaled sinks: half the tail each, on VNL
-XMn3    F1   VNL  NS   VSS  sg13_lv_nmos w=20u   l=1u    ng=4  as=4.55p  ad=4.55p  ps=26.82u pd=26.82u
-XMn4    F2   VNL  NS   VSS  sg13_lv_nmos w=20u   l=1u    ng=4  as=4.55p  ad=4.55p  ps=26.82u pd=26.82u
-* fixed sinks: the cascode branches' current, the same in both modes (1.0-5.3 uA over
-* corners and modes, the rest of the scaled sinks' error against the tail)
-XMn3f   F1   VNLO NS   VSS  sg13_lv_nmos w=7.5u  l=0.5u  ng=2  as=1.99p  ad=1.99p  ps=12.31u pd=12.31u
-XMn4f   F2   VNLO NS   VSS  sg13_lv_nmos w=7.5u  l=0.5u  ng=2  as=1.99p  ad=1.99p  ps=12.31u pd=12.31u
+* folding sinks on VNL, 1.5 units each: half the tail and the cascode branch, both scaled
+* with the mode. A fixed branch current (split sinks on VBN) moved the offset with the mode
+* under mismatch, since gm1 is three times smaller in low power: 7.3 mV in one sample
+XMn3    F1   VNL  NS   VSS  sg13_lv_nmos w=30u   l=1u    ng=6  as=6.45p  ad=6.45p  ps=37.58u pd=37.58u
+XMn4    F2   VNL  NS   VSS  sg13_lv_nmos w=30u   l=1u    ng=6  as=6.45p  ad=6.45p  ps=37.58u pd=37.58u
 * common source switch: opens the path from X1/X2 through the sinks in power-down
 XMns_sw NS   EN   VSS  VSS  sg13_lv_nmos w=40u   l=0.13u ng=8  as=8.35p  ad=8.35p  ps=48.34u pd=48.34u
 * NMOS cascodes: shield the folding nodes from the X1/X2 difference

@@ -176,13 +176,15 @@ error under an LSB, low for none.
      - 432.0 ns at ss_cold after a 500 ns sleep against 331 ns from the DC start, and
        29-34 LSB of overshoot after a 20 ns sleep
      - medium
-     - no bias node rests far from its working value, with F2's fix
+     - VBN held in power-down, VNL held at its fast value, every wake in fast mode until
+       OUT has settled (the mode ramp), EN lifts the cascode gate
      - rows ``wake_fast`` and ``wake_lp``, judged at the DC start and after sleeps of 1,
        20 and 500 ns
    * - F2 changing FAST while awake
      - OUT moves 20-35 LSB and settles in up to 320 ns
      - high
-     - the output stage at one current in both modes
+     - the output stage and the cascode branches at one current in both modes, the tail
+       and its sinks scaled through a 1 us ramp (stil_boost)
      - bench ``mode``, row ``mode_glitch`` at tt, ss_cold and ff_hot, figure
        ``mode_settle``
    * - F3 power-down clears the code
@@ -195,9 +197,12 @@ error under an LSB, low for none.
    * - F4 RNG not latched with the code
      - with STB low a range change moves OUT 18 LSB off both levels
      - high
-     - RNG through a ninth latch
+     - RNG through a ninth latch; the range switches make before break and the coarse
+       selects are blanked after a change to wide. The step into the wide range still misses
+       1 LSB at ss_cold and ff_hot (signoff/pending)
      - range-change steps from wide 146 to narrow 128 and back in benches ``boundary`` and
-       ``boundary_lp``, rows ``boundary_glitch_fast`` and ``boundary_glitch_lp``
+       ``boundary_lp``, rows ``range_glitch_fast``, ``range_glitch_lp``,
+       ``range_settle_fast`` and ``range_settle_lp``
    * - F5 no boundary figure at ss 1.26 V 85 C
      - ``numdgt=7`` repeats time in the data file and the post script refuses it
      - low
@@ -216,6 +221,7 @@ error under an LSB, low for none.
    * - F8 file banners and long documents
      - no file carries the ruled banner, and docs hold 246 kB, 74 kB of it design notes
      - low
-     - one banner a file and the design notes trimmed. The boost timer's mismatch, the
-       latches' state at a power-up with EN high and wake in the wide range stay unchecked
+     - one banner a file and the design notes trimmed. The latches' state at a power-up
+       with EN high and wake in the wide range stay unchecked; the boost timer's length now
+       matters little, since the mode ramp holds fast mode for 0.5-1.5 us after it
      - none, a matter of reading

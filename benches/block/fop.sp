@@ -82,8 +82,6 @@ let x = abs(@n.xff.xmpl.nsg13_lv_pmos[ids]) * 1e6
 echo fop_f_i_pl_ua = $&x
 let x = abs(@n.xff.xmpcb.nsg13_lv_pmos[ids]) * 1e6
 echo fop_f_i_pc_ua = $&x
-let x = abs(@n.xff.xmn3f.nsg13_lv_nmos[ids]) * 1e6
-echo fop_f_i_n3f_ua = $&x
 let x = abs(@n.xff.xmnc.nsg13_lv_nmos[ids]) * 1e6
 echo fop_f_i_nc_ua = $&x
 let x = @n.xff.xmp2.nsg13_lv_pmos[gm] * 1e6
@@ -128,8 +126,6 @@ let x = abs(@n.xfl.xmpl.nsg13_lv_pmos[ids]) * 1e6
 echo fop_l_i_pl_ua = $&x
 let x = abs(@n.xfl.xmpcb.nsg13_lv_pmos[ids]) * 1e6
 echo fop_l_i_pc_ua = $&x
-let x = abs(@n.xfl.xmn3f.nsg13_lv_nmos[ids]) * 1e6
-echo fop_l_i_n3f_ua = $&x
 let x = abs(@n.xfl.xmnc.nsg13_lv_nmos[ids]) * 1e6
 echo fop_l_i_nc_ua = $&x
 let x = @n.xfl.xmp2.nsg13_lv_pmos[gm] * 1e6

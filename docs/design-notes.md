@@ -597,6 +597,15 @@ Runs of 2026-12-25 (docs/blocks/logic.md has the figures and commands).
   the mode ramp, which keeps every wake in fast mode until OUT has settled: 265.4 ns (`signoff
   sim signoff/stil.toml wake_lp --corner ss_cold --at temp=85`, every case of the new bench,
   extracted ladder, 2026-12-25).
+- **Split sinks moved the offset with the mode under mismatch.** What failed: the CI run of
+  42c25d0, model bench, tt sample 2: "follower (lp) misses its input by 7.5 mV" (fast -2.8
+  mV). Cause: the fixed sinks' and the mirror loads' mismatch refers to the input through
+  gm1, three times smaller in low power. Larger fixed sinks and mirror loads (8x and 4x the
+  area) gave -1.6 / +5.7 mV and cost 8 deg of phase margin. Fix: the sinks on VNL again (30u/
+  1u, the whole first stage scaled), mirror loads 1u/0.5u: -0.6 / -3.4 mV in that sample
+  (`signoff sim signoff/stil.toml model --corner tt --samples 3`); mode_blk 0.34 / 0.20 /
+  0.56 LSB at tt / ss_cold / ff_hot, most of it the offset's shift, within the 1 LSB row.
+  The 2.8 mV that remains between the modes in that sample is not judged by a row.
 - **The whole DAC's power-down operating point failed at ss_cold.** What failed: wake and wake_lp at
   ss_cold, gmin and source stepping both failed, with VBN held in power-down. With VBN at 0 it
   converged; itl1, gminsteps and srcsteps made it worse. Cause: the operating point's
