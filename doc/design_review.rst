@@ -211,7 +211,8 @@ error under an LSB, low for none.
    * - F6 CI's cost leaves no room for the drawn decoder
      - ``make test`` 1626 s, about 11,300 core-seconds of simulation
      - low
-     - the runs' repeats cut, never rows, corners or samples
+     - the unskewed 15/16 pair cut. Not met: the new wake, mode and range cases took
+       ``make test`` to 15,848 processor seconds (signoff/pending, ci_cost)
      - ``docs/runtime.md`` from the CI log
    * - F7 review table not where the specification puts it
      - 18 kB of prose rows without severity

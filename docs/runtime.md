@@ -1,5 +1,37 @@
 # Run time of CI (design review R11, D1)
 
+## 1. CI run of commit b05f871
+
+A clean clone in /tmp with an empty HOME, `bash .ci/run`, 2026-12-26 00:15-01:02 UTC on this
+machine (8 cores). It ended SIGNOFF PASS for stil_ladder.toml and SIGNOFF FAIL for
+stil.toml: range_glitch_fast and range_glitch_lp missed (listed in signoff/pending) and
+model_gap had no value at tt sample 6 (the model bench's follower check, 6.6 mV in low
+power). `make test` took 2,661 s of wall time and 15,848 processor seconds (15,777 user, 71
+system), printed by .ci/run, against the budget of 10,000 s and 30 minutes. Both budgets are
+missed (signoff/pending, ci_cost).
+
+The table gives each bench's run folders, first file written to last, summed over its runs
+(the runs went side by side, so these sums exceed the processor time).
+
+| bench | runs | sum of run times (s) | before (CI run of 1c98cbf, s) |
+|---|---|---|---|
+| lin | 30 | 6,555 | 4,201 |
+| wake_lp (DC start and three sleeps, two codes) | 3 | 1,853 | 330 |
+| func | 3 | 1,599 | 647 |
+| wake (the same cases, fast) | 3 | 1,528 | 313 |
+| mode (new) | 3 | 1,455 | |
+| boundary (range changes, blanking) | 3 | 1,447 | 543 |
+| boundary_lp | 3 | 1,288 | 548 |
+| model | 10 | 1,164 | 810 |
+
+The new cases (wake after sleeps, mode, range changes) added about 4,000 s. lin and func
+took longer per run than before with the same schedules; the select logic is 72 cells larger
+(the range's blanking stages), and eight runs side by side shared the machine with four
+other simulations in this run, so the cause was not separated. A cut of lin's holds to 60 ns,
+or of its longest step to 20 ns, moved INL by 0.01-0.08 LSB at tt and was not kept (`signoff
+sim` with scratch decks, 2026-12-25).
+
+
 The specification aims at 30 minutes for CI on 8 cores. Table of runs x time per run from the
 CI run of commit 1c98cbf: a clean clone in /tmp, `HOME` empty, `CI=true bash .ci/run`,
 2026-12-25 17:37:42-17:58:24 UTC on this machine (8 cores), which ended **SIGNOFF PASS** for
