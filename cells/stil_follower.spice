@@ -3,8 +3,8 @@
 * ============================================================================
 .subckt stil_follower INP INN OUT VBP VBN EN ENB VDD VSS
 
-* ---- scaled sink net VNL ----
-* 2 VBP units into a diode: VNL follows the tail, so the scaled sinks carry half the tail
+* ---- folding sink net VNL ----
+* 2 VBP units into a diode: VNL follows the tail, so the sinks scale with the mode
 XMpl_sw PL1  ENB  VDD  VDD  sg13_lv_pmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 XMpl    VNL  VBP  PL1  VDD  sg13_lv_pmos w=10u   l=0.5u  ng=2  as=2.65p  ad=2.65p  ps=16.06u pd=16.06u
 * drain switch inside the diode loop: opens the diode in power-down, sets nothing enabled
@@ -20,8 +20,8 @@ XMt3    T2N  EN   T3N  VDD  sg13_lv_pmos w=0.15u l=20u   ng=1  as=0.051p ad=0.05
 XMt4    T3N  EN   VNL  VDD  sg13_lv_pmos w=0.15u l=20u   ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u
 XWvnl   VNL  VSS  cparasitic c=5f
 
-* ---- fixed sink net VNLO ----
-* VBN through 7.5 kohm into 2 pF: the bias chain's noise reaches the fixed sinks only
+* ---- output sink net VNLO ----
+* VBN through 7.5 kohm into 2 pF: the bias chain's noise reaches the output sink only
 * below 10 MHz; VBN is held in power-down, so VNLO needs no recharge at wake
 XRnl    VBN  VNLO VSS  rppd w=0.5u l=14u b=0
 XCnl    VNLO VSS  cap_cmim w=37u l=37u

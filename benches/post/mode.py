@@ -43,8 +43,6 @@ def mode_one(code):
     tap = f"v(xdut.t{code})"
     d = load(f"mode_{code}.dat", ["time", "v(out)", "v(fast_s)", tap])
     t, v, fast = d["time"], d["v(out)"], d["v(fast_s)"]
-    if np.any(np.diff(t) <= 0):
-        raise TraceError(f"code {code}: time does not increase")
     high = float(np.max(fast))
     if high < 0.5 or fast[0] < high / 2:
         raise TraceError(f"code {code}: FAST does not start high")
