@@ -15,7 +15,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 # the configurations themselves, not the locked limits files they include
 RUNCONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-GENERATED := cells/stil.spice cells/stil_ladder.spice cells/stil_tgarray.spice benches/func.sp benches/boundary.sp benches/boundary_lp.sp benches/lin.sp \
+GENERATED := cells/stil.spice cells/stil_ladder.spice cells/stil_tgarray.spice benches/func.sp benches/mode.sp benches/boundary.sp benches/boundary_lp.sp benches/lin.sp \
              benches/lin_lp_wide.sp benches/lin_lp_narrow.sp benches/block/lin_op.sp benches/model/narrow.sp \
              benches/ladder.sp tests/cases/stil_ladder_ties.spice
 
@@ -52,6 +52,9 @@ cells/stil_tgarray.spice: tools/gen_tgarray.py
 	$(PYTHON) $< > $@
 benches/func.sp: tools/gen_func.py
 	$(PYTHON) $< > $@
+benches/mode.sp: tools/gen_mode.py tools/gen_top.py tools/gen_tgarray.py tools/gen_ladder.py
+	$(PYTHON) $< > $@
+
 benches/boundary.sp: tools/gen_boundary.py tools/gen_func.py
 	$(PYTHON) $< fast > $@
 benches/boundary_lp.sp: tools/gen_boundary.py tools/gen_func.py

@@ -9,8 +9,8 @@ XMpl_sw PL1  ENB  VDD  VDD  sg13_lv_pmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36
 XMpl    VNL  VBP  PL1  VDD  sg13_lv_pmos w=10u   l=0.5u  ng=2  as=2.65p  ad=2.65p  ps=16.06u pd=16.06u
 * drain switch inside the diode loop: opens the diode in power-down, sets nothing enabled
 XMnl_sw VNL  EN   NLD  VSS  sg13_lv_nmos w=4u    l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-* 20u/1u: the sinks mirror it 1.5x
-XMnl    NLD  VNL  VSS  VSS  sg13_lv_nmos w=20u   l=1u    ng=4  as=4.55p  ad=4.55p  ps=26.82u pd=26.82u
+* 40u/2u: the sinks mirror it 1.5x, at their length
+XMnl    NLD  VNL  VSS  VSS  sg13_lv_nmos w=40u   l=2u    ng=4  as=9.1p   ad=9.1p   ps=51.82u pd=51.82u
 * power-down hold: 62-80 nA trickle into a 1/330 replica, so VNL rests at its fast-mode value,
 * the mode every wake starts in
 XMnlr   VNL  VNL  VSS  VSS  sg13_lv_nmos w=0.15u l=2.5u  ng=1  as=0.051p ad=0.051p ps=0.98u  pd=0.98u
@@ -61,9 +61,11 @@ XMp1    F1   INN  CS   CS   sg13_lv_pmos w=40u   l=0.5u  ng=8  as=8.35p  ad=8.35
 XMp2    F2   INP  CS   CS   sg13_lv_pmos w=40u   l=0.5u  ng=8  as=8.35p  ad=8.35p  ps=48.34u pd=48.34u
 * folding sinks on VNL, 1.5 units each: half the tail and the cascode branch, both scaled
 * with the mode. A fixed branch current (split sinks on VBN) moved the offset with the mode
-* under mismatch, since gm1 is three times smaller in low power: 7.3 mV in one sample
-XMn3    F1   VNL  NS   VSS  sg13_lv_nmos w=30u   l=1u    ng=6  as=6.45p  ad=6.45p  ps=37.58u pd=37.58u
-XMn4    F2   VNL  NS   VSS  sg13_lv_nmos w=30u   l=1u    ng=6  as=6.45p  ad=6.45p  ps=37.58u pd=37.58u
+* under mismatch, since gm1 is three times smaller in low power: 7.3 mV in one sample.
+* 60u/2u: gm_n/gm1 = 1.4-1.5 refers their Vt mismatch to the input whole, so they are the
+* largest offset term; four times 30u/1u's area at its W/L halves it
+XMn3    F1   VNL  NS   VSS  sg13_lv_nmos w=60u   l=2u    ng=6  as=12.9p  ad=12.9p  ps=72.58u pd=72.58u
+XMn4    F2   VNL  NS   VSS  sg13_lv_nmos w=60u   l=2u    ng=6  as=12.9p  ad=12.9p  ps=72.58u pd=72.58u
 * common source switch: opens the path from X1/X2 through the sinks in power-down
 XMns_sw NS   EN   VSS  VSS  sg13_lv_nmos w=40u   l=0.13u ng=8  as=8.35p  ad=8.35p  ps=48.34u pd=48.34u
 * NMOS cascodes: shield the folding nodes from the X1/X2 difference
@@ -72,9 +74,10 @@ XMn6    X2   VBNC F2   VSS  sg13_lv_nmos w=20u   l=1u    ng=4  as=4.55p  ad=4.55
 * PMOS cascodes: weak inversion, small Vsd,sat under X2
 XMp9    X1   VBPC Y1   VDD  sg13_lv_pmos w=10u   l=0.5u  ng=2  as=2.65p  ad=2.65p  ps=16.06u pd=16.06u
 XMp10   X2   VBPC Y2   VDD  sg13_lv_pmos w=10u   l=0.5u  ng=2  as=2.65p  ad=2.65p  ps=16.06u pd=16.06u
-* mirror loads, gates on the diode side X1
-XMp7    Y1   X1   VDD  VDD  sg13_lv_pmos w=1u    l=0.5u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMp8    Y2   X1   VDD  VDD  sg13_lv_pmos w=1u    l=0.5u  ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+* mirror loads, gates on the diode side X1. 2u/1u: strong inversion keeps gm_p/gm1 near 0.14;
+* four times 1u/0.5u's area halves their share of the offset
+XMp7    Y1   X1   VDD  VDD  sg13_lv_pmos w=2u    l=1u    ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMp8    Y2   X1   VDD  VDD  sg13_lv_pmos w=2u    l=1u    ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XWx2    X2   VSS  cparasitic c=5f
 
 * ---- second stage: one current in both modes ----

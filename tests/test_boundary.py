@@ -50,7 +50,7 @@ def trace(write_dat, mode="fast", glitch=None, sign_swap=(), bits_inverted=False
     fast_bit = gen_boundary.MODES[mode]
     events, t_end = gen_boundary.schedule(fast_bit)
     waves, _ = gen_boundary.waveforms(fast_bit)
-    t = np.arange(0, t_end, DT)
+    t = np.arange(int(round(t_end / DT))) * DT    # a whole number of steps, none past t_end
     out = np.zeros(len(t))
     code_prev = gen_boundary.STEPS[0][0]
     v_prev = level(code_prev)
@@ -158,7 +158,7 @@ def test_skewed_glitch_known_answer(write_dat, mode):
 
 @pytest.mark.parametrize("first,second", [(1.0, 3.0), (3.0, 1.0)])
 def test_skewed_worst_in_both_orders(write_dat, first, second):
-    trace(write_dat, glitch={("fast", 15, 16, LOW4): first, ("fast", 8, 7, 0x08): second})
+    trace(write_dat, glitch={("fast", 15, 16, LOW4): first, ("fast", 8, 7, 0x07): second})
     f = dict(boundary.compute("fast"))
     assert f["skew_glitch_lsb"] == pytest.approx(3.0, rel=0.01)
 
@@ -251,7 +251,7 @@ def test_unknown_mode_fails(write_dat):
 BAD_TRACES = [
     ("fast", {"stb_high": True}, "strobed"),             # skewed steps without the strobe
     ("fast", {"stb_low": True}, "STB"),                  # every-bit steps with STB low
-    ("fast", {"drop": {("fast", 15, 16, D4)}}, "missing"),
+    ("fast", {"drop": {("fast", 16, 15, D4)}}, "missing"),
     ("lp", {"drop": {("lp", 127, 128, None)}}, "missing"),
     ("lp", {"drop": {("lp", WIDE | 146, 128, WIDE)}}, "missing"),
     ("lp", {"sign_swap": {("lp", 127, 128, None)}}, "LSB"),

@@ -82,7 +82,7 @@ def test_report_and_status(tmp_path):
 
 
 def test_view_of_an_unknown_bench_fails():
-    assert g.view_of({"name": "x", "figure": "lin.inl_wide_lsb"}) == "transistors, extracted ladder"
+    assert g.view_of({"name": "x", "figure": "lin.inl_wide_lsb"}) == "transistors without the select logic, extracted ladder"
     assert g.view_of({"name": "y", "figure": "model.yield_narrow_pct"}) == "model"
     assert g.view_of({"name": "z", "figure": "model.inl_gap_lsb"}).startswith("model against")
     with pytest.raises(g.DatasheetError):

@@ -26,10 +26,14 @@ T_SETUP = 1e-9       # STB high after the last bit
 # A state is the code with WIDE set for the wide range (RNG low); lead is None for every
 # bit at once with STB at 1, else the mask of the inputs that move first, strobed. Wide
 # 146 and narrow 128 lie 0.5 LSB apart, so the range change barely moves OUT when settled.
+# The skewed steps take each lead once a boundary, one in each direction: with the code
+# latched the lead does not reach the decoder, and the CI run of b05f871 gave the same
+# figures for both leads of a step, at every corner in both modes, to within 0.003 LSB and
+# 1 ns of settling.
 WIDE = 0x100
 LOW4, LOW3, D4, D3 = 0x0F, 0x07, 0x10, 0x08
-STEPS = [(15, 16, LOW4), (16, 15, LOW4), (15, 16, D4), (16, 15, D4),
-         (7, 8, LOW3), (8, 7, LOW3), (7, 8, D3), (8, 7, D3),
+STEPS = [(15, 16, LOW4), (16, 15, D4),
+         (7, 8, D3), (8, 7, LOW3),
          (127, 128, None), (128, WIDE | 146, 0x12), (WIDE | 146, 128, WIDE), (128, 127, None),
          (239, 240, None), (240, 239, None)]
 

@@ -20,9 +20,9 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 # The view each bench's figures come from. A bench missing here stops the script, so a new
 # bench gets its view named first.
 VIEW = {
-    "lin": "transistors, extracted ladder",
-    "lin_lp_wide": "transistors, extracted ladder",
-    "lin_lp_narrow": "transistors, extracted ladder",
+    "lin": "transistors without the select logic, extracted ladder",
+    "lin_lp_wide": "transistors without the select logic, extracted ladder",
+    "lin_lp_narrow": "transistors without the select logic, extracted ladder",
     "func": "transistors, extracted ladder",
     "wake": "transistors, extracted ladder",
     "wake_lp": "transistors, extracted ladder",
@@ -32,7 +32,7 @@ VIEW = {
     "ipd_midrail": "transistors, extracted ladder",
     "boundary": "transistors, extracted ladder",
     "boundary_lp": "transistors, extracted ladder",
-    "mode": "transistors, extracted ladder",
+    "mode": "transistors without the select logic, extracted ladder",
     "pm": "schematic (follower and bias)",
     "idd": "schematic (follower and bias)",
     "model": "model against transistors, extracted ladder",

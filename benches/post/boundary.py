@@ -18,8 +18,8 @@ MODES = ("fast", "lp")
 # A state is the code with WIDE set for the wide range; lead is None for every bit at once
 # with STB at 1, else the inputs that move first (WIDE for RNG), strobed.
 WIDE = 0x100
-STEPS = {(15, 16, 0x0F), (16, 15, 0x0F), (15, 16, 0x10), (16, 15, 0x10),
-         (7, 8, 0x07), (8, 7, 0x07), (7, 8, 0x08), (8, 7, 0x08),
+STEPS = {(15, 16, 0x0F), (16, 15, 0x10),
+         (7, 8, 0x08), (8, 7, 0x07),
          (127, 128, None), (128, 127, None), (239, 240, None), (240, 239, None),
          (WIDE | 146, 128, WIDE), (128, WIDE | 146, 0x12)}
 

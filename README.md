@@ -120,7 +120,8 @@ tolerances against tight operating points at ss_cold and ff_hot, outside CI
 - `benches/`: plain ngspice decks, one per bench of the locked rows and of the project's own
   (boundary, boundary_lp: one-LSB steps across coarse boundaries and carries, some with the
   code's bits skewed and strobed, and a strobed range change; wake_lp: wake in low power from
-  the DC start and after sleeps, as wake in fast mode; mode: FAST toggled while awake), with
+  the DC start and after sleeps, as wake in fast mode; mode: FAST toggled while awake, on the
+  analog part and the wake boost, as lin without the select logic), with
   their post scripts in
   `benches/post/`; `benches/block/`: block benches used while designing (mode_blk: the follower, bias and
   boost through a mode change and a wake).

@@ -606,6 +606,21 @@ Runs of 2026-12-25 (docs/blocks/logic.md has the figures and commands).
   (`signoff sim signoff/stil.toml model --corner tt --samples 3`); mode_blk 0.34 / 0.20 /
   0.56 LSB at tt / ss_cold / ff_hot, most of it the offset's shift, within the 1 LSB row.
   The 2.8 mV that remains between the modes in that sample is not judged by a row.
+- **Low power's offset refused by the model bench at one sample.** What failed: the CI run of
+  b05f871, model bench, tt sample 6: "follower (lp) misses its input by 6.6 mV" (limit 5 mV,
+  'not following'), so model_gap had no value. Cause: mismatch of the folding sinks (30u/1u,
+  gm_n/gm1 = 1.4-1.5 in both modes), the input pair and the mirror loads (1u/0.5u); the
+  fast and low-power copies of that deck draw apart, and the low-power copy's draws at
+  sample 6 add up. Sensitivity, one group at a time at four times its area and the same
+  W/L (`signoff sim` of a scratch configuration holding benches/model/follower_dc.sp alone,
+  tt, the model bench's ten samples, 2026-12-26; worst low-power copy): sinks 5.1 mV (their
+  diode at the same length; without it the mirror ratio broke, 36-77 mV in fast mode),
+  input pair 5.6, loads 5.9, PMOS cascodes and output PMOS 6.6. Fix: sinks 60u/2u with
+  their diode 40u/2u, loads 2u/1u: worst 1.4 / 4.3 mV (fast / low power copy). Adding the
+  pair at 60u/0.75u gave 3.7 mV and was not kept, for the input's capacitance on SEL. Phase
+  margin 61.1-63.0 deg fast (64.4-65.9 before), mode_blk 0.32 / 0.19 / 0.50 LSB, noise
+  0.216 / 0.234 LSB (`signoff sim benches/block/follower.toml pm idd fdc fop mode_blk
+  --corner tt,ss_cold,ff_hot`, `signoff sim benches/block/noise.toml noise --corner tt`).
 - **The whole DAC's power-down operating point failed at ss_cold.** What failed: wake and wake_lp at
   ss_cold, gmin and source stepping both failed, with VBN held in power-down. With VBN at 0 it
   converged; itl1, gminsteps and srcsteps made it worse. Cause: the operating point's
@@ -1072,3 +1087,28 @@ The boundary benches lost the unskewed 15/16 pair and gained the two range steps
 jump between them; they cost about 12 % more, the range steps' reference switches and the
 select logic's nine latches included. The wake benches cost about twice as much: four
 wakes and three strobes a code in place of one wake, in fewer codes.
+
+### The mode bench and the boundary benches cut (2026-12-26)
+
+The CI run of b05f871 took 15,848 processor seconds for `make test` against 10,000. One lin
+run alone (`signoff sim signoff/stil.toml lin --corner tt`, its tt sample 1 rerun alone by
+ngspice-45, 2026-12-26) took 168 s against 218 s a run in that CI run, and the same run at the
+commit of 1c98cbf took as long as this commit's with eight side by side (192 s each): lin's
+30 runs are about 5,000-6,500 s of the budget whatever the rest does. A wake run with the
+select logic (`rusage all`, tt, code 0) took 13 ms an iteration, lin without it 5.3 ms: the
+logic's 1,542 transistors, 896 of them the tied nor4 / nand4 delay stages, triple each time
+point's cost. Cuts, each of a run's repeats:
+- mode without the select logic, as lin (tools/gen_mode.py): the analog part and the wake
+  boost, the select lines at the rails through 1 kohm and FAST into the boost as the logic's
+  FSTA through 1 kohm with 100 ps edges. `signoff sim signoff/stil.toml mode --corner
+  tt,ss_cold,ff_hot -j 3`: 305 processor seconds for the three runs against 1,455 s of run
+  time in the CI run; mode_glitch 0.31 / 0.20 / 0.53 LSB at tt / ss_cold / ff_hot against 0.33 /
+  0.20 / 0.55 (the CI run, before the follower's larger sinks).
+- the boundary benches keep one lead a skewed step, each lead once a boundary: the CI run
+  gave both leads of every skewed step the same glitch to 0.003 LSB and the same settling to
+  1 ns, at every corner in both modes, since the latched code hides the lead. Ten steps a
+  mode against fourteen, 2,050 / 3,150 ns against 2,650 / 3,950 ns.
+Not tried here: the logic's delay stages as an RC delay in an analog cell (about a quarter
+of the logic benches' cost); std cells give no longer delay a transistor (dlygate4sd3_1 0.34
+ns a cell, a tied nor4 / nand4 pair 0.62 ns, eight transistors each; ngspice at tt).
+
