@@ -10,7 +10,8 @@ Xsel d7 d6 d5 d4 d3 d2 d1 d0 en fast rng stb
 + fsb0 fsb1 fsb2 fsb3 fsb4 fsb5 fsb6 fsb7 fsb8 fsb9 fsb10 fsb11 fsb12 fsb13 fsb14 fsb15
 + cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15
 + csb0 csb1 csb2 csb3 csb4 csb5 csb6 csb7 csb8 csb9 csb10 csb11 csb12 csb13 csb14 csb15
-+ enn ennb enw enwb ena enab fsta fstab vdd 0 stil_sel
++ enn ennb enw enwb ena enab fsta fstab nrw nrwd vdd 0 stil_sel
+Xblank nrw nrwd vdd 0 stil_blank
 
 * ---- stimulus ----
 * Code 255 and RNG 1, every latch holding a 1, which EN's fall must not clear. First EN

@@ -198,8 +198,9 @@ error under an LSB, low for none.
      - with STB low a range change moves OUT 18 LSB off both levels
      - high
      - RNG through a ninth latch; the range switches make before break and the coarse
-       selects are blanked after a change to wide. The step into the wide range still misses
-       1 LSB at ss_cold and ff_hot (signoff/pending)
+       selects are blanked for 21-29 ns after a change to wide (RC delay ``stil_blank``).
+       In fast mode the step into the wide range still misses 1 LSB at ss_cold, and the step
+       back at ff_hot (signoff/pending)
      - range-change steps from wide 146 to narrow 128 and back in benches ``boundary`` and
        ``boundary_lp``, rows ``range_glitch_fast``, ``range_glitch_lp``,
        ``range_settle_fast`` and ``range_settle_lp``

@@ -17,8 +17,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # does not undo it
 export HOLD_SLACK_MARGIN = 0.1
 
-# About 185 cells, 1750 um2. The platform's power grid (TopMetal1 and 2 straps at 75.6 um, 13.6 um in)
-# needs a core of about 60 um or more: 20 % utilisation gives it, and room for the 83 pins.
+# About 190 cells, 1800 um2. The platform's power grid (TopMetal1 and 2 straps at 75.6 um, 13.6 um in)
+# needs a core of about 60 um or more: 20 % utilisation gives it, and room for the 86 pins.
 export CORE_UTILIZATION = 20
 export PLACE_DENSITY    = 0.60
 

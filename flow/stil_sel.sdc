@@ -38,9 +38,9 @@ set_output_delay -clock vclk -min $out_min [all_outputs]
 # data at its fall is set by the cells, not by these constraints
 set_false_path -from [get_ports EN] -to [get_clocks stb]
 
-# the coarse selects' blanking after a range change is slow on purpose (tens of ns through
-# its stage chain); its length is judged by the boundary benches, not by this budget
-set_false_path -through [get_nets blank_n]
+# NRWD, the blanking cell's copy of NRW, is late on purpose (tens of ns on its fall); its
+# length is judged by the boundary benches, not by this budget
+set_false_path -from [get_ports NRWD]
 
 # ---- loads ----
 # gate charges of the driven devices plus wire (docs/blocks/logic.md)
@@ -55,3 +55,4 @@ set_load 0.210 [get_ports ENA]
 set_load 0.075 [get_ports ENAB]
 set_load 0.035 [get_ports FSTA]
 set_load 0.030 [get_ports FSTAB]
+set_load 0.005 [get_ports NRW]

@@ -19,7 +19,9 @@ module stil_sel (
     output logic        ENA,
     output logic        ENAB,
     output logic        FSTA,
-    output logic        FSTAB
+    output logic        FSTAB,
+    output logic        NRW,     // the narrow flag, to stil_blank
+    input  logic        NRWD     // its copy from stil_blank, late on its fall
 );
 
   // ---- enable tree ----
@@ -101,29 +103,18 @@ module stil_sel (
   // ---- blanking after a narrow to wide change ----
   // The wide range's top string (10 kohm) recharges the ladder's taps in about 20 ns at tt,
   // and a coarse select made sooner showed SEL a tap 11 mV low. The narrow flag (1 in
-  // power-down too) passes BLANK_STAGES tied nor4 / nand4 stages, slow through their stacks
-  // of four on its fall (0.26-0.47 ns a stage) and, with a 1 at a nor4's input, each off
-  // through a stack in power-down. While the slow copy still says narrow after a change to
-  // wide, every coarse select is held open.
-  localparam int BLANK_STAGES = 64;
+  // power-down too) leaves on NRW for stil_blank, an RC delay on the ladder's own resistor,
+  // late on its fall only (21-29 ns over the corners); while its copy NRWD still says narrow
+  // after a change to wide, every coarse select is held open. A change to narrow is not
+  // blanked: wide falls with it.
   logic range_n, range_g, narrow, wide;
-  logic [BLANK_STAGES:0] narrow_slow;
   logic blank_n;
   (* keep *) sg13g2_nand2_1 u_range_n    (.Y(range_n),    .A(range_held), .B(en_bb));
   (* keep *) sg13g2_inv_1   u_range_g    (.Y(range_g),    .A(range_n));
   (* keep *) sg13g2_nor2_1  u_wide       (.Y(wide),       .A(range_held), .B(en_nc));
   (* keep *) sg13g2_inv_1   u_narrow     (.Y(narrow),     .A(wide));
-  assign narrow_slow[0] = narrow;
-  for (genvar i = 0; i < BLANK_STAGES; i++) begin : g_blank
-    if (i % 2 == 0) begin : g_nor
-      (* keep *) sg13g2_nor4_1 u_d (.Y(narrow_slow[i+1]), .A(narrow_slow[i]), .B(narrow_slow[i]),
-                                    .C(narrow_slow[i]), .D(narrow_slow[i]));
-    end else begin : g_nand
-      (* keep *) sg13g2_nand4_1 u_d (.Y(narrow_slow[i+1]), .A(narrow_slow[i]), .B(narrow_slow[i]),
-                                     .C(narrow_slow[i]), .D(narrow_slow[i]));
-    end
-  end
-  (* keep *) sg13g2_nand2_1 u_blank_n (.Y(blank_n), .A(wide), .B(narrow_slow[BLANK_STAGES]));
+  assign NRW = narrow;
+  (* keep *) sg13g2_nand2_1 u_blank_n (.Y(blank_n), .A(wide), .B(NRWD));
 
   // ---- coarse make delay ----
   // tied nor4 / nand4 stages: slow through their stacks of four, fast through the rest

@@ -10,7 +10,7 @@ SEL_PORTS := D7 D6 D5 D4 D3 D2 D1 D0 EN FAST RNG STB \
              $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,FSB$(i)) \
              $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,CS$(i)) \
              $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,CSB$(i)) \
-             ENN ENNB ENW ENWB ENA ENAB FSTA FSTAB VDD VSS
+             ENN ENNB ENW ENWB ENA ENAB FSTA FSTAB NRW NRWD VDD VSS
 # abc hangs with a long TMPDIR
 export TMPDIR := /tmp
 

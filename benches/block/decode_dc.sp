@@ -287,7 +287,8 @@ xsel ZL ZL ZL ZL ZL ZL ZL ZL EN ZL ZL ZL FS0 FS1 FS2 FS3 FS4 FS5 FS6 FS7 FS8 FS9
 + FS13 FS14 FS15 FSB0 FSB1 FSB2 FSB3 FSB4 FSB5 FSB6 FSB7 FSB8 FSB9 FSB10 FSB11 FSB12 FSB13 FSB14
 + FSB15 CS0 CS1 CS2 CS3 CS4 CS5 CS6 CS7 CS8 CS9 CS10 CS11 CS12 CS13 CS14 CS15 CSB0 CSB1 CSB2
 + CSB3 CSB4 CSB5 CSB6 CSB7 CSB8 CSB9 CSB10 CSB11 CSB12 CSB13 CSB14 CSB15 ENN ENNB ENW ENWB ENA
-+ ENAB FSTA FSTAB vdd 0 stil_sel
++ ENAB FSTA FSTAB NRW NRWD vdd 0 stil_sel
+xblank NRW NRWD vdd 0 stil_blank
 xtg T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24
 + T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47
 + T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63 T64 T65 T66 T67 T68 T69 T70

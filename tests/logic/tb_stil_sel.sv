@@ -13,13 +13,15 @@ module tb_stil_sel;
   wire         EN;
   wire  [15:0] FS, FSB, CS, CSB;
   wire         ENN, ENNB, ENW, ENWB, ENA, ENAB, FSTA, FSTAB;
+  wire         NRW, NRWD;
 
   assign EN = en_drv;
   pulldown (EN);              // stands for stil_enpd, the pin's weak pull-down
+  assign #(2, 25) NRWD = NRW; // stands for stil_blank: 2 ns up, 25 ns down
 
   stil_sel dut (.D(D), .EN(EN), .FAST(FAST), .RNG(RNG), .STB(STB), .FS(FS), .FSB(FSB), .CS(CS),
                 .CSB(CSB), .ENN(ENN), .ENNB(ENNB), .ENW(ENW), .ENWB(ENWB), .ENA(ENA),
-                .ENAB(ENAB), .FSTA(FSTA), .FSTAB(FSTAB));
+                .ENAB(ENAB), .FSTA(FSTA), .FSTAB(FSTAB), .NRW(NRW), .NRWD(NRWD));
 
   // ---- behavioural model ----
   // The latches load D and RNG while EN and STB are 1 and hold them otherwise, through

@@ -1108,7 +1108,20 @@ point's cost. Cuts, each of a run's repeats:
   gave both leads of every skewed step the same glitch to 0.003 LSB and the same settling to
   1 ns, at every corner in both modes, since the latched code hides the lead. Ten steps a
   mode against fourteen, 2,050 / 3,150 ns against 2,650 / 3,950 ns.
-Not tried here: the logic's delay stages as an RC delay in an analog cell (about a quarter
-of the logic benches' cost); std cells give no longer delay a transistor (dlygate4sd3_1 0.34
-ns a cell, a tied nor4 / nand4 pair 0.62 ns, eight transistors each; ngspice at tt).
+- the range blanking's delay out of the logic into stil_blank (cells/stil_blank.spice): std
+  cells give no longer delay a transistor (dlygate4sd3_1 0.34 ns a cell, a tied nor4 / nand4
+  pair 0.62 ns, eight transistors each; ngspice at tt), so the 64 stages became an RC on
+  rppd (about 49 kohm into 0.47 pF) with a long-channel sense inverter and regeneration, 14
+  transistors against 512. Its delay, from a scratch bench of the cell alone through 1 kohm
+  at the three corners: 25.1 / 28.7 / 21.5 ns at tt / ss_cold / ff_hot on N's fall, 1.0-2.2
+  ns on its rise, against about 24 / 33 / 23 ns of the stages. The logic keeps the narrow
+  flag and blank_n; NRW leaves it and NRWD returns. Runs (`signoff sim signoff/stil.toml
+  BENCH --corner C`, extracted ladder, the rest schematic, 2026-12-26): logic bench 0
+  failures, 0 unknown outputs; flow setup / hold slack 1.02 / 0.30 ns; boundary and
+  boundary_lp at tt / ss_cold / ff_hot in 17 processor minutes for the six (about 171 s a
+  run, 280 s with the stages beside other runs); range_glitch_fast 0.68 / 1.51 / 1.23 LSB
+  (1.70 at ss_cold before), range_glitch_lp 0.42 / 0.81 / 0.55 LSB (1.04 at ss_cold before,
+  now within its 1 LSB); boundary_glitch_fast 0.98 LSB at ff_hot (0.99 before); ipd 0.802 uA
+  at ff_hot (0.837); sel_enfall margin 0.358 ns at tt; func 0.17 / 0.12 / 0.33 LSB; wake
+  180.5 ns and wake_lp 188.0 ns at tt.
 

@@ -7,8 +7,9 @@ syn` to `build/stil_sel.v` and `build/stil_sel.spice`, the netlist that the DAC 
 takes the code D[7:0], the range RNG and the fast mode FAST, holds the code and the range in
 nine latches on the strobe STB, and drives the decoder's selects and the analog blocks'
 switches. Every cell is kept, so that synthesis cannot rebuild the logic into another
-power-down state. The cells in use are listed in `build/stil_sel.stat.txt`: 185 cells and
-1747.1 um2 after the change to held latches, against 1572.9 um2 with the cleared ones.
+power-down state. The cells in use are listed in `build/stil_sel.stat.txt`: 191 cells and
+1797.9 um2 with the held latches and the blanking's delay in stil_blank (255 cells and 2,495
+um2 with the delay's 64 stages in the logic; 185 cells and 1747.1 um2 before the blanking).
 
 ### 1.1 Ports
 
@@ -133,12 +134,17 @@ two-bit predecode and the selects.
   the new range and the other turns off a delay later. With ENW following ENN's fall, a
   narrow to wide change left the ladder without a top for a gate delay.
 - Blanking after a narrow to wide change: the wide range's top string recharges the ladder's
-  taps in about 20 ns at tt. A narrow flag (1 in power-down) passes 64 tied nor4 / nand4
-  stages, slow on its fall (0.26-0.47 ns a stage), and while the slow copy still says
-  narrow after a change to wide, blank_n holds every coarse select open through the last
-  stage of its make delay. A change to narrow passes the stages fast and is not blanked. The
-  flow treats the path through blank_n as false: its length is judged by the boundary
-  benches.
+  taps in about 20 ns at tt. The narrow flag (1 in power-down) leaves on NRW for stil_blank
+  (cells/stil_blank.spice), an RC delay on rppd, the ladder's own resistor, with a sense
+  inverter and regeneration, late on its fall only: 25.1 / 28.7 / 21.5 ns at tt / ss_cold /
+  ff_hot, 1.0-2.2 ns on its rise (a scratch bench of the cell alone driven through 1 kohm,
+  `signoff sim` at the three corners, 2026-12-26). While its copy NRWD still says narrow
+  after a change to wide, blank_n holds every coarse select open through the last stage of
+  its make delay. A change to narrow is not blanked: wide falls with it. The flow treats the
+  path from NRWD as false: its length is judged by the boundary benches. Until 2026-12-26 the
+  delay was 64 tied nor4 / nand4 stages in the logic (0.26-0.47 ns a stage): 512 of the
+  logic's 1,542 transistors, a third of every whole-DAC time point's cost with the logic
+  (docs/design-notes.md, F6).
 
 The drivers are sized for their loads and for the power-down leakage.
 
@@ -150,6 +156,7 @@ The drivers are sized for their loads and for the power-down leakage.
 | ENN, ENNB, ENW, ENWB | the reference switches | a21oi_1, inv_1 |
 | ENA | the analog blocks' enable, 0.21 pF | nor2_2: nor2_1 slewed 2.69 ns at the slow corner against the library's 2.51 ns |
 | ENAB, FSTA, FSTAB | the analog blocks' switches | nand2_1, nor2_1, inv_1 |
+| NRW | stil_blank's input inverter, 0.5 um NMOS and PMOS | inv_1 (the narrow flag) |
 
 The reference switches and the analog blocks' pairs change only at wake or on a mode change,
 where tens of ns are allowed.
