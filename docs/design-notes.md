@@ -621,6 +621,11 @@ Runs of 2026-12-25 (docs/blocks/logic.md has the figures and commands).
   margin 61.1-63.0 deg fast (64.4-65.9 before), mode_blk 0.32 / 0.19 / 0.50 LSB, noise
   0.216 / 0.234 LSB (`signoff sim benches/block/follower.toml pm idd fdc fop mode_blk
   --corner tt,ss_cold,ff_hot`, `signoff sim benches/block/noise.toml noise --corner tt`).
+  Whole DAC (`signoff sim signoff/stil.toml step_fast wake wake_lp --corner ss_cold` and
+  `signoff sim signoff/stil.toml model --corner tt --samples 10`, extracted ladder,
+  2026-12-26): wake 222.0 ns and wake_lp 225.8 ns at ss_cold (232.0 / 236.3 in the CI run),
+  the wake after a 1 ns sleep 47.0 ns (31.5), step_fast 99.5 ns (104.3); model_gap 0.0105
+  LSB.
 - **The whole DAC's power-down operating point failed at ss_cold.** What failed: wake and wake_lp at
   ss_cold, gmin and source stepping both failed, with VBN held in power-down. With VBN at 0 it
   converged; itl1, gminsteps and srcsteps made it worse. Cause: the operating point's
