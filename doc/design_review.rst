@@ -212,8 +212,10 @@ error under an LSB, low for none.
    * - F6 CI's cost leaves no room for the drawn decoder
      - ``make test`` 1626 s, about 11,300 core-seconds of simulation
      - low
-     - the unskewed 15/16 pair cut. Not met: the new wake, mode and range cases took
-       ``make test`` to 15,848 processor seconds (signoff/pending, ci_cost)
+     - the unskewed 15/16 pair and the repeated skew leads cut, the mode bench without the
+       select logic, the blanking's delay out of the logic: 1,514 s and 11,100 processor
+       seconds (15,848 before these cuts). Not met: 11 % over 10,000 (signoff/pending,
+       ci_cost)
      - ``docs/runtime.md`` from the CI log
    * - F7 review table not where the specification puts it
      - 18 kB of prose rows without severity

@@ -1129,4 +1129,9 @@ point's cost. Cuts, each of a run's repeats:
   now within its 1 LSB); boundary_glitch_fast 0.98 LSB at ff_hot (0.99 before); ipd 0.802 uA
   at ff_hot (0.837); sel_enfall margin 0.358 ns at tt; func 0.17 / 0.12 / 0.33 LSB; wake
   180.5 ns and wake_lp 188.0 ns at tt.
+Result, the CI run of d8802de (docs/runtime.md): `make test` 1,514 s and 11,100 processor
+seconds against 2,661 s and 15,848 s; still 11 % over the 10,000 s. lin's 30 runs took 4,577
+s of it. Each time point costs about as many PSP evaluations as the deck has transistors
+(4.7 us each against 0.65 us for an rppd, ngspice-45, 400 of each in a transient): lin 604,
+the decks with the logic 1,634, and what lin's tolerances allow was cut before (section 2).
 

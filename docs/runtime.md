@@ -1,6 +1,43 @@
 # Run time of CI (design review R11, D1)
 
-## 1. CI run of commit b05f871
+## 1. CI run of commit d8802de
+
+A clean clone in /tmp with an empty HOME, `bash .ci/run`, 2026-12-26 02:37-03:03 UTC on this
+machine (8 cores). It ended SIGNOFF OPEN for stil.toml (37 of 38 rows met; range_glitch_fast,
+listed in signoff/pending, missed at ss_cold and ff_hot; 3 of 3 planted faults caught) and
+SIGNOFF PASS for stil_ladder.toml. `make test` took 1,514 s of wall time and 11,100
+processor seconds (11,039 user, 61 system), printed by .ci/run: within the 30 minutes, 11 %
+over the 10,000 s (signoff/pending, ci_cost).
+
+Each bench's run folders, first file written to last, summed over its runs (the runs went
+side by side, so the sums include the time that they took from each other):
+
+| bench | runs | sum of run times (s) | a run (s) | CI run of b05f871 (s) |
+|---|---|---|---|---|
+| lin | 30 | 4,577 | 127-193 | 6,555 |
+| wake_lp | 3 | 977 | 313-335 | 1,853 |
+| func | 3 | 760 | 243-260 | 1,599 |
+| wake | 3 | 715 | 233-242 | 1,528 |
+| boundary_lp | 3 | 583 | 179-208 | 1,288 |
+| boundary | 3 | 564 | 181-194 | 1,447 |
+| lin_lp_wide, lin_lp_narrow | 6 | 881 | 139-159 | about 1,000 |
+| model (command bench) | 10 | 840 | 78-93 | 1,164 |
+| mode | 3 | 301 | 95-105 | 1,455 |
+| step_lp, step_fast | 6 | 323 | 36-71 | 623 |
+| ipd, ipd_midrail | 2 | 142 | 69-73 | 234 |
+| sel_enfall | 3 | 136 | 44-46 | 246 |
+
+What changed since b05f871 (docs/design-notes.md, F6): the mode bench runs without the
+select logic, as lin (its outputs hold still there); the boundary benches take each skewed
+step's lead once (ten steps a mode against fourteen); the range blanking's delay left the
+select logic for an RC cell (stil_blank), so the logic has 1,030 transistors against 1,542.
+A PSP transistor costs about 4.7 us an evaluation and an rppd resistor 0.65 us (ngspice-45,
+400 of each in a transient, 2026-12-26), so each whole-DAC time point costs about as many
+transistors as it holds: lin 604, the benches with the logic 1,634. lin's 30 runs are 41 %
+of the processor time, and its holds, edges and time step were cut before as far as its
+tolerances allow (design notes, section 2).
+
+## 2. CI run of commit b05f871
 
 A clean clone in /tmp with an empty HOME, `bash .ci/run`, 2026-12-26 00:15-01:02 UTC on this
 machine (8 cores). It ended SIGNOFF PASS for stil_ladder.toml and SIGNOFF FAIL for

@@ -141,7 +141,8 @@ ss_cold.
 switch together: with D[3:0] 1 ns ahead, 15 -> 16 passes through code 0 and the fine select
 swings to tap 0 for that time (OUT 2.10 LSB at tt, fast). The code now passes a latch opened
 by STB (docs/blocks/logic.md): strobed, every bit reaches the decode at once, and the boundary
-benches add eight skewed, strobed steps a mode at 15/16 and 7/8. Their figures, the attempt
+benches add skewed, strobed steps at 15/16 and 7/8 (eight a mode at first; four since
+2026-12-26, each lead once a boundary, as both leads gave the same figures). Their figures, the attempt
 with slowed fine selects that was not kept, and the latch's cost: docs/design-notes.md, "E2".
 
 ## Not done
