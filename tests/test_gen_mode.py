@@ -19,8 +19,7 @@ def value(expr, code):
 
 @pytest.mark.parametrize("code", gen_mode.CODES)
 def test_lines_select_the_code(code):
-    fine = gen_mode.fine_of(gen_mode.CODES)
-    on = {n for n in gen_mode.SELECTS if value(gen_mode.level(n, fine), code) == 1}
+    on = {n for n in gen_mode.SELECTS if value(gen_mode.level(n), code) == 1}
     assert on == {f"FS{tg.fine_select(code)}", f"CS{code // 16}", "ENN", "ENWB", "ENA"} | \
         {f"FSB{k}" for k in range(16) if k != tg.fine_select(code)} | \
         {f"CSB{k}" for k in range(16) if k != code // 16}

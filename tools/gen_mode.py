@@ -5,7 +5,8 @@
 import sys
 
 from gen_ladder import fold
-from gen_top import N_GROUPS, analog_instances, analog_selects
+from gen_lin import levels
+from gen_top import analog_instances, analog_selects
 import gen_tgarray as tg
 
 # ---- schedule ----
@@ -30,16 +31,13 @@ def fine_of(codes):
     return lines.pop()
 
 
-def level(name, fine):
-    """A select line's value as a deck expression of the parameter code, narrow range."""
-    coarse = "floor(code / 16 + 1e-6)"
-    for k in range(N_GROUPS):
-        on = f"(1 - min(1, abs({coarse} - {k})))"
-        table = {f"FS{k}": str(int(k == fine)), f"FSB{k}": str(int(k != fine)),
-                 f"CS{k}": on, f"CSB{k}": f"(1 - {on})"}
-        if name in table:
-            return table[name]
-    return {"ENN": "1", "ENNB": "0", "ENW": "0", "ENWB": "1", "ENA": "1", "ENAB": "0"}[name]
+def level(name):
+    """A select line's value as a deck expression of the parameter code: its level at each
+    of CODES as lin drives it (tools/gen_lin.py, narrow range, fast mode), picked by code."""
+    values = {c: levels(1, 1, c)[name] for c in CODES}
+    if len(set(values.values())) == 1:
+        return str(values[CODES[0]])
+    return " + ".join(f"(1 - min(1, abs(code - {c})))" for c, v in values.items() if v)
 
 
 def main(argv):
@@ -63,8 +61,9 @@ def main(argv):
               f"* take fine select {fine}, CS follows code / 16 ----"]
     for name in SELECTS:
         n = name.lower()
-        value = {"1": "{vdd}", "0": "0"}.get(level(name, fine))
-        lines.append(f"V{n}_s {n}_s 0 {value or '{vdd * ' + level(name, fine) + '}'}")
+        value = level(name)
+        value = {"1": "{vdd}", "0": "0"}.get(value, f"{{vdd * ({value})}}")
+        lines.append(f"V{n}_s {n}_s 0 {value}")
         lines.append(f"R{n} {n}_s {n} 1k")
     fall, rise = T_FALL * 1e9, T_RISE * 1e9
     e = EDGE * 1e9
