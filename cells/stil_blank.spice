@@ -4,6 +4,7 @@
 .subckt stil_blank N ND VDD VSS
 
 * ---- input inverter ----
+* small: it loads the logic's NRW inverter with about 2 fF and drives only XMp and XMn
 XMi_p  NB   N    VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMi_n  NB   N    VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -28,6 +29,7 @@ XMfb   C    CB   VSS  VSS  sg13_lv_nmos w=0.5u l=0.5u  ng=1 as=0.17p ad=0.17p ps
 XWcb   CB   VSS  cparasitic c=1f
 
 * ---- output ----
+* small: ND drives one nand2 input of the logic; the PMOS twice the NMOS for equal edges
 XMo_p  ND   CB   VDD  VDD  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMo_n  ND   CB   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends stil_blank
