@@ -2,7 +2,7 @@ STIL design review
 ==================
 
 The table holds every finding of the design reviews, R1 to R12 on the plan, D1 to D7 on
-the first working DAC, E1 to E7 on the whole specification built and F1 to F8 on the code
+the first working DAC, E1 to E7 on the whole specification built and F1 to F9 on the code
 latch and the wake boost, each with the test or run that covers it now. Failing cases are
 the review's own figures, from arithmetic on the plan (R), from runs on the schematic (D)
 and from runs with the extracted ladder and the other blocks as schematics (E, F), and
@@ -229,3 +229,9 @@ error under an LSB, low for none.
        with EN high and wake in the wide range stay unchecked; the boost timer's length now
        matters little, since the mode ramp holds fast mode for 0.5-1.5 us after it
      - none, a matter of reading
+   * - F9 documents overstate low power under mismatch
+     - low-power wake 441-462 ns at tt, modes 1.21 LSB apart and wide low-power INL 0.219
+       LSB at ff_hot, in mismatch samples
+     - medium
+     - rows and datasheet name what runs without mismatch
+     - descriptions in ``signoff/stil.toml``

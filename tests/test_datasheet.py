@@ -335,6 +335,7 @@ def test_wake_in_both_modes(tmp_path):
     assert "not run" not in text
     assert "| low power | wake_lp | tt | 472.5 | 300.0 | 350.0 | 400.0 | 472.5 | 398.7 |" in text
     assert "| fast | wake | ff_hot | 170.0 |" in text
+    assert "a low-power wake to its final level then fails 400 ns" in text
     # a low-power wake that lacks a corner, or a figure, stops the script
     import shutil
     shutil.rmtree(spec / "wake_lp" / "ff_hot")
@@ -394,6 +395,9 @@ def test_pin_table_from_the_netlist(monkeypatch):
     assert "one STB pulse loads the first code" in stb_line[0]
     rng_line = [line for line in table.splitlines() if line.startswith("| RNG |")]
     assert len(rng_line) == 1 and "latched with the code" in rng_line[0]
+    fast_line = [line for line in table.splitlines() if line.startswith("| FAST |")]
+    assert len(fast_line) == 1 and "Without mismatch OUT holds its level" in fast_line[0]
+    assert "more than 1 LSB at a change" in fast_line[0]
     # pins in the netlist's order, D7..D0 where D7 stands
     pins = [line.split("|")[1].strip() for line in table.splitlines()[2:]]
     assert pins == ["VDD", "VSS", "VREF", "IBIAS", "EN", "FAST", "RNG", "STB", "D7..D0", "OUT"]
@@ -428,6 +432,8 @@ def test_inl_and_dnl_rows_say_endpoint_corrected():
     lines = g.markdown_table(rows).splitlines()[2:]
     assert [g.ENDPOINT_NOTE in line for line in lines] == [True, True, False, False]
     assert "endpoint-corrected" in g.readme_block(rows, "R") and "Range ends" in g.readme_block(rows, "R")
+    assert "*_other) is run without mismatch" in g.ENDPOINT_TEXT
+    assert "wake_lp and mode_glitch are run without mismatch" in g.readme_block(rows, "R")
 
 
 def test_document_holds_the_new_sections(tmp_path):

@@ -10,7 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 REVIEW = os.path.join(ROOT, "doc", "design_review.rst")
 COLUMNS = ["finding", "failing case", "severity", "fix or reason for none", "test or run that covers it"]
 FINDINGS = ([f"R{i}" for i in range(1, 13)] + [f"D{i}" for i in range(1, 8)]
-            + [f"E{i}" for i in range(1, 8)] + [f"F{i}" for i in range(1, 9)])
+            + [f"E{i}" for i in range(1, 8)] + [f"F{i}" for i in range(1, 10)])
 SEVERITIES = {"high", "medium", "low"}
 
 
@@ -76,7 +76,7 @@ def read_review():
 # the committed table
 def test_table_holds_every_finding_once():
     rows = check(read_review())
-    assert len(rows) == 1 + 34
+    assert len(rows) == 1 + 35
 
 
 def test_named_files_exist():

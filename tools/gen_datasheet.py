@@ -254,7 +254,9 @@ ENDPOINT_TEXT = (
     "each sweep is measured against the straight line through its own V(code 0) and V(code 255),\n"
     "which removes the follower's offset and gain error (and the reference switches' drop). They\n"
     "do not show how far OUT lies from its nominal level: that absolute error is in the table\n"
-    "'Range ends' below.")
+    "'Range ends' below. The inl_ and dnl_ rows are fast mode with mismatch. Low power (rows\n"
+    "*_other) is run without mismatch, and under mismatch its INL can exceed fast mode's at\n"
+    "ff_hot in the wide range.")
 
 
 def endpoint_corrected(row):
@@ -647,6 +649,9 @@ def wake_text(wakes):
             lines.append(f"| {mode} | {bench} | {where} | {fmt(figs['t_wake_ns'])} | " +
                          " | ".join(fmt(figs[f't_wake_{k}_ns']) for k in cases) +
                          f" | {fmt(figs['v_peak_mv'])} |")
+    lines += ["", "In low power OUT moves to the low-power level 0.5-1.5 us after EN. With mismatch that",
+              "move can exceed 0.5 LSB, and a low-power wake to its final level then fails 400 ns, as",
+              "it does at tt in some mismatch samples."]
     for bench, mode in absent:
         adj = mode.replace(" ", "-")
         lines += ["", f"The {adj} wake was not run: this run has no {bench} run folder, so no "
@@ -886,7 +891,9 @@ PIN_ROLE = {
     "EN": "enable; 0 is power-down (weak pull-down inside). Every wake starts in fast mode "
           "and, with FAST at 0, moves to low power about 0.5-1.5 us later",
     "FAST": "follower mode: 1 fast, 0 low power. A change ramps the first stage's currents "
-            "over 1-2.5 us while OUT holds its level (rows mode_glitch, mode_settle)",
+            "over 1-2.5 us. Without mismatch OUT holds its level (rows mode_glitch, "
+            "mode_settle). With mismatch the two modes' offsets differ, and OUT can move by "
+            "more than 1 LSB at a change",
     "RNG": "range: 1 narrow 0.2-0.4 V, 0 wide 0.1-0.45 V; latched with the code, with D's "
            "timing against STB",
     "STB": "code strobe: 1 the code latch passes D7..D0 and RNG, 0 it holds them, through "
@@ -1032,7 +1039,12 @@ def readme_block(rows, run):
                       "run by tools/gen_datasheet.py). Limits are the specification's; min and max",
                       "over the corners and mismatch samples, typ the value at tt or the mean of",
                       "tt's samples. INL and DNL are endpoint-corrected (offset and gain removed);",
-                      "the absolute error of the range ends is in docs/datasheet.md, 'Range ends'.", "",
+                      "the absolute error of the range ends is in docs/datasheet.md, 'Range ends'.",
+                      "The inl_ and dnl_ rows are fast mode with mismatch. Low power's INL and DNL (rows",
+                      "*_other), wake_lp and mode_glitch are run without mismatch. With mismatch low",
+                      "power's INL can exceed fast mode's, the low-power wake to its final level can",
+                      "exceed 400 ns, and OUT can move by more than 1 LSB at a change of FAST",
+                      "(docs/datasheet.md).", "",
                       markdown_table(rows, short=True), README_END])
 
 

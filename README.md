@@ -35,6 +35,11 @@ run by tools/gen_datasheet.py). Limits are the specification's; min and max
 over the corners and mismatch samples, typ the value at tt or the mean of
 tt's samples. INL and DNL are endpoint-corrected (offset and gain removed);
 the absolute error of the range ends is in docs/datasheet.md, 'Range ends'.
+The inl_ and dnl_ rows are fast mode with mismatch. Low power's INL and DNL (rows
+*_other), wake_lp and mode_glitch are run without mismatch. With mismatch low
+power's INL can exceed fast mode's, the low-power wake to its final level can
+exceed 400 ns, and OUT can move by more than 1 LSB at a change of FAST
+(docs/datasheet.md).
 
 | row | limit | min | typ | max | unit | from | status |
 |---|---|---|---|---|---|---|---|

@@ -31,7 +31,7 @@ VDD 1.14-1.26 V; -20 to 85 C.
 | VREF | ladder reference, 0.6 V (the bench feeds it through 10 ohm) |
 | IBIAS | bias current input, 5 uA sunk by the chip's mirror (0.5 pF line in the benches) |
 | EN | enable; 0 is power-down (weak pull-down inside). Every wake starts in fast mode and, with FAST at 0, moves to low power about 0.5-1.5 us later |
-| FAST | follower mode: 1 fast, 0 low power. A change ramps the first stage's currents over 1-2.5 us while OUT holds its level (rows mode_glitch, mode_settle) |
+| FAST | follower mode: 1 fast, 0 low power. A change ramps the first stage's currents over 1-2.5 us. Without mismatch OUT holds its level (rows mode_glitch, mode_settle). With mismatch the two modes' offsets differ, and OUT can move by more than 1 LSB at a change |
 | RNG | range: 1 narrow 0.2-0.4 V, 0 wide 0.1-0.45 V; latched with the code, with D's timing against STB |
 | STB | code strobe: 1 the code latch passes D7..D0 and RNG, 0 it holds them, through power-down as well. After power-up the latch is unknown until EN is 1 and one STB pulse loads the first code |
 | D7..D0 | code, D7 the MSB, through the code latch: it may change at any time while STB is 0, its bits in any order and with any skew (benched: 1 ns, either bit group first); settled 1 ns before STB rises, held 1 ns after it falls. With STB held at 1 the latch is transparent and D's bits must switch together |
@@ -50,7 +50,9 @@ INL and DNL (rows inl_*, dnl_*) are endpoint-corrected, the specification's defi
 each sweep is measured against the straight line through its own V(code 0) and V(code 255),
 which removes the follower's offset and gain error (and the reference switches' drop). They
 do not show how far OUT lies from its nominal level: that absolute error is in the table
-'Range ends' below.
+'Range ends' below. The inl_ and dnl_ rows are fast mode with mismatch. Low power (rows
+*_other) is run without mismatch, and under mismatch its INL can exceed fast mode's at
+ff_hot in the wide range.
 
 Verdicts of that run: signoff/stil.toml OPEN; signoff/stil_ladder.toml PASS.
 
@@ -77,7 +79,7 @@ Verdicts of that run: signoff/stil.toml OPEN; signoff/stil_ladder.toml PASS.
 | flow_setup | worst setup slack at the slow and fast corners, 5% derate | >= 0 | 1.019 | 1.019 | 1.019 | ns | tt | stock OpenROAD flow | met |
 | flow_hold | worst hold slack at the slow and fast corners, 5% derate | >= 0 | 0.300 | 0.300 | 0.300 | ns | tt | stock OpenROAD flow | met |
 | flow_route | violations left after detailed routing | <= 0 | 0 | 0 | 0 |  | tt | stock OpenROAD flow | met |
-| wake_lp | wake-up, enable edge to within 0.5 LSB of the held code, narrow range, worst code and case (DC start, sleeps of 1, 20 and 500 ns), low-power mode | <= 400 | 188.0 | 188.0 | 225.8 | ns | tt/ss_cold/ff_hot | transistors, extracted ladder | met |
+| wake_lp | wake-up, enable edge to within 0.5 LSB of the held code, narrow range, worst code and case (DC start, sleeps of 1, 20 and 500 ns), low-power mode: to OUT's level 460-480 ns after EN, before the follower moves to low power; without mismatch | <= 400 | 188.0 | 188.0 | 225.8 | ns | tt/ss_cold/ff_hot | transistors, extracted ladder | met |
 | boundary_glitch_fast | one-LSB code steps across coarse boundaries and carries, fast mode, four of the eight with 1 ns skew, strobed: OUT's excursion outside the two levels' band, the worst | <= 1 | 0.506 | 0.670 | 0.981 | LSB | tt/ss_cold/ff_hot | transistors, extracted ladder | met |
 | boundary_glitch_lp | one-LSB code steps across coarse boundaries and carries, low power, four of the eight with 1 ns skew, strobed: OUT's excursion outside the two levels' band, the worst | <= 1 | 0.353 | 0.515 | 0.760 | LSB | tt/ss_cold/ff_hot | transistors, extracted ladder | met |
 | boundary_settle_fast | one-LSB code steps across coarse boundaries and carries, fast mode, four of the eight with 1 ns skew, strobed: settling to 0.5 LSB, the worst | <= 150 | 16.17 | 16.17 | 19.50 | ns | tt/ss_cold/ff_hot | transistors, extracted ladder | met |
@@ -86,11 +88,11 @@ Verdicts of that run: signoff/stil.toml OPEN; signoff/stil_ladder.toml PASS.
 | range_glitch_lp | range change with a code change, wide 146 to narrow 128 and back, RNG and D 1 ns apart, strobed, low power: OUT's excursion outside the two levels' band, the worse | <= 1 | 0.417 | 0.417 | 0.815 | LSB | tt/ss_cold/ff_hot | transistors, extracted ladder | met |
 | range_settle_fast | range change with a code change, wide 146 to narrow 128 and back, strobed, fast mode: settling to 0.5 LSB, the worse | <= 150 | 36.33 | 36.33 | 42.88 | ns | tt/ss_cold/ff_hot | transistors, extracted ladder | met |
 | range_settle_lp | range change with a code change, wide 146 to narrow 128 and back, strobed, low power: settling to 0.5 LSB, the worse | <= 1000 | 25.27 | 29.20 | 50.11 | ns | tt/ss_cold/ff_hot | transistors, extracted ladder | met |
-| inl_wide_other | INL, wide range 0.1-0.45 V, low power, max \|INL\| over codes (endpoint-corrected; absolute error: Range ends) | <= 0.5 | 0.0016 | 0.0021 | 0.0284 | LSB | tt/ss_cold/ff_hot | transistors without the select logic, extracted ladder | met |
-| inl_narrow_other | INL, narrow range 0.2-0.4 V, low power, max \|INL\| over codes (endpoint-corrected; absolute error: Range ends) | <= 0.5 | 0.0023 | 0.0023 | 0.0034 | LSB | tt/ss_cold/ff_hot | transistors without the select logic, extracted ladder | met |
-| dnl_wide_other | DNL, wide range, low power, max \|DNL\| over codes (endpoint-corrected; absolute error: Range ends) | <= 0.5 | 4.7e-05 | 8.2e-05 | 0.0016 | LSB | tt/ss_cold/ff_hot | transistors without the select logic, extracted ladder | met |
-| dnl_narrow_other | DNL, narrow range, low power, max \|DNL\| over codes (endpoint-corrected; absolute error: Range ends) | <= 0.5 | 5.3e-05 | 5.3e-05 | 0.00039 | LSB | tt/ss_cold/ff_hot | transistors without the select logic, extracted ladder | met |
-| mode_glitch | FAST toggled while awake, narrow range, codes 0, 128, 255: OUT's largest excursion from its settled value after either edge | <= 1 | 0.197 | 0.308 | 0.533 | LSB | tt/ss_cold/ff_hot | transistors without the select logic, extracted ladder | met |
+| inl_wide_other | INL, wide range 0.1-0.45 V, low power, without mismatch, max \|INL\| over codes (endpoint-corrected; absolute error: Range ends) | <= 0.5 | 0.0016 | 0.0021 | 0.0284 | LSB | tt/ss_cold/ff_hot | transistors without the select logic, extracted ladder | met |
+| inl_narrow_other | INL, narrow range 0.2-0.4 V, low power, without mismatch, max \|INL\| over codes (endpoint-corrected; absolute error: Range ends) | <= 0.5 | 0.0023 | 0.0023 | 0.0034 | LSB | tt/ss_cold/ff_hot | transistors without the select logic, extracted ladder | met |
+| dnl_wide_other | DNL, wide range, low power, without mismatch, max \|DNL\| over codes (endpoint-corrected; absolute error: Range ends) | <= 0.5 | 4.7e-05 | 8.2e-05 | 0.0016 | LSB | tt/ss_cold/ff_hot | transistors without the select logic, extracted ladder | met |
+| dnl_narrow_other | DNL, narrow range, low power, without mismatch, max \|DNL\| over codes (endpoint-corrected; absolute error: Range ends) | <= 0.5 | 5.3e-05 | 5.3e-05 | 0.00039 | LSB | tt/ss_cold/ff_hot | transistors without the select logic, extracted ladder | met |
+| mode_glitch | FAST toggled while awake, narrow range, codes 0, 128, 255, without mismatch: OUT's largest excursion from its settled value after either edge | <= 1 | 0.197 | 0.308 | 0.533 | LSB | tt/ss_cold/ff_hot | transistors without the select logic, extracted ladder | met |
 | mode_settle | FAST toggled while awake: time from either edge to OUT within 0.5 LSB of its settled value, 0 when it never leaves that band; printed, not judged | <= 2000 | 0 | 0 | 273.4 | ns | tt/ss_cold/ff_hot | transistors without the select logic, extracted ladder | stretch, gates nothing: met |
 | ipd_midrail | power-down current of the whole DAC with D, FAST, RNG and STB at VDD/2 through 1 kohm | <= 1 | 0.798 |  | 0.798 | uA | ff_hot | transistors, extracted ladder | met |
 | sel_enfall_held | select logic alone, code 255 and RNG 1 latched, EN falling with STB high (long and 1 ns low): lowest latch output after, share of VDD | >= 0.9 | 1.000 | 1.000 | 1.000 | VDD | tt/ss_cold/ff_hot | transistors, select logic alone | met |
@@ -154,6 +156,10 @@ wake_fast judges fast mode.
 | low power | wake_lp | tt | 188.0 | 188.0 | 40.41 | 140.1 | 186.0 | 407.2 |
 | low power | wake_lp | ss_cold | 225.8 | 224.4 | 47.16 | 141.9 | 225.8 | 402.7 |
 | low power | wake_lp | ff_hot | 188.2 | 186.8 | 149.7 | 175.7 | 188.2 | 406.6 |
+
+In low power OUT moves to the low-power level 0.5-1.5 us after EN. With mismatch that
+move can exceed 0.5 LSB, and a low-power wake to its final level then fails 400 ns, as
+it does at tt in some mismatch samples.
 
 ## The model against the transistors
 

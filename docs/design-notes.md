@@ -131,27 +131,28 @@ wide/fast and `rusage all` added (kept in build/, not committed), run with `sign
   06:50-06:52 UTC: the four locked rows met (INL 0.042-0.050 LSB wide, 0.041-0.050 narrow, DNL
   0.017 and 0.024-0.025, drift at most 0.027 LSB), 142 s wall for the two runs side by side and
   269 s of CPU, with another worktree's eight simulations on the machine (load average 9-10.5).
-- **lin: one follower mode per run.** Why it is sound: mismatch sits in the ladder (the same taps
-  in both modes) and in the follower's offset and gain (removed by the endpoint correction); the
-  follower mode changes only the follower's currents and its nulling resistor, so the two modes'
-  INL curves should differ by a systematic amount only. Evidence, with the same mismatch seeds in both decks (signoff writes
-  `.option seed=N` for sample N, and lin and lin_other have the same devices in the same order, so
-  the same draws): at tt, samples 1 and 2, INL_fast(k) - INL_lp(k) is at most 0.0079-0.0118 LSB
-  and changes from sample 1 to sample 2 by at most 0.0039 LSB (wide) and 0.0026 LSB (narrow); DNL
-  differs by at most 0.0101 LSB. At ss_cold, samples 1 and 2, the difference is the nominal one
-  (at most 0.0084 LSB wide, 0.0098 narrow) within 0.0026 LSB (wide) and 0.0066 LSB (narrow), while
-  each sample's own worst |INL| is 0.041-0.050 LSB. At ff_hot, samples 1 and 2, the nominal
-  difference is larger at the bottom of the wide range (0.0223 LSB; fast mode's loop gain is lowest
-  there) and sample 1's differs from it by 0.0114 LSB, the largest seen (narrow: 0.0040). Over
-  the three corners and two samples, low power's worst |INL| exceeded fast mode's by at most
-  0.0042 LSB (ff_hot sample 1, wide: 0.0520 against 0.0478). (Runs: `signoff sim
-  signoff/stil.toml lin --corner C --samples 2` and the same for lin_other, C = tt, ss_cold,
-  ff_hot, 2026-12-25 06:13-06:45 UTC.)
-  Fast mode carries the locked rows because its loop gain is the lower one (pm: 55.7 dB against
-  64.4 dB at ff_hot, 0.1 V) and its nominal INL the larger at ss_cold and ff_hot (wide 0.0105 and
-  0.0311 LSB against 0.0056 and 0.0144); that a sample's low-power figure can sit up to about
-  0.005 LSB above its fast one is the cost of the split, against limits of 0.5 LSB and sample
-  figures of at most 0.11 LSB. lin_other judges low power at every corner without mismatch.
+- **lin: one follower mode per run.** lin runs fast mode with mismatch and carries the locked
+  rows. lin_other runs low power once a corner without mismatch, which halves lin's cost. The
+  split assumed that mismatch sits in the ladder (the same taps in both modes) and in the
+  follower's offset and gain, which the endpoint correction removes, so that the two modes' INL
+  curves differ by a systematic amount only. That does not hold for low power in the wide range
+  at ff_hot with the present follower. Under mismatch its low-power offset bends near INP = 0.1 V,
+  where its loop gain is now the lower one (53.5 against 58.3 dB fast at ff_hot, Table 2 of
+  docs/blocks/follower.md), and low power's INL can exceed fast mode's there (design review F9).
+  Low power under mismatch is not judged.
+  The runs that supported the split were made with the follower of 2026-12-25, whose fast mode
+  had the lower loop gain (55.7 dB against 64.4 dB at ff_hot, 0.1 V), with two samples a corner
+  and the same mismatch seeds in both decks (signoff writes `.option seed=N` for sample N, and lin
+  and lin_other have the same devices in the same order, so the same draws). At tt, samples 1
+  and 2, INL_fast(k) - INL_lp(k) was at most 0.0079-0.0118 LSB and changed from sample 1 to
+  sample 2 by at most 0.0039 LSB (wide) and 0.0026 LSB (narrow); DNL differed by at most 0.0101
+  LSB. At ss_cold the difference was the nominal one (at most 0.0084 LSB wide, 0.0098 narrow)
+  within 0.0026 LSB (wide) and 0.0066 LSB (narrow), while each sample's own worst |INL| was
+  0.041-0.050 LSB. At ff_hot the nominal difference was larger at the bottom of the wide range
+  (0.0223 LSB) and sample 1's differed from it by 0.0114 LSB (narrow: 0.0040). Low power's worst
+  |INL| exceeded fast mode's by at most 0.0042 LSB (ff_hot sample 1, wide: 0.0520 against
+  0.0478). (Runs: `signoff sim signoff/stil.toml lin --corner C --samples 2` and the same for
+  lin_other, C = tt, ss_cold, ff_hot, 2026-12-25 06:13-06:45 UTC.)
 - **Same seed, other draws.** What was seen: with the logic in the netlist (the previous lin,
   cut to fast mode, `signoff sim` at tt with 2 samples, 566 s for both side by side), samples 1 and
   2 gave INL 0.080-0.122 LSB against 0.043-0.058 LSB from the new lin with the same seeds, and range
@@ -594,9 +595,9 @@ Runs of 2026-12-25 (docs/blocks/logic.md has the figures and commands).
   V. Fix: VBNC's triode device 0.5u/0.5u: nodes at 0.21-0.26 V, spread 0.24 mV.
 - **wake_lp at the crossing ss_hot (ss, 1.14 V, 85 C).** What failed: 411.1 ns against the
   400 ns row (`make crossings`, 16:47 UTC). Cause: low power's slew after a short boost. Fix:
-  the mode ramp, which keeps every wake in fast mode until OUT has settled: 265.4 ns (`signoff
-  sim signoff/stil.toml wake_lp --corner ss_cold --at temp=85`, every case of the new bench,
-  extracted ladder, 2026-12-25).
+  the mode ramp, which keeps every wake in fast mode until OUT has settled to its fast-mode
+  level: 265.4 ns (`signoff sim signoff/stil.toml wake_lp --corner ss_cold --at temp=85`, every
+  case of the new bench, extracted ladder, 2026-12-25).
 - **Split sinks moved the offset with the mode under mismatch.** What failed: the CI run of
   42c25d0, model bench, tt sample 2: "follower (lp) misses its input by 7.5 mV" (fast -2.8
   mV). Cause: the fixed sinks' and the mirror loads' mismatch refers to the input through

@@ -103,8 +103,9 @@ at its fast-mode value because every wake starts in fast mode.
 
 At EN's rise the boost pulls FX to VDD within a few ns. A low-power wake therefore runs in
 fast mode until FX has fallen through the switch's threshold, about 0.5 us after the boost
-ends, and OUT has settled by then. EN's rise also lifts VBNC through a 0.15 pF capacitor to
-about its working value. The VBNC leg alone took 40 ns at ss_cold to get there.
+ends. OUT has settled to its fast-mode level by then, and moves to the low-power level as FX
+falls. EN's rise also lifts VBNC through a 0.15 pF capacitor to about its working value.
+The VBNC leg alone took 40 ns at ss_cold to get there.
 
 ## 6. Noise
 

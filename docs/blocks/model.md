@@ -80,10 +80,10 @@ thread (docs/design-notes.md, Model).
 10 mismatch samples) gives narrow INL up to 0.112 LSB at tt in the CI run of 77ead7f, and
 lin_other (low power, no mismatch) 0.001 LSB there; without mismatch, fast mode's narrow INL at
 tt was 0.0105 LSB on the extracted ladder (docs/blocks/ladder.md) and 0.0041 LSB in this bench's
-nominal run below, against low power's 0.001 (lin_other). The two modes' INL curves differ by a
-systematic amount only, within about 0.01 LSB in every sample (docs/design-notes.md, "lin: one
-follower mode per run"), and fast mode carries the locked lin rows; its 80 ns holds also make
-the staircase less than half as long as low power's 300 ns holds.
+nominal run below, against low power's 0.001 (lin_other). Fast mode carries the locked lin rows,
+and low power is run without mismatch. Under mismatch low power's INL can exceed fast mode's at
+ff_hot in the wide range (docs/design-notes.md, "lin: one follower mode per run"). Fast mode's
+80 ns holds also make the staircase less than half as long as low power's 300 ns holds.
 
 ## Equations
 
